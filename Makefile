@@ -1,5 +1,7 @@
 JOBS ?= $(shell nproc)
+CORNERS = tt_025C_1v80
 SOLOSEED = ./bin/soloseed
+CHECKS = check_supply check_refined check_capacitance check_paths check_mapping
 
 .PHONY: setup lib test check
 
@@ -12,11 +14,16 @@ lib: setup
 test: setup
 	tclsh tests/all.tcl
 
-# the library from an empty cache, then the sign-off on it and the project's own checks
+# the libraries from an empty cache, the project's own checks on each, then the sign-off
 check: test
-	rm -rf build/cache build/run build/char build/lib build/signoff
+	$(SOLOSEED) flows/check_pending.tcl
+	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
+		build/capacitance build/paths build/mapping
 	$(SOLOSEED) flows/tt_025C_1v80.tcl -D jobs=$(JOBS)
-	$(SOLOSEED) flows/check_supply.tcl -D jobs=$(JOBS)
+	for corner in $(CORNERS); do \
+		for check in $(CHECKS); do \
+			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) || exit 1; \
+		done; \
+	done
 	signoff run signoff/soloseed.toml
 	$(SOLOSEED) flows/check_offset.tcl
-	$(SOLOSEED) flows/check_pending.tcl

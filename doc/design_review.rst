@@ -40,8 +40,8 @@ The table holds the failing cases found against the plan before design work, the
    * - 6
      - ``abc -liberty`` fails on a written library that holds no inverter.
      - high
-     - Not built yet. The mapping design maps its glue with the kit's library and the latch with ``dfflibmap``.
-     - ``plan:yosys_mapping``
+     - The mapping design instantiates every written cell by name, ``abc`` maps its glue with the kit's tt library with every lpflow cell ``dont_use``, and ``dfflibmap`` maps its one inferred latch. Until lpflow_inputisolatch_1 is written the latch is mapped with the kit's library.
+     - The Yosys step ``check_mapping`` (flows/check_mapping.tcl) in ``make check`` on every written library, and tests/mapping.test. The written latch: ``plan:yosys_latch_dfflibmap``.
    * - 7
      - Setup judged on SLEEP_B to Q push-out converges on the bracket, and hold has no Q edge to measure.
      - high
@@ -87,3 +87,35 @@ The table holds the failing cases found against the plan before design work, the
      - medium
      - Each edge runs as its own transient from its own DC operating point (decks/arc_point.sp). In the run of ``make check`` on commit 3cf49c2 the same point read 155.975 ps against 155.972 ps.
      - ``make check`` (flows/check_offset.tcl).
+   * - 16
+     - The sign-off requires each constraint to disturb the cell 30% short of it. Setup with D rising is pushed out 10% at 2 ps and still stores at -9 ps, and hold with D falling is negative, so such an item fails whatever the definition.
+     - medium
+     - Not built yet. Definitions stay at push-out and glitch bounds, and an item that fails only because its value is near zero will stand as a 'tool:' row with a separately written offset sweep in its place.
+     - ``plan:latch_constraints``
+
+Building the timed paths, the SDF read-back and the second simulations of written values brought the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - With SLEEP held low by ``set_case_analysis``, OpenSTA still takes the worst slew at X of lpflow_inputiso1p_1 over both of its arcs. The arc from SLEEP is looked up at zero slew, below its first index, so OpenSTA extrapolates it, and the slew at X in the long path rose from 19.08 ps to 19.36 ps. The table lookup done here then differed from OpenSTA by 0.08%, close to its 0.1% bound, and the path was timed from a slew that no simulation has.
+     - low
+     - The OpenSTA scripts also disable every arc from a held input with ``set_disable_timing``. Afterwards the lookup and OpenSTA agreed to 2e-6 of the arrival.
+     - ``check_paths`` in ``make check`` (flows/check_paths.tcl), and ``sta-chain`` in tests/paths.test.
+   * - 18
+     - The writer printed index values with seven decimals, so the load 0.00131413 pF of lpflow_inputiso1p_1 stood in the library as 0.0013141 pF, while every value at that index was simulated at 0.00131413 pF. The difference (0.03 fF) moves no delay by a measurable amount, but the written index was not the simulated one, and the second simulation of a written grid value could not tell a refined index value from a kit one.
+     - low
+     - Index values are written with nine significant digits.
+     - ``check_refined`` in ``make check`` (flows/check_refined.tcl), which finds kit index values again in the written tables.
+   * - 19
+     - Two runs of the test suites in one checkout at once shared fixed build folders (``sim_build``, ``supply_build``), so one run deleted the other's ngspice sessions and both failed with a missing marker.
+     - low
+     - Every suite's build folder carries the process id.
+     - Seen while two suites ran at once. CI runs one suite at a time and has no test for it.

@@ -45,6 +45,18 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - The Liberty library, at the path the flow gives to ``write_liberty``.
    * - ``build/supply/CORNER/CELL/``
      - The ``deck.sp``, ``session.log`` and ``.spiceinit`` of one ``check_supply`` session.
+   * - ``build/paths/CORNER/PATH/sta/``
+     - The OpenSTA setup files and logs of ``check_paths`` (``path.log``, ``sdf.SLEW.log``) and the SDF file of each slew (``MODULE.SLEW.sdf``).
+   * - ``build/paths/CORNER/PATH/spice/``
+     - The ngspice session of one path.
+   * - ``build/paths/CORNER/paths.tsv``
+     - One row per path, slew and input edge with the columns ``path``, ``slew``, ``in_edge``, ``out_edge``, ``sta``, ``lookup``, ``ngspice``, ``error_pct`` and ``ngspice_transition``, times in library units.
+   * - ``build/refined/CORNER/CELL/FROM-TO/``
+     - The ngspice session of one ``check_refined`` arc.
+   * - ``build/capacitance/CORNER/CELL/``
+     - The ngspice session of one ``check_capacitance`` cell.
+   * - ``build/mapping/LIBRARY/``
+     - The generated design, the Yosys script and log, and the ``stat`` report of ``check_mapping``.
 
 A session's folder is deleted and made afresh before ngspice starts in it. ``kit_grid`` and ``grid`` in the summary give the table size as rows by columns (for example ``7x7``) before and after refinement. ``points`` counts the arc points simulated for the arc and ``worst_error_of_allowed`` is the largest interpolation error found in the last check, as a share of the error allowed there.
 
@@ -75,6 +87,15 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
    * - ``SOLOSEED_LEVEL``
      - ``point``, ``edge``, and one field per output named after the pin
      - After the operating point of each input vector of a ``check_supply`` deck. ``edge`` is ``dc``.
+   * - ``SOLOSEED_PATH``
+     - ``point``, ``edge``, ``delay``, ``slew``, ``level_start``, ``level_end``
+     - After each point of a path deck. ``edge`` is ``rise`` or ``fall``, the edge at the driven port.
+   * - ``SOLOSEED_CHARGE``
+     - ``point``, ``edge``, ``charge``, ``level_start``, ``level_end``, ``current_end``
+     - After each edge of a ``check_capacitance`` point. ``charge`` is the integral of the driver resistor's current into the pin, the levels are the pin's voltage at the edge start and at the window end, and ``current_end`` is the resistor's current at the window end.
+   * - ``SOLOSEED_STA``, ``SOLOSEED_SDF``
+     - ``slew``, ``in_edge``, ``out_edge``, ``arrival``
+     - Printed by the OpenSTA scripts in ``sta/`` for each slew and input edge, the arrival in library time units, timed from the library or from the SDF.
    * - ``SOLOSEED_END``
      - ``points``, or ``vectors`` in a ``check_supply`` deck
      - Once, after the last point, with the number of points or vectors in the deck.
@@ -547,7 +568,7 @@ Each cell prints ``soloseed: cache hit CELL pass N (P points)`` or ``soloseed: c
      - A session, a point or a refinement failed. ``PATH`` is the corner's ``failures.tsv``.
    * - ``run_char: cell CELL has no arcs``
      - A cell to characterise has no ``define_arc``.
-   * - ``run_char: -jobs must be a positive integer``
+   * - ``-jobs must be a positive integer``
      - ``-jobs`` is not an integer of 1 or more.
    * - ``CELL: rail VOLTAGE_NAME of pg_pin PIN is not set at corner CORNER``
      - The corner's ``-rails`` has no rail for a ``pg_pin`` of the cell.
@@ -643,6 +664,243 @@ The primary and backup power pins are set, in name order, from 1.8 V downwards i
      - The written file holds no library group.
    * - ``KIT: no cell CELL``
      - The kit library has no cell of that name.
+
+define_path
+-----------
+
+::
+
+    define_path NAME -netlist FILE -from PORT -to PORT -load PF -slews LIST ?-case {PORT VALUE ...}?
+
+Declares a timed path for ``check_paths`` and returns its name. The netlist is read at once. It must be one flat Verilog module of cell instances with named connections, and buses, escaped names and positional connections are not read. The slews and the load are in the library's units (ns and pF for the kit's tt library).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-netlist``
+     - Verilog file
+     - required
+     - The path design, a module of written cells.
+   * - ``-from``
+     - input port
+     - required
+     - The port that is driven with a ramp.
+   * - ``-to``
+     - output port
+     - required
+     - The end of the path. It carries ``-load`` besides the cells it drives.
+   * - ``-load``
+     - number, at least 0
+     - required
+     - The extra capacitance at the end, taken as a wire.
+   * - ``-slews``
+     - list of positive numbers
+     - required
+     - The input transitions the path is timed and simulated at.
+   * - ``-case``
+     - port and value pairs
+     - none
+     - Every other input port, held at 0 or 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``define_path NAME: -from PORT is no input port of MODULE``
+     - The port is missing or is an output. ``-to`` gives the same message for an output.
+   * - ``define_path NAME: input port PORT is neither -from nor held by -case``
+     - An input would be left floating.
+   * - ``FILE:LINE: statement not read: TEXT``
+     - The netlist holds a statement other than a port, wire or instance declaration.
+   * - ``FILE:LINE: 'NAME' is not a plain net name (buses and escaped names are not read)``
+     - A port or wire is a bus or an escaped name.
+   * - ``FILE:LINE: net NET of INSTANCE is not declared``
+     - A connection names an undeclared net.
+
+check_paths
+-----------
+
+::
+
+    check_paths LIBRARY ?-paths LIST? ?-jobs N? ?-build FOLDER?
+
+Times every defined path with OpenSTA on the written library, checks its SDF and its table lookups, simulates it in ngspice from the transistor netlists of its cells and returns the number of points compared. The method and the bounds are given in *Project checks*. The cells of every path must be defined with ``define_cell`` and present in ``LIBRARY``, and the corner must be set. A fault in one path does not stop the others. Each point is printed as ``soloseed: path NAME slew S EDGE to EDGE: OpenSTA T, lookup T, ngspice T, error E%``, and every fault is printed to stderr as ``soloseed: paths: NAME: FAULT``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-paths``
+     - list of defined paths
+     - every defined path
+     - The paths to check.
+   * - ``-jobs``
+     - positive integer
+     - ``1``
+     - The most ngspice sessions running at once.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives ``paths/CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_paths: N fault(s)``
+     - A path is more than 10% off ngspice, a lookup or SDF comparison fails, or a step cannot run.
+   * - ``check_paths: no path is defined``
+     - No ``define_path`` ran before.
+   * - ``OpenSTA failed on NAME (LOG): LINE``
+     - OpenSTA exits with an error.
+   * - ``OpenSTA: LINE``
+     - The OpenSTA log holds a ``Warning`` or ``Error`` line.
+   * - ``no SOLOSEED_STA arrival at slew S for a EDGE at the input``
+     - OpenSTA reports no path for that edge.
+   * - ``slew S, input EDGE: the path end both rises and falls, and only unate paths are compared``
+     - The path is not unate.
+
+check_refined
+-------------
+
+::
+
+    check_refined LIBRARY ?-jobs N? ?-build FOLDER?
+
+Simulates one written grid point of every delay arc again, with the path deck and a single cell, and compares the written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there with the new values. It returns the number of arcs. The point is taken at index values that refinement added to the kit's index where there are any, and otherwise at the middle index value of that axis. Each figure must agree within the bound of ``read_limits``, the larger of 5% and 2 ps. The cells must be defined in the flow, and ``read_limits`` must have run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-jobs``
+     - positive integer
+     - ``1``
+     - The most ngspice sessions running at once.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives ``refined/CORNER/CELL/FROM-TO``.
+
+Each figure is printed with the cell, the arc, the point and whether each index value was added by refinement or taken from the kit, and a figure outside the bound ends with ``MISS``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_refined: N written value(s) differ from the second simulation by more than the bound``
+     - A figure misses.
+   * - ``check_refined: LIBRARY holds no delay arc``
+     - The library has no combinational arc.
+   * - ``CELL: the written arc FROM to TO is not defined in the flow``
+     - The flow has no ``define_arc`` for a written arc.
+   * - ``ngspice failed at point N: REASON``
+     - The session fails the outcome rules of *Characterisation method*.
+
+check_capacitance
+-----------------
+
+::
+
+    check_capacitance LIBRARY ?-jobs N? ?-build FOLDER?
+
+Simulates the capacitance of every input pin of a written library a second time and compares it with the written ``rise_capacitance``, ``fall_capacitance`` and ``capacitance``. Every cell of ``LIBRARY`` must be defined with ``define_cell`` and ``define_arc``, and every input of the cell must be written with all three figures. Each pin is simulated at the first ``index_1`` and ``index_2`` value of the written timing group of its first arc, with the other inputs at that arc's ``-when`` states. One line per pin is printed with the written and simulated values and their error in percent. The command returns one row per pin and figure. A fault in the library's content is reported before any simulation runs. The method is given in *Project checks*.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-jobs``
+     - positive integer
+     - ``1``
+     - The most ngspice sessions running at once, one per cell.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives ``capacitance/CORNER/CELL/`` with the ``deck.sp``, ``session.log`` and ``.spiceinit`` of each session.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_capacitance: N fault(s) in LIBRARY``
+     - A cell is not defined, an input is not written or lacks a figure, a timing group is missing, a session failed, the pin did not settle, or a figure is more than 5% from its simulated value. Each fault is printed to stderr as ``soloseed: capacitance: FAULT``.
+   * - ``PATH:LINE: CELL pin PIN has FIGURE 'VALUE', not a positive number``
+     - A written capacitance is not a number above 0.
+   * - ``check_capacitance: -jobs must be a positive integer``
+     - ``-jobs`` is not an integer of 1 or more.
+
+check_mapping
+-------------
+
+::
+
+    check_mapping LIBRARY -kit_library FILE ?-build FOLDER?
+
+Proves that Yosys synthesises a small design with a written library and returns the number of its cells. The design is generated from ``LIBRARY`` into ``FOLDER/mapping/LIBNAME/design.v``. Its top module ``soloseed_mapping_top`` instantiates every written cell once by name. The first input of each cell is driven by the xor of the glue module in ``synth/glue.v``, and every other pin goes to a top-level port of its own. The glue also holds exactly one inferred level-sensitive latch. The written libraries hold no inverter, so ``abc`` maps the glue with the kit library with every lpflow cell marked ``dont_use``. ``dfflibmap`` maps the latch with ``LIBRARY`` when it holds a cell with a ``latch`` group, and otherwise with the kit library, which is reported in a line of its own. Yosys runs with the script from ``synth/mapping.ys`` and with ``TMPDIR=/tmp``, because abc hangs with a long temporary path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-kit_library``
+     - Liberty file
+     - required
+     - The kit library that maps the glue, and the latch when ``LIBRARY`` holds no latch cell.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives ``mapping/LIBNAME/`` with ``design.v``, ``mapping.ys``, ``mapping.log`` and ``stat.txt``.
+
+The run passes when Yosys exits with status 0 and its log reaches ``End of script``. The only Yosys warning allowed is the one latch inferral for the glue's ``held`` signal, and abc may print only its notes on a network without flip-flops and on the kit's multi-output cells. In the ``stat -liberty LIBRARY`` report of the top module, every written cell must be counted as often as the design holds it, with an area per cell within 0.001 of its ``area`` attribute. No internal ``$`` cell other than ``$scopeinfo`` may remain, and no kit lpflow cell may be used. ``dfflibmap`` must map exactly one latch, to a cell that holds a ``latch`` group. Every fault is printed to stderr as ``soloseed: mapping: FAULT``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_mapping: N fault(s) in LIBRARY (see LOG)``
+     - A check above fails.
+   * - ``check_mapping: yosys exited with status S in FOLDER: REASON``
+     - Yosys fails or is killed. ``REASON`` is the first ``ERROR:`` line.
+   * - ``check_mapping: yosys is not on PATH``
+     - Yosys cannot be found.
+   * - ``STAT: yosys wrote no stat report``, ``STAT: the stat report is empty``
+     - The run left no usable report.
+   * - ``STAT: the stat report of TOP has no cell lines``, ``STAT:LINE: cell line not read: 'TEXT'``, ``STAT: the cell lines of TOP add up to N, the report says M``
+     - The report cannot be read in full.
+   * - ``LIBRARY: no cell``, ``LIBRARY:LINE: cell CELL has no numeric area``
+     - The written library cannot be turned into a design.
 
 check_offset
 ------------

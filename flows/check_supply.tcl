@@ -1,15 +1,3 @@
-if {![info exists jobs]} {
-    set jobs [exec nproc]
-}
-if {![info exists library]} {
-    set library [file join $root build lib tt_025C_1v80 soloseed_lpflow__tt_025C_1v80.lib]
-}
+source [file join $root flows corner.tcl]
 
-set_kit sky130A -library sky130_fd_sc_hd
-read_liberty_header sky130_fd_sc_hd__tt_025C_1v80.lib
-set_corner tt_025C_1v80 -process tt -temp 25 \
-    -rails {VPWR 1.8 VGND 0 VPB 1.8 VNB 0 KAPWR 1.8 LOWLVPWR 1.8 VPWRIN 1.8}
-source [file join $root cells sky130_fd_sc_hd lpflow.tcl]
-
-check_supply $library -kit_library [file join [kit_get lib] sky130_fd_sc_hd__tt_025C_1v80.lib] \
-    -jobs $jobs -build [file join $root build]
+check_supply $library -kit_library $kit_library -jobs $jobs -build [file join $root build]

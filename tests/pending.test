@@ -27,15 +27,19 @@ test accuracy-not-liberty {a missing cell in the library is no accuracy row} -bo
     soloseed::pending::accuracy_rows [rows soloseed:liberty:sky130_fd_sc_hd__lpflow_isobufsrc_8/tt_025C_1v80/present]
 } -result {}
 
-test accuracy-not-timed-paths {timed paths are not built yet, so their row is no accuracy row} -body {
-    soloseed::pending::accuracy_rows [rows plan:timed_paths]
+test accuracy-timed-paths {the project's own accuracy gates are accuracy rows} -body {
+    llength [soloseed::pending::accuracy_rows [rows plan:timed_paths plan:refined_values plan:pin_capacitance]]
+} -result 3
+
+test accuracy-not-yosys {a mapping step not built yet is no accuracy row} -body {
+    soloseed::pending::accuracy_rows [rows plan:yosys_latch_dfflibmap]
 } -result {}
 
 test accuracy-from-file {the accuracy rows of a file, with their lines} -body {
     lmap row [soloseed::pending::accuracy_rows [soloseed::pending::read_rows [case pending_accuracy]]] {
         list {*}[lrange [split [lindex $row 0] :] 0 1] [lindex $row 2]
     }
-} -result {{soloseed arcs 2} {soloseed reference 4} {dualrail arcs 5}}
+} -result {{soloseed arcs 2} {plan timed_paths 3} {soloseed reference 4} {dualrail arcs 5}}
 
 # reading rows
 test rows-no-reason {a row with no reason names file and line} -body {
@@ -49,12 +53,12 @@ test rows-missing {a missing file fails} -body {
 # check_pending
 test check-clean {a clean list gives its row count} -body {
     soloseed::check_pending [case pending_clean]
-} -result 3 -match glob -output "soloseed: [case pending_clean] holds 3 row(s):*plan:timed_paths*"
+} -result 3 -match glob -output "soloseed: [case pending_clean] holds 3 row(s):*plan:mismatch_lanes*"
 
 test check-accuracy {an accuracy row on the list fails naming its line} -body {
     soloseed::check_pending [case pending_accuracy]
-} -returnCodes error -result {3 accuracy gate(s) on the pending list} -match glob -output * \
-    -errorOutput "*[case pending_accuracy]:2: soloseed:arcs:*[case pending_accuracy]:4: soloseed:reference *[case pending_accuracy]:5: dualrail:arcs:*"
+} -returnCodes error -result {4 accuracy gate(s) on the pending list} -match glob -output * \
+    -errorOutput "*[case pending_accuracy]:2: soloseed:arcs:*[case pending_accuracy]:3: plan:timed_paths *[case pending_accuracy]:4: soloseed:reference *[case pending_accuracy]:5: dualrail:arcs:*"
 
 test check-missing {check_pending on a missing file fails} -body {
     soloseed::check_pending [case pending_absent]

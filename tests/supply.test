@@ -5,7 +5,7 @@ lappend auto_path [file join $root lib]
 package require soloseed
 
 set cases [file join $root tests cases]
-set build [makeDirectory supply_build]
+set build [makeDirectory supply_build[pid]]
 set kit_library [file join $env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd lib sky130_fd_sc_hd__tt_025C_1v80.lib]
 
 proc setup_supply {} {

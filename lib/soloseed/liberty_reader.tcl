@@ -364,3 +364,80 @@ proc ::soloseed::liberty::cell_facts {cell} {
     }
     dict create pins $pins pg_pins $pg_pins
 }
+
+# a written table: its index and its rows of values
+proc ::soloseed::liberty::table_values {table path} {
+    set found {}
+    foreach item [dict get $table body] {
+        if {[dict get $item kind] eq "complex" && [dict get $item name] in {index_1 index_2 values}} {
+            dict set found [dict get $item name] [list [dict get $item args] [dict get $item line]]
+        }
+    }
+    foreach key {index_1 index_2 values} {
+        if {![dict exists $found $key]} {
+            ::soloseed::fail "$path:[dict get $table line]: table [dict get $table name] has no $key"
+        }
+    }
+    lassign [dict get $found index_1] arguments line
+    set index_1 [numbers $arguments $path $line]
+    lassign [dict get $found index_2] arguments line
+    set index_2 [numbers $arguments $path $line]
+    lassign [dict get $found values] arguments line
+    set rows [lmap row $arguments {numbers [list $row] $path $line}]
+    if {[llength $rows] != [llength $index_1]} {
+        ::soloseed::fail "$path:$line: table [dict get $table name] has [llength $rows] rows for [llength $index_1] index_1 values"
+    }
+    foreach row $rows {
+        if {[llength $row] != [llength $index_2]} {
+            ::soloseed::fail "$path:$line: a row of table [dict get $table name] has [llength $row] values for [llength $index_2] index_2 values"
+        }
+    }
+    dict create index_1 $index_1 index_2 $index_2 values $rows template [lindex [dict get $table args] 0]
+}
+
+proc ::soloseed::liberty::timing_arcs {pin_group path} {
+    set arcs {}
+    foreach timing [find [dict get $pin_group body] group timing] {
+        set body [dict get $timing body]
+        set tables {}
+        foreach table $body {
+            if {[dict get $table kind] eq "group"} {
+                dict set tables [dict get $table name] [table_values $table $path]
+            }
+        }
+        lappend arcs [dict create related_pin [attribute $body related_pin] sense [attribute $body timing_sense] \
+            type [attribute $body timing_type combinational] tables $tables line [dict get $timing line]]
+    }
+    return $arcs
+}
+
+# pins with their capacitances and timing arcs, and the table templates, of a whole library
+proc ::soloseed::liberty::read_library {path} {
+    set top [parse_text [::soloseed::read_text $path] $path]
+    set library [lindex [find $top group library] 0]
+    if {$library eq ""} {
+        ::soloseed::fail "$path: no library group"
+    }
+    set templates {}
+    foreach group [find [dict get $library body] group lu_table_template] {
+        set body [dict get $group body]
+        dict set templates [lindex [dict get $group args] 0] \
+            [list [attribute $body variable_1] [attribute $body variable_2]]
+    }
+    set cells {}
+    foreach group [find [dict get $library body] group cell] {
+        set pins {}
+        foreach pin [find [dict get $group body] group pin] {
+            set body [dict get $pin body]
+            set facts [dict create direction [attribute $body direction] line [dict get $pin line]]
+            foreach key {capacitance rise_capacitance fall_capacitance} {
+                dict set facts $key [attribute $body $key]
+            }
+            dict set facts arcs [timing_arcs $pin $path]
+            dict set pins [lindex [dict get $pin args] 0] $facts
+        }
+        dict set cells [lindex [dict get $group args] 0] [dict create pins $pins \
+            area [attribute [dict get $group body] area] line [dict get $group line]]
+    }
+    dict create path $path name [lindex [dict get $library args] 0] templates $templates cells $cells
+}

@@ -16,6 +16,11 @@ proc ::soloseed::writer::row {values} {
     join [lmap value $values {number $value}] ", "
 }
 
+# index values keep every digit they were simulated at
+proc ::soloseed::writer::index_row {values} {
+    join [lmap value $values {format %.9g $value}] ", "
+}
+
 proc ::soloseed::writer::template_name {rows columns} {
     return "del_1_${rows}_$columns"
 }
@@ -25,8 +30,8 @@ proc ::soloseed::writer::table {indent figure arc_result} {
     set index_2 [dict get $arc_result index_2]
     set values [dict get $arc_result tables $figure]
     set lines [list "$indent$figure (\"[template_name [llength $index_1] [llength $index_2]]\") \{"]
-    lappend lines "$indent    index_1 (\"[row $index_1]\");"
-    lappend lines "$indent    index_2 (\"[row $index_2]\");"
+    lappend lines "$indent    index_1 (\"[index_row $index_1]\");"
+    lappend lines "$indent    index_2 (\"[index_row $index_2]\");"
     set rows [lmap values_row $values {string cat "\"" [row $values_row] "\""}]
     lappend lines "$indent    values ([join $rows ", \\\n$indent        "]);"
     lappend lines "$indent\}"

@@ -3,6 +3,8 @@ namespace eval ::soloseed {
         EDGE {delay slew charge level_start level_end}
         CLAMP {level_start level_end}
         LEVEL {}
+        PATH {delay slew level_start level_end}
+        CHARGE {charge level_start level_end current_end}
     }
     variable error_pattern {Error:|failed!|Timestep too small|simulation\(s\) aborted}
     # an output must settle within this share of its swing before the next edge

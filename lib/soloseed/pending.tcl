@@ -1,8 +1,8 @@
 namespace eval ::soloseed::pending {
     # sign-off checks that judge accuracy, whose misses never stand on the list
     variable signoff_gates {reference arcs}
-    # the project's own accuracy gates, once built
-    variable project_gates {}
+    # the project's own accuracy gates
+    variable project_gates {timed_paths refined_values pin_capacitance}
 }
 
 proc ::soloseed::pending::read_rows {path} {

@@ -23,7 +23,7 @@ proc ::soloseed::session::run_all {jobs limit} {
     variable results
     variable finished
     if {![string is integer -strict $limit] || $limit < 1} {
-        ::soloseed::fail "run_char: -jobs must be a positive integer"
+        ::soloseed::fail "-jobs must be a positive integer"
     }
     set queue $jobs
     set running {}

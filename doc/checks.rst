@@ -1,0 +1,109 @@
+Project checks
+==============
+
+The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance only roughly. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. ``make check`` runs every check below on each written library after the build and before the sign-off, and a failing check fails the build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 26 50
+
+   * - Check
+     - Flow
+     - Bound
+   * - Supply data
+     - flows/check_supply.tcl
+     - every supply attribute as the kit's, and every output level within 0.05 V of the rail its related pin names
+   * - Written grid values
+     - flows/check_refined.tcl
+     - the larger of 5% and 2 ps, from the sign-off's limits file
+   * - Pin capacitance
+     - flows/check_capacitance.tcl
+     - 5% of the written value, each edge
+   * - Timed paths
+     - flows/check_paths.tcl
+     - 10% of the ngspice path delay, each point
+   * - Table lookup
+     - flows/check_paths.tcl
+     - 0.1% between OpenSTA and the lookup done here
+   * - SDF
+     - flows/check_paths.tcl
+     - no warning, every arc annotated, arrivals within 0.01 ps of OpenSTA's own
+   * - Mapping
+     - flows/check_mapping.tcl
+     - every written cell counted with its area within 0.001, one latch mapped
+
+Timed paths
+-----------
+
+A timed path is a chain of written cells described once, as a flat Verilog netlist in ``sta/``. The flow of the corner (``flows/paths/CORNER.tcl``) names the driven input port, the output port at the end, the load on that port, the input slews and the level of every other input. The load at the end is made of real receivers, which are written cells in the same netlist, and of the ``-load`` capacitance, which stands for the wire.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 46 14 26
+
+   * - Path
+     - Stages
+     - Receivers
+     - Slews, load
+   * - short
+     - lpflow_clkbufkapwr_2, lpflow_inputiso1p_1 (A to X)
+     - two
+     - 0.04 and 0.5 ns, 5 fF
+   * - long
+     - clkbufkapwr_2, inputiso1p_1, inputiso1p_1, clkbufkapwr_2, inputiso1p_1, clkbufkapwr_2, with three side loads on inner nets
+     - four
+     - 0.04 and 0.5 ns, 5 fF
+
+SLEEP is held low in both paths, so every lpflow_inputiso1p_1 passes A. One side load of the long path takes an inner net on its SLEEP pin.
+
+OpenSTA runs ``sta/path.tcl`` on the written library and the netlist. It sets the load on the end port with ``set_load`` and the input transition with ``set_input_transition``, holds the other inputs with ``set_case_analysis``, and reports the arrival at the end port for each input edge with ``find_timing_paths``. The arcs from a held input are also disabled with ``set_disable_timing``. OpenSTA takes the worst slew at an output over all of its arcs, including the arc from a held pin, whose slew is zero and whose table is then extrapolated below its first index. In the long path this raised the slew at the output of lpflow_inputiso1p_1 from 19.08 ps to 19.36 ps, which is a property of the timer and not of the library.
+
+The same chain is simulated in one ngspice session from ``decks/path.sp``, with one point from ``decks/path_point.sp`` for each slew and input edge. Every instance is the cell's transistor netlist from the kit, and every ``pg_pin`` of every instance gets a source of its own at the voltage of its cell's rail map. The driven port ramps between the ends of the swing of the pins it reaches, which must agree, with the ramp of a characterisation point, and a held port sits at the rail its level selects. The end port carries a capacitor of ``-load``. Each point starts from its own DC operating point. The delay is measured from the input crossing at the input threshold of its swing to the output crossing at the output threshold of the swing of the pin that drives the end port, and the output edge is the one OpenSTA reports. The window is 1 ns plus four times the ramp plus four times the arrival that OpenSTA expects. The output must have settled at the starting and final rails, within 10% of its swing, at both ends of the window.
+
+A path passes when OpenSTA's arrival lies within 10% of the ngspice delay at every slew and edge. The worst error is the largest by size.
+
+Table lookup
+------------
+
+For every path the arrival is also computed here from the written tables, independently of OpenSTA. The chain of combinational arcs from the driven port to the end port is traced through the netlist. For each stage, the output edge follows the arc's ``timing_sense``, the load is the sum of ``rise_capacitance`` or ``fall_capacitance`` of the input pins on the output net for that edge, plus ``-load`` at the end, and the delay and the output transition are interpolated bilinearly in the written tables. The output transition is the next stage's input transition. A point outside a table's index fails rather than being extrapolated. OpenSTA's arrival must agree within 0.1% and with the same output edge, which a factor of 2 on one stage or a swapped edge would break.
+
+SDF
+---
+
+OpenSTA writes one SDF file for each path and slew (``write_sdf -digits 6 -no_timestamp``). Each file is then read back alone into a fresh OpenSTA with the same library, netlist, load and case values by ``sta/sdf.tcl``. The OpenSTA log of both runs must hold no ``Warning`` or ``Error`` line, ``report_annotated_delay`` must show every cell arc and net arc annotated, and the arrivals timed from the SDF delays must lie within 0.01 ps of the arrivals timed from the library.
+
+Written grid values
+-------------------
+
+One grid point of every written delay arc is simulated again with the path deck, as a path of one cell whose other inputs are held at the arc's ``-when`` states and whose output carries the index load. The point is taken at index values that refinement added to the kit's index where there are any, because the sign-off's grid point may miss them. The written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there must lie within the sign-off's bound of the new values. The path deck and its reduction are written apart from the characterisation deck, so a fault in either shows as a difference.
+
+Pin capacitance
+---------------
+
+``check_capacitance`` simulates every written input pin a second time, from ``decks/pin_cap.sp`` and ``decks/pin_cap_point.sp``, with one deck per cell and one point per input. The pin is driven by a source ``vdrive_PIN`` through a resistor ``rdrive_PIN`` instead of the ideal source of the characterisation, and the charge is read from the resistor's current. The source makes the same straight ramp as an arc point at the first slew of the pin's first written arc, and the arc's output carries the arc's first load. The resistor is 0.02 times the shorter of the rise and fall ramps divided by the larger written capacitance, so the driver's time constant is 2% of the ramp and the pin follows the ramp while the output switches. The other inputs sit behind 1 mΩ at the levels of their ``-when`` states. Edge ``a`` rises and edge ``b`` falls, each from its own DC operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Quantity
+     - Setting
+   * - Transient options
+     - ``method=gear reltol=1e-4 trtol=0.15 chgtol=1e-18``
+   * - Edge start
+     - 50 ps
+   * - Settling time
+     - 1 ns plus 3 times the ramp plus 6 times ``-drive_kohm`` times the load plus 10 driver time constants
+   * - Maximum time step
+     - the smaller of the window end divided by 100 and the ramp divided by 20
+   * - Charge
+     - the integral of the voltage across ``rdrive_PIN`` divided by its resistance, from the edge start to the window end
+   * - Settling check
+     - the pin within 1% of its swing from its rail at the edge start and at the window end, and the current at the window end times the window below 1% of the charge
+
+The rising charge divided by the pin's own swing is compared with ``rise_capacitance``, the falling charge with ``fall_capacitance``, and their mean with ``capacitance``. A figure written twice too large, or rise and fall written the wrong way round where they differ by more than the bound, therefore fails. The written rise and fall values of the cells built so far differ by less than 0.4%, so a swap between them cannot show on these cells, and only the tests with planted numbers exercise that case. Changing the driver's share of the ramp from 0.5% to 50% moved every result by less than 0.02 percentage points, because the charge between settled states does not depend on the resistor.
+
+Mapping
+-------
+
+``check_mapping`` generates a design that instantiates every cell of the written library by name and holds the fixed glue of ``synth/glue.v``, which is an xor and one inferred level-sensitive latch. Yosys runs ``synth/mapping.ys`` on it. The written libraries hold no inverter, so ``abc -liberty`` cannot map with them alone, and the glue is mapped with the kit's library with every lpflow cell marked ``dont_use``. The latch is mapped by ``dfflibmap`` with the written library once it holds a latch cell. Until lpflow_inputisolatch_1 is written, the latch is mapped with the kit's library (to sky130_fd_sc_hd__dlxtp_1), the run says so in a line of its own, and the row ``plan:yosys_latch_dfflibmap`` stands on the pending list. ``stat -liberty`` on the written library must count every written cell with its written area, no internal cell may be left and no kit lpflow cell may be used.

@@ -1,0 +1,9 @@
+source [file join $root flows corner.tcl]
+
+set paths_setup [file join $root flows paths $corner.tcl]
+if {![file exists $paths_setup]} {
+    error "no timed paths for corner $corner ($paths_setup)"
+}
+source $paths_setup
+
+check_paths $library -jobs $jobs -build [file join $root build]

@@ -1,0 +1,5 @@
+# slews in ns and loads in pF, as the library's units
+define_path short -netlist [file join $root sta path_short.v] -from in -to out -load 0.005 \
+    -slews {0.04 0.5} -case {sleep 0}
+define_path long -netlist [file join $root sta path_long.v] -from in -to out -load 0.005 \
+    -slews {0.04 0.5} -case {sleep 0}

@@ -1,0 +1,5 @@
+module broken (in, out);
+  input in;
+  output out;
+  buf_t u1 (.A(in), .X(n9));
+endmodule
