@@ -50,11 +50,11 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - two
      - 0.04 and 0.5 ns, 5 fF
    * - long
-     - clkbufkapwr_2, inputiso1p_1, inputiso1p_1, clkbufkapwr_2, inputiso1p_1, clkbufkapwr_2, with three side loads on inner nets
+     - clkbufkapwr_2, inputiso1p_1 (A to X), inputiso1p_1 (SLEEP to X), clkbufkapwr_2, inputiso1p_1 (A to X), clkbufkapwr_2, with three side loads on inner nets
      - four
      - 0.04 and 0.5 ns, 5 fF
 
-SLEEP is held low in both paths, so every lpflow_inputiso1p_1 passes A. One side load of the long path takes an inner net on its SLEEP pin.
+The port ``sleep`` is held low in both paths. It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
 
 OpenSTA runs ``sta/path.tcl`` on the written library and the netlist. It sets the load on the end port with ``set_load`` and the input transition with ``set_input_transition``, holds the other inputs with ``set_case_analysis``, and reports the arrival at the end port for each input edge with ``find_timing_paths``. The arcs from a held input are also disabled with ``set_disable_timing``. OpenSTA takes the worst slew at an output over all of its arcs, including the arc from a held pin, whose slew is zero and whose table is then extrapolated below its first index. In the long path this raised the slew at the output of lpflow_inputiso1p_1 from 19.08 ps to 19.36 ps, which is a property of the timer and not of the library.
 

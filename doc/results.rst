@@ -133,3 +133,167 @@ Hand comparisons
 ----------------
 
 The tests in tests/sim.test compare the measurement chain with hand values on an RC stage (10 kOhm, 10 fF) whose input rail is 1.2 V and whose output follows a 1.8 V rail. At a 10 ps input slew the hand delay is 69.4 ps and the 20 to 80% transition 138.6 ps, from the ramp response of the RC stage, and the series capacitor gives 10 fF. Both edges must agree within 1%. The supply check in tests/supply.test and in ``make check`` simulates every written cell at DC with a distinct voltage on each power pin. In this run lpflow_clkbufkapwr_2 had KAPWR at 1.80 V and VPWR at 1.65 V, and X followed KAPWR as its written related_power_pin says.
+
+Project checks
+--------------
+
+The figures of this section come from one run of ``.ci/run`` on commit 897b4e5, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2). The whole ``make check`` took 222 s. The library was built again from an empty cache in 59.0 s, with the grid sizes, the sign-off's verdict, the kit median (14.6%) and the worst grid-point offset (0.0529 of the bound) of the first run.
+
+Each timed path was timed by OpenSTA on the written library and simulated in one ngspice session. Delays are in ps, and the error is OpenSTA's against ngspice.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 14 16 16 16 14
+
+   * - Path
+     - Slew (ps)
+     - Input edge
+     - OpenSTA
+     - Lookup
+     - ngspice
+     - Error
+   * - short
+     - 40
+     - rise
+     - 157.9
+     - 157.9
+     - 157.6
+     - +0.15%
+   * - short
+     - 40
+     - fall
+     - 258.6
+     - 258.6
+     - 256.1
+     - +0.99%
+   * - short
+     - 500
+     - rise
+     - 233.0
+     - 233.0
+     - 235.2
+     - -0.91%
+   * - short
+     - 500
+     - fall
+     - 408.6
+     - 408.6
+     - 409.0
+     - -0.10%
+   * - long
+     - 40
+     - rise
+     - 392.6
+     - 392.6
+     - 399.0
+     - -1.60%
+   * - long
+     - 40
+     - fall
+     - 713.5
+     - 713.5
+     - 700.4
+     - +1.87%
+   * - long
+     - 500
+     - rise
+     - 470.4
+     - 470.4
+     - 479.1
+     - -1.81%
+   * - long
+     - 500
+     - fall
+     - 867.1
+     - 867.1
+     - 856.6
+     - +1.23%
+
+The worst path error was +1.87%, against the specification's 10%. The lookup done from the written tables agreed with OpenSTA to 2e-6 of the arrival or better. Every SDF file read back into a fresh OpenSTA without a warning, with every cell and net arc annotated (19 cell arcs in the long path and 6 in the short one), and gave the same arrivals within 0.001 ps.
+
+The second simulation of one written grid point per arc gave the values below (ps). The A to X point of lpflow_inputiso1p_1 lies at a slew and a load that refinement added. The other two arcs were not refined, so their middle kit index values were taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 12 12 12 12
+
+   * - Arc, point
+     - Figure
+     - Written
+     - ngspice
+     - Difference
+     - Bound
+   * - inputiso1p_1 A to X, 933.8 ps, 0.771 fF
+     - cell_rise
+     - 111.927
+     - 111.914
+     - 0.013
+     - 5.596
+   * - 
+     - rise_transition
+     - 34.475
+     - 34.427
+     - 0.048
+     - 2.000
+   * - 
+     - cell_fall
+     - 451.131
+     - 451.122
+     - 0.009
+     - 22.556
+   * - 
+     - fall_transition
+     - 44.378
+     - 44.362
+     - 0.016
+     - 2.218
+   * - inputiso1p_1 SLEEP to X, 122.5 ps, 9.08 fF
+     - cell_rise
+     - 144.477
+     - 144.489
+     - 0.012
+     - 7.224
+   * - 
+     - cell_fall
+     - 244.861
+     - 244.831
+     - 0.030
+     - 12.242
+   * - clkbufkapwr_2 A to X, 122.5 ps, 11.87 fF
+     - cell_rise
+     - 129.496
+     - 129.499
+     - 0.003
+     - 6.475
+   * - 
+     - cell_fall
+     - 145.300
+     - 145.297
+     - 0.003
+     - 7.265
+
+The transitions of the last two arcs differed by 0.03 ps or less. The pin capacitances simulated through a series resistor agreed with the written ones within 0.10%.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Pin
+     - rise_capacitance (fF)
+     - fall_capacitance (fF)
+     - Largest error
+   * - inputiso1p_1 A
+     - 1.0901, 1.0900
+     - 1.0899, 1.0902
+     - 0.03%
+   * - inputiso1p_1 SLEEP
+     - 1.0772, 1.0763
+     - 1.0812, 1.0816
+     - 0.08%
+   * - clkbufkapwr_2 A
+     - 1.7093, 1.7086
+     - 1.7069, 1.7086
+     - 0.10%
+
+Each capacitance pair gives the written value first and the simulated one second. Yosys mapped the mapping design in about 1 s. ``stat -liberty`` counted lpflow_clkbufkapwr_2 with 5.005 and lpflow_inputiso1p_1 with 6.256, their written areas, and the inferred latch went to the kit's sky130_fd_sc_hd__dlxtp_1, because the written library holds no latch cell yet.
+

@@ -7,7 +7,7 @@ module path_long (in, sleep, out);
 
   sky130_fd_sc_hd__lpflow_clkbufkapwr_2 stage1 (.A(in), .X(n1));
   sky130_fd_sc_hd__lpflow_inputiso1p_1 stage2 (.A(n1), .SLEEP(sleep), .X(n2));
-  sky130_fd_sc_hd__lpflow_inputiso1p_1 stage3 (.A(n2), .SLEEP(sleep), .X(n3));
+  sky130_fd_sc_hd__lpflow_inputiso1p_1 stage3 (.A(sleep), .SLEEP(n2), .X(n3));
   sky130_fd_sc_hd__lpflow_clkbufkapwr_2 stage4 (.A(n3), .X(n4));
   sky130_fd_sc_hd__lpflow_inputiso1p_1 stage5 (.A(n4), .SLEEP(sleep), .X(n5));
   sky130_fd_sc_hd__lpflow_clkbufkapwr_2 stage6 (.A(n5), .X(out));
