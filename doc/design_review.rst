@@ -107,7 +107,7 @@ Building the timed paths, the SDF read-back and the second simulations of writte
    * - 17
      - With SLEEP held low by ``set_case_analysis``, OpenSTA still takes the worst slew at X of lpflow_inputiso1p_1 over both of its arcs. The arc from SLEEP is looked up at zero slew, below its first index, so OpenSTA extrapolates it, and the slew at X in the long path rose from 19.08 ps to 19.36 ps. The table lookup done here then differed from OpenSTA by 0.08%, close to its 0.1% bound, and the path was timed from a slew that no simulation has.
      - low
-     - The OpenSTA scripts also disable every arc from a held input with ``set_disable_timing``. Afterwards the lookup and OpenSTA agreed to 2e-6 of the arrival.
+     - The OpenSTA scripts also disable every arc from a held input with ``set_disable_timing``. Afterwards the lookup and OpenSTA agreed to 3e-6 of the arrival or better.
      - ``check_paths`` in ``make check`` (flows/check_paths.tcl), and ``sta-chain`` in tests/paths.test.
    * - 18
      - The writer printed index values with seven decimals, so the load 0.00131413 pF of lpflow_inputiso1p_1 stood in the library as 0.0013141 pF, while every value at that index was simulated at 0.00131413 pF. The difference (0.03 fF) moves no delay by a measurable amount, but the written index was not the simulated one, and the second simulation of a written grid value could not tell a refined index value from a kit one.

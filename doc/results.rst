@@ -137,7 +137,7 @@ The tests in tests/sim.test compare the measurement chain with hand values on an
 Project checks
 --------------
 
-The figures of this section come from one run of ``.ci/run`` on commit 897b4e5, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2). The whole ``make check`` took 222 s. The library was built again from an empty cache in 59.0 s, with the grid sizes, the sign-off's verdict, the kit median (14.6%) and the worst grid-point offset (0.0529 of the bound) of the first run.
+The figures of this section come from one run of ``.ci/run`` on commit 74563ae, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2). The whole ``make check`` took 203 s. The library was built again from an empty cache in 53.5 s, with the grid sizes, the sign-off's verdict, the kit median (14.6%) and the worst grid-point offset (0.0529 of the bound) of the first run.
 
 Each timed path was timed by OpenSTA on the written library and simulated in one ngspice session. Delays are in ps, and the error is OpenSTA's against ngspice.
 
@@ -183,33 +183,33 @@ Each timed path was timed by OpenSTA on the written library and simulated in one
    * - long
      - 40
      - rise
-     - 392.6
-     - 392.6
-     - 399.0
-     - -1.60%
+     - 395.2
+     - 395.2
+     - 402.0
+     - -1.68%
    * - long
      - 40
      - fall
-     - 713.5
-     - 713.5
-     - 700.4
-     - +1.87%
+     - 725.8
+     - 725.8
+     - 713.7
+     - +1.70%
    * - long
      - 500
      - rise
-     - 470.4
-     - 470.4
-     - 479.1
-     - -1.81%
+     - 473.0
+     - 473.0
+     - 482.1
+     - -1.88%
    * - long
      - 500
      - fall
-     - 867.1
-     - 867.1
-     - 856.6
-     - +1.23%
+     - 879.4
+     - 879.4
+     - 869.8
+     - +1.10%
 
-The worst path error was +1.87%, against the specification's 10%. The lookup done from the written tables agreed with OpenSTA to 2e-6 of the arrival or better. Every SDF file read back into a fresh OpenSTA without a warning, with every cell and net arc annotated (19 cell arcs in the long path and 6 in the short one), and gave the same arrivals within 0.001 ps.
+The worst path error was -1.88%, against the specification's 10%. The lookup done from the written tables agreed with OpenSTA to 3e-6 of the arrival or better. Every SDF file read back into a fresh OpenSTA without a warning, with every cell and net arc annotated (19 cell arcs in the long path and 6 in the short one), and gave the same arrivals within 0.001 ps.
 
 The second simulation of one written grid point per arc gave the values below (ps). The A to X point of lpflow_inputiso1p_1 lies at a slew and a load that refinement added. The other two arcs were not refined, so their middle kit index values were taken.
 
