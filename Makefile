@@ -1,7 +1,7 @@
 JOBS ?= $(shell nproc)
-CORNERS = tt_025C_1v80
+CORNERS = tt_025C_1v80 tt_025C_1v80_lv1v20
 SOLOSEED = ./bin/soloseed
-CHECKS = check_supply check_refined check_capacitance check_paths check_mapping
+CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_mapping
 
 .PHONY: setup lib test check
 
@@ -9,7 +9,7 @@ setup:
 	scripts/setup
 
 lib: setup
-	$(SOLOSEED) flows/tt_025C_1v80.tcl -D jobs=$(JOBS)
+	for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done
 
 test: setup
 	tclsh tests/all.tcl
@@ -18,12 +18,13 @@ test: setup
 check: test
 	$(SOLOSEED) flows/check_pending.tcl
 	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
-		build/capacitance build/paths build/mapping
-	$(SOLOSEED) flows/tt_025C_1v80.tcl -D jobs=$(JOBS)
+		build/capacitance build/paths build/mapping build/ranges
+	for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done
 	for corner in $(CORNERS); do \
 		for check in $(CHECKS); do \
 			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) || exit 1; \
 		done; \
 	done
 	signoff run signoff/soloseed.toml
+	signoff run signoff/dualrail.toml
 	$(SOLOSEED) flows/check_offset.tcl

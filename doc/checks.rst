@@ -13,6 +13,9 @@ The sign-off re-simulates each written table at a grid point and at a point betw
    * - Supply data
      - flows/check_supply.tcl
      - every supply attribute as the kit's, and every output level within 0.05 V of the rail its related pin names
+   * - Level-shifter input range
+     - flows/check_ranges.tcl
+     - both output edges between the rails within 10% of the swing at each end of the range, and the table's delays within 0.1 ps at the corner's own rail
    * - Written grid values
      - flows/check_refined.tcl
      - the larger of 5% and 2 ps, from the sign-off's limits file
@@ -53,8 +56,18 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - clkbufkapwr_2, inputiso1p_1 (A to X), inputiso1p_1 (SLEEP to X), clkbufkapwr_2, inputiso1p_1 (A to X), clkbufkapwr_2, with three side loads on inner nets
      - four
      - 0.04 and 0.5 ns, 5 fF
+   * - shift_lh (tt_025C_1v80_lv1v20)
+     - lpflow_lsbuf_lh_isowell_4 from the 1.2 V input, inputiso1p_1 (A to X)
+     - two
+     - 0.04 and 0.5 ns, 5 fF
+   * - shift_hl_lh (tt_025C_1v80_lv1v20)
+     - lpflow_lsbuf_lh_hl_isowell_tap_1 from the 1.2 V input, clkbufkapwr_2
+     - one
+     - 0.04 and 0.5 ns, 5 fF
 
-The port ``sleep`` is held low in both paths. It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
+The paths of the dual-rail corner start in the 1.2 V domain of the level shifter's input rail. The 1.8 V cells behind the level shifter are taken from the tt_025C_1v80 library, whose rails they share at this corner, by ``check_paths -with``, and are simulated at the dual-rail corner's rails.
+
+The port ``sleep`` is held low in the short and the long path. It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
 
 OpenSTA runs ``sta/path.tcl`` on the written library and the netlist. It sets the load on the end port with ``set_load`` and the input transition with ``set_input_transition``, holds the other inputs with ``set_case_analysis``, and reports the arrival at the end port for each input edge with ``find_timing_paths``. The arcs from a held input are also disabled with ``set_disable_timing``. OpenSTA takes the worst slew at an output over all of its arcs, including the arc from a held pin, whose slew is zero and whose table is then extrapolated below its first index. In the long path this raised the slew at the output of lpflow_inputiso1p_1 from 19.08 ps to 19.36 ps, which is a property of the timer and not of the library.
 
@@ -71,6 +84,11 @@ SDF
 ---
 
 OpenSTA writes one SDF file for each path and slew (``write_sdf -digits 6 -no_timestamp``). Each file is then read back alone into a fresh OpenSTA with the same library, netlist, load and case values by ``sta/sdf.tcl``. The OpenSTA log of both runs must hold no ``Warning`` or ``Error`` line, ``report_annotated_delay`` must show every cell arc and net arc annotated, and the arrivals timed from the SDF delays must lie within 0.01 ps of the arrivals timed from the library.
+
+Level-shifter input range
+-------------------------
+
+``check_ranges`` sets the level shifter's input rail to each end of its declared ``input_voltage_range`` in turn, keeps every other rail at the corner's value, and simulates the arc from the data pin at its first grid point with the characterisation deck. The output must leave one rail and reach the other within 10% of its swing, in the direction of the arc's sense, on both edges, and each delay must be above zero. The delays at each end are printed and written to ``build/ranges/CORNER/ranges.tsv``. At the dual-rail corner the low end of the range is the corner's own input rail, and the delays there are compared with the written table at its first grid point, which the same deck wrote. A swapped rise and fall or a wrong input rail shows there as a difference.
 
 Written grid values
 -------------------

@@ -16,7 +16,7 @@ The table holds the failing cases found against the plan before design work, the
      - With LOWLVPWR and VPWR swapped in a level shifter's deck, X swings only to 1.2 V. Thresholds taken from a 1.8 V corner put the 80% point at 1.44 V, both transitions fail, the cell is dropped and the fault is never seen on delay.
      - high
      - One rail map per cell and corner (``rail_map``) feeds the supply sources, the input drive levels and every threshold, so a swapped map is measured consistently.
-     - ``rc-delay-and-transition`` in tests/sim.test (input on a 1.2 V rail, output on 1.8 V). The fault itself is not built yet (``plan:fault_lvpwr_vpwr_swap``).
+     - The sign-off's [[fault]] ``lvpwr_vpwr_swap`` in signoff/dualrail.toml, caught on the delay item ``delay/A-X/rise`` of lpflow_lsbuf_lh_isowell_4, whose patched library still holds the cell (*Results*). ``swap-patched`` in tests/faults.test checks the patched supplies, drive levels and thresholds, and ``rc-delay-and-transition`` in tests/sim.test a 1.2 V input into a 1.8 V output.
    * - 2
      - A build that writes its own failures to the pending list turns a crash into SIGNOFF OPEN with exit 0.
      - high
@@ -119,3 +119,30 @@ Building the timed paths, the SDF read-back and the second simulations of writte
      - low
      - Every suite's build folder carries the process id.
      - Seen while two suites ran at once. CI runs one suite at a time and has no test for it.
+
+Building the level shifters and the dual-rail corner brought the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 20
+     - The kit SPICE of lpflow_lsbuf_lh_isowell_4 has no path from X to VGND. At DC its X sits at 0.43 V with A low and at 0.91 V with A high, so no delay or slew can be measured from it.
+     - high
+     - The cell is simulated from the kit CDL, converted to ngspice as the sign-off's ``schematic`` key converts it, and the sign-off configurations set that key for this cell.
+     - ``kit-spice-shifter-stuck`` and ``cdl-kit-shifter-ngspice`` in tests/cdl.test, and the sign-off's arcs check on the cell in both configurations.
+   * - 21
+     - With a level shifter in both the dual-rail and the tt_025C_1v80 library, OpenSTA linked the cell from the first library read but timed it from the last. The dual-rail path through lpflow_lsbuf_lh_isowell_4 was then timed with the 1.8 V input's tables and pin capacitance (5.62 fF instead of 5.41 fF), and OpenSTA gave 256.2 ps against 270.1 ps from the lookup done here.
+     - medium
+     - ``check_paths -with`` reads the extra libraries first and the corner's own library last, and the lookup takes a cell from the last library that holds it.
+     - ``libraries-opensta`` and ``libraries-last`` in tests/paths.test, and the table lookup of ``check_paths`` on every path.
+   * - 22
+     - A range check that only reports delays at the range ends would pass a deck with swapped rise and fall, or one that drives the data pin from the wrong rail.
+     - medium
+     - Where an end of the range equals the corner's own input rail, the two delays must equal the written table's first grid point within 0.1 ps, because that deck wrote them.
+     - ``table-swapped`` and ``table-limits`` in tests/ranges.test, and ``check_ranges`` at tt_025C_1v80_lv1v20 in ``make check``.

@@ -8,7 +8,7 @@ The commands and their options are listed in *Command reference*.
 Rail map
 --------
 
-Each cell has one rail map per corner. It gives the voltage of every ``pg_pin`` of the cell, looked up in the corner's ``-rails`` under the pin's voltage name. The map is built from the corner and the cell definition whenever it is read, and no copy of it is kept. A signal pin's swing runs from the voltage of its related ground pin to that of its related power pin, both taken from the map.
+Each cell has one rail map per corner. It gives the voltage of every ``pg_pin`` of the cell, looked up in the corner's ``-rails`` under the rail that the cell definition wires the pin to. That rail is the pin's voltage name unless ``-rail_map`` names another. The map is built from the corner and the cell definition whenever it is read, and no copy of it is kept. A signal pin's swing runs from the voltage of its related ground pin to that of its related power pin, both taken from the map.
 
 .. list-table::
    :header-rows: 1
@@ -30,6 +30,17 @@ Each cell has one rail map per corner. It gives the voltage of every ``pg_pin`` 
      - The isolation output's levels are judged against its own swing.
 
 A level-shifter input is therefore driven and measured at its own rail. The written ``voltage_map`` entries and the operating voltage are taken from the corner's rails and not from the map. ``check_supply`` sets rails of its own and does not read the map either.
+
+A deck whose map is wrong is still measured consistently. The sign-off's fault ``lvpwr_vpwr_swap`` swaps the ``LOWLVPWR`` and ``VPWR`` entries of the map of lpflow_lsbuf_lh_isowell_4. Its deck then puts 1.8 V on ``LOWLVPWR`` and 1.2 V on ``VPWR`` at tt_025C_1v80_lv1v20, drives A to 1.8 V and measures X on a 1.2 V swing. The cell still switches, the library is written, and the sign-off finds it wrong on delay (see *Results*).
+
+Level shifters
+--------------
+
+The two level shifters are characterised with their own input rail, ``LOWLVPWR`` for lpflow_lsbuf_lh_isowell_4 and ``VPWRIN`` for lpflow_lsbuf_lh_hl_isowell_tap_1, both at the kit's tt_025C_1v80 corner, where every rail is at 1.8 V, and at the dual-rail corner tt_025C_1v80_lv1v20, where the input rails are at 1.2 V. The dual-rail corner uses the kit's tt models and the kit's tt index grids, and its library holds only the two level shifters. Its voltage_map lists every rail at the corner's voltage.
+
+The input and output voltage ranges are declared in the cell definitions, taken from the kit's tt_025C_1v80 library (the cells' ``input_voltage_range`` and ``output_voltage_range``, 1.2 to 2.1 V for both). ``check_ranges`` simulates each level shifter with its input rail at both ends of the declared input range at every corner (*Command reference*).
+
+lpflow_lsbuf_lh_isowell_4 is simulated from the kit CDL. Its kit SPICE, which is extracted from the layout, has no path from X to ``VGND``, and in ngspice its X settles at neither rail. The test ``kit-spice-shifter-stuck`` (tests/cdl.test) runs the kit SPICE at DC with ``LOWLVPWR`` at 1.2 V and every other rail at 1.8 V, and X is at 0.43 V with A at 0 V and at 0.91 V with A at 1.2 V. The CDL netlist of the same cell gives 0 V and 1.8 V in the test beside it. The sign-off's ``schematic`` key is set for this cell in both sign-off configurations, and the netlist the sign-off converts (build/signoff/NAME/netlists) holds the same instances, nodes, models and parameters as the project's conversion. The ``m`` of a CDL device is kept as ngspice's instance multiplier for the nominal decks.
 
 Deck
 ----

@@ -57,6 +57,10 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - The ngspice session of one ``check_capacitance`` cell.
    * - ``build/mapping/LIBRARY/``
      - The generated design, the Yosys script and log, and the ``stat`` report of ``check_mapping``.
+   * - ``build/ranges/CORNER/CELL/END/``
+     - The ngspice session of one level shifter at one end (``low`` or ``high``) of its input range, from ``check_ranges``.
+   * - ``build/ranges/CORNER/ranges.tsv``
+     - One row per level shifter, range end and output edge with the columns ``cell``, ``end``, ``input_volts``, ``output_edge`` and ``delay_s``.
 
 A session's folder is deleted and made afresh before ngspice starts in it. ``kit_grid`` and ``grid`` in the summary give the table size as rows by columns (for example ``7x7``) before and after refinement. ``points`` counts the arc points simulated for the arc and ``worst_error_of_allowed`` is the largest interpolation error found in the last check, as a share of the error allowed there.
 
@@ -374,9 +378,17 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - required
      - The signal pins. ``DIRECTION`` is ``input`` or ``output``. ``POWER`` and ``GROUND`` name the pin's related ``pg_pins``, whose rails set its drive levels and thresholds.
    * - ``-netlist``
-     - ``spice`` or a SPICE file
+     - ``spice``, ``cdl`` or a SPICE file
      - ``spice``
-     - Where the subcircuit is read. ``spice`` reads the kit SPICE.
+     - Where the subcircuit is read. ``spice`` reads the kit SPICE and ``cdl`` the kit CDL, converted to ngspice as described below.
+   * - ``-rail_map``
+     - pairs of ``pg_pin`` and corner rail
+     - each ``pg_pin`` to the rail of its ``VOLTAGE_NAME``
+     - The corner rail that each ``pg_pin`` is wired to in every deck. The deck's supplies, the drive levels of the inputs and every measurement threshold are taken from this one map. A pair given here replaces the default of that ``pg_pin``.
+   * - ``-level_shifter``
+     - dict with ``type``, ``data``, ``input_voltage_range``, ``output_voltage_range``, ``source`` and optionally ``main_rail``
+     - empty
+     - The level-shifter data. ``type`` is ``LH``, ``HL`` or ``HL_LH`` and is written as ``level_shifter_type``. ``data`` is the input written with ``level_shifter_data_pin`` and with ``input_signal_level``, the ``VOLTAGE_NAME`` of its related power pin. The two ranges are rising pairs of volts, written as given. ``source`` names the document the ranges come from and is not written. ``main_rail`` (default ``VPWR``) is a ``primary_power`` pin, written with ``std_cell_main_rail``. The output's ``power_down_function`` then also holds the data pin's power pin.
    * - ``-functions``
      - pairs of output and Liberty function
      - empty
@@ -434,16 +446,34 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - ``enable_state`` is another value.
    * - ``define_cell NAME: -drive_kohm must be a positive number``
      - ``-drive_kohm`` is not a number above 0.
-   * - ``define_cell NAME: -netlist is spice or a readable SPICE file, not 'VALUE'``
-     - ``-netlist`` is neither ``spice`` nor a readable file.
+   * - ``define_cell NAME: -netlist is spice, cdl or a readable SPICE file, not 'VALUE'``
+     - ``-netlist`` is neither ``spice``, ``cdl`` nor a readable file.
+   * - ``define_cell NAME: -rail_map takes pairs of pg_pin and rail``
+     - ``-rail_map`` holds an odd number of words.
+   * - ``define_cell NAME: -rail_map names PIN, which is no pg_pin of the cell``
+     - A ``-rail_map`` pair names a pin outside ``-pg_pins``.
+   * - ``define_cell NAME: -level_shifter needs KEY``
+     - A key of ``-level_shifter`` is missing.
+   * - ``define_cell NAME: level_shifter type is LH, HL or HL_LH``
+     - ``type`` is another word.
+   * - ``define_cell NAME: level_shifter data pin PIN is no input``
+     - ``data`` is an output or unknown.
+   * - ``define_cell NAME: KEY is a rising pair of positive volts, not 'VALUE'``
+     - A range is not two numbers, the first above 0 and below the second.
+   * - ``define_cell NAME: main rail PIN is no primary_power pg_pin``
+     - ``main_rail`` names another pin.
    * - ``PATH: no subcircuit NAME``
      - The netlist has no ``.subckt NAME``.
    * - ``PATH: subcircuit NAME has no .ends``
      - The subcircuit is not closed.
+   * - ``PATH:LINE: MESSAGE``
+     - A line of the kit CDL cannot be converted (see below).
    * - ``LEF: no MACRO NAME``
      - ``-area`` is not given and the kit LEF has no macro of the cell.
    * - ``LEF:LINE: MACRO NAME has no SIZE``
      - The macro has no ``SIZE`` statement.
+
+The kit CDL is converted line by line. Continuation lines are joined and comment lines are dropped. Each MOSFET line ``MNAME D G S B MODEL KEY=VALUE ...`` becomes the instance ``XMNAME D G S B sky130_fd_pr__MODEL ...`` of the model subcircuit. The parameters ``w``, ``l``, ``m``, ``mult``, ``nf``, ``sa``, ``sb``, ``sd``, ``ad``, ``as``, ``pd``, ``ps``, ``nrd`` and ``nrs`` keep their values, which are in microns as the models' scale expects, and ``topography``, ``area`` and ``perim`` are dropped. A line of any other element, a MOSFET line with fewer than six fields, a parameter that is not ``KEY=VALUE``, an unknown key, a value that is not a number (other than ``topography=normal``) and a missing ``.ends`` fail with the file, the line number and the line.
 
 define_arc
 ----------
@@ -729,9 +759,9 @@ check_paths
 
 ::
 
-    check_paths LIBRARY ?-paths LIST? ?-jobs N? ?-build FOLDER?
+    check_paths LIBRARY ?-paths LIST? ?-with LIST? ?-jobs N? ?-build FOLDER?
 
-Times every defined path with OpenSTA on the written library, checks its SDF and its table lookups, simulates it in ngspice from the transistor netlists of its cells and returns the number of points compared. The method and the bounds are given in *Project checks*. The cells of every path must be defined with ``define_cell`` and present in ``LIBRARY``, and the corner must be set. A fault in one path does not stop the others. Each point is printed as ``soloseed: path NAME slew S EDGE to EDGE: OpenSTA T, lookup T, ngspice T, error E%``, and every fault is printed to stderr as ``soloseed: paths: NAME: FAULT``.
+Times every defined path with OpenSTA on the written library and the libraries of ``-with``, checks its SDF and its table lookups, simulates it in ngspice from the transistor netlists of its cells and returns the number of points compared. The method and the bounds are given in *Project checks*. The cells of every path must be defined with ``define_cell`` and present in ``LIBRARY``, and the corner must be set. A fault in one path does not stop the others. Each point is printed as ``soloseed: path NAME slew S EDGE to EDGE: OpenSTA T, lookup T, ngspice T, error E%``, and every fault is printed to stderr as ``soloseed: paths: NAME: FAULT``.
 
 .. list-table::
    :header-rows: 1
@@ -745,6 +775,10 @@ Times every defined path with OpenSTA on the written library, checks its SDF and
      - list of defined paths
      - every defined path
      - The paths to check.
+   * - ``-with``
+     - list of Liberty files
+     - empty
+     - Libraries read before ``LIBRARY``, for cells of the paths that ``LIBRARY`` does not hold. OpenSTA times a cell held by several libraries from the last one read, so ``LIBRARY`` is read last and the lookup takes each cell from the last library that holds it too.
    * - ``-jobs``
      - positive integer
      - ``1``
@@ -772,6 +806,36 @@ Times every defined path with OpenSTA on the written library, checks its SDF and
      - OpenSTA reports no path for that edge.
    * - ``slew S, input EDGE: the path end both rises and falls, and only unate paths are compared``
      - The path is not unate.
+
+check_ranges
+------------
+
+::
+
+    check_ranges LIBRARY ?-jobs N? ?-build FOLDER?
+
+Simulates every level shifter of a written library at both ends of its ``input_voltage_range`` and returns the number of level shifters. A cell is a level shifter when it holds ``is_level_shifter : true``. It must hold one ``input_voltage_range`` and one ``output_voltage_range``, each a rising pair, and one input with ``level_shifter_data_pin : true`` and an ``input_signal_level`` that equals the ``voltage_name`` of that pin's related power pin in the cell definition. The corner's own input and main rails must lie within the declared ranges. The cells must be defined with ``define_cell`` and ``define_arc``, and the corner must be set.
+
+At each end, the corner rail that the rail map wires to the data pin's power pin is set to the end's voltage, and the arc from the data pin is simulated at its first grid point with the deck of ``run_char``. Both output edges must start within 10% of the output swing of one rail and end within 10% of the other, in the direction that the arc's sense gives, with a delay above zero. Where an end equals the corner's own input rail, the two delays must equal the written ``cell_rise`` and ``cell_fall`` at the first grid point within 0.1 ps, because that deck is the one that wrote them. Each delay is printed as ``soloseed: CELL with its input rail at V V (END end): output EDGE, delay D ps``, and every fault is printed to stderr as ``soloseed: ranges: FAULT``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_ranges: N fault(s) in LIBRARY``
+     - A rail lies outside a declared range, an output does not switch, a delay is not above zero, a session fails, or a delay at the corner's own rail differs from the table.
+   * - ``check_ranges: LIBRARY holds no level shifter``
+     - No cell of the library is a level shifter.
+   * - ``PATH: level shifter CELL has N KEY attributes``
+     - A range is missing or given twice.
+   * - ``PATH:LINE: KEY of CELL is not a rising pair``
+     - A range is not two rising numbers.
+   * - ``PATH: level shifter CELL needs one level_shifter_data_pin with an input_signal_level``
+     - The data pin is missing, doubled or has no level.
+   * - ``CELL: the library gives PIN the input_signal_level LEVEL, the definition NAME``
+     - The written level differs from the cell definition.
 
 check_refined
 -------------

@@ -3,3 +3,4 @@ read_liberty_header sky130_fd_sc_hd__tt_025C_1v80.lib
 read_limits [file join $root signoff soloseed.limits.toml]
 source [file join $root flows refinement.tcl]
 check_offset [file join $root build signoff soloseed report.json]
+check_offset [file join $root build signoff dualrail report.json]

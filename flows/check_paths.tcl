@@ -4,6 +4,7 @@ set paths_setup [file join $root flows paths $corner.tcl]
 if {![file exists $paths_setup]} {
     error "no timed paths for corner $corner ($paths_setup)"
 }
+set path_libraries {}
 source $paths_setup
 
-check_paths $library -jobs $jobs -build [file join $root build]
+check_paths $library -with $path_libraries -jobs $jobs -build [file join $root build]

@@ -169,4 +169,104 @@ test arc-rejected-unkept {a rejected arc is not kept} -setup {
     soloseed::cell_get options_iso arcs
 } -cleanup restore_cells -result {}
 
+# rail maps and level-shifter data
+proc define_options_shifter {args} {
+    soloseed::define_cell options_iso -netlist [case options_iso.spice] -area 6.25 \
+        -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell} {VNB pwell}} \
+        -pins {{A input VPB VGND} {SLEEP input VPWR VGND} {X output VPWR VGND}} \
+        -functions {X "(A) | (SLEEP)"} {*}$args
+}
+
+set shifter {type LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1} source "a test"}
+
+test rail-map-default {each pg_pin is wired to the rail of its voltage_name} -setup save_cells -body {
+    define_options_iso
+    soloseed::cell_get options_iso rail_map
+} -cleanup restore_cells -result {VPWR VPWR VGND VGND VPB VPB VNB VNB}
+
+test rail-map-given {a given entry replaces the default one} -setup save_cells -body {
+    define_options_iso -rail_map {VPWR VPB VPB VPWR}
+    soloseed::cell_get options_iso rail_map
+} -cleanup restore_cells -result {VPWR VPB VGND VGND VPB VPWR VNB VNB}
+
+test rail-map-volts {the map sets the volts of each pg_pin at the corner} -setup {
+    save_cells
+    set saved_corner $::soloseed::corner
+    soloseed::set_corner options -process tt -temp 25 -rails {VPWR 1.8 VGND 0 VPB 1.7 VNB 0}
+} -body {
+    define_options_iso -rail_map {VPWR VPB VPB VPWR}
+    list [soloseed::rail_map options_iso] [soloseed::pin_swing options_iso A]
+} -cleanup {
+    restore_cells
+    set ::soloseed::corner $saved_corner
+} -result {{VPWR 1.7 VGND 0 VPB 1.8 VNB 0} {0 1.7}}
+
+test rail-map-unknown {a rail map entry for no pg_pin fails} -setup save_cells -body {
+    define_options_iso -rail_map {KAPWR VPWR}
+} -cleanup restore_cells -returnCodes error \
+    -result {define_cell options_iso: -rail_map names KAPWR, which is no pg_pin of the cell}
+
+test rail-map-odd {an odd rail map fails} -setup save_cells -body {
+    define_options_iso -rail_map {VPWR}
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: -rail_map takes pairs of pg_pin and rail}
+
+test shifter-good {level-shifter data are kept with VPWR as the main rail} -setup save_cells -body {
+    define_options_shifter -level_shifter $shifter
+    list [dict get [soloseed::cell_get options_iso level_shifter] main_rail] \
+        [dict get [soloseed::cell_get options_iso level_shifter] input_voltage_range]
+} -cleanup restore_cells -result {VPWR {1.2 2.1}}
+
+test shifter-missing {level-shifter data without a source fail} -setup save_cells -body {
+    define_options_shifter -level_shifter [dict remove $shifter source]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: -level_shifter needs source}
+
+test shifter-type {an unknown level_shifter_type fails} -setup save_cells -body {
+    define_options_shifter -level_shifter [dict replace $shifter type LL]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: level_shifter type is LH, HL or HL_LH}
+
+test shifter-data-output {an output as the data pin fails} -setup save_cells -body {
+    define_options_shifter -level_shifter [dict replace $shifter data X]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: level_shifter data pin X is no input}
+
+test shifter-range-falling {a range whose ends are equal or falling fails} -setup save_cells -body {
+    list [catch {define_options_shifter -level_shifter [dict replace $shifter input_voltage_range {1.2 1.2}]}] \
+        [catch {define_options_shifter -level_shifter [dict replace $shifter output_voltage_range {2.1 1.2}]}] \
+        [catch {define_options_shifter -level_shifter [dict replace $shifter input_voltage_range {1.2 high}]}]
+} -cleanup restore_cells -result {1 1 1}
+
+test shifter-main-rail {a main rail that is no primary_power pg_pin fails} -setup save_cells -body {
+    define_options_shifter -level_shifter [dict replace $shifter main_rail VPB]
+} -cleanup restore_cells -returnCodes error \
+    -result {define_cell options_iso: main rail VPB is no primary_power pg_pin}
+
+test shifter-liberty {the writer gives the level-shifter attributes and the input rail in power_down_function} -setup {
+    save_cells
+    set saved_results $::soloseed::results
+} -body {
+    define_options_shifter -level_shifter $shifter
+    dict set ::soloseed::results options options_iso [dict create arcs {} capacitance {}]
+    set text [soloseed::writer::cell_text options options_iso]
+    lmap pattern {
+        {is_level_shifter : true;} {level_shifter_type : LH;} {input_voltage_range (1.2000000, 2.1000000);}
+        {output_voltage_range (1.2000000, 2.1000000);} {std_cell_main_rail : true;} {level_shifter_data_pin : true;}
+        {input_signal_level : "VPB";} {power_down_function : "(!VPB+!VPWR+VGND)";}
+    } {expr {[string first $pattern $text] >= 0}}
+} -cleanup {
+    restore_cells
+    set ::soloseed::results $saved_results
+} -result {1 1 1 1 1 1 1 1}
+
+test shifter-main-rail-once {std_cell_main_rail stands on VPWR alone} -setup {
+    save_cells
+    set saved_results $::soloseed::results
+} -body {
+    define_options_shifter -level_shifter $shifter
+    dict set ::soloseed::results options options_iso [dict create arcs {} capacitance {}]
+    set text [soloseed::writer::cell_text options options_iso]
+    list [regexp -all {std_cell_main_rail} $text] [regexp {pg_pin \("VPWR"\) \{[^\}]*std_cell_main_rail} $text]
+} -cleanup {
+    restore_cells
+    set ::soloseed::results $saved_results
+} -result {1 1}
+
 cleanupTests

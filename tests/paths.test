@@ -156,6 +156,43 @@ test sta-chain {OpenSTA times the chain as the lookup does, and its SDF reads ba
     list [dict size $sta] [near [dict get $sta {0.4 rise} arrival] [hand_chain 0.4 0.05] 1e-5]
 } -result {4 1}
 
+# two libraries holding one cell: inv_t loads n1 twice as much in the second
+proc heavier_library {} {
+    set text [soloseed::read_text [case paths_small.lib]]
+    set text [string map {"rise_capacitance : 0.003;" "rise_capacitance : 0.006;"} $text]
+    set path [file join $::build paths_heavier.lib]
+    soloseed::write_text $path [string map {paths_small paths_heavier} $text]
+    return $path
+}
+
+test libraries-last {a cell held by two libraries is taken from the last, in both orders} -body {
+    set heavier [heavier_library]
+    list [dict get [soloseed::paths::read_libraries [list [case paths_small.lib] $heavier]] cells inv_t pins A rise_capacitance] \
+        [dict get [soloseed::paths::read_libraries [list $heavier [case paths_small.lib]]] cells inv_t pins A rise_capacitance]
+} -result {0.006 0.003}
+
+test libraries-template {a template whose variables differ between libraries fails} -body {
+    set text [soloseed::read_text [case paths_small.lib]]
+    set swapped [file join $build paths_swapped.lib]
+    soloseed::write_text $swapped [string map {"variable_1 : input_net_transition;" "variable_1 : total_output_net_capacitance;"
+        "variable_2 : total_output_net_capacitance;" "variable_2 : input_net_transition;"} $text]
+    soloseed::paths::read_libraries [list [case paths_small.lib] $swapped]
+} -returnCodes error -match glob -result {template del_1_3_3 has variables *}
+
+test libraries-opensta {OpenSTA times a cell held by two libraries from the last one read, as the lookup does} -body {
+    setup_corner {VPWR 1.8 VGND 0}
+    set heavier [heavier_library]
+    set path [chain_path 0.05]
+    set arrivals {}
+    foreach libraries [list [list [case paths_small.lib] $heavier] [list $heavier [case paths_small.lib]]] {
+        set values [soloseed::paths::sta_values $libraries [dict merge $path {case {} slews 0.4}] $build]
+        set sta [soloseed::paths::arrivals [soloseed::paths::run_sta [file join $root sta path.tcl] $build two $values] STA 0.4]
+        soloseed::paths::check_lookup [soloseed::paths::read_libraries $libraries] $path $sta
+        lappend arrivals [dict get $sta {0.4 rise} arrival]
+    }
+    expr {[lindex $arrivals 0] > [lindex $arrivals 1]}
+} -result 1
+
 test sta-missing-library {OpenSTA on a library that does not exist fails} -body {
     set values [soloseed::paths::sta_values [case no_such.lib] [dict merge [chain_path 0.05] {case {} slews 0.4}] $build]
     catch {soloseed::paths::arrivals [soloseed::paths::run_sta [file join $root sta path.tcl] $build missing $values] STA 0.4}

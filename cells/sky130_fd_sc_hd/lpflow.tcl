@@ -14,3 +14,24 @@ define_cell sky130_fd_sc_hd__lpflow_clkbufkapwr_2 \
     -functions {X "(A)"} \
     -always_on true
 define_arc sky130_fd_sc_hd__lpflow_clkbufkapwr_2 -from A -to X -sense positive_unate
+
+# level shifter from LOWLVPWR up to VPWR, simulated from the kit CDL, because the kit SPICE has
+# no path from X to VGND and never pulls X low
+define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 -netlist cdl \
+    -pg_pins {{LOWLVPWR primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -rail_map {LOWLVPWR LOWLVPWR VPWR VPWR VGND VGND VPB VPB VNB VNB} \
+    -pins {{A input LOWLVPWR VGND} {X output VPWR VGND}} \
+    -functions {X "(A)"} \
+    -level_shifter {type LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
+        source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
+define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 -from A -to X -sense positive_unate
+
+# level shifter from VPWRIN to VPWR, up or down, with its well tap
+define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 \
+    -pg_pins {{VPWRIN primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell}} \
+    -rail_map {VPWRIN VPWRIN VPWR VPWR VGND VGND VPB VPB} \
+    -pins {{A input VPWRIN VGND} {X output VPWR VGND}} \
+    -functions {X "(A)"} \
+    -level_shifter {type HL_LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
+        source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
+define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 -from A -to X -sense positive_unate

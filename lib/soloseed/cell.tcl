@@ -8,15 +8,16 @@ proc ::soloseed::define_cell {name args} {
     variable cell_order
     set options [parse_options define_cell {
         -netlist spice -pg_pins {} -pins {} -functions {} -isolation {} -always_on false
-        -drive_kohm 15 -kit_cell {} -area {}
+        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {}
     } $args {-pg_pins -pins}]
 
     set netlist [dict get $options -netlist]
     switch -- $netlist {
         spice { set subckt [read_subckt [kit_get spice] $name] }
+        cdl { set subckt [read_cdl_subckt [kit_get cdl] $name] }
         default {
             if {![file readable $netlist]} {
-                fail "define_cell $name: -netlist is spice or a readable SPICE file, not '$netlist'"
+                fail "define_cell $name: -netlist is spice, cdl or a readable SPICE file, not '$netlist'"
             }
             set subckt [read_subckt $netlist $name]
         }
@@ -99,6 +100,9 @@ proc ::soloseed::define_cell {name args} {
         }
     }
 
+    set rail_map [cell_rail_map $name $pg_pins [dict get $options -rail_map]]
+    set level_shifter [cell_level_shifter $name $pg_pins $pins [dict get $options -level_shifter]]
+
     set area [dict get $options -area]
     if {$area eq ""} {
         set area [lef_area [kit_get lef] $name]
@@ -115,9 +119,61 @@ proc ::soloseed::define_cell {name args} {
         lappend cell_order $name
     }
     dict set cells $name [dict create name $name subckt $subckt pg_pins $pg_pins pins $pins \
-        functions $functions isolation $isolation always_on [string is true [dict get $options -always_on]] \
+        functions $functions isolation $isolation level_shifter $level_shifter rail_map $rail_map always_on [string is true [dict get $options -always_on]] \
         area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {}]
     return $name
+}
+
+# the corner rail wired to each pg_pin, by default the rail of its own voltage_name
+proc ::soloseed::cell_rail_map {name pg_pins given} {
+    if {[llength $given] % 2} {
+        fail "define_cell $name: -rail_map takes pairs of pg_pin and rail"
+    }
+    set map {}
+    dict for {pin facts} $pg_pins {
+        dict set map $pin [dict get $facts voltage_name]
+    }
+    foreach {pin rail} $given {
+        if {![dict exists $pg_pins $pin]} {
+            fail "define_cell $name: -rail_map names $pin, which is no pg_pin of the cell"
+        }
+        dict set map $pin $rail
+    }
+    return $map
+}
+
+proc ::soloseed::cell_level_shifter {name pg_pins pins given} {
+    if {$given eq ""} {
+        return {}
+    }
+    foreach key {type data input_voltage_range output_voltage_range source} {
+        if {![dict exists $given $key]} {
+            fail "define_cell $name: -level_shifter needs $key"
+        }
+    }
+    if {[dict get $given type] ni {LH HL HL_LH}} {
+        fail "define_cell $name: level_shifter type is LH, HL or HL_LH"
+    }
+    set data [dict get $given data]
+    if {![dict exists $pins $data] || [dict get $pins $data direction] ne "input"} {
+        fail "define_cell $name: level_shifter data pin $data is no input"
+    }
+    foreach key {input_voltage_range output_voltage_range} {
+        set range [dict get $given $key]
+        if {[llength $range] != 2 || ![is_number [lindex $range 0]] || ![is_number [lindex $range 1]]
+                || [lindex $range 0] <= 0 || [lindex $range 0] >= [lindex $range 1]} {
+            fail "define_cell $name: $key is a rising pair of positive volts, not '$range'"
+        }
+    }
+    set main [expr {[dict exists $given main_rail] ? [dict get $given main_rail] : "VPWR"}]
+    if {![dict exists $pg_pins $main] || [dict get $pg_pins $main type] ne "primary_power"} {
+        fail "define_cell $name: main rail $main is no primary_power pg_pin"
+    }
+    if {[string trim [dict get $given source]] eq ""} {
+        fail "define_cell $name: level_shifter source is empty"
+    }
+    dict set given main_rail $main
+    return $given
 }
 
 proc ::soloseed::cell_get {cell args} {

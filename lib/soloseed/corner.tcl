@@ -45,12 +45,11 @@ proc ::soloseed::corner_get {key} {
 proc ::soloseed::rail_map {cell} {
     set rails [corner_get rails]
     set map {}
-    dict for {pin facts} [cell_get $cell pg_pins] {
-        set voltage_name [dict get $facts voltage_name]
-        if {![dict exists $rails $voltage_name]} {
-            fail "$cell: rail $voltage_name of pg_pin $pin is not set at corner [corner_get name]"
+    dict for {pin rail} [cell_get $cell rail_map] {
+        if {![dict exists $rails $rail]} {
+            fail "$cell: rail $rail of pg_pin $pin is not set at corner [corner_get name]"
         }
-        dict set map $pin [dict get $rails $voltage_name]
+        dict set map $pin [dict get $rails $rail]
     }
     return $map
 }

@@ -411,6 +411,15 @@ proc ::soloseed::liberty::timing_arcs {pin_group path} {
     return $arcs
 }
 
+proc ::soloseed::liberty::library_body {path} {
+    set top [parse_text [::soloseed::read_text $path] $path]
+    set library [lindex [find $top group library] 0]
+    if {$library eq ""} {
+        ::soloseed::fail "$path: no library group"
+    }
+    dict get $library body
+}
+
 # pins with their capacitances and timing arcs, and the table templates, of a whole library
 proc ::soloseed::liberty::read_library {path} {
     set top [parse_text [::soloseed::read_text $path] $path]

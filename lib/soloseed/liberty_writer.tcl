@@ -38,9 +38,21 @@ proc ::soloseed::writer::table {indent figure arc_result} {
     join $lines \n
 }
 
+# a level shifter's output is also down without its input rail
 proc ::soloseed::writer::power_down {cell pin} {
-    set facts [dict get [::soloseed::cell_get $cell pins] $pin]
-    return "(!([dict get $facts power])+[dict get $facts ground])"
+    set pins [::soloseed::cell_get $cell pins]
+    set power [dict get $pins $pin power]
+    set ground [dict get $pins $pin ground]
+    set shifter [::soloseed::cell_get $cell level_shifter]
+    if {$shifter eq ""} {
+        return "(!$power+$ground)"
+    }
+    set input_rail [dict get $pins [dict get $shifter data] power]
+    return "(!$input_rail+!$power+$ground)"
+}
+
+proc ::soloseed::writer::range {values} {
+    join [lmap value $values {number $value}] ", "
 }
 
 proc ::soloseed::writer::cell_text {corner cell} {
@@ -55,10 +67,20 @@ proc ::soloseed::writer::cell_text {corner cell} {
     if {$isolation ne ""} {
         lappend lines "        is_isolation_cell : true;"
     }
-    dict for {pin facts} [::soloseed::cell_get $cell pg_pins] {
+    set shifter [::soloseed::cell_get $cell level_shifter]
+    if {$shifter ne ""} {
+        lappend lines "        is_level_shifter : true;" "        level_shifter_type : [dict get $shifter type];" \
+            "        input_voltage_range ([range [dict get $shifter input_voltage_range]]);" \
+            "        output_voltage_range ([range [dict get $shifter output_voltage_range]]);"
+    }
+    set pg_pins [::soloseed::cell_get $cell pg_pins]
+    dict for {pin facts} $pg_pins {
         set type [dict get $facts type]
         lappend lines "        pg_pin (\"$pin\") \{" "            pg_type : $type;" \
             "            voltage_name : \"[dict get $facts voltage_name]\";"
+        if {$shifter ne "" && [dict get $shifter main_rail] eq $pin} {
+            lappend lines "            std_cell_main_rail : true;"
+        }
         if {[dict get $facts bias] ne ""} {
             lappend lines "            related_bias_pin : \"[dict get $facts bias]\";"
         }
@@ -95,6 +117,10 @@ proc ::soloseed::writer::cell_text {corner cell} {
         }
         if {$isolation ne "" && [dict get $isolation data] eq $pin} {
             lappend lines "            isolation_cell_data_pin : true;"
+        }
+        if {$shifter ne "" && [dict get $shifter data] eq $pin} {
+            lappend lines "            level_shifter_data_pin : true;" \
+                "            input_signal_level : \"[dict get $pg_pins [dict get $facts power] voltage_name]\";"
         }
         lappend lines "        \}"
     }

@@ -332,6 +332,30 @@ proc ::soloseed::paths::annotation {text} {
     return $cell_arcs
 }
 
+# cells and templates of several libraries, a cell taken from the last that holds it, because
+# OpenSTA times a cell from the last library read that holds it
+proc ::soloseed::paths::read_libraries {libraries} {
+    set merged {}
+    foreach library $libraries {
+        set written [::soloseed::liberty::read_library $library]
+        if {$merged eq ""} {
+            set merged $written
+            continue
+        }
+        dict for {template variables} [dict get $written templates] {
+            if {[dict exists $merged templates $template] && [dict get $merged templates $template] ne $variables} {
+                ::soloseed::fail "template $template has variables [dict get $merged templates $template] in [dict get $merged path] and $variables in $library"
+            }
+            dict set merged templates $template $variables
+        }
+        dict for {cell facts} [dict get $written cells] {
+            dict set merged cells $cell $facts
+        }
+        dict set merged path "[dict get $merged path] $library"
+    }
+    return $merged
+}
+
 proc ::soloseed::paths::written_cell {written cell} {
     if {![dict exists $written cells $cell]} {
         ::soloseed::fail "cell $cell is not in the written library [dict get $written path]"
@@ -517,17 +541,17 @@ proc ::soloseed::paths::check_lookup {written path sta} {
     return $results
 }
 
-proc ::soloseed::paths::sta_values {library path folder} {
+proc ::soloseed::paths::sta_values {libraries path folder} {
     set netlist [dict get $path netlist]
-    dict create liberty [file normalize $library] netlist [file normalize [dict get $netlist path]] \
+    dict create liberty [lmap library $libraries {file normalize $library}] netlist [file normalize [dict get $netlist path]] \
         top [dict get $netlist module] from [dict get $path from] to [dict get $path to] \
         load [dict get $path load] case [dict get $path case] slews [dict get $path slews] \
         sdf_folder [file normalize $folder]
 }
 
 # OpenSTA, SDF and the lookup of one path, and its ngspice deck
-proc ::soloseed::paths::prepare_path {written library path folder} {
-    set values [sta_values $library $path [file join $folder sta]]
+proc ::soloseed::paths::prepare_path {written libraries path folder} {
+    set values [sta_values $libraries $path [file join $folder sta]]
     set text [run_sta [file join $::soloseed::root sta path.tcl] [file join $folder sta] path $values]
     set sta [arrivals $text STA [dict get $path slews]]
     check_sdf $values [file join $folder sta] $sta [dict get $path slews]
@@ -578,7 +602,7 @@ proc ::soloseed::paths::write_rows {path rows} {
 proc ::soloseed::check_paths {library args} {
     variable paths::path_order
     variable paths::bound_pct
-    set options [parse_options check_paths {-paths {} -jobs 1 -build build} $args]
+    set options [parse_options check_paths {-paths {} -with {} -jobs 1 -build build} $args]
     set names [dict get $options -paths]
     if {$names eq ""} {
         set names $path_order
@@ -586,7 +610,8 @@ proc ::soloseed::check_paths {library args} {
     if {[llength $names] == 0} {
         fail "check_paths: no path is defined"
     }
-    set written [liberty::read_library $library]
+    set libraries [concat [dict get $options -with] [list $library]]
+    set written [paths::read_libraries $libraries]
     set base [file join [dict get $options -build] paths [corner_get name]]
     set faults {}
     set jobs {}
@@ -594,7 +619,7 @@ proc ::soloseed::check_paths {library args} {
     foreach name $names {
         set path [paths::get $name]
         set folder [file normalize [file join $base $name]]
-        if {[catch {paths::prepare_path $written $library $path $folder} points details]} {
+        if {[catch {paths::prepare_path $written $libraries $path $folder} points details]} {
             if {[dict get $details -errorcode] ne "SOLOSEED"} {
                 return -options $details $points
             }

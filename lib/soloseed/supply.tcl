@@ -60,13 +60,8 @@ proc ::soloseed::supply::cell_facts {cell_group} {
 }
 
 proc ::soloseed::supply::library_cells {path} {
-    set top [::soloseed::liberty::parse_text [::soloseed::read_text $path] $path]
-    set library [lindex [::soloseed::liberty::find $top group library] 0]
-    if {$library eq ""} {
-        ::soloseed::fail "$path: no library group"
-    }
     set cells {}
-    foreach group [::soloseed::liberty::find [dict get $library body] group cell] {
+    foreach group [::soloseed::liberty::find [::soloseed::liberty::library_body $path] group cell] {
         dict set cells [lindex [dict get $group args] 0] [cell_facts $group]
     }
     return $cells

@@ -1,0 +1,2 @@
+set corner tt_025C_1v80_lv1v20
+source [file join $root flows library.tcl]
