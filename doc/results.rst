@@ -297,3 +297,138 @@ The transitions of the last two arcs differed by 0.03 ps or less. The pin capaci
 
 Each capacitance pair gives the written value first and the simulated one second. Yosys mapped the mapping design in about 1 s. ``stat -liberty`` counted lpflow_clkbufkapwr_2 with 5.005 and lpflow_inputiso1p_1 with 6.256, their written areas, and the inferred latch went to the kit's sky130_fd_sc_hd__dlxtp_1, because the written library holds no latch cell yet.
 
+
+Level shifters
+--------------
+
+The figures of this section come from one run of ``.ci/run`` on commit ea0a323, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``). The whole ``make check`` took 438 s, with both libraries built from an empty cache (87.5 s for tt_025C_1v80 with four cells, 37.5 s for tt_025C_1v80_lv1v20) and both sign-off runs, the fault included.
+
+Neither level shifter needed a refinement pass at either corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 12 12 20
+
+   * - Cell, arc A to X
+     - Corner
+     - Grid
+     - Points
+     - Worst steering error, share of target
+   * - lpflow_lsbuf_lh_isowell_4
+     - tt_025C_1v80
+     - 7 by 7
+     - 361
+     - 0.386 (cell_fall)
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - tt_025C_1v80
+     - 7 by 7
+     - 361
+     - 0.370 (cell_rise)
+   * - lpflow_lsbuf_lh_isowell_4
+     - tt_025C_1v80_lv1v20
+     - 7 by 7
+     - 361
+     - 0.320 (cell_fall)
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - tt_025C_1v80_lv1v20
+     - 7 by 7
+     - 361
+     - 0.195 (cell_rise)
+
+``signoff run signoff/soloseed.toml`` said SIGNOFF OPEN. Logic (4 of 4), arcs (45 of 45) and reference passed, and liberty passed 16 of 18 items, the two that failed being lpflow_isobufsrc_8 and lpflow_inputisolatch_1, which stand on ``signoff/pending`` as not built. The kit median with the four cells written was 15.7%. ``signoff run signoff/dualrail.toml`` said SIGNOFF PASS, with liberty (10 of 10), logic (2 of 2), arcs (18 of 18) and the fault. The worst grid-point offset of the dual-rail report was 0.0299 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition, 274.43 ps in the table and 274.84 ps in the sign-off's ngspice).
+
+The fault ``lvpwr_vpwr_swap`` was caught on the delay item named in its entry. The patched build wrote the library with both cells, and its cell_rise of lpflow_lsbuf_lh_isowell_4 at slew 282.3 ps and load 0.5 fF read 498.2 ps, where the clean library holds 306.4 ps and the sign-off's ngspice gave 306.4 ps, an increase of 191.8 ps (62.6%) against an allowed 15.3 ps.
+
+``check_ranges`` gave the delays below (ps) at the first grid point (slew 10 ps, load 0.5 fF), with the input rail at each end of the declared range and every other rail at 1.8 V. The two corners differ only in the input rail, which the check sets itself, so both gave the same figures. The low end at tt_025C_1v80_lv1v20 equals the written table's first point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Cell
+     - Rise at 1.2 V
+     - Fall at 1.2 V
+     - Rise at 2.1 V
+     - Fall at 2.1 V
+   * - lpflow_lsbuf_lh_isowell_4
+     - 152.87
+     - 316.41
+     - 143.94
+     - 140.86
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - 129.94
+     - 297.73
+     - 122.92
+     - 87.30
+
+The timed paths of the dual-rail corner start at the 1.2 V input rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 14 16 16 16 12
+
+   * - Path
+     - Slew (ps)
+     - Input edge
+     - OpenSTA
+     - Lookup
+     - ngspice
+     - Error
+   * - shift_lh
+     - 40
+     - rise
+     - 270.1
+     - 270.1
+     - 270.1
+     - -0.01%
+   * - shift_lh
+     - 40
+     - fall
+     - 520.0
+     - 520.0
+     - 517.6
+     - +0.47%
+   * - shift_lh
+     - 500
+     - rise
+     - 525.9
+     - 525.9
+     - 525.3
+     - +0.11%
+   * - shift_lh
+     - 500
+     - fall
+     - 788.0
+     - 788.0
+     - 786.2
+     - +0.23%
+   * - shift_hl_lh
+     - 40
+     - rise
+     - 238.6
+     - 238.6
+     - 241.3
+     - -1.11%
+   * - shift_hl_lh
+     - 40
+     - fall
+     - 401.1
+     - 401.1
+     - 399.6
+     - +0.36%
+   * - shift_hl_lh
+     - 500
+     - rise
+     - 464.4
+     - 464.4
+     - 466.9
+     - -0.54%
+   * - shift_hl_lh
+     - 500
+     - fall
+     - 685.5
+     - 685.5
+     - 684.0
+     - +0.22%
+
+Yosys mapped the mapping design with the dual-rail library, and ``stat -liberty`` counted both level shifters with their written areas (40.038 and 35.034). The input capacitance of A, measured at its own rail, was 5.406 fF (lpflow_lsbuf_lh_isowell_4) and 5.409 fF (lpflow_lsbuf_lh_hl_isowell_tap_1) at 1.2 V, and 5.621 and 5.620 fF at 1.8 V.
