@@ -3,13 +3,17 @@ CORNERS = tt_025C_1v80 tt_025C_1v80_lv1v20
 SOLOSEED = ./bin/soloseed
 CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_mapping
 
-.PHONY: setup lib test check
+.PHONY: setup lib test check liberty
 
 setup:
 	scripts/setup
 
 lib: setup
 	for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done
+
+# the released library under liberty/ is this build's, copied
+liberty: lib
+	cp build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80.lib liberty/
 
 test: setup
 	tclsh tests/all.tcl
@@ -18,13 +22,14 @@ test: setup
 check: test
 	$(SOLOSEED) flows/check_pending.tcl
 	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
-		build/capacitance build/paths build/mapping build/ranges
+		build/capacitance build/paths build/mapping build/ranges build/sweep
 	for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done
 	for corner in $(CORNERS); do \
 		for check in $(CHECKS); do \
 			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) || exit 1; \
 		done; \
 	done
+	$(SOLOSEED) flows/check_constraints.tcl -D corner=tt_025C_1v80 -D jobs=$(JOBS)
 	signoff run signoff/soloseed.toml
 	signoff run signoff/dualrail.toml
 	$(SOLOSEED) flows/check_offset.tcl

@@ -16,6 +16,9 @@ The sign-off re-simulates each written table at a grid point and at a point betw
    * - Level-shifter input range
      - flows/check_ranges.tcl
      - both output edges between the rails within 10% of the swing at each end of the range, and the table's delays within 0.1 ps at the corner's own rail
+   * - Latch setup and hold
+     - flows/check_constraints.tcl
+     - the bisected value within two sweep steps of the swept edge, each step no larger than the bisection's resolution
    * - Written grid values
      - flows/check_refined.tcl
      - the larger of 5% and 2 ps, from the sign-off's limits file
@@ -56,6 +59,10 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - clkbufkapwr_2, inputiso1p_1 (A to X), inputiso1p_1 (SLEEP to X), clkbufkapwr_2, inputiso1p_1 (A to X), clkbufkapwr_2, with three side loads on inner nets
      - four
      - 0.04 and 0.5 ns, 5 fF
+   * - latch
+     - lpflow_isobufsrc_8 (A to X), lpflow_inputisolatch_1 (D to Q, transparent), clkbufkapwr_2
+     - two
+     - 0.04 and 0.5 ns, 5 fF
    * - shift_lh (tt_025C_1v80_lv1v20)
      - lpflow_lsbuf_lh_isowell_4 from the 1.2 V input, inputiso1p_1 (A to X)
      - two
@@ -67,7 +74,7 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
 
 The paths of the dual-rail corner start in the 1.2 V domain of the level shifter's input rail. The 1.8 V cells behind the level shifter are taken from the tt_025C_1v80 library, whose rails they share at this corner, by ``check_paths -with``, and are simulated at the dual-rail corner's rails.
 
-The port ``sleep`` is held low in the short and the long path. It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
+The port ``sleep`` is held low in the short, long and latch paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
 
 OpenSTA runs ``sta/path.tcl`` on the written library and the netlist. It sets the load on the end port with ``set_load`` and the input transition with ``set_input_transition``, holds the other inputs with ``set_case_analysis``, and reports the arrival at the end port for each input edge with ``find_timing_paths``. The arcs from a held input are also disabled with ``set_disable_timing``. OpenSTA takes the worst slew at an output over all of its arcs, including the arc from a held pin, whose slew is zero and whose table is then extrapolated below its first index. In the long path this raised the slew at the output of lpflow_inputiso1p_1 from 19.08 ps to 19.36 ps, which is a property of the timer and not of the library.
 
@@ -90,10 +97,17 @@ Level-shifter input range
 
 ``check_ranges`` sets the level shifter's input rail to each end of its declared ``input_voltage_range`` in turn, keeps every other rail at the corner's value, and simulates the arc from the data pin at its first grid point with the characterisation deck. The output must leave one rail and reach the other within 10% of its swing, in the direction of the arc's sense, on both edges, and each delay must be above zero. The delays at each end are printed and written to ``build/ranges/CORNER/ranges.tsv``. At the dual-rail corner the low end of the range is the corner's own input rail, and the delays there are compared with the written table at its first grid point, which the same deck wrote. A swapped rise and fall or a wrong input rail shows there as a difference.
 
+Latch setup and hold
+--------------------
+
+``check_constraints`` simulates the written setup and hold of lpflow_inputisolatch_1 again at the first grid point (both slews 10 ps), for both data edges, with ``sweep_edge``. The sweep's decks and reduction are written apart from the bisection's and share only the definitions of *Characterisation method*, section Constraints. It steps the offset from the written value in steps of the bisection's resolution there, at least 2 ps each way, and finds the least offset from which every larger one passes. The two must agree within two steps. The pulse width has no such sweep, and the sign-off's rough check is the only second simulation of it.
+
 Written grid values
 -------------------
 
-One grid point of every written delay arc is simulated again with the path deck, as a path of one cell whose other inputs are held at the arc's ``-when`` states and whose output carries the index load. The point is taken at index values that refinement added to the kit's index where there are any, because the sign-off's grid point may miss them. The written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there must lie within the sign-off's bound of the new values. The path deck and its reduction are written apart from the characterisation deck, so a fault in either shows as a difference.
+One grid point of every written combinational arc is simulated again with the path deck, as a path of one cell whose other inputs are held at the arc's ``-when`` states and whose output carries the index load. The point is taken at index values that refinement added to the kit's index where there are any, because the sign-off's grid point may miss them. The written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there must lie within the sign-off's bound of the new values. The path deck and its reduction are written apart from the characterisation deck, so a fault in either shows as a difference. The path deck cannot store a value in a latch before its enable opens, so the ``rising_edge`` arc of lpflow_inputisolatch_1 is not simulated again here. The run prints a line for it, and the row ``plan:refined_clock_arcs`` stands on ``signoff/pending``. Its tables are simulated again only by the sign-off's arcs check, at one grid point and one point between grid points.
+
+For pin capacitance, an input whose first arc is a clock edge is simulated with the latch data held high, as in the clock arc's edge ``a``.
 
 Pin capacitance
 ---------------
@@ -124,4 +138,4 @@ The rising charge divided by the pin's own swing is compared with ``rise_capacit
 Mapping
 -------
 
-``check_mapping`` generates a design that instantiates every cell of the written library by name and holds the fixed glue of ``synth/glue.v``, which is an xor and one inferred level-sensitive latch. Yosys runs ``synth/mapping.ys`` on it. The written libraries hold no inverter, so ``abc -liberty`` cannot map with them alone, and the glue is mapped with the kit's library with every lpflow cell marked ``dont_use``. The latch is mapped by ``dfflibmap`` with the written library once it holds a latch cell. Until lpflow_inputisolatch_1 is written, the latch is mapped with the kit's library (to sky130_fd_sc_hd__dlxtp_1), the run says so in a line of its own, and the row ``plan:yosys_latch_dfflibmap`` stands on the pending list. ``stat -liberty`` on the written library must count every written cell with its written area, no internal cell may be left and no kit lpflow cell may be used.
+``check_mapping`` generates a design that instantiates every cell of the written library by name and holds the fixed glue of ``synth/glue.v``, which is an xor and one inferred level-sensitive latch. Yosys runs ``synth/mapping.ys`` on it. The written libraries hold no inverter, so ``abc -liberty`` cannot map with them alone, and the glue is mapped with the kit's library with every lpflow cell marked ``dont_use``. The latch is mapped by ``dfflibmap`` with the written library when it holds a latch cell, which the tt_025C_1v80 library does (lpflow_inputisolatch_1). The dual-rail library holds only the level shifters, so its latch is mapped with the kit's library (to sky130_fd_sc_hd__dlxtp_1), and the run says so in a line of its own. ``stat -liberty`` on the written library must count every written cell with its written area, no internal cell may be left and no kit lpflow cell may be used.

@@ -35,8 +35,8 @@ The table holds the failing cases found against the plan before design work, the
    * - 5
      - Bisection from a fixed bracket writes a bracket end where the kit's hold reaches -0.58 ns.
      - medium
-     - Not built yet. Both bracket ends must be simulated and straddle the answer.
-     - ``plan:latch_constraints``
+     - Both bracket ends are simulated first and must straddle the answer. The bracket is scaled from the data to output delay and both ramps, widened once, and otherwise the cell fails. A value within one resolution of a bracket end is never written.
+     - ``bisect-outside``, ``bisect-widened``, ``bisect-widened-low``, ``bisect-both-pass``, ``bisect-pinned-high`` and ``bisect-pinned-low`` in tests/bisection.test, which run the bisection block in ngspice on pass-fail functions.
    * - 6
      - ``abc -liberty`` fails on a written library that holds no inverter.
      - high
@@ -45,8 +45,8 @@ The table holds the failing cases found against the plan before design work, the
    * - 7
      - Setup judged on SLEEP_B to Q push-out converges on the bracket, and hold has no Q edge to measure.
      - high
-     - Not built yet. Setup is judged on the stored value and D to Q push-out, hold on the stored value and a glitch bound.
-     - ``plan:latch_constraints``
+     - Setup is judged on the stored value and on the push-out of the D to Q delay against an early D, hold on the stored value and a 10% glitch bound on Q, and the bracket is scaled from the D to Q delay.
+     - ``check_constraints`` (flows/check_constraints.tcl) in ``make check``, which compares one setup and one hold point, both data edges, with a separately written sweep, and ``sweep-reference-edges`` in tests/sweep.test against the figures measured before the design. The sign-off's arcs check on the latch.
    * - 8
      - ``m=4`` in a CDL netlist gives one mismatch draw for four devices, so sigma is twice too large.
      - medium
@@ -90,8 +90,8 @@ The table holds the failing cases found against the plan before design work, the
    * - 16
      - The sign-off requires each constraint to disturb the cell 30% short of it. Setup with D rising is pushed out 10% at 2 ps and still stores at -9 ps, and hold with D falling is negative, so such an item fails whatever the definition.
      - medium
-     - Not built yet. Definitions stay at push-out and glitch bounds, and an item that fails only because its value is near zero will stand as a 'tool:' row with a separately written offset sweep in its place.
-     - ``plan:latch_constraints``
+     - Definitions stay at push-out and glitch bounds. An item that fails only because its value is near zero may stand as a 'tool:' row, and the offset sweep of ``check_constraints`` stands in. The sign-off picked the grid point at a 500 ps enable slew and a 10 ps data slew, where no value is near zero, and every constraint item passed, so no such row stands now.
+     - ``tool-setup``, ``tool-delay``, ``tool-reason``, ``tool-whole-check`` and ``tool-setup-delay`` in tests/pending.test, and ``check_constraints`` in ``make check``.
 
 Building the timed paths, the SDF read-back and the second simulations of written values brought the cases below.
 
@@ -146,3 +146,30 @@ Building the level shifters and the dual-rail corner brought the cases below.
      - medium
      - Where an end of the range equals the corner's own input rail, the two delays must equal the written table's first grid point within 0.1 ps, because that deck wrote them.
      - ``table-swapped`` and ``table-limits`` in tests/ranges.test, and ``check_ranges`` at tt_025C_1v80_lv1v20 in ``make check``.
+
+Building the isolation buffer, the latch and its constraints brought the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 23
+     - OpenSTA ends a path at the data pin of a latch, also with the enable held high by ``set_case_analysis``, so the timed path through the transparent latch found no arrival at its end.
+     - medium
+     - ``define_path -transparent`` makes each latch enable a clock that is open from time 0 and gives the driven port an input delay on it. OpenSTA then starts the path at the latch with the data's arrival, and the arrival at the end less the input delay is compared. Disabling every arc from the enable instead left OpenSTA with zero slews and delays after the latch.
+     - The ``latch`` path of ``check_paths`` in ``make check``, whose table lookup agrees with OpenSTA.
+   * - 24
+     - The second simulation of pin capacitance holds every other input at the state of the pin's first arc, and the clock arc of the latch holds none, because its deck moves the data itself. The check stopped with a Tcl error on the missing state.
+     - low
+     - For a clock arc the latch data is held high, as in the arc's edge ``a``.
+     - ``check_capacitance`` in ``make check`` on the latch's enable.
+   * - 25
+     - A ``check_refined`` that passes over the latch's clock arc without a word would leave a written table unchecked by the project's own check.
+     - low
+     - The run prints a line for the arc, and the row ``plan:refined_clock_arcs`` stands on ``signoff/pending`` until the path deck can store a value first. The sign-off simulates the arc's tables.
+     - The pending list printed by ``make check``.

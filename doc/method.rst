@@ -134,7 +134,40 @@ A session that passes these rules is then reduced point by point with the settli
 Clamp check
 -----------
 
-An isolation cell gets one clamp point in the first pass, at the first slew and first load of the cell's first arc. It follows ``decks/clamp_point.sp`` with the same ramp and window as an arc point. The enable pin is held at ``enable_state``, every other input is held low and the data pin rises on edge ``a`` and falls on edge ``b``. The output must lie within 10% of its swing from the rail of the clamp value at the start and at the end of both edges, so the clamp value is checked for both data values. The check takes the clamp value as the output's state, so it is defined for the clamps ``0`` and ``1``. A cell declared with the clamp ``latch`` fails at this check.
+An isolation cell gets one clamp point in the first pass, at the first slew and first load of the cell's first arc. It follows ``decks/clamp_point.sp`` with the same ramp and window as an arc point. The enable pin is held at ``enable_state``, every other input is held low and the data pin rises on edge ``a`` and falls on edge ``b``. The output must lie within 10% of its swing from the rail of the clamp value at the start and at the end of both edges, so the clamp value is checked for both data values. The check takes the clamp value as the output's state for the clamps ``0`` and ``1``.
+
+The clamp of a latch follows ``decks/latch_clamp_point.sp``. Each edge starts from the operating point with the enable open and the data at the value to be stored (0 on edge ``a``, 1 on edge ``b``), closes the latch at the point's slew and then moves the data to the other value. The output must stay within 10% of its swing from the stored value when the data moves, at the window end and at its extreme in between.
+
+Latch arcs
+----------
+
+The data to output arc of lpflow_inputisolatch_1 is an ordinary combinational arc with the enable held high. The ``rising_edge`` arc from the enable follows ``decks/clock_point.sp``. Each edge starts from the operating point with the enable high and the data at the value to be stored, closes the latch at 50 ps, moves the data to the other value 0.5 ns after the enable has fallen, and opens the latch again 0.5 ns after the data has settled. Every edge of the enable and the data has the point's slew. Edge ``a`` stores 0 and opens on a data of 1, so the output rises, and edge ``b`` stores 1 and opens on a 0, so it falls. The delay runs from the opening enable to the output, and the window after the opening is sized as for an arc point. The enable's rising charge is read on the opening edge of edge ``a`` and its falling charge on the closing edge of edge ``b``, so the enable's capacitance comes from this arc like any pin's. These tables are refined like every other arc.
+
+Constraints
+-----------
+
+Setup, hold and pulse width of the latch are found by bisection inside the cell's ``.control`` block, once the cell's arcs are final. Each point of the constraint grid and each data edge runs one bisection (``decks/bisect.sp``) whose trial is a transient from its own operating point, with the enable high and the data at the old value. The output carries 5 fF. Times of an edge are taken at its 50% crossing, and every ramp is straight with its 20 to 80% time equal to its slew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Constraint
+     - Trial at offset x
+     - Passes when
+   * - ``setup_falling``
+     - The data moves x before the enable falls (``decks/setup_trial.sp``).
+     - The output ends within 10% of its swing from the new value, and the data to output delay is at most 1.1 times that of an early data, whose edge lies 1 ns plus twice the sum of both ramps before the enable falls (``decks/reference_trial.sp``).
+   * - ``hold_falling``
+     - The data moves x after the enable falls (``decks/hold_trial.sp``).
+     - The output ends within 10% of its swing from the old value, and its largest distance from the old value over the whole transient stays below 10% of the swing.
+   * - ``min_pulse_width``
+     - The latch closes on the old value, the data moves to the new one, and the enable rises and falls again x apart, each at the point's slew (``decks/pulse_trial.sp``). A pulse shorter than the ramp is a triangle that turns back at its middle.
+     - The output ends within 10% of its swing from the new value. The written width is the larger of the two data values.
+
+The data rising gives ``rise_constraint`` and the data falling ``fall_constraint``. A trial passes for large offsets and fails for small ones, so the least passing offset is the constraint. The bracket is scaled from the data to output delay d, interpolated in the cell's own table at the data's slew and 5 fF (the larger of both edges), and from the ramps r of the enable and the data: setup and hold start from plus and minus 2d + r_enable + r_data, and the pulse width from 0 to 2d + 2r_enable. Both ends are simulated first. When the lower end passes or the upper end fails, the bracket is widened once about its centre to twice its width (a pulse width never below 0), and when its ends still do not straddle the answer the bisection prints ``status=0`` and the cell fails. Otherwise 12 halvings follow, so the resolution is the final bracket's width over 4096. Offsets are carried between trials in ngspice variables, which keep six significant digits. The value written is the least passing offset found. A value within one resolution of either end of the bracket is never written, and the cell fails. The resolution of every value is written to ``build/char/CORNER/constraints.tsv``.
+
+The sign-off checks at one grid point that the cell works at each constraint and is disturbed 30% short of it. A value near zero has no such margin, so an item that fails only for that reason may stand on ``signoff/pending`` as a row whose reason starts with ``tool:`` and gives the measured edge of function. ``check_pending`` accepts such a row on a setup, hold or pulse-width item of the arcs check and on no other item. The offset sweep of ``check_constraints`` stands in for it.
 
 Grid refinement
 ---------------

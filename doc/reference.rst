@@ -39,6 +39,12 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - The marker lines of one complete session. KEY is the cache key and KK its first two characters.
    * - ``build/char/CORNER/summary.tsv``
      - One row per cell and arc with the columns ``cell``, ``arc``, ``kit_grid``, ``grid``, ``points``, ``passes``, ``worst_figure`` and ``worst_error_of_allowed``, and a last line ``# seconds`` with the run time.
+   * - ``build/run/CORNER/CELL/constraints/``
+     - The bisection session of a cell's constraints, run once its arcs are final.
+   * - ``build/char/CORNER/constraints.tsv``
+     - One row per constraint point and data edge with the columns ``cell``, ``type``, ``related_slew``, ``constrained_slew``, ``edge``, ``value`` and ``resolution``, in library units.
+   * - ``build/sweep/KIND_EDGE/``
+     - The sessions of one ``sweep_edge`` run.
    * - ``build/char/CORNER/failures.tsv``
      - The columns ``cell``, ``pass``, ``point`` and ``reason``, one row per failure. The file is always written and holds only its header line when nothing failed.
    * - ``build/lib/CORNER/*.lib``
@@ -97,6 +103,12 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
    * - ``SOLOSEED_CHARGE``
      - ``point``, ``edge``, ``charge``, ``level_start``, ``level_end``, ``current_end``
      - After each edge of a ``check_capacitance`` point. ``charge`` is the integral of the driver resistor's current into the pin, the levels are the pin's voltage at the edge start and at the window end, and ``current_end`` is the resistor's current at the window end.
+   * - ``SOLOSEED_BISECT``
+     - ``point``, ``edge``, ``value``, ``low``, ``status``, ``reference``, ``bracket_low``, ``bracket_high``
+     - After each bisection of a constraint point. ``edge`` is the data edge (``rise`` or ``fall``, for a pulse width the data's new value). ``value`` is the least passing offset found and ``low`` the greatest failing one. ``status`` is 1 when the bracket straddled the answer and 0 when it did not, even widened. ``reference`` is the early data's delay of a setup, else 0.
+   * - ``SOLOSEED_SWEEP``, ``SOLOSEED_REFERENCE``
+     - ``trial``, ``offset``, ``stored``, ``crossed``, ``delay``, ``glitch``
+     - After each offset of a ``sweep_edge`` deck, and after its early-data transient of a setup.
    * - ``SOLOSEED_STA``, ``SOLOSEED_SDF``
      - ``slew``, ``in_edge``, ``out_edge``, ``arrival``
      - Printed by the OpenSTA scripts in ``sta/`` for each slew and input edge, the arrival in library time units, timed from the library or from the SDF.
@@ -397,6 +409,10 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - dict with ``enable``, ``enable_state``, ``condition``, ``data``, ``output``, ``clamp``
      - empty
      - The isolation data. ``enable``, ``data`` and ``output`` are pins, ``enable_state`` is 0 or 1, ``condition`` is the Liberty expression written as ``isolation_enable_condition`` and as the clamp function, and ``clamp`` is ``0``, ``1`` or ``latch``.
+   * - ``-latch``
+     - dict with ``state``, ``state_n``, ``data_in`` and ``enable``
+     - empty
+     - A level-sensitive latch, open while ``enable`` is high, written as the ``latch`` group with ``data_in`` and ``enable``. The enable pin is written with ``clock : true``. An output's function names ``state`` or ``state_n``.
    * - ``-always_on``
      - boolean
      - ``false``
@@ -466,6 +482,14 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - The netlist has no ``.subckt NAME``.
    * - ``PATH: subcircuit NAME has no .ends``
      - The subcircuit is not closed.
+   * - ``define_cell NAME: -latch needs KEY, a name``
+     - A key of ``-latch`` is missing or not a name.
+   * - ``define_cell NAME: latch KEY PIN is no input``
+     - ``data_in`` or ``enable`` is not an input.
+   * - ``define_cell NAME: the latch's data_in and enable are one pin``
+     - Both keys name the same pin.
+   * - ``define_cell NAME: latch KEY NAME is the name of a pin``
+     - ``state`` or ``state_n`` is a pin name.
    * - ``PATH:LINE: MESSAGE``
      - A line of the kit CDL cannot be converted (see below).
    * - ``LEF: no MACRO NAME``
@@ -480,9 +504,9 @@ define_arc
 
 ::
 
-    define_arc CELL -from PIN -to PIN -sense SENSE ?option value ...?
+    define_arc CELL -from PIN -to PIN ?-sense SENSE? ?option value ...?
 
-Defines a timing arc of a defined cell and returns ``FROM-TO``. The arc's grid starts from the kit's index values. Every ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` table of the kit cell's timing group with the same pin, related pin and timing type adds its ``index_1`` (input transition) and ``index_2`` (output load) values, in library units. Every input other than ``-from`` must be held by ``-when``, so no input of the deck floats.
+Defines a timing arc or a constraint of a defined cell. A delay arc (``combinational`` or ``rising_edge``) returns ``FROM-TO``, and a constraint (``setup_falling``, ``hold_falling`` or ``min_pulse_width``) returns ``TYPE-TO``. The arc's grid starts from the kit's index values. Every ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` table of the kit cell's timing group with the same pin, related pin and timing type adds its ``index_1`` (input transition) and ``index_2`` (output load) values, in library units. Every input other than ``-from`` must be held by ``-when``, so no input of the deck floats.
 
 .. list-table::
    :header-rows: 1
@@ -501,13 +525,13 @@ Defines a timing arc of a defined cell and returns ``FROM-TO``. The arc's grid s
      - required
      - The output.
    * - ``-sense``
-     - ``positive_unate`` or ``negative_unate``
-     - required
-     - The timing sense. A positive-unate output rises on the rising input edge.
+     - ``positive_unate``, ``negative_unate`` or ``non_unate``
+     - required for a delay arc
+     - The timing sense. A positive-unate output rises on the rising input edge. A ``rising_edge`` arc is ``non_unate``, and a constraint takes no sense.
    * - ``-type``
+     - ``combinational``, ``rising_edge``, ``setup_falling``, ``hold_falling`` or ``min_pulse_width``
      - ``combinational``
-     - ``combinational``
-     - The timing type. No other type is built yet.
+     - The timing type. A ``rising_edge`` arc runs from the enable of the cell's latch to its output. A setup or hold runs from the enable (``-from``) to the latch data (``-to``), and a pulse width from the enable to itself.
    * - ``-when``
      - pairs of input and ``0`` or ``1``
      - empty
@@ -525,7 +549,9 @@ Defines a timing arc of a defined cell and returns ``FROM-TO``. The arc's grid s
      - empty
      - Output loads used instead of the kit's.
 
-When ``-index_1`` and ``-index_2`` are given, the kit grid is not read and ``-grid`` has no effect. They are given together, with two or more values each.
+When ``-index_1`` and ``-index_2`` are given, the kit grid is not read and ``-grid`` has no effect. They are given together, with two or more values each, for a delay arc. A ``rising_edge`` arc needs no ``-when`` for the latch data, which its deck moves itself.
+
+A constraint takes its grid from the kit's ``rise_constraint`` and ``fall_constraint`` tables of the same pin, related pin and timing type, ``index_1`` over the enable's slew and ``index_2`` over the data's. A pulse width has ``index_1`` alone. Constraint grids are not refined.
 
 .. list-table::
    :header-rows: 1
@@ -539,10 +565,20 @@ When ``-index_1`` and ``-index_2`` are given, the kit grid is not read and ``-gr
      - ``-from`` is unknown or an output.
    * - ``define_arc CELL: -to PIN is no output of the cell``
      - ``-to`` is unknown or an input.
-   * - ``define_arc CELL: -sense is positive_unate or negative_unate, not 'SENSE'``
-     - ``-sense`` is another word.
-   * - ``define_arc CELL: -type TYPE is not built yet``
-     - ``-type`` is not ``combinational``.
+   * - ``define_arc CELL: -sense of a TYPE arc is SENSES, not 'SENSE'``
+     - ``-sense`` does not fit the arc type.
+   * - ``define_arc CELL: -type is combinational, rising_edge, setup_falling, hold_falling or min_pulse_width, not 'TYPE'``
+     - ``-type`` is another word.
+   * - ``define_arc CELL: a rising_edge arc starts at the enable of the cell's latch``
+     - The cell has no latch, or ``-from`` is not its enable.
+   * - ``define_arc CELL: a TYPE constraint is related to the enable of the cell's latch``
+     - The cell has no latch, or ``-from`` is not its enable.
+   * - ``define_arc CELL: a TYPE constraint is on PIN, not on TO``
+     - ``-to`` is not the latch data (setup, hold) or the enable (pulse width).
+   * - ``define_arc CELL: a TYPE constraint takes no -sense and no -when``
+     - A constraint is given a sense or held inputs.
+   * - ``define_arc CELL: no constraint grid for TYPE of TO against FROM (kit cell 'KIT')``
+     - The kit cell has no matching constraint table, or a pulse width has an ``index_2``.
    * - ``define_arc CELL: -when names PIN, which is no other input``
      - ``-when`` names an output, an unknown pin or the ``-from`` pin.
    * - ``define_arc CELL: -when gives PIN the state 'STATE'``
@@ -616,9 +652,9 @@ write_liberty
 
 ::
 
-    write_liberty FILE ?-cells LIST? ?-name NAME?
+    write_liberty FILE ?-cells LIST? ?-name NAME? ?-comment TEXT?
 
-Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and nominal conditions are copied from the kit header. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. Table templates are named ``del_1_ROWS_COLUMNS``. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
+Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and nominal conditions are copied from the kit header. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. Table templates are named ``del_1_ROWS_COLUMNS``, constraint templates ``vio_ROWS_COLUMNS`` (``related_pin_transition`` by ``constrained_pin_transition``) and ``constraint_ROWS`` (``related_pin_transition``). A setup and a hold are written on the latch data as ``timing`` groups with ``rise_constraint`` (data rising) and ``fall_constraint`` (data falling), and a pulse width on the enable with ``rise_constraint`` alone. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
 
 .. list-table::
    :header-rows: 1
@@ -636,6 +672,10 @@ Writes the library of the current corner and returns the cells written. A cell w
      - library name
      - the file name without its extension
      - The name of the library group.
+   * - ``-comment``
+     - text without ``*/``
+     - empty
+     - A comment written as the file's first line. The shipped flows name themselves in it.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +740,7 @@ define_path
 
 ::
 
-    define_path NAME -netlist FILE -from PORT -to PORT -load PF -slews LIST ?-case {PORT VALUE ...}?
+    define_path NAME -netlist FILE -from PORT -to PORT -load PF -slews LIST ?-case {PORT VALUE ...}? ?-transparent {PORT VALUE ...}?
 
 Declares a timed path for ``check_paths`` and returns its name. The netlist is read at once. It must be one flat Verilog module of cell instances with named connections, and buses, escaped names and positional connections are not read. The slews and the load are in the library's units (ns and pF for the kit's tt library).
 
@@ -736,6 +776,10 @@ Declares a timed path for ``check_paths`` and returns its name. The netlist is r
      - port and value pairs
      - none
      - Every other input port, held at 0 or 1.
+   * - ``-transparent``
+     - port and value pairs
+     - none
+     - Latch enables held open at 0 or 1. ngspice holds them like ``-case`` ports. OpenSTA follows a latch's data to its output only in a clocked analysis, so each becomes a clock of period 100 that is open from time 0, the driven port gets an input delay of 1.0 on that clock, and the arrival at the end less that delay is compared. The chain must then be unate, and each input edge is matched to the output edge that the chain's senses give.
 
 .. list-table::
    :header-rows: 1
@@ -745,8 +789,10 @@ Declares a timed path for ``check_paths`` and returns its name. The netlist is r
      - Raised when
    * - ``define_path NAME: -from PORT is no input port of MODULE``
      - The port is missing or is an output. ``-to`` gives the same message for an output.
-   * - ``define_path NAME: input port PORT is neither -from nor held by -case``
+   * - ``define_path NAME: input port PORT is neither -from nor held by -case or -transparent``
      - An input would be left floating.
+   * - ``define_path NAME: PORT is both held and a latch enable``
+     - A port is in ``-case`` and in ``-transparent``.
    * - ``FILE:LINE: statement not read: TEXT``
      - The netlist holds a statement other than a port, wire or instance declaration.
    * - ``FILE:LINE: 'NAME' is not a plain net name (buses and escaped names are not read)``
@@ -836,6 +882,24 @@ At each end, the corner rail that the rail map wires to the data pin's power pin
      - The data pin is missing, doubled or has no level.
    * - ``CELL: the library gives PIN the input_signal_level LEVEL, the definition NAME``
      - The written level differs from the cell definition.
+
+check_constraints
+-----------------
+
+::
+
+    check_constraints LIBRARY ?-jobs N? ?-build FOLDER? ?-char FILE?
+
+Compares the written setup and hold of every latch cell with ``sweep_edge`` and returns the number of values compared. For each latch, each of ``setup_falling`` and ``hold_falling`` and each data edge, the written value at the first grid point (the first ``index_1`` and ``index_2`` values) is read with the constraint lookup, and the bisection's resolution there is taken from ``FILE`` (default ``FOLDER/char/CORNER/constraints.tsv``), whose value must equal the written one. The sweep runs from the written value in steps of that resolution, at least four steps and 2 ps each way, and the edge it finds must lie within two steps of the written value. Each comparison is printed as ``soloseed: CELL TYPE EDGE at slews S and S: bisected V ps, swept V ps in steps of S ps (N steps)``, and every fault to stderr as ``soloseed: constraints: FAULT``. It fails when the library holds no latch, when a written value or its resolution is missing, and on a fault.
+
+sweep_edge
+----------
+
+::
+
+    sweep_edge KIND EDGE SLEW_ENABLE SLEW_DATA CENTER STEP COUNT ?-load F? ?-supply V? ?-process P? ?-temp T? ?-jobs N? ?-build FOLDER?
+
+Simulates lpflow_inputisolatch_1 at the offsets ``CENTER + k * STEP`` for ``k`` from ``-COUNT`` to ``COUNT`` and returns a dict with the edge of function (``edge``), ``step``, the early data's delay of a setup (``reference``) and every offset's verdict (``verdicts``). ``KIND`` is ``setup`` or ``hold``, ``EDGE`` the data edge, and every time is in seconds (slews as 20 to 80% times), the load in farads (default 5 fF). Its decks (``decks/sweep.sp`` and ``decks/sweep_point.sp``) and their reduction are written apart from the bisection, each offset a transient from its own operating point. Each offset is judged by the rule of *Characterisation method*, section Constraints, and the edge is the least offset from which every larger offset passes. It fails when the sweep holds no passing or no failing offset, when its largest offset fails, on a missing, doubled or garbled marker, and on a failed session.
 
 check_refined
 -------------

@@ -269,4 +269,79 @@ test shifter-main-rail-once {std_cell_main_rail stands on VPWR alone} -setup {
     set ::soloseed::results $saved_results
 } -result {1 1}
 
+# latches and their constraints
+set latch {state IQ state_n IQ_N data_in A enable SLEEP}
+
+test latch-good {a latch and its constraints are kept apart from the delay arcs} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from SLEEP -to A -type setup_falling -index_1 {0.01 0.5} -index_2 {0.01 0.5}
+    soloseed::define_arc options_iso -from SLEEP -to SLEEP -type min_pulse_width -index_1 {0.01 0.5}
+    list [dict get [soloseed::cell_get options_iso latch] enable] [llength [soloseed::cell_get options_iso arcs]] \
+        [lmap constraint [soloseed::cell_get options_iso constraints] {dict get $constraint type}]
+} -cleanup restore_cells -result {SLEEP 0 {setup_falling min_pulse_width}}
+
+test latch-missing-key {a latch without its enable fails} -setup save_cells -body {
+    define_options_iso -latch [dict remove $latch enable]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: -latch needs enable, a name}
+
+test latch-output-data {a latch whose data_in is an output fails} -setup save_cells -body {
+    define_options_iso -latch [dict replace $latch data_in X]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: latch data_in X is no input}
+
+test latch-one-pin {a latch whose data_in is its enable fails} -setup save_cells -body {
+    define_options_iso -latch [dict replace $latch data_in SLEEP]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: the latch's data_in and enable are one pin}
+
+test latch-state-pin {a latch state named as a pin fails} -setup save_cells -body {
+    define_options_iso -latch [dict replace $latch state X]
+} -cleanup restore_cells -returnCodes error -result {define_cell options_iso: latch state X is the name of a pin}
+
+test constraint-no-latch {a constraint on a cell without a latch fails} -setup save_cells -body {
+    define_options_iso
+    soloseed::define_arc options_iso -from SLEEP -to A -type hold_falling -index_1 {0.01 0.5} -index_2 {0.01 0.5}
+} -cleanup restore_cells -returnCodes error \
+    -result {define_arc options_iso: a hold_falling constraint is related to the enable of the cell's latch}
+
+test constraint-wrong-pin {a setup on another pin than the latch's data fails} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from SLEEP -to SLEEP -type setup_falling -index_1 {0.01 0.5} -index_2 {0.01 0.5}
+} -cleanup restore_cells -returnCodes error -result {define_arc options_iso: a setup_falling constraint is on A, not on SLEEP}
+
+test constraint-sense {a constraint with a sense fails} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from SLEEP -to A -type setup_falling -sense positive_unate \
+        -index_1 {0.01 0.5} -index_2 {0.01 0.5}
+} -cleanup restore_cells -returnCodes error -result {define_arc options_iso: a setup_falling constraint takes no -sense and no -when}
+
+test constraint-pulse-columns {a pulse width over two slews fails} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from SLEEP -to SLEEP -type min_pulse_width -index_1 {0.01 0.5} -index_2 {0.01 0.5}
+} -cleanup restore_cells -returnCodes error -match glob -result {define_arc options_iso: no constraint grid for min_pulse_width *}
+
+test clock-sense {a rising_edge arc must be non_unate} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from SLEEP -to X -type rising_edge -sense positive_unate \
+        -index_1 {0.01 0.5} -index_2 {0.001 0.01}
+} -cleanup restore_cells -returnCodes error \
+    -result {define_arc options_iso: -sense of a rising_edge arc is non_unate, not 'positive_unate'}
+
+test clock-from-data {a rising_edge arc from the latch's data fails} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from A -to X -type rising_edge -sense non_unate -when {SLEEP 1} \
+        -index_1 {0.01 0.5} -index_2 {0.001 0.01}
+} -cleanup restore_cells -returnCodes error \
+    -result {define_arc options_iso: a rising_edge arc starts at the enable of the cell's latch}
+
+test clock-good {a rising_edge arc from the enable needs no state for the data} -setup save_cells -body {
+    define_options_iso -latch $latch
+    soloseed::define_arc options_iso -from SLEEP -to X -type rising_edge -sense non_unate \
+        -index_1 {0.01 0.5} -index_2 {0.001 0.01}
+} -cleanup restore_cells -result SLEEP-X
+
+test arc-unknown-type {an unknown arc type fails} -setup save_cells -body {
+    define_options_iso
+    soloseed::define_arc options_iso -from A -to X -type falling_edge -sense non_unate -when {SLEEP 0} \
+        -index_1 {0.01 0.5} -index_2 {0.001 0.01}
+} -cleanup restore_cells -returnCodes error -match glob -result {define_arc options_iso: -type is combinational, *, not 'falling_edge'}
+
 cleanupTests

@@ -346,4 +346,19 @@ test define-path-options {a wrong port, a negative load, no slews or an unheld i
         [soloseed::define_path f -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0}]
 } -result {1 1 1 1 1 f}
 
+test define-path-transparent {a latch enable is held like a case port, and neither doubled nor given a third value} -body {
+    setup_corner {VPWR 1.8 VGND 0}
+    set netlist [file join $root sta path_latch.v]
+    list [catch {soloseed::define_path a -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0}}] \
+        [catch {soloseed::define_path b -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0 sleep_b 1} -transparent {sleep_b 1}}] \
+        [catch {soloseed::define_path c -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0} -transparent {sleep_b 2}}] \
+        [catch {soloseed::define_path d -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0} -transparent {sleep_b}}] \
+        [soloseed::define_path e -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0} -transparent {sleep_b 1}]
+} -result {1 1 1 1 e}
+
+test chain-edges {the output edge of each input edge follows the senses of the chain} -body {
+    set written [soloseed::liberty::read_library [case paths_small.lib]]
+    soloseed::paths::chain_edges $written [chain_path 0.05]
+} -result {rise fall fall rise}
+
 cleanupTests

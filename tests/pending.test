@@ -64,4 +64,40 @@ test check-missing {check_pending on a missing file fails} -body {
     soloseed::check_pending [case pending_absent]
 } -returnCodes error -result "[case pending_absent]: no pending list"
 
+
+# 'tool:' rows on constraint items
+proc tool_row {key reason} {
+    list $key $reason 1
+}
+
+set latch sky130_fd_sc_hd__lpflow_inputisolatch_1/tt_025C_1v80
+
+test tool-setup {a 'tool:' row on a setup, hold or pulse-width item is accepted} -body {
+    lmap kind {setup hold pulse} {
+        soloseed::pending::accuracy_rows [list [tool_row soloseed:arcs:$latch/$kind/D/rise "tool: edge of function at 2 ps"]]
+    }
+} -result {{} {} {}}
+
+test tool-delay {a 'tool:' row on a delay or slew item is refused} -body {
+    llength [soloseed::pending::accuracy_rows [list [tool_row soloseed:arcs:$latch/delay/D-Q/rise "tool: seen"] \
+        [tool_row soloseed:arcs:$latch/slew/D-Q/fall "tool: seen"]]]
+} -result 2
+
+test tool-reason {a setup row whose reason does not start with 'tool:' is refused} -body {
+    llength [soloseed::pending::accuracy_rows [list [tool_row soloseed:arcs:$latch/setup/D/rise "edge of function at 2 ps"] \
+        [tool_row soloseed:arcs:$latch/setup/D/rise "see tool: below"]]]
+} -result 2
+
+test tool-whole-check {a 'tool:' row on the whole arcs check is refused} -body {
+    llength [soloseed::pending::accuracy_rows [list [tool_row soloseed:arcs "tool: seen"]]]
+} -result 1
+
+test tool-setup-delay {an item that names both a constraint and a delay is refused} -body {
+    llength [soloseed::pending::accuracy_rows [list [tool_row soloseed:arcs:$latch/setup/delay "tool: seen"]]]
+} -result 1
+
+test tool-reference {a 'tool:' row on the reference check is refused} -body {
+    llength [soloseed::pending::accuracy_rows [list [tool_row soloseed:reference:setup "tool: seen"]]]
+} -result 1
+
 cleanupTests

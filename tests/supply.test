@@ -64,6 +64,25 @@ test levels-judged {an output level at the other power rail is reported, in both
         [llength [soloseed::supply::judge_levels $written $rails $vectors $swapped]]
 } -result {0 1 1}
 
+test latch-state {an open latch follows its data, a closed one holds, in both orders of the data} -body {
+    set written [dict create latch {states {IQ IQ_N} data_in D enable SLEEP_B}]
+    lmap values {{D 0 SLEEP_B 1} {D 1 SLEEP_B 1} {D 0 SLEEP_B 0} {D 1 SLEEP_B 0}} {
+        list [soloseed::supply::output_state $written IQ $values] [soloseed::supply::output_state $written IQ_N $values]
+    }
+} -result {{0 1} {1 0} {held held} {held held}}
+
+test latch-held-levels {a closed latch passes at either rail and fails between them} -body {
+    set written [dict create pg_pins {} latch {states {IQ IQ_N} data_in D enable SLEEP_B} pins {
+        D {direction input function {} power VPWR ground VGND}
+        SLEEP_B {direction input function {} power VPWR ground VGND}
+        Q {direction output function IQ power VPWR ground VGND}}]
+    set rails {VPWR 1.8 VGND 0}
+    set vectors {{D 1 SLEEP_B 0}}
+    lmap level {0.0 1.8 0.9 1.74} {
+        llength [soloseed::supply::judge_levels $written $rails $vectors [dict create {0 dc} [list fields [list Q $level]]]]
+    }
+} -result {0 0 1 1}
+
 test supply-clean {the hand-written clkbufkapwr case agrees with the kit and with simulation} -body {
     setup_supply
     soloseed::check_supply [file join $cases supply_clkbufkapwr.lib] -kit_library $kit_library -jobs 1 -build $build

@@ -7,6 +7,29 @@ define_cell sky130_fd_sc_hd__lpflow_inputiso1p_1 \
 define_arc sky130_fd_sc_hd__lpflow_inputiso1p_1 -from A -to X -sense positive_unate -when {SLEEP 0}
 define_arc sky130_fd_sc_hd__lpflow_inputiso1p_1 -from SLEEP -to X -sense positive_unate -when {A 0}
 
+# isolation, clamp 0 while SLEEP is high; its kit grid reaches 0.42 pF, so the window follows its drive
+define_cell sky130_fd_sc_hd__lpflow_isobufsrc_8 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{A input VPWR VGND} {SLEEP input VPWR VGND} {X output VPWR VGND}} \
+    -functions {X "(A&!SLEEP)"} \
+    -isolation {enable SLEEP enable_state 1 condition SLEEP data A output X clamp 0} \
+    -drive_kohm 2
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8 -from A -to X -sense positive_unate -when {SLEEP 0}
+define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8 -from SLEEP -to X -sense negative_unate -when {A 1}
+
+# isolation latch, transparent while SLEEP_B is high and holding Q while it is low
+define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{D input VPWR VGND} {SLEEP_B input VPWR VGND} {Q output VPWR VGND}} \
+    -functions {Q "IQ"} \
+    -latch {state IQ state_n IQ_N data_in D enable SLEEP_B} \
+    -isolation {enable SLEEP_B enable_state 0 condition "!SLEEP_B" data D output Q clamp latch}
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from D -to Q -sense positive_unate -when {SLEEP_B 1}
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from SLEEP_B -to Q -sense non_unate -type rising_edge
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from SLEEP_B -to D -type setup_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from SLEEP_B -to D -type hold_falling
+define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from SLEEP_B -to SLEEP_B -type min_pulse_width
+
 # always-on clock buffer, powered from KAPWR only
 define_cell sky130_fd_sc_hd__lpflow_clkbufkapwr_2 \
     -pg_pins {{KAPWR backup_power} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \

@@ -3,3 +3,5 @@ define_path short -netlist [file join $root sta path_short.v] -from in -to out -
     -slews {0.04 0.5} -case {sleep 0}
 define_path long -netlist [file join $root sta path_long.v] -from in -to out -load 0.005 \
     -slews {0.04 0.5} -case {sleep 0}
+define_path latch -netlist [file join $root sta path_latch.v] -from in -to out -load 0.005 \
+    -slews {0.04 0.5} -case {sleep 0} -transparent {sleep_b 1}

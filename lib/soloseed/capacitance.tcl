@@ -77,7 +77,9 @@ proc ::soloseed::capacitance::read_library {path} {
                 dict set facts $figure [positive $pin_body $figure "$cell pin $pin" $path]
             }
             foreach timing [::soloseed::liberty::find $pin_body group timing] {
-                dict lappend facts timings [first_point $timing $path]
+                if {![::soloseed::liberty::constraint_type [::soloseed::liberty::attribute [dict get $timing body] timing_type]]} {
+                    dict lappend facts timings [first_point $timing $path]
+                }
             }
             dict set pins $pin $facts
         }
@@ -152,7 +154,12 @@ proc ::soloseed::capacitance::cell_points {cell written units} {
         foreach figure $figures {
             dict set values $figure [dict get $written $pin $figure]
         }
-        lappend points [dict create id [llength $points] pin $pin to $to when [dict get $arc when] \
+        set when [dict get $arc when]
+        if {[dict get $arc type] eq "rising_edge"} {
+            # the clock arc's deck moves the latch data itself, so it is held high here, as in its edge a
+            dict set when [dict get [::soloseed::cell_get $cell latch] data_in] 1
+        }
+        lappend points [dict create id [llength $points] pin $pin to $to when $when \
             slew [expr {[dict get $first slew] * [dict get $units time]}] \
             load [expr {[dict get $first load] * [dict get $units capacitance]}] \
             capacitance [expr {max([dict get $values rise_capacitance], [dict get $values fall_capacitance]) * [dict get $units capacitance]}] \

@@ -8,7 +8,7 @@ proc ::soloseed::define_cell {name args} {
     variable cell_order
     set options [parse_options define_cell {
         -netlist spice -pg_pins {} -pins {} -functions {} -isolation {} -always_on false
-        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {}
+        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {} -latch {}
     } $args {-pg_pins -pins}]
 
     set netlist [dict get $options -netlist]
@@ -102,6 +102,7 @@ proc ::soloseed::define_cell {name args} {
 
     set rail_map [cell_rail_map $name $pg_pins [dict get $options -rail_map]]
     set level_shifter [cell_level_shifter $name $pg_pins $pins [dict get $options -level_shifter]]
+    set latch [cell_latch $name $pins $functions [dict get $options -latch]]
 
     set area [dict get $options -area]
     if {$area eq ""} {
@@ -119,8 +120,8 @@ proc ::soloseed::define_cell {name args} {
         lappend cell_order $name
     }
     dict set cells $name [dict create name $name subckt $subckt pg_pins $pg_pins pins $pins \
-        functions $functions isolation $isolation level_shifter $level_shifter rail_map $rail_map always_on [string is true [dict get $options -always_on]] \
-        area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {}]
+        functions $functions isolation $isolation level_shifter $level_shifter latch $latch rail_map $rail_map always_on [string is true [dict get $options -always_on]] \
+        area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {} constraints {}]
     return $name
 }
 
@@ -176,6 +177,33 @@ proc ::soloseed::cell_level_shifter {name pg_pins pins given} {
     return $given
 }
 
+# a level-sensitive latch, enabled while its enable pin is high
+proc ::soloseed::cell_latch {name pins functions given} {
+    if {$given eq ""} {
+        return {}
+    }
+    foreach key {state state_n data_in enable} {
+        if {![dict exists $given $key] || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} [dict get $given $key]]} {
+            fail "define_cell $name: -latch needs $key, a name"
+        }
+    }
+    foreach key {data_in enable} {
+        set pin [dict get $given $key]
+        if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input"} {
+            fail "define_cell $name: latch $key $pin is no input"
+        }
+    }
+    if {[dict get $given data_in] eq [dict get $given enable]} {
+        fail "define_cell $name: the latch's data_in and enable are one pin"
+    }
+    foreach key {state state_n} {
+        if {[dict exists $pins [dict get $given $key]]} {
+            fail "define_cell $name: latch $key [dict get $given $key] is the name of a pin"
+        }
+    }
+    return $given
+}
+
 proc ::soloseed::cell_get {cell args} {
     variable cells
     if {![dict exists $cells $cell]} {
@@ -187,27 +215,54 @@ proc ::soloseed::cell_get {cell args} {
 proc ::soloseed::define_arc {cell args} {
     variable cells
     set options [parse_options define_arc {-from {} -to {} -sense {} -type combinational -when {} -grid {}
-        -index_1 {} -index_2 {}} $args {-from -to -sense}]
+        -index_1 {} -index_2 {}} $args {-from -to}]
     set pins [cell_get $cell pins]
     set from [dict get $options -from]
     set to [dict get $options -to]
+    set type [dict get $options -type]
     if {![dict exists $pins $from] || [dict get $pins $from direction] ne "input"} {
         fail "define_arc $cell: -from $from is no input of the cell"
+    }
+    if {$type in {setup_falling hold_falling min_pulse_width}} {
+        return [define_constraint $cell $options]
+    }
+    if {$type ni {combinational rising_edge}} {
+        fail "define_arc $cell: -type is combinational, rising_edge, setup_falling, hold_falling or min_pulse_width, not '$type'"
     }
     if {![dict exists $pins $to] || [dict get $pins $to direction] ne "output"} {
         fail "define_arc $cell: -to $to is no output of the cell"
     }
-    set sense [dict get $options -sense]
-    if {$sense ni {positive_unate negative_unate}} {
-        fail "define_arc $cell: -sense is positive_unate or negative_unate, not '$sense'"
+    if {([dict get $options -index_1] eq "") != ([dict get $options -index_2] eq "")} {
+        fail "define_arc $cell: -index_1 and -index_2 are given together or not at all"
     }
-    set type [dict get $options -type]
-    if {$type ne "combinational"} {
-        fail "define_arc $cell: -type $type is not built yet"
+    set sense [dict get $options -sense]
+    set senses [expr {$type eq "rising_edge" ? {non_unate} : {positive_unate negative_unate}}]
+    if {$sense ni $senses} {
+        fail "define_arc $cell: -sense of a $type arc is [join $senses { or }], not '$sense'"
+    }
+    if {$type eq "rising_edge"} {
+        set latch [cell_get $cell latch]
+        if {$latch eq "" || [dict get $latch enable] ne $from} {
+            fail "define_arc $cell: a rising_edge arc starts at the enable of the cell's latch"
+        }
+    }
+    set when [arc_when $cell $from $type [dict get $options -when]]
+    lassign [arc_grid $cell $from $to $type $options {cell_rise cell_fall rise_transition fall_transition}] grid_cell index_1 index_2
+    if {[llength $index_1] < 2 || [llength $index_2] < 2} {
+        fail "define_arc $cell: no grid of two or more values in each axis for $from to $to (kit cell '$grid_cell')"
     }
 
-    # every other input is held, so the deck never leaves one floating
-    set when [dict get $options -when]
+    set arc [dict create from $from to $to sense $sense type $type when $when grid_cell $grid_cell \
+        index_1 $index_1 index_2 $index_2]
+    dict with cells $cell {
+        lappend arcs $arc
+    }
+    return "$from-$to"
+}
+
+# every other input is held, so the deck never leaves one floating; the deck of a clock edge drives the latch's data
+proc ::soloseed::arc_when {cell from type when} {
+    set pins [cell_get $cell pins]
     foreach {pin state} $when {
         if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input" || $pin eq $from} {
             fail "define_arc $cell: -when names $pin, which is no other input"
@@ -216,21 +271,26 @@ proc ::soloseed::define_arc {cell args} {
             fail "define_arc $cell: -when gives $pin the state '$state'"
         }
     }
+    set driven [list $from]
+    if {$type eq "rising_edge"} {
+        lappend driven [dict get [cell_get $cell latch] data_in]
+    }
     dict for {pin facts} $pins {
-        if {[dict get $facts direction] eq "input" && $pin ne $from && ![dict exists $when $pin]} {
+        if {[dict get $facts direction] eq "input" && $pin ni $driven && ![dict exists $when $pin]} {
             fail "define_arc $cell: -when does not hold input $pin"
         }
     }
+    return $when
+}
 
+# the index values of the kit's tables of this arc, or the ones given
+proc ::soloseed::arc_grid {cell from to type options tables} {
     set grid_cell [dict get $options -grid]
     if {$grid_cell eq ""} {
         set grid_cell [cell_get $cell kit_cell]
     }
     set index_1 [dict get $options -index_1]
     set index_2 [dict get $options -index_2]
-    if {($index_1 eq "") != ($index_2 eq "")} {
-        fail "define_arc $cell: -index_1 and -index_2 are given together or not at all"
-    }
     if {$index_1 ne ""} {
         set grid_cell {}
         foreach index [list $index_1 $index_2] {
@@ -246,21 +306,40 @@ proc ::soloseed::define_arc {cell args} {
     set grids [expr {$grid_cell eq "" ? {} : [kit_grids $grid_cell]}]
     foreach grid $grids {
         if {[dict get $grid pin] ne $to || [dict get $grid related_pin] ne $from
-                || [dict get $grid timing_type] ne $type
-                || [dict get $grid table] ni {cell_rise cell_fall rise_transition fall_transition}} {
+                || [dict get $grid timing_type] ne $type || [dict get $grid table] ni $tables} {
             continue
         }
         set index_1 [lsort -real -unique [concat $index_1 [dict get $grid index_1]]]
         set index_2 [lsort -real -unique [concat $index_2 [dict get $grid index_2]]]
     }
-    if {[llength $index_1] < 2 || [llength $index_2] < 2} {
-        fail "define_arc $cell: no grid of two or more values in each axis for $from to $to (kit cell '$grid_cell')"
-    }
+    list $grid_cell $index_1 $index_2
+}
 
-    set arc [dict create from $from to $to sense $sense type $type when $when grid_cell $grid_cell \
-        index_1 $index_1 index_2 $index_2]
-    dict with cells $cell {
-        lappend arcs $arc
+# setup and hold of -to against -from, or the pulse width of -from; their grids are not refined
+proc ::soloseed::define_constraint {cell options} {
+    variable cells
+    set from [dict get $options -from]
+    set to [dict get $options -to]
+    set type [dict get $options -type]
+    set latch [cell_get $cell latch]
+    if {$latch eq "" || [dict get $latch enable] ne $from} {
+        fail "define_arc $cell: a $type constraint is related to the enable of the cell's latch"
     }
-    return "$from-$to"
+    set constrained [expr {$type eq "min_pulse_width" ? $from : [dict get $latch data_in]}]
+    if {$to ne $constrained} {
+        fail "define_arc $cell: a $type constraint is on $constrained, not on $to"
+    }
+    if {[dict get $options -sense] ne "" || [dict get $options -when] ne ""} {
+        fail "define_arc $cell: a $type constraint takes no -sense and no -when"
+    }
+    lassign [arc_grid $cell $from $to $type $options {rise_constraint fall_constraint}] grid_cell index_1 index_2
+    set columns [expr {$type eq "min_pulse_width" ? 0 : 2}]
+    if {[llength $index_1] < 2 || ($columns && [llength $index_2] < 2) || (!$columns && [llength $index_2])} {
+        fail "define_arc $cell: no constraint grid for $type of $to against $from (kit cell '$grid_cell')"
+    }
+    set constraint [dict create from $from to $to type $type grid_cell $grid_cell index_1 $index_1 index_2 $index_2]
+    dict with cells $cell {
+        lappend constraints $constraint
+    }
+    return "$type-$to"
 }

@@ -42,7 +42,7 @@ proc ::soloseed::run_char {args} {
                 simulated {} kit_size [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]] \
                 worst {} points 0 passes 0]
         }
-        dict set state $cell [dict create arcs $arcs clamp {} done 0]
+        dict set state $cell [dict create arcs $arcs clamp {} constraints {} done 0]
     }
     set failures {}
     set started [clock milliseconds]
@@ -74,18 +74,10 @@ proc ::soloseed::run_char {args} {
                 set kind [expr {[dict get $point kind] eq "clamp" ? "CLAMP" : "EDGE"}]
                 lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
             }
-            lassign [model_line] models section
-            set key [cache::key $deck $models $section]
-            set folder [file normalize [file join $build run $corner $cell pass$pass]]
-            dict set plans $cell [dict create points $points expected $expected key $key folder $folder]
-            set cached [cache::fetch $key $expected]
-            if {$cached ne ""} {
-                puts "soloseed: cache hit $cell pass $pass ([llength $points] points)"
-                dict set plans $cell cached $cached
-            } else {
-                puts "soloseed: cache miss $cell pass $pass ([llength $points] points)"
-                session::prepare $folder $deck
-                lappend jobs [list $cell $folder]
+            set plan [session_plan $cell "pass $pass" pass$pass $deck $points $expected]
+            dict set plans $cell $plan
+            if {![dict exists $plan cached]} {
+                lappend jobs [list $cell [dict get $plan folder]]
             }
         }
         if {[dict size $plans] == 0} {
@@ -94,19 +86,10 @@ proc ::soloseed::run_char {args} {
         set outcomes [session::run_all $jobs [dict get $options -jobs]]
 
         dict for {cell plan} $plans {
-            if {[dict exists $plan cached]} {
-                set markers [dict get $plan cached]
-            } else {
-                set run [dict get $outcomes $cell]
-                set outcome [session_outcome [dict get $run exit] [dict get $run log] [dict get $plan expected]]
-                if {[dict get $outcome status] ne "ok"} {
-                    lappend failures [failure_row $cell $pass $plan [dict get $outcome point] [dict get $outcome reason]]
-                    dict set state $cell done -1
-                    continue
-                }
-                set markers [dict get $outcome markers]
-                cache::store [dict get $plan key] $markers
-                puts [format "soloseed: %s pass %d ran in %.1f s" $cell $pass [dict get $run seconds]]
+            if {[catch {session_markers $cell "pass $pass" $plan $outcomes} markers]} {
+                lappend failures [failure_row $cell $pass $plan {*}$markers]
+                dict set state $cell done -1
+                continue
             }
             set found [check_markers $markers [dict get $plan expected]]
             if {[catch {absorb $cell $pass $plan $found state} message]} {
@@ -145,6 +128,8 @@ proc ::soloseed::run_char {args} {
         }
     }
 
+    constraint_pass $cells state failures $corner [dict get $options -jobs]
+
     foreach cell $cells {
         if {[dict get $state $cell done] == 1} {
             dict set results $corner $cell [cell_result $cell [dict get $state $cell]]
@@ -167,13 +152,50 @@ proc ::soloseed::run_char {args} {
     return [llength $cells]
 }
 
+# a session's deck, cache key and folder, and its markers when the cache holds them
+proc ::soloseed::session_plan {cell label folder_name deck points expected} {
+    variable build
+    lassign [model_line] models section
+    set key [cache::key $deck $models $section]
+    set folder [file normalize [file join $build run [corner_get name] $cell $folder_name]]
+    set plan [dict create points $points expected $expected key $key folder $folder]
+    set cached [cache::fetch $key $expected]
+    if {$cached ne ""} {
+        puts "soloseed: cache hit $cell $label ([llength $points] points)"
+        dict set plan cached $cached
+    } else {
+        puts "soloseed: cache miss $cell $label ([llength $points] points)"
+        session::prepare $folder $deck
+    }
+    return $plan
+}
+
+# the marker lines of a finished or cached session; an error carries the point and the reason
+proc ::soloseed::session_markers {cell label plan outcomes} {
+    if {[dict exists $plan cached]} {
+        return [dict get $plan cached]
+    }
+    set run [dict get $outcomes $cell]
+    set outcome [session_outcome [dict get $run exit] [dict get $run log] [dict get $plan expected]]
+    if {[dict get $outcome status] ne "ok"} {
+        return -code error [list [dict get $outcome point] [dict get $outcome reason]]
+    }
+    cache::store [dict get $plan key] [dict get $outcome markers]
+    puts [format "soloseed: %s %s ran in %.1f s" $cell $label [dict get $run seconds]]
+    dict get $outcome markers
+}
+
 proc ::soloseed::failure_row {cell pass plan point reason} {
     set where "none"
     if {$point ne ""} {
         set where "point $point"
         foreach item [dict get $plan points] {
             if {[dict get $item id] eq $point} {
-                set arc [expr {[dict get $item kind] eq "arc" ? [arc_name [lindex [cell_get $cell arcs] [dict get $item arc]]] : "clamp"}]
+                switch [dict get $item kind] {
+                    arc { set arc [arc_name [lindex [cell_get $cell arcs] [dict get $item arc]]] }
+                    constraint { set arc "[dict get $item type] of [dict get [lindex [cell_get $cell constraints] [dict get $item constraint]] to]" }
+                    default { set arc [dict get $item kind] }
+                }
                 set where [format "point %s (%s, slew %.6g, load %.6g)" $point $arc [dict get $item slew] [dict get $item load]]
             }
         }
@@ -228,7 +250,68 @@ proc ::soloseed::cell_result {cell cell_state} {
             dict set capacitance $from [list [dict get $first rise_capacitance] [dict get $first fall_capacitance]]
         }
     }
-    dict create arcs $arcs capacitance $capacitance clamp [dict get $cell_state clamp]
+    set constraint_tables {}
+    set number 0
+    foreach constraint [cell_get $cell constraints] {
+        lappend constraint_tables [dict create index_1 [dict get $constraint index_1] index_2 [dict get $constraint index_2] \
+            tables [constraints::tables $constraint [dict get $cell_state constraints $number]]]
+        incr number
+    }
+    dict create arcs $arcs capacitance $capacitance clamp [dict get $cell_state clamp] constraints $constraint_tables
+}
+
+# setup, hold and pulse width of the cells whose arcs converged, one bisection session per cell
+proc ::soloseed::constraint_pass {cells stateName failuresName corner jobs} {
+    variable build
+    upvar 1 $stateName state $failuresName failures
+    set runs {}
+    set plans {}
+    foreach cell $cells {
+        if {[dict get $state $cell done] != 1 || [llength [cell_get $cell constraints]] == 0} {
+            continue
+        }
+        if {[catch {constraints::points $cell [dict get $state $cell arcs] 0} points]} {
+            lappend failures [list $cell constraints none $points]
+            dict set state $cell done -1
+            continue
+        }
+        set expected {}
+        foreach point $points {
+            lappend expected [list BISECT [dict get $point id] rise] [list BISECT [dict get $point id] fall]
+        }
+        set plan [session_plan $cell constraints constraints [deck_text $cell constraints $points] $points $expected]
+        dict set plans $cell $plan
+        if {![dict exists $plan cached]} {
+            lappend runs [list $cell [dict get $plan folder]]
+        }
+    }
+    set outcomes [session::run_all $runs $jobs]
+    set rows {}
+    dict for {cell plan} $plans {
+        if {[catch {session_markers $cell constraints $plan $outcomes} markers]} {
+            lappend failures [failure_row $cell constraints $plan {*}$markers]
+            dict set state $cell done -1
+            continue
+        }
+        set found [check_markers $markers [dict get $plan expected]]
+        foreach point [dict get $plan points] {
+            if {[catch {constraints::reduce $point $found} values]} {
+                lappend failures [failure_row $cell constraints $plan [dict get $point id] $values]
+                dict set state $cell done -1
+                continue
+            }
+            set constrained [expr {[dict get $point type] eq "min_pulse_width" ? {} : [dict get $point constrained]}]
+            dict set state $cell constraints [dict get $point constraint] [list [dict get $point related] $constrained] $values
+            foreach edge {rise fall} {
+                lappend rows [join [list $cell [dict get $point type] [dict get $point related] [dict get $point constrained] \
+                    $edge [format %.6g [dict get $values $edge]] [format %.6g [dict get $values ${edge}_resolution]]] \t]
+            }
+        }
+    }
+    if {[dict size $plans]} {
+        set header [join {cell type related_slew constrained_slew edge value resolution} \t]
+        write_text [file join $build char $corner constraints.tsv] "[join [concat [list $header] $rows] \n]\n"
+    }
 }
 
 proc ::soloseed::result_get {corner cell} {

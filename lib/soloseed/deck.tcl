@@ -153,8 +153,21 @@ proc ::soloseed::deck_text {cell pass points} {
     set blocks {}
     foreach point $points {
         switch [dict get $point kind] {
-            arc { lappend blocks [arc_point_text $cell $point] }
-            clamp { lappend blocks [clamp_point_text $cell $point] }
+            arc {
+                if {[dict get [lindex [cell_get $cell arcs] [dict get $point arc]] type] eq "rising_edge"} {
+                    lappend blocks [latch::clock_point_text $cell $point]
+                } else {
+                    lappend blocks [arc_point_text $cell $point]
+                }
+            }
+            clamp {
+                if {[dict get [cell_get $cell isolation] clamp] eq "latch"} {
+                    lappend blocks [latch::clamp_point_text $cell $point]
+                } else {
+                    lappend blocks [clamp_point_text $cell $point]
+                }
+            }
+            constraint { lappend blocks [constraints::point_text $cell $point] }
         }
     }
     lassign [model_line] models section

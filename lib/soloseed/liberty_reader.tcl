@@ -373,17 +373,25 @@ proc ::soloseed::liberty::table_values {table path} {
             dict set found [dict get $item name] [list [dict get $item args] [dict get $item line]]
         }
     }
-    foreach key {index_1 index_2 values} {
+    # a table over one axis, such as a pulse width, has no index_2 and one row of values
+    set axes [expr {[dict exists $found index_2] || ![constraint_table [dict get $table name]] ? {index_1 index_2} : {index_1}}]
+    foreach key [concat $axes values] {
         if {![dict exists $found $key]} {
             ::soloseed::fail "$path:[dict get $table line]: table [dict get $table name] has no $key"
         }
     }
     lassign [dict get $found index_1] arguments line
     set index_1 [numbers $arguments $path $line]
-    lassign [dict get $found index_2] arguments line
-    set index_2 [numbers $arguments $path $line]
     lassign [dict get $found values] arguments line
     set rows [lmap row $arguments {numbers [list $row] $path $line}]
+    if {$axes eq "index_1"} {
+        if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index_1]} {
+            ::soloseed::fail "$path:$line: table [dict get $table name] over index_1 alone needs one row of [llength $index_1] values"
+        }
+        return [dict create index_1 $index_1 index_2 {} values [lindex $rows 0] template [lindex [dict get $table args] 0]]
+    }
+    lassign [dict get $found index_2] arguments line
+    set index_2 [numbers $arguments $path $line]
     if {[llength $rows] != [llength $index_1]} {
         ::soloseed::fail "$path:$line: table [dict get $table name] has [llength $rows] rows for [llength $index_1] index_1 values"
     }
@@ -418,6 +426,15 @@ proc ::soloseed::liberty::library_body {path} {
         ::soloseed::fail "$path: no library group"
     }
     dict get $library body
+}
+
+proc ::soloseed::liberty::constraint_table {name} {
+    expr {$name in {rise_constraint fall_constraint}}
+}
+
+# setup, hold, recovery, removal, pulse width and the like, which hold no delay tables
+proc ::soloseed::liberty::constraint_type {type} {
+    expr {[regexp {^(setup|hold|recovery|removal|skew|nochange)_} $type] || $type in {min_pulse_width minimum_period}}
 }
 
 # pins with their capacitances and timing arcs, and the table templates, of a whole library

@@ -25,6 +25,51 @@ proc ::soloseed::writer::template_name {rows columns} {
     return "del_1_${rows}_$columns"
 }
 
+# constraint templates: over the related pin's slew, and by the constrained pin's when there are columns
+proc ::soloseed::writer::constraint_template {rows columns} {
+    if {$columns == 0} {
+        return "constraint_$rows"
+    }
+    return "vio_${rows}_$columns"
+}
+
+proc ::soloseed::writer::constraint_table {indent figure constraint} {
+    set index_1 [dict get $constraint index_1]
+    set index_2 [dict get $constraint index_2]
+    set values [dict get $constraint tables $figure]
+    set lines [list "$indent$figure (\"[constraint_template [llength $index_1] [llength $index_2]]\") \{"]
+    lappend lines "$indent    index_1 (\"[index_row $index_1]\");"
+    if {$index_2 eq ""} {
+        lappend lines "$indent    values (\"[row $values]\");"
+    } else {
+        lappend lines "$indent    index_2 (\"[index_row $index_2]\");"
+        set rows [lmap values_row $values {string cat "\"" [row $values_row] "\""}]
+        lappend lines "$indent    values ([join $rows ", \\\n$indent        "]);"
+    }
+    lappend lines "$indent\}"
+    join $lines \n
+}
+
+# the timing groups of the constraints on one pin
+proc ::soloseed::writer::constraint_groups {cell result pin} {
+    set lines {}
+    set found [expr {[dict exists $result constraints] ? [dict get $result constraints] : {}}]
+    foreach constraint [::soloseed::cell_get $cell constraints] tables $found {
+        if {[dict get $constraint to] ne $pin} {
+            continue
+        }
+        lappend lines "            timing () \{" "                related_pin : \"[dict get $constraint from]\";" \
+            "                timing_type : [dict get $constraint type];"
+        foreach figure {rise_constraint fall_constraint} {
+            if {[dict exists $tables tables $figure]} {
+                lappend lines [constraint_table "                " $figure $tables]
+            }
+        }
+        lappend lines "            \}"
+    }
+    return $lines
+}
+
 proc ::soloseed::writer::table {indent figure arc_result} {
     set index_1 [dict get $arc_result index_1]
     set index_2 [dict get $arc_result index_2]
@@ -73,6 +118,11 @@ proc ::soloseed::writer::cell_text {corner cell} {
             "        input_voltage_range ([range [dict get $shifter input_voltage_range]]);" \
             "        output_voltage_range ([range [dict get $shifter output_voltage_range]]);"
     }
+    set latch [::soloseed::cell_get $cell latch]
+    if {$latch ne ""} {
+        lappend lines "        latch (\"[dict get $latch state]\",\"[dict get $latch state_n]\") \{" \
+            "            data_in : \"[dict get $latch data_in]\";" "            enable : \"[dict get $latch enable]\";" "        \}"
+    }
     set pg_pins [::soloseed::cell_get $cell pg_pins]
     dict for {pin facts} $pg_pins {
         set type [dict get $facts type]
@@ -95,6 +145,9 @@ proc ::soloseed::writer::cell_text {corner cell} {
             continue
         }
         lappend lines "        pin (\"$pin\") \{" "            direction : input;"
+        if {$latch ne "" && [dict get $latch enable] eq $pin} {
+            lappend lines "            clock : true;"
+        }
         lappend lines "            related_power_pin : \"[dict get $facts power]\";"
         lappend lines "            related_ground_pin : \"[dict get $facts ground]\";"
         if {[dict exists $result capacitance $pin]} {
@@ -122,6 +175,7 @@ proc ::soloseed::writer::cell_text {corner cell} {
             lappend lines "            level_shifter_data_pin : true;" \
                 "            input_signal_level : \"[dict get $pg_pins [dict get $facts power] voltage_name]\";"
         }
+        lappend lines {*}[constraint_groups $cell $result $pin]
         lappend lines "        \}"
     }
 
@@ -169,7 +223,7 @@ proc ::soloseed::writer::cell_text {corner cell} {
 proc ::soloseed::write_liberty {path args} {
     variable cell_order
     variable results
-    set options [parse_options write_liberty {-cells {} -name {}} $args]
+    set options [parse_options write_liberty {-cells {} -name {} -comment {}} $args]
     set corner [corner_get name]
     set cells [dict get $options -cells]
     if {$cells eq ""} {
@@ -196,7 +250,15 @@ proc ::soloseed::write_liberty {path args} {
     if {![dict exists $rails VPWR]} {
         fail "write_liberty: corner $corner has no VPWR rail for its operating voltage"
     }
-    set lines [list "library (\"$name\") \{"]
+    set lines {}
+    set comment [dict get $options -comment]
+    if {$comment ne ""} {
+        if {[string first */ $comment] >= 0} {
+            fail "write_liberty: the comment may not hold */"
+        }
+        lappend lines "/* $comment */"
+    }
+    lappend lines "library (\"$name\") \{"
     lappend lines "    technology (cmos);" "    delay_model : table_lookup;"
     foreach attribute $writer::unit_attributes {
         lappend lines "    $attribute : \"[header_get attributes $attribute]\";"
@@ -220,6 +282,25 @@ proc ::soloseed::write_liberty {path args} {
         foreach arc_result [dict get [result_get $corner $cell] arcs] {
             dict set sizes [list [llength [dict get $arc_result index_1]] [llength [dict get $arc_result index_2]]] 1
         }
+    }
+    set constraint_sizes {}
+    foreach cell $written {
+        foreach tables [dict get [result_get $corner $cell] constraints] {
+            dict set constraint_sizes [list [llength [dict get $tables index_1]] [llength [dict get $tables index_2]]] 1
+        }
+    }
+    foreach size [lsort [dict keys $constraint_sizes]] {
+        lassign $size rows columns
+        lappend lines "    lu_table_template (\"[writer::constraint_template $rows $columns]\") \{" \
+            "        variable_1 : related_pin_transition;"
+        if {$columns} {
+            lappend lines "        variable_2 : constrained_pin_transition;"
+        }
+        lappend lines "        index_1 (\"[join [lmap i [lseq_count $rows] {expr {$i + 1}}] {, }]\");"
+        if {$columns} {
+            lappend lines "        index_2 (\"[join [lmap i [lseq_count $columns] {expr {$i + 1}}] {, }]\");"
+        }
+        lappend lines "    \}"
     }
     foreach size [lsort [dict keys $sizes]] {
         lassign $size rows columns

@@ -372,7 +372,7 @@ proc ::soloseed::check_mapping {library args} {
     }
 
     if {[llength $written_latches] == 0} {
-        puts "soloseed: mapping: the latch was mapped with the kit's library to [join $latch_cells {, }] because $name holds no latch cell yet"
+        puts "soloseed: mapping: the latch was mapped with the kit's library to [join $latch_cells {, }] because $name holds no latch cell"
     }
     set shown {}
     dict for {cell entry} $stat {

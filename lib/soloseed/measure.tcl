@@ -5,6 +5,7 @@ namespace eval ::soloseed {
         LEVEL {}
         PATH {delay slew level_start level_end}
         CHARGE {charge level_start level_end current_end}
+        BISECT {value low status reference bracket_low bracket_high}
     }
     variable error_pattern {Error:|failed!|Timestep too small|simulation\(s\) aborted}
     # an output must settle within this share of its swing before the next edge
@@ -113,7 +114,8 @@ proc ::soloseed::reduce_arc_point {cell arc edges} {
     set time_unit [header_get units time]
     set capacitance_unit [header_get units capacitance]
     set derate [header_get attributes slew_derate_from_library]
-    set rises [output_rises [dict get $arc sense]]
+    # a clock edge opens the latch on a stored 0 in edge a and on a stored 1 in edge b
+    set rises [expr {[dict get $arc type] eq "rising_edge" ? 1 : [output_rises [dict get $arc sense]]}]
     set out_swing [pin_swing $cell [dict get $arc to]]
     set in_swing [pin_swing $cell [dict get $arc from]]
     set a [dict get $edges a]
@@ -154,8 +156,8 @@ proc ::soloseed::reduce_arc_point {cell arc edges} {
 proc ::soloseed::check_clamp {cell edges} {
     set isolation [cell_get $cell isolation]
     set clamp [dict get $isolation clamp]
-    if {$clamp ni {0 1}} {
-        fail "the clamp check of a $clamp clamp is not built yet"
+    if {$clamp eq "latch"} {
+        return [latch::check_clamp $cell $edges]
     }
     set output [dict get $isolation output]
     set swing [pin_swing $cell $output]

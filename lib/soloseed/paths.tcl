@@ -5,12 +5,14 @@ namespace eval ::soloseed::paths {
     variable bound_pct 10
     # OpenSTA against the written tables looked up and summed here, in percent
     variable lookup_pct 0.1
+    # arrival of the driven port after a latch enable opens, in library time units
+    variable input_delay 1.0
 }
 
 proc ::soloseed::define_path {name args} {
     variable paths::paths
     variable paths::path_order
-    set options [parse_options define_path {-netlist {} -from {} -to {} -load {} -slews {} -case {}} $args \
+    set options [parse_options define_path {-netlist {} -from {} -to {} -load {} -slews {} -case {} -transparent {}} $args \
         {-netlist -from -to -load -slews}]
     set netlist [verilog::read_netlist [dict get $options -netlist]]
     set ports [dict get $netlist ports]
@@ -36,27 +38,33 @@ proc ::soloseed::define_path {name args} {
         }
     }
     set case [dict get $options -case]
-    if {[llength $case] % 2} {
-        fail "define_path $name: -case takes pairs of port and value"
+    set transparent [dict get $options -transparent]
+    foreach {option pairs} [list -case $case -transparent $transparent] {
+        if {[llength $pairs] % 2} {
+            fail "define_path $name: $option takes pairs of port and value"
+        }
     }
-    foreach {port value} $case {
+    foreach {port value} [concat $case $transparent] {
+        if {[dict exists $case $port] && [dict exists $transparent $port]} {
+            fail "define_path $name: $port is both held and a latch enable"
+        }
         if {![dict exists $ports $port] || [dict get $ports $port] ne "input" || $port eq $from} {
             fail "define_path $name: -case names $port, which is no other input port"
         }
         if {$value ni {0 1}} {
-            fail "define_path $name: -case gives $port the value '$value'"
+            fail "define_path $name: $port is given the value '$value'"
         }
     }
     dict for {port direction} $ports {
-        if {$direction eq "input" && $port ne $from && ![dict exists $case $port]} {
-            fail "define_path $name: input port $port is neither -from nor held by -case"
+        if {$direction eq "input" && $port ne $from && ![dict exists $case $port] && ![dict exists $transparent $port]} {
+            fail "define_path $name: input port $port is neither -from nor held by -case or -transparent"
         }
     }
     if {$name ni $path_order} {
         lappend path_order $name
     }
     dict set paths $name [dict create name $name netlist $netlist from $from to $to load $load \
-        slews $slews case $case]
+        slews $slews case $case transparent $transparent]
     return $name
 }
 
@@ -541,17 +549,38 @@ proc ::soloseed::paths::check_lookup {written path sta} {
     return $results
 }
 
-proc ::soloseed::paths::sta_values {libraries path folder} {
+proc ::soloseed::paths::sta_values {libraries path folder {edges {}}} {
+    variable input_delay
     set netlist [dict get $path netlist]
-    dict create liberty [lmap library $libraries {file normalize $library}] netlist [file normalize [dict get $netlist path]] \
+    set transparent [expr {[dict exists $path transparent] ? [dict get $path transparent] : {}}]
+    dict create transparent $transparent edges $edges input_delay $input_delay liberty [lmap library $libraries {file normalize $library}] netlist [file normalize [dict get $netlist path]] \
         top [dict get $netlist module] from [dict get $path from] to [dict get $path to] \
         load [dict get $path load] case [dict get $path case] slews [dict get $path slews] \
         sdf_folder [file normalize $folder]
 }
 
 # OpenSTA, SDF and the lookup of one path, and its ngspice deck
+# the output edge of each input edge along the one chain of arcs, which must be unate
+proc ::soloseed::paths::chain_edges {written path} {
+    set chain [trace $written [dict get $path netlist] [dict get $path from] [dict get $path to]]
+    set edges {}
+    foreach in_edge {rise fall} {
+        set edge $in_edge
+        foreach stage $chain {
+            switch [dict get $stage arc sense] {
+                positive_unate {}
+                negative_unate { set edge [other_edge $edge] }
+                default { ::soloseed::fail "arc [dict get $stage pin] to [dict get $stage out_pin] of [dict get $stage cell] is not unate" }
+            }
+        }
+        lappend edges $in_edge $edge
+    }
+    return $edges
+}
+
 proc ::soloseed::paths::prepare_path {written libraries path folder} {
-    set values [sta_values $libraries $path [file join $folder sta]]
+    set edges [expr {[llength [dict get $path transparent]] ? [chain_edges $written $path] : {}}]
+    set values [sta_values $libraries $path [file join $folder sta] $edges]
     set text [run_sta [file join $::soloseed::root sta path.tcl] [file join $folder sta] path $values]
     set sta [arrivals $text STA [dict get $path slews]]
     check_sdf $values [file join $folder sta] $sta [dict get $path slews]
@@ -564,7 +593,7 @@ proc ::soloseed::paths::prepare_path {written libraries path folder} {
             lookup [dict get $lookup $key]]
     }
     set deck [deck_text [dict get $path name] [dict get $path netlist] [dict get $path from] [dict get $path to] \
-        [dict get $path case] $points]
+        [concat [dict get $path case] [dict get $path transparent]] $points]
     ::soloseed::session::prepare [file join $folder spice] $deck
     return $points
 }

@@ -3,6 +3,28 @@ namespace eval ::soloseed::pending {
     variable signoff_gates {reference arcs}
     # the project's own accuracy gates
     variable project_gates {timed_paths refined_values pin_capacitance}
+    # arcs items of constraints, where a 'tool:' row may stand for the sign-off's 30% rule
+    variable constraint_items {setup hold pulse}
+}
+
+# a 'tool:' row on a setup, hold or pulse-width item of the arcs check, and on no delay or slew item
+proc ::soloseed::pending::tool_constraint_row {row} {
+    variable constraint_items
+    lassign $row key reason
+    set parts [split $key :]
+    if {[lindex $parts 1] ne "arcs" || [llength $parts] != 3 || ![string match "tool:*" $reason]} {
+        return 0
+    }
+    set segments [split [lindex $parts 2] /]
+    if {"delay" in $segments || "slew" in $segments} {
+        return 0
+    }
+    foreach kind $constraint_items {
+        if {$kind in $segments} {
+            return 1
+        }
+    }
+    return 0
 }
 
 proc ::soloseed::pending::read_rows {path} {
@@ -36,6 +58,9 @@ proc ::soloseed::pending::accuracy_rows {rows} {
         lassign $row key reason number
         set parts [split $key :]
         set check [lindex $parts 1]
+        if {[tool_constraint_row $row]} {
+            continue
+        }
         if {$check in $signoff_gates || ([lindex $parts 0] eq "plan" && $check in $project_gates)} {
             lappend found $row
         }

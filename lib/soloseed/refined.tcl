@@ -36,7 +36,12 @@ proc ::soloseed::refined::points {written} {
     dict for {cell facts} [dict get $written cells] {
         dict for {pin pin_facts} [dict get $facts pins] {
             foreach arc [dict get $pin_facts arcs] {
+                if {[::soloseed::liberty::constraint_type [dict get $arc type]]} {
+                    continue
+                }
                 if {[dict get $arc type] ne "combinational"} {
+                    # the path deck cannot store a value in a latch first, so clock arcs are left to the sign-off
+                    puts "soloseed: $cell [dict get $arc related_pin] to $pin ([dict get $arc type]) is not simulated again here, as plan:refined_clock_arcs on signoff/pending says"
                     continue
                 }
                 set related [dict get $arc related_pin]

@@ -52,7 +52,13 @@ proc ::soloseed::supply::named_groups {body kind attributes} {
 # supply facts of one written or kit cell: pg_pins and signal pins with their related rails
 proc ::soloseed::supply::cell_facts {cell_group} {
     set body [dict get $cell_group body]
-    dict create \
+    set latch {}
+    foreach group [::soloseed::liberty::find $body group latch] {
+        set latch [dict create states [dict get $group args] \
+            data_in [::soloseed::liberty::attribute [dict get $group body] data_in] \
+            enable [::soloseed::liberty::attribute [dict get $group body] enable]]
+    }
+    dict create latch $latch \
         pg_pins [named_groups $body pg_pin {pg_type pg_type voltage_name voltage_name
             related_bias_pin related_bias_pin physical_connection physical_connection}] \
         pins [named_groups $body pin {direction direction function function
@@ -139,6 +145,20 @@ proc ::soloseed::supply::vectors {written} {
     return $vectors
 }
 
+# an output's value for one input vector, or held when a closed latch decides it
+proc ::soloseed::supply::output_state {written function values} {
+    set latch [expr {[dict exists $written latch] ? [dict get $written latch] : {}}]
+    if {$latch eq ""} {
+        return [evaluate $function $values]
+    }
+    if {![evaluate [dict get $latch enable] $values]} {
+        return held
+    }
+    set data [evaluate [dict get $latch data_in] $values]
+    lassign [dict get $latch states] state state_n
+    evaluate $function [dict merge $values [list $state $data $state_n [expr {!$data}]]]
+}
+
 proc ::soloseed::supply::deck {cell written rails vectors} {
     set supplies {}
     dict for {pin volts} $rails {
@@ -188,13 +208,19 @@ proc ::soloseed::supply::judge_levels {written rails vectors found} {
             if {[dict get $facts direction] ne "output"} {
                 continue
             }
-            set state [evaluate [dict get $facts function] $values]
-            set rail [dict get $facts [expr {$state ? "power" : "ground"}]]
-            set expected [dict get $rails $rail]
             if {![dict exists $fields $pin]} {
                 ::soloseed::fail "vector $number: no level of output $pin"
             }
             set level [dict get $fields $pin]
+            set state [output_state $written [dict get $facts function] $values]
+            if {$state eq "held"} {
+                # a closed latch may hold either value, but its output must sit at one of the rails
+                set power [dict get $rails [dict get $facts power]]
+                set ground [dict get $rails [dict get $facts ground]]
+                set state [expr {abs($level - $power) < abs($level - $ground)}]
+            }
+            set rail [dict get $facts [expr {$state ? "power" : "ground"}]]
+            set expected [dict get $rails $rail]
             if {abs($level - $expected) > $tolerance} {
                 lappend faults [format "%s is %.3f V with %s, but its %s %s is at %.3f V" \
                     $pin $level [join [lmap {name value} $values {string cat $name = $value}] { }] \

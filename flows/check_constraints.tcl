@@ -1,0 +1,3 @@
+source [file join $root flows corner.tcl]
+
+check_constraints $library -jobs $jobs -build [file join $root build]
