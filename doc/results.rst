@@ -432,3 +432,138 @@ The timed paths of the dual-rail corner start at the 1.2 V input rail.
      - +0.22%
 
 Yosys mapped the mapping design with the dual-rail library, and ``stat -liberty`` counted both level shifters with their written areas (40.038 and 35.034). The input capacitance of A, measured at its own rail, was 5.406 fF (lpflow_lsbuf_lh_isowell_4) and 5.409 fF (lpflow_lsbuf_lh_hl_isowell_tap_1) at 1.2 V, and 5.621 and 5.620 fF at 1.8 V.
+
+Isolation buffer and isolation latch
+------------------------------------
+
+The figures of this section come from one run of ``.ci/run`` on commit 20d38d0, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``). The whole ``make check`` took 987 s. The tt_025C_1v80 library with all six cells was built from an empty cache in 570.9 s, of which lpflow_isobufsrc_8 took the longest (two passes, 106 s and 311 s on one core in an earlier run on the same commit's decks).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 12 12 10 18
+
+   * - Cell, arc
+     - Kit grid
+     - Written grid
+     - Points
+     - Passes
+     - Worst steering error, share of target
+   * - lpflow_isobufsrc_8, A to X
+     - 7 by 7
+     - 7 by 7
+     - 361
+     - 2
+     - 0.696 (fall_transition)
+   * - lpflow_isobufsrc_8, SLEEP to X
+     - 7 by 7
+     - 15 by 19
+     - 2365
+     - 2
+     - 0.696 (cell_fall)
+   * - lpflow_inputisolatch_1, D to Q
+     - 7 by 7
+     - 7 by 7
+     - 361
+     - 1
+     - 0.713 (cell_rise)
+   * - lpflow_inputisolatch_1, SLEEP_B to Q (rising_edge)
+     - 7 by 7
+     - 7 by 7
+     - 361
+     - 1
+     - 0.535 (fall_transition)
+
+The A to X arc of lpflow_isobufsrc_8 ran a second pass only because its other arc needed one. ``signoff run signoff/soloseed.toml`` said SIGNOFF PASS with all six cells: liberty (22 of 22), logic (6 of 6), arcs (86 of 86), reference and rebuilt (the committed liberty/ library equal to the one just built). The kit median was 18.6% with all six cells written, against 15.7% with the four of commit ea0a323, and the sign-off's median of the constraints against the kit's (kit_median_error_tt_025C_1v80_constraints_pct, not bounded) was 19.7%.
+
+The sign-off judged the constraints at SLEEP_B slew 500 ps and D slew 10 ps, and every item passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - Item
+     - Written (ps)
+     - The cell works at (ps)
+     - Disturbed at (ps)
+   * - setup, D rising
+     - -144.0
+     - -136.8
+     - -187.1
+   * - setup, D falling
+     - 108.5
+     - 114.8
+     - 66.8
+   * - hold, D rising
+     - 157.3
+     - 165.2
+     - 110.1
+   * - hold, D falling
+     - -55.57
+     - -49.27
+     - -97.24
+   * - pulse width, SLEEP_B 10 ps
+     - 161.5
+     - 169.6
+     - 113.1
+
+No constraint item needed a 'tool:' row. The written tables beside the kit's, at three points of the diagonal (both slews 10 ps, 500 ps and 1500 ps), in ps:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Table
+     - 10 ps, written and kit
+     - 500 ps, written and kit
+     - 1500 ps, written and kit
+   * - setup_falling rise_constraint
+     - 17.6, 0.8
+     - -53.8, -60.3
+     - -188.8, -165.2
+   * - setup_falling fall_constraint
+     - 193.6, 303.5
+     - 258.2, 362.1
+     - 374.5, 512.3
+   * - hold_falling rise_constraint
+     - -2.7, 13.0
+     - 68.5, 75.2
+     - 207.4, 176.6
+   * - hold_falling fall_constraint
+     - -155.4, -199.4
+     - -209.2, -248.2
+     - -303.3, -360.5
+   * - min_pulse_width rise_constraint
+     - 161.5, 311.5
+     - 157.0, 833.3
+     - 125.4, 2500.0
+
+The kit's pulse widths at 500 ps and 1500 ps equal the full 0 to 100% ramp of the enable (833.3 ps and 2500 ps), which the definition here does not require. A pulse shorter than the ramp is a triangle, and the latch passes its data once the pulse stays above its switching point long enough.
+
+``check_constraints`` compared the written values at both slews 10 ps with the offset sweep, in steps of the bisection's resolution there (0.2708 ps):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Constraint
+     - Bisected (ps)
+     - Swept (ps)
+     - Steps apart
+   * - setup, D rising
+     - 17.600
+     - 17.600
+     - 0
+   * - setup, D falling
+     - 193.605
+     - 193.605
+     - 0
+   * - hold, D rising
+     - -2.708
+     - -2.437
+     - 1
+   * - hold, D falling
+     - -155.426
+     - -155.426
+     - 0
+
+The timed path through lpflow_isobufsrc_8 with SLEEP low and the transparent latch agreed with ngspice within 1.8% at every slew and edge (worst +1.80%, 40 ps, falling). Yosys mapped the inferred latch of the mapping design to lpflow_inputisolatch_1 with ``dfflibmap`` from the written library, and ``stat -liberty`` counted every cell of the library with its written area. The worst grid-point offset of the sign-off's report stayed at 0.0529 of the bound over 36 items.
