@@ -436,7 +436,7 @@ Yosys mapped the mapping design with the dual-rail library, and ``stat -liberty`
 Isolation buffer and isolation latch
 ------------------------------------
 
-The figures of this section come from one run of ``.ci/run`` on commit 20d38d0, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``). The whole ``make check`` took 987 s. The tt_025C_1v80 library with all six cells was built from an empty cache in 570.9 s, of which lpflow_isobufsrc_8 took the longest (two passes, 106 s and 311 s on one core in an earlier run on the same commit's decks).
+The figures of this section come from one run of ``.ci/run`` on commit 20d38d0, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``). The whole ``make check`` took 987 s. The tt_025C_1v80 library with all six cells was built from an empty cache in 570.9 s. The second pass of lpflow_isobufsrc_8, with 2004 points, is the longest session.
 
 .. list-table::
    :header-rows: 1
