@@ -25,13 +25,13 @@ The table holds the failing cases found against the plan before design work, the
    * - 3
      - ngspice 45 prints a failed measure on stderr and exits 0, so a log of stdout alone records the point as good, and positional fields shift.
      - high
-     - Sessions log ``2>&1``, markers carry name=value fields, and an ``Error:``, ``failed!``, ``Timestep too small`` or aborted line, a missing or non-numeric field, or a missing end marker fails the session. The mismatch lanes are not built yet.
-     - tests/markers.test, and ``failing-point`` in tests/sim.test with a real unreachable measure. Lanes: ``plan:mismatch_lanes``.
+     - Sessions and lanes log ``2>&1``, markers carry name=value fields, and an ``Error:``, ``failed!``, ``Timestep too small`` or aborted line, a missing or non-numeric field, or a missing end marker fails the session. In a lane, such a line after a seed's start marks that seed failed with the line as its reason, and the lane carries on.
+     - tests/markers.test, ``failing-point`` in tests/sim.test with a real unreachable measure, and the real ngspice lane of tests/supervisor.test, whose unreachable measure at one seed fails that seed alone.
    * - 4
      - A lane restarted after a stall must load the models again and is killed by a stall count scaled from the median sample.
      - high
-     - Not built yet. The lane design keeps the CPU-tick stall test with a load floor for every new process.
-     - ``plan:mismatch_lanes``
+     - Each process prints ``SOLOSEED_LOADED`` after the model load and ``SOLOSEED_START`` before each seed. Stalls are judged on the lane's own CPU ticks from /proc, with a floor from the measured load for the first sample of every process, restarts included. Only a started seed can time out.
+     - tests/supervisor.test with the stand-in lane tests/cases/fake_lane.tcl: lanes that hang at their first, a middle and their last seed, one that blocks without CPU, one killed mid-range and one that prints garbage, each with every seed accounted for and the rest of the range completed.
    * - 5
      - Bisection from a fixed bracket writes a bracket end where the kit's hold reaches -0.58 ns.
      - medium
@@ -50,8 +50,8 @@ The table holds the failing cases found against the plan before design work, the
    * - 8
      - ``m=4`` in a CDL netlist gives one mismatch draw for four devices, so sigma is twice too large.
      - medium
-     - Not built yet. Mismatch decks expand ``m=N`` into N devices.
-     - ``plan:mismatch_lanes``
+     - Mismatch decks expand ``m=N`` into N devices.
+     - ``expand-four`` and ``multiplicity-sigma`` in tests/lanes.test (one m=4 device against four m=1 devices over 40 seeds, ratio 2.2).
    * - 9
      - The seed faults rerun a reference that shares the lane template, so both sigmas collapse together and CI grows by about 36 minutes.
      - high

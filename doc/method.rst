@@ -129,6 +129,8 @@ A session's log is judged by the rules below, in this order. The first rule brok
    * - The log holds ``SOLOSEED_END``.
      - ``the session never reached its end marker``.
 
+A session is also watched while it runs, by the stall rule of the mismatch supervisor (section Mismatch), with its ``SOLOSEED_BEGIN`` lines taken as the start of each point and ``SOLOSEED_LOADED`` as the end of the model load. A stalled session is killed with its process group, and its exit reads ``stalled`` with the count that was passed, so the cell fails at the point it was running.
+
 A session that passes these rules is then reduced point by point with the settling checks above. A failure is recorded in the corner's ``failures.tsv`` with the cell, the pass, the point with its arc, slew and load, and the reason. No point is ever given a default value. A failed cell keeps no result, so ``write_liberty`` leaves it out, and ``run_char`` raises an error once its reports are written.
 
 Clamp check
@@ -203,3 +205,32 @@ Cache
 Every session has a key, which is the SHA-256 of the deck text, the ngspice version line and a digest of the models. The deck text holds the inlined subcircuit, the pass number and the full point list. The version line is the line of ``ngspice -v`` that names ``ngspice-`` and a version number. The model digest is the SHA-256 of the digests of the model library file, of every file that an ``.include`` line in the corner's ``.lib`` section names, and of every file those files include in turn.
 
 The cache stores the marker lines of a session under its key in ``build/cache``, and it stores them only after the session has passed the outcome rules. Reduced numbers are never stored, so a change in the reduction or the refinement takes effect on a cache hit. A change in a deck template, a point, the netlist, the corner or the ngspice version changes the key. An entry is used only when it passes the marker rules again for the points expected. Otherwise the session is run anew and the entry is written over. A cache hit writes no run folder and starts no ngspice.
+
+Mismatch
+--------
+
+``run_mc`` runs N samples of a cell with the seeds ``first_seed`` to ``first_seed + N - 1``. The seeds are split into L contiguous ranges, as even as they divide, where L is the least of the job limit, the core count and N. Each range is one lane, which is one long-lived ngspice process on the ``_mm`` section of the corner's models (``tt_mm`` at tt_025C_1v80), with its seeds written as a literal list in its ``.control`` block (``decks/lane.sp``). Lane 1 first runs sample 0 with mismatch off (``decks/lane_nominal.sp``): ``alterparam mc_mm_switch=0``, ``reset``, the measurements, the done marker and ``destroy all``, then ``alterparam mc_mm_switch=1``. Every other sample runs ``setseed S``, ``reset``, the measurements, ``SOLOSEED_DONE`` and ``destroy all``, in that order (``decks/lane_sample.sp``). The deck never holds ``.option seed``, because stock ngspice 45 applies it again at every reset and overrides ``setseed``.
+
+The measurements are the arc points of the nominal decks, from the same templates, at the 3 by 3 subset of each written table (the first, middle and last index value in each axis). The kit's models draw one mismatch value for each instance, scaled by ``mult`` only, so the lane deck writes a device with ``m=N`` as N devices with ``m=1``. With one m=4 device, the sigma of the drain current over 40 seeds came out 2.2 times that of four m=1 devices (``multiplicity-sigma`` in tests/lanes.test).
+
+The supervisor is a Tcl event loop that starts each lane as its own process group (``setsid``, ``stdbuf -oL``, stderr in the same log) and polls every 200 ms. On every tick it reads what each log gained and the lane's own CPU ticks (utime plus stime in /proc/PID/stat). A lane prints ``SOLOSEED_LOADED`` after the model load and ``SOLOSEED_START seed=S`` before each sample. A sample is recorded ok when its ``SOLOSEED_DONE`` appears, and failed with the line as its reason when an ``Error:``, ``failed!``, ``Timestep too small`` or aborted line comes after its start, or when a marker is garbled. The lane carries on in both cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Limit (a count)
+     - Value
+   * - stall after a start
+     - 20 times the median CPU ticks of a completed sample of the run
+   * - floor before a process's first sample
+     - 3 times the largest CPU ticks any process of the run used up to its ``SOLOSEED_LOADED``, plus the stall limit above (or 6000 ticks while no sample has completed), and 6000 ticks before any process has reported its load
+   * - idle
+     - 300 supervisor ticks without CPU growth
+   * - restarts
+     - 3 new processes per lane after its first
+
+The floor applies to every new process, restarts included, so a restarted lane is not killed while it loads the models again. Limits are read from the lane's own CPU ticks, so other runs on the same cores do not count against a lane. A stalled lane's process group is killed and its started seed recorded as timed out. A seed that never started is not. A lane that exits before its end marker has its started seed recorded as failed with the exit and its last log line. In both cases a fresh process runs the rest of the lane's seeds from the next seed. A lane that has used its restarts has its remaining seeds recorded as failed with that reason. Every seed is recorded exactly once, in ``samples.csv``, one line appended and flushed a sample, so the counts add up to N plus sample 0.
+
+The report and the sigma tables are computed from ``samples.csv`` over the ok samples, with sigma taken with n - 1, and a point with fewer than two good samples fails. The sigma tables are written on the 3 by 3 subset of the nominal index, as ``early_and_late``, into a copy of the nominal library (``write_sigma_liberty``).
+

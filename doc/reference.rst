@@ -45,6 +45,14 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - One row per constraint point and data edge with the columns ``cell``, ``type``, ``related_slew``, ``constrained_slew``, ``edge``, ``value`` and ``resolution``, in library units.
    * - ``build/sweep/KIND_EDGE/``
      - The sessions of one ``sweep_edge`` run.
+   * - ``build/mc/CORNER/CELL/lanes/LANE/processK/``
+     - The lane deck ``lane.sp``, its ``.spiceinit`` and ``lane.log`` of one lane process. A lane that is restarted gets a new process folder.
+   * - ``build/mc/CORNER/CELL/samples.csv``
+     - One line a sample, appended and flushed as it ends: ``seed``, ``lane``, ``status`` (``ok``, ``failed`` or ``timed_out``), ``reason`` (quoted) and one column ``ARC/SLEW/LOAD/FIGURE`` per figure of every point, in library units, empty for a sample that is not ok.
+   * - ``build/mc/CORNER/CELL/run.txt``
+     - The run's settings and counts as ``KEY VALUE`` lines: cell, corner, samples, first_seed, lanes, processes, points, seconds, and the clock ticks a second, the model load, the median sample and the lanes' CPU ticks with their ratio.
+   * - ``build/mc/CORNER/CELL/report.txt``
+     - The report of ``write_mc_report``.
    * - ``build/char/CORNER/failures.tsv``
      - The columns ``cell``, ``pass``, ``point`` and ``reason``, one row per failure. The file is always written and holds only its header line when nothing failed.
    * - ``build/lib/CORNER/*.lib``
@@ -103,6 +111,9 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
    * - ``SOLOSEED_CHARGE``
      - ``point``, ``edge``, ``charge``, ``level_start``, ``level_end``, ``current_end``
      - After each edge of a ``check_capacitance`` point. ``charge`` is the integral of the driver resistor's current into the pin, the levels are the pin's voltage at the edge start and at the window end, and ``current_end`` is the resistor's current at the window end.
+   * - ``SOLOSEED_START``, ``SOLOSEED_DONE``
+     - ``seed``
+     - Before and after each sample of a lane deck. Seed 0 is the nominal sample.
    * - ``SOLOSEED_BISECT``
      - ``point``, ``edge``, ``value``, ``low``, ``status``, ``reference``, ``bracket_low``, ``bracket_high``
      - After each bisection of a constraint point. ``edge`` is the data edge (``rise`` or ``fall``, for a pulse width the data's new value). ``value`` is the least passing offset found and ``low`` the greatest failing one. ``status`` is 1 when the bracket straddled the answer and 0 when it did not, even widened. ``reference`` is the early data's delay of a setup, else 0.
@@ -1029,6 +1040,81 @@ The run passes when Yosys exits with status 0 and its log reaches ``End of scrip
      - The report cannot be read in full.
    * - ``LIBRARY: no cell``, ``LIBRARY:LINE: cell CELL has no numeric area``
      - The written library cannot be turned into a design.
+
+run_mc
+------
+
+::
+
+    run_mc -cells LIST -samples N ?-jobs J? ?-first_seed S? ?-build FOLDER?
+
+Runs the mismatch lanes of each cell at the current corner and returns, per cell, the counts of ok, failed and timed-out samples. The method is given in *Characterisation method*, section Mismatch. Every cell needs a nominal result at the corner from ``run_char`` in the same flow, whose written grid gives the points. Options are checked before any work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-cells``
+     - list of defined cells
+     - required
+     - The cells to run.
+   * - ``-samples``
+     - integer of at least 1
+     - required
+     - N, the samples of each cell, with the seeds ``S`` to ``S + N - 1``. Sample 0 is run besides.
+   * - ``-jobs``
+     - positive integer
+     - ``1``
+     - The most lanes at once. The lane count is the least of this, the core count and N.
+   * - ``-first_seed``
+     - integer of at least 1
+     - ``1``
+     - S. Seed 0 stands for the nominal sample only, because ``setseed`` refuses it.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives ``mc/CORNER/CELL``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``run_mc: -samples must be an integer of at least 1, not 'VALUE'``
+     - N is missing, not an integer, or below 1.
+   * - ``run_mc: -first_seed must be an integer of at least 1, because setseed refuses 0, not 'VALUE'``
+     - S is 0 or another value that is no positive integer.
+   * - ``run_mc: -jobs must be an integer of at least 1, not 'VALUE'``
+     - The job limit is no positive integer.
+   * - ``run_mc: CELL has no nominal result at CORNER; run_char it first``
+     - The cell was not characterised in this flow.
+   * - ``unknown cell CELL``
+     - The cell is not defined.
+
+Each cell prints one line with its samples, lanes, time and counts, and one with the model load, the median sample and the lanes' CPU ticks in all, with their ratio to N times one load and one sample.
+
+write_mc_report
+---------------
+
+::
+
+    write_mc_report FILE -run FOLDER
+
+Writes the plain-text report of one cell's run from ``FOLDER/samples.csv`` and ``FOLDER/run.txt``. It gives the run's cell, corner, N, first seed, lanes and processes, the accounting of ok, failed and timed-out samples, per arc, point and figure the good samples, mean, sigma (with n - 1), mean minus and plus three sigma and the value of sample 0 (in ps), the statement that per-device draws were not logged, because stock ngspice 45 has no draw log, and every failed and timed-out seed with its reason. It fails when the counts do not add up to N plus sample 0, when a seed is missing or doubled, when a point has fewer than two good samples, and on a garbled line of either file.
+
+write_sigma_liberty
+-------------------
+
+::
+
+    write_sigma_liberty NOMINAL OUT SIGMAS
+
+Copies the nominal library to ``OUT`` and adds ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with ``sigma_type : early_and_late`` to the timing group of every arc in ``SIGMAS``, over the 3 by 3 subset of the arc's written index, and an ``lu_table_template`` of that size when the library has none. ``SIGMAS`` is built from a samples file by ``soloseed::stats::sigma_tables``. The rest of the text is left as it was. ``flows/mc.tcl`` writes it as ``build/lib/CORNER/soloseed_lpflow__CORNER_lvf.lib`` and reads it in OpenSTA's POCV mode (``set sta_pocv_mode normal``, ``sta/pocv.tcl``) on the one-cell path ``sta/pocv_tap.v``, which must show no warning and a sigma above 0 on the cell's arc.
 
 check_offset
 ------------

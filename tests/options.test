@@ -74,6 +74,28 @@ test kit-flow {bin/soloseed exits non-zero and names nokit on stderr} -setup {
     file delete $errors
 } -result {1 CHILDSTATUS 1 1}
 
+test flow-missing {bin/soloseed on a flow file that does not exist prints one line naming it and exits non-zero} -setup {
+    close [file tempfile errors missing_flow.stderr]
+} -body {
+    set code [catch {exec [info nameofexecutable] [file join $root bin soloseed] [case no_such_flow.tcl] 2> $errors} \
+        message options]
+    set channel [open $errors r]
+    set text [read $channel]
+    close $channel
+    list $code [lindex [dict get $options -errorcode] 0] [llength [split [string trim $text] \n]] \
+        [string match "*no_such_flow.tcl*" $text] [string match "*while executing*" $text]
+} -cleanup {
+    file delete $errors
+} -result {1 CHILDSTATUS 1 1 0}
+
+test run-char-jobs {run_char refuses -jobs 0 before any deck is written or the cache read} -setup {
+    set folder [file join [file dirname [file normalize [info script]]] jobs_build[pid]]
+} -body {
+    list [catch {soloseed::run_char -jobs 0 -build $folder} message] $message [file exists $folder]
+} -cleanup {
+    file delete -force $folder
+} -result {1 {run_char: -jobs must be a positive integer, not '0'} 0}
+
 # set_corner
 test corner-process {a process that is no model section fails} -setup {
     set saved $::soloseed::corner

@@ -15,6 +15,10 @@ proc ::soloseed::run_char {args} {
     variable refinement
     variable table_figures
     set options [parse_options run_char {-cells {} -jobs 1 -build build} $args]
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {
+        fail "run_char: -jobs must be a positive integer, not '$jobs'"
+    }
     set build [dict get $options -build]
     set cells [dict get $options -cells]
     if {$cells eq ""} {

@@ -136,7 +136,8 @@ proc ::soloseed::model_line {} {
     list [kit_get models] [corner_get process]
 }
 
-proc ::soloseed::deck_text {cell pass points} {
+# supplies, input sources and output loads of a cell's deck, from its rail map
+proc ::soloseed::circuit_map {cell} {
     set supplies {}
     dict for {pin volts} [rail_map $cell] {
         lappend supplies "vrail_$pin $pin 0 [si $volts]"
@@ -150,6 +151,12 @@ proc ::soloseed::deck_text {cell pass points} {
             lappend loads "cload_$pin $pin 0 1f"
         }
     }
+    list @SUPPLIES@ [join $supplies \n] @SOURCES@ [join $sources \n] @LOADS@ [join $loads \n] \
+        @PORTS@ [cell_get $cell subckt ports] @CELL@ $cell @CORNER@ [corner_get name] @TEMP@ [corner_get temp]
+}
+
+# the control-block text of the points, the same for nominal and mismatch decks
+proc ::soloseed::point_blocks {cell points} {
     set blocks {}
     foreach point $points {
         switch [dict get $point kind] {
@@ -170,10 +177,12 @@ proc ::soloseed::deck_text {cell pass points} {
             constraint { lappend blocks [constraints::point_text $cell $point] }
         }
     }
+    join $blocks \n
+}
+
+proc ::soloseed::deck_text {cell pass points} {
     lassign [model_line] models section
-    string map [list @CELL@ $cell @CORNER@ [corner_get name] @PASS@ $pass @MODELS@ $models \
-        @SECTION@ $section @TEMP@ [corner_get temp] @SUBCKT@ [cell_get $cell subckt text] \
-        @SUPPLIES@ [join $supplies \n] @SOURCES@ [join $sources \n] \
-        @PORTS@ [cell_get $cell subckt ports] @LOADS@ [join $loads \n] \
-        @POINTS@ [join $blocks \n] @COUNT@ [llength $points]] [deck_template cell]
+    string map [concat [circuit_map $cell] [list @PASS@ $pass @MODELS@ $models @SECTION@ $section \
+        @SUBCKT@ [cell_get $cell subckt text] @POINTS@ [point_blocks $cell $points] @COUNT@ [llength $points]]] \
+        [deck_template cell]
 }

@@ -3,6 +3,11 @@ namespace eval ::soloseed::session {
     variable running {}
     variable results {}
     variable finished 0
+    variable options {}
+    variable job_limit 1
+    variable load {}
+    variable points {}
+    variable error {}
 }
 
 proc ::soloseed::session::spiceinit {} {
@@ -17,26 +22,65 @@ proc ::soloseed::session::prepare {folder deck} {
 }
 
 # jobs are {id folder} pairs, run at most limit at once with one thread each
-proc ::soloseed::session::run_all {jobs limit} {
-    variable queue
-    variable running
+proc ::soloseed::session::run_all {jobs limit {arguments {}}} {
     variable results
-    variable finished
+    variable error
     if {![string is integer -strict $limit] || $limit < 1} {
         ::soloseed::fail "-jobs must be a positive integer"
     }
-    set queue $jobs
-    set running {}
-    set results {}
-    set finished 0
-    if {[llength $queue] == 0} {
+    reset $jobs $limit [::soloseed::parse_options session::run_all $::soloseed::supervisor::limits $arguments]
+    if {[llength $jobs] == 0} {
         return {}
     }
-    while {[dict size $running] < $limit && [llength $queue]} {
-        start_next
-    }
+    after 0 ::soloseed::session::tick
     vwait ::soloseed::session::finished
+    if {$error ne ""} {
+        lassign $error message details
+        return -options $details $message
+    }
     return $results
+}
+
+proc ::soloseed::session::reset {jobs limit arguments} {
+    variable queue $jobs
+    variable job_limit $limit
+    variable options $arguments
+    variable running {}
+    variable results {}
+    variable load {}
+    variable points {}
+    variable error {}
+    variable finished 0
+}
+
+proc ::soloseed::session::tick {} {
+    variable queue
+    variable running
+    variable options
+    variable job_limit
+    variable finished
+    variable error
+    if {[catch {
+        foreach id [dict keys $running] {
+            watch $id
+        }
+        while {[dict size $running] < $job_limit && [llength $queue]} {
+            start_next
+        }
+    } message details]} {
+        dict for {id session} $running {
+            ::soloseed::supervisor::kill_group [dict get $session pid]
+            catch {::soloseed::supervisor::reap [dict get $session channel]}
+        }
+        set error [list $message $details]
+        set finished 1
+        return
+    }
+    if {[dict size $running] == 0} {
+        set finished 1
+        return
+    }
+    after [dict get $options -poll_ms] ::soloseed::session::tick
 }
 
 proc ::soloseed::session::start_next {} {
@@ -44,41 +88,71 @@ proc ::soloseed::session::start_next {} {
     variable running
     set queue [lassign $queue job]
     lassign $job id folder
-    set command "cd '$folder' && exec stdbuf -oL ngspice -b deck.sp > session.log 2>&1"
-    set channel [open |[list sh -c $command] r]
-    fconfigure $channel -blocking 0
-    dict set running $id [list $channel $folder [clock milliseconds]]
-    fileevent $channel readable [list ::soloseed::session::on_readable $id]
+    lassign [::soloseed::supervisor::spawn $folder {stdbuf -oL ngspice -b deck.sp} session.log] channel pid
+    dict set running $id [dict merge [::soloseed::supervisor::meter] [dict create channel $channel pid $pid folder $folder \
+        started [clock milliseconds] offset 0 partial {} begun 0 stall {}]]
 }
 
-proc ::soloseed::session::on_readable {id} {
+# a session is judged like a lane, with each SOLOSEED_BEGIN opening a point as a start marker opens a sample
+proc ::soloseed::session::watch {id} {
     variable running
-    variable results
-    variable queue
-    variable finished
-    lassign [dict get $running $id] channel folder started
-    read $channel
-    if {![eof $channel]} {
+    variable options
+    variable load
+    variable points
+    set session [dict get $running $id]
+    set status [::soloseed::supervisor::cpu [dict get $session pid]]
+    if {[::soloseed::supervisor::gone $status]} {
+        collect $id
         return
     }
-    fconfigure $channel -blocking 1
-    set code 0
-    if {[catch {close $channel} message options]} {
-        set code 1
-        set error_code [dict get $options -errorcode]
-        if {[lindex $error_code 0] eq "CHILDSTATUS"} {
-            set code [lindex $error_code 2]
-        } elseif {[lindex $error_code 0] eq "CHILDKILLED"} {
-            set code "killed [lindex $error_code 2]"
+    if {[dict get $session stall] ne ""} {
+        return
+    }
+    set session [::soloseed::supervisor::observe $session [dict get $status ticks]]
+    set session [progress $session]
+    ::soloseed::supervisor::settle session points
+    set reason [::soloseed::supervisor::verdict $session $load $points $options]
+    if {$reason ne ""} {
+        ::soloseed::supervisor::kill_group [dict get $session pid]
+        dict set session stall $reason
+    }
+    dict set running $id $session
+}
+
+proc ::soloseed::session::progress {session} {
+    variable load
+    set log [file join [dict get $session folder] session.log]
+    lassign [::soloseed::supervisor::read_log $log [dict get $session offset] [dict get $session partial]] offset partial lines
+    dict set session offset $offset
+    dict set session partial $partial
+    foreach line $lines {
+        set line [string trim $line]
+        if {[regexp {^SOLOSEED_LOADED(?:\s|$)} $line] && ($load eq "" || [dict get $session ticks] > $load)} {
+            set load [dict get $session ticks]
+        } elseif {[regexp {^SOLOSEED_(BEGIN|END)(?:\s|$)} $line -> marker]} {
+            if {[dict get $session begun]} {
+                set session [::soloseed::supervisor::end $session 1]
+            }
+            dict set session begun [expr {$marker eq "BEGIN"}]
+            if {$marker eq "BEGIN"} {
+                set session [::soloseed::supervisor::begin $session]
+            }
         }
     }
+    return $session
+}
+
+proc ::soloseed::session::collect {id} {
+    variable running
+    variable results
+    set session [dict get $running $id]
     dict unset running $id
-    set log [file join $folder session.log]
-    set text [expr {[file exists $log] ? [::soloseed::read_text $log] : ""}]
-    dict set results $id [dict create exit $code log $text seconds [expr {([clock milliseconds] - $started) / 1000.0}]]
-    if {[llength $queue]} {
-        start_next
-    } elseif {[dict size $running] == 0} {
-        set finished 1
+    set code [::soloseed::supervisor::reap [dict get $session channel]]
+    if {[dict get $session stall] ne ""} {
+        set code "stalled ([dict get $session stall])"
     }
+    set log [file join [dict get $session folder] session.log]
+    set text [expr {[file exists $log] ? [::soloseed::read_text $log] : ""}]
+    set seconds [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]
+    dict set results $id [dict create exit $code log $text seconds $seconds]
 }

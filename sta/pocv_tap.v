@@ -1,0 +1,6 @@
+module pocv_tap (in, out);
+  input in;
+  output out;
+
+  sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 stage1 (.A(in), .X(out));
+endmodule
