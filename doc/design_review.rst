@@ -55,13 +55,13 @@ The table holds the failing cases found against the plan before design work, the
    * - 9
      - The seed faults rerun a reference that shares the lane template, so both sigmas collapse together and CI grows by about 36 minutes.
      - high
-     - Not built yet. The reference keeps its own template and runs once per build.
-     - ``plan:sigma_agreement``
+     - The reference has its own template (``decks/reference.sp``), runs once per build in ``flows/reference.tcl`` and keeps its samples in build/mc. The fault commands run the lanes and compare with it, and never run it again.
+     - The fault entries ``seed_after_reset`` and ``option_seed_in_lane`` in signoff/soloseed.toml, and the step times of ``make check`` in the CI log (*Results*).
    * - 10
      - A sigma-agreement figure below the smallest sigma misses a collapse 16% of the time, and seed-after-reset does not collapse sigma.
      - medium
-     - Not built yet. The figure lies between z times 0.087 times the largest sigma and 0.84 times the smallest, and seed-after-reset is caught by reproduction.
-     - ``plan:sigma_agreement``, ``plan:reproduction``
+     - Each class's figure lies between z times 0.087 times its largest sigma and 0.84 times its smallest, with z = 3.66 for 0.1% false failures over the four comparisons of a run. The delays had no such figure as one class (2.63 ps against 2.28 ps), so cell_rise and cell_fall are classes of their own. seed_after_reset is caught by reproduction.
+     - ``agree-limit``, ``agree-collapsed`` and ``reproduce-limit`` in tests/proofs.test, ``check_agreement`` and ``check_reproduction`` in ``make check``, and the two seed faults.
    * - 11
      - A refinement target at 80% of the bound leaves 0.4 ps on the 2 ps floor for an offset to the sign-off's ngspice that was never measured.
      - medium

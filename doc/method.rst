@@ -234,3 +234,29 @@ The floor applies to every new process, restarts included, so a restarted lane i
 
 The report and the sigma tables are computed from ``samples.csv`` over the ok samples, with sigma taken with n - 1, and a point with fewer than two good samples fails. The sigma tables are written on the 3 by 3 subset of the nominal index, as ``early_and_late``, into a copy of the nominal library (``write_sigma_liberty``).
 
+
+Proofs of the mismatch run
+--------------------------
+
+Three proofs run after the lanes, in ``flows/reference.tcl`` and ``flows/proof.tcl``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 48 30
+
+   * - Proof
+     - Method
+     - Bound
+   * - Reproduction
+     - The first and last seed of every lane and the first seed of every restarted process, each alone in a fresh process from the lane template (``check_reproduction``)
+     - every figure within 0.1 ps of the lane's
+   * - Nominal sample
+     - Sample 0 against the written library at the same grid points
+     - 0.1 ps
+   * - Sigma agreement
+     - 200 seeds disjoint from the lanes' (1001 to 1200), one process a sample from ``decks/reference.sp`` (``.option seed=S``, no ``setseed``, no ``reset``), at the centre point of each arc (``run_reference``, ``check_agreement``)
+     - one absolute figure per class of figures, derived in *Results*
+
+The reference has a template of its own, so a fault planted in the lane template does not reach it. It runs once per build and keeps its samples in build/mc, and the fault commands only compare with it.
+
+Two faults are planted by the sign-off in copies of the project. ``seed_after_reset`` moves ``setseed`` after ``reset`` in the lane template. On stock ngspice 45 each sample is then drawn before its own seed is set, with the seed of the sample before it, and the first sample of a lane with the seed ngspice takes at start. Sigma does not collapse under this fault, although the specification expects it to, and the fault is caught by reproduction, because a seed rerun alone is drawn from another state than in its lane. ``option_seed_in_lane`` adds ``.option seed=1`` to the lane template. ngspice applies it again at every ``reset``, so every sample is the same, sigma collapses, and sigma agreement catches it, while reproduction passes, because the rerun draws the same values.

@@ -53,6 +53,10 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - The run's settings and counts as ``KEY VALUE`` lines: cell, corner, samples, first_seed, lanes, processes, points, seconds, and the clock ticks a second, the model load, the median sample and the lanes' CPU ticks with their ratio.
    * - ``build/mc/CORNER/CELL/report.txt``
      - The report of ``write_mc_report``.
+   * - ``build/mc/CORNER/CELL/reference.csv``, ``reference.txt``, ``reference/seedS/``
+     - The per-process reference samples, their time and CPU ticks, and the session of each seed.
+   * - ``build/mc/CORNER/CELL/reproduction/seedS/``
+     - The rerun of one seed by ``check_reproduction``.
    * - ``build/char/CORNER/failures.tsv``
      - The columns ``cell``, ``pass``, ``point`` and ``reason``, one row per failure. The file is always written and holds only its header line when nothing failed.
    * - ``build/lib/CORNER/*.lib``
@@ -1115,6 +1119,33 @@ write_sigma_liberty
     write_sigma_liberty NOMINAL OUT SIGMAS
 
 Copies the nominal library to ``OUT`` and adds ``ocv_sigma_cell_rise``, ``ocv_sigma_cell_fall``, ``ocv_sigma_rise_transition`` and ``ocv_sigma_fall_transition`` with ``sigma_type : early_and_late`` to the timing group of every arc in ``SIGMAS``, over the 3 by 3 subset of the arc's written index, and an ``lu_table_template`` of that size when the library has none. ``SIGMAS`` is built from a samples file by ``soloseed::stats::sigma_tables``. The rest of the text is left as it was. ``flows/mc.tcl`` writes it as ``build/lib/CORNER/soloseed_lpflow__CORNER_lvf.lib`` and reads it in OpenSTA's POCV mode (``set sta_pocv_mode normal``, ``sta/pocv.tcl``) on the one-cell path ``sta/pocv_tap.v``, which must show no warning and a sigma above 0 on the cell's arc.
+
+run_reference
+-------------
+
+::
+
+    run_reference -cells LIST ?-samples N? ?-first_seed S? ?-jobs J? ?-build FOLDER?
+
+Runs the per-process mismatch reference of each cell: N samples (default 200) with the seeds ``S`` to ``S + N - 1`` (default 1001, so they are disjoint from the lanes' seeds), each in an ngspice process of its own from ``decks/reference.sp``, which sets ``.option seed=S`` and holds neither ``setseed`` nor ``reset``. Each process measures the centre point of every arc (the middle slew and load of the 3 by 3 subset), and at most J run at once under the stall rule of the nominal sessions. The samples are written to ``FOLDER/mc/CORNER/CELL/reference.csv`` in the format of ``samples.csv``, and the time and CPU ticks to ``reference.txt``. The options are checked as those of ``run_mc``.
+
+check_reproduction
+------------------
+
+::
+
+    check_reproduction -cells LIST -library FILE ?-jobs J? ?-build FOLDER?
+
+Runs every seed that ``run.txt`` lists under ``rerun_seeds`` (the first and last seed of every lane, and the first seed of every restarted process) alone, in a fresh ngspice process from the lane template, and compares every figure with the lane's value in ``samples.csv``. It also compares sample 0 with the written library ``FILE`` at the same grid points. Every difference must be 0.1 ps or less. A listed seed that is not ok in the lanes, a missing figure and a failed rerun are faults. Each seed prints its worst difference, the run prints the worst of all, and every fault goes to stderr as ``soloseed: reproduction: FAULT`` before ``reproduction: N fault(s)`` ends the command.
+
+check_agreement
+---------------
+
+::
+
+    check_agreement -cells LIST -figures {FIGURE PS ...} ?-build FOLDER?
+
+Compares, for every column of ``reference.csv``, the sigma of the reference samples with the sigma of the lanes' ok samples other than sample 0 (both with n - 1). Their difference must lie within the figure given for the column's figure (``cell_rise``, ``cell_fall``, ``rise_transition`` or ``fall_transition``), in ps. Each comparison is printed, and every fault goes to stderr as ``soloseed: sigma agreement: FAULT`` before ``sigma agreement: N fault(s)`` ends the command. A point with fewer than two good samples, a missing file and a figure with no bound fail.
 
 check_offset
 ------------

@@ -28,8 +28,9 @@ test accuracy-not-liberty {a missing cell in the library is no accuracy row} -bo
 } -result {}
 
 test accuracy-timed-paths {the project's own accuracy gates are accuracy rows} -body {
-    llength [soloseed::pending::accuracy_rows [rows plan:timed_paths plan:refined_values plan:pin_capacitance]]
-} -result 3
+    llength [soloseed::pending::accuracy_rows [rows plan:timed_paths plan:refined_values plan:pin_capacitance \
+        plan:reproduction plan:sigma_agreement]]
+} -result 5
 
 test accuracy-not-yosys {a mapping step not built yet is no accuracy row} -body {
     soloseed::pending::accuracy_rows [rows plan:yosys_latch_dfflibmap]

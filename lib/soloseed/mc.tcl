@@ -55,6 +55,23 @@ proc ::soloseed::mc::record {cell points columns channel record} {
     flush $channel
 }
 
+# the first and last seed of every lane, and the first seed of every restarted process
+proc ::soloseed::mc::rerun_seeds {lanes records} {
+    set seeds {}
+    foreach lane $lanes {
+        lappend seeds [lindex [dict get $lane seeds] 0] [lindex [dict get $lane seeds] end]
+    }
+    set seen {}
+    foreach record $records {
+        set key [list [dict get $record lane] [dict get $record process]]
+        if {[dict get $record process] > 1 && ![dict exists $seen $key] && [dict get $record seed] != 0} {
+            dict set seen $key 1
+            lappend seeds [dict get $record seed]
+        }
+    }
+    lsort -integer -unique $seeds
+}
+
 # cpu ticks of the lanes against one process a sample, each loading the models
 proc ::soloseed::mc::speed {outcome samples} {
     set load [dict get $outcome load_ticks]
@@ -77,7 +94,9 @@ proc ::soloseed::mc::run_cell {cell options} {
     set samples [dict get $options -samples]
     set first [dict get $options -first_seed]
     set folder [file normalize [file join [dict get $options -build] mc [::soloseed::corner_get name] $cell]]
-    file delete -force $folder
+    # the reference samples beside them are kept, because they are run once per build
+    file delete -force [file join $folder lanes] [file join $folder samples.csv] [file join $folder run.txt] \
+        [file join $folder report.txt] [file join $folder reproduction]
     file mkdir $folder
     set points [::soloseed::lanes::points $cell]
     set columns {}
@@ -113,11 +132,13 @@ proc ::soloseed::mc::run_cell {cell options} {
     }
     set seconds [expr {([clock milliseconds] - $started) / 1000.0}]
     set speed [speed $outcome $samples]
+    set rerun [rerun_seeds $lanes [dict get $outcome records]]
     set lines [list "cell $cell" "corner [::soloseed::corner_get name]" "samples $samples" "first_seed $first" \
         "lanes $count" "processes [dict get $outcome processes]" "points [llength $points]" "seconds $seconds"]
     foreach key {clock_ticks load_ticks median_ticks cpu_ticks ratio} {
         lappend lines "$key [dict get $speed $key]"
     }
+    lappend lines "rerun_seeds $rerun"
     ::soloseed::write_text [file join $folder run.txt] "[join $lines \n]\n"
     set counts [dict get $outcome counts]
     puts [format "soloseed: %s: %d samples and sample 0 on %d lane(s) in %.1f s: %d ok, %d failed, %d timed out" \

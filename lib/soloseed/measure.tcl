@@ -36,7 +36,7 @@ proc ::soloseed::check_markers {text expected} {
         }
         lassign [parse_marker $line] kind fields
         switch $kind {
-            LOADED - BEGIN { continue }
+            LOADED - BEGIN - START - DONE { continue }
             END {
                 set ended 1
                 continue

@@ -2,7 +2,7 @@ namespace eval ::soloseed::pending {
     # sign-off checks that judge accuracy, whose misses never stand on the list
     variable signoff_gates {reference arcs}
     # the project's own accuracy gates
-    variable project_gates {timed_paths refined_values pin_capacitance}
+    variable project_gates {timed_paths refined_values pin_capacitance reproduction sigma_agreement}
     # arcs items of constraints, where a 'tool:' row may stand for the sign-off's 30% rule
     variable constraint_items {setup hold pulse}
 }

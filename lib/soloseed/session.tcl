@@ -154,5 +154,5 @@ proc ::soloseed::session::collect {id} {
     set log [file join [dict get $session folder] session.log]
     set text [expr {[file exists $log] ? [::soloseed::read_text $log] : ""}]
     set seconds [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]
-    dict set results $id [dict create exit $code log $text seconds $seconds]
+    dict set results $id [dict create exit $code log $text seconds $seconds ticks [dict get $session ticks]]
 }

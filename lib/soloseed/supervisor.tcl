@@ -543,7 +543,8 @@ proc ::soloseed::supervisor::record {name seed status reason lines} {
     if {$seed == 0} {
         dict set lanes $name sample0 0
     }
-    set entry [dict create seed $seed lane $name status $status reason $reason lines $lines]
+    set entry [dict create seed $seed lane $name process [dict get $lanes $name launched] status $status reason $reason \
+        lines $lines]
     dict lappend run records $entry
     dict set run counts $status [expr {[dict get $run counts $status] + 1}]
     set prefix [dict get $options -on_sample]
