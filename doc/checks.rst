@@ -37,6 +37,12 @@ The sign-off re-simulates each written table at a grid point and at a point betw
    * - Mapping
      - flows/check_mapping.tcl
      - every written cell counted with its area within 0.001, one latch mapped
+   * - Reproduction and nominal sample
+     - flows/proof.tcl
+     - every figure of a rerun seed, and of sample 0 against the library, within 0.1 ps
+   * - Sigma agreement
+     - flows/reference.tcl, flows/proof.tcl
+     - lane against reference sigma within the figure of each class (flows/mismatch.tcl)
 
 Timed paths
 -----------
@@ -139,3 +145,9 @@ Mapping
 -------
 
 ``check_mapping`` generates a design that instantiates every cell of the written library by name and holds the fixed glue of ``synth/glue.v``, which is an xor and one inferred level-sensitive latch. Yosys runs ``synth/mapping.ys`` on it. The written libraries hold no inverter, so ``abc -liberty`` cannot map with them alone, and the glue is mapped with the kit's library with every lpflow cell marked ``dont_use``. The latch is mapped by ``dfflibmap`` with the written library when it holds a latch cell, which the tt_025C_1v80 library does (lpflow_inputisolatch_1). The dual-rail library holds only the level shifters, so its latch is mapped with the kit's library (to sky130_fd_sc_hd__dlxtp_1), and the run says so in a line of its own. ``stat -liberty`` on the written library must count every written cell with its written area, no internal cell may be left and no kit lpflow cell may be used.
+
+Mismatch proofs
+---------------
+
+The mismatch run of lpflow_lsbuf_lh_hl_isowell_tap_1 (100 samples) is proved by reproduction, by its sample 0 against the nominal library and by sigma agreement with a per-process reference of 200 samples, as *Characterisation method*, section Proofs of the mismatch run, describes. A reproduction or sigma-agreement fault fails ``make check``, and neither may stand on ``signoff/pending``.
+
