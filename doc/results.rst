@@ -567,3 +567,33 @@ The kit's pulse widths at 500 ps and 1500 ps equal the full 0 to 100% ramp of th
      - 0
 
 The timed path through lpflow_isobufsrc_8 with SLEEP low and the transparent latch agreed with ngspice within 1.8% at every slew and edge (worst +1.80%, 40 ps, falling). Yosys mapped the inferred latch of the mapping design to lpflow_inputisolatch_1 with ``dfflibmap`` from the written library, and ``stat -liberty`` counted every cell of the library with its written area. The worst grid-point offset of the sign-off's report stayed at 0.0529 of the bound over 36 items.
+
+Mismatch lanes
+--------------
+
+The figures of this section come from one run of ``.ci/run`` on commit 8508377, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2). The whole ``make check`` took 1109 s.
+
+``flows/mc.tcl`` ran 100 samples of lpflow_lsbuf_lh_hl_isowell_tap_1 (its one arc, A to X, at the 3 by 3 subset of its 7 by 7 table, seeds 1 to 100) and sample 0 on 2 lanes, one process each with no restart. All 101 samples were ok, and none failed or timed out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - Value
+   * - lanes, processes
+     - 2, 2
+   * - wall time of the lane run
+     - 48.7 s
+   * - model load (CPU time up to ``SOLOSEED_LOADED``, the largest of the lanes)
+     - 5.84 s
+   * - median CPU time a sample (nine points, two edges each)
+     - 0.81 s
+   * - CPU time of both lanes in all
+     - 94.03 s
+   * - against 100 times (load plus one sample), 665 s
+     - 0.141
+
+At the centre point (slew 122.5 ps, load 8.01 fF) the report gave the sigmas 8.27 ps (cell_rise), 3.17 ps (cell_fall), 2.80 ps (rise_transition) and 1.56 ps (fall_transition). The sigma library build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80_lvf.lib was read by OpenSTA in POCV mode with no warning, and the one-cell path at a 100 ps input slew and 5 fF showed a sigma of 7.223 ps on the cell's arc. The report states that per-device draws were not logged.
+
+A run of ``make mc`` on the same commit's working tree, outside CI and with six lanes, ran 100 samples of each of the six cells with no failed or timed-out sample, and OpenSTA read the sigma library of all six.
