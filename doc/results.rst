@@ -596,4 +596,4 @@ The figures of this section come from one run of ``.ci/run`` on commit 8508377, 
 
 At the centre point (slew 122.5 ps, load 8.01 fF) the report gave the sigmas 8.27 ps (cell_rise), 3.17 ps (cell_fall), 2.80 ps (rise_transition) and 1.56 ps (fall_transition). The sigma library build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80_lvf.lib was read by OpenSTA in POCV mode with no warning, and the one-cell path at a 100 ps input slew and 5 fF showed a sigma of 7.223 ps on the cell's arc. The report states that per-device draws were not logged.
 
-A run of ``make mc`` on the same commit's working tree, outside CI and with six lanes, ran 100 samples of each of the six cells with no failed or timed-out sample, and OpenSTA read the sigma library of all six.
+A run of ``flows/mc.tcl`` for every cell on the files of the same commit, outside CI and with six lanes, ran 100 samples of each of the six cells with no failed or timed-out sample, and OpenSTA read the sigma library of all six.
