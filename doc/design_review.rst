@@ -173,3 +173,30 @@ Building the isolation buffer, the latch and its constraints brought the cases b
      - low
      - The run prints a line for the arc, and the row ``plan:refined_clock_arcs`` stands on ``signoff/pending`` until the path deck can store a value first. The sign-off simulates the arc's tables.
      - The pending list printed by ``make check``.
+
+Building the mismatch run and its proofs brought the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 26
+     - OpenSTA 3.1 aborts with a malloc error when ``sta_pocv_mode`` is set after timing has run once, so a POCV report written after another report never appears.
+     - medium
+     - ``sta/pocv.tcl`` sets the mode after linking and before the first timing update.
+     - The POCV report of ``flows/mc.tcl`` in ``make check``, and the OpenSTA tests of tests/stats.test.
+   * - 27
+     - A lane run that empties its cell's whole folder also deletes the reference samples that the fault commands compare with, so a fault command would find no reference and fail for that reason alone.
+     - high
+     - ``run_mc`` deletes only the lanes, the samples file, the run summary, the report and the reruns, and keeps ``reference.csv``.
+     - The seed faults of signoff/soloseed.toml, whose commands run the lanes again in the copy.
+   * - 28
+     - The delays of lpflow_lsbuf_lh_hl_isowell_tap_1 have no common sigma-agreement figure: z times 0.087 times the largest sigma (cell_rise, 8.27 ps) is 2.63 ps, above 0.84 times the smallest (cell_fall, 2.71 ps), 2.28 ps.
+     - medium
+     - cell_rise and cell_fall are classes of their own, with 4.0 ps and 1.6 ps, and the transitions share 1.0 ps.
+     - ``check_agreement`` in ``make check``, and the derivation in *Results*.
