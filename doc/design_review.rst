@@ -200,3 +200,9 @@ Building the mismatch run and its proofs brought the cases below.
      - medium
      - cell_rise and cell_fall are classes of their own, with 4.0 ps and 1.6 ps, and the transitions share 1.0 ps.
      - ``check_agreement`` in ``make check``, and the derivation in *Results*.
+   * - 29
+     - A fault command that runs the whole lane flow stops at the flow's POCV report when the lanes collapse, because a sigma of zero shows no sigma on the path. The collapse is then caught, but not by sigma agreement, and the fault entry's ``says`` is not printed.
+     - low
+     - The fault commands run ``flows/proof.tcl -D run_lanes=1``, which runs the lanes and then reproduction and sigma agreement, without the report and the sigma library. The POCV report stays in ``flows/mc.tcl``, where a zero sigma still fails it.
+     - The fault ``option_seed_in_lane`` in signoff/soloseed.toml, first seen failing in the CI run of commit 5ec1855.
+

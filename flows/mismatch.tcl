@@ -2,6 +2,12 @@
 if {![info exists mc_cells]} {
     set mc_cells sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
 }
+if {![info exists samples]} {
+    set samples 100
+}
+if {![info exists first_seed]} {
+    set first_seed 1
+}
 if {![info exists reference_samples]} {
     set reference_samples 200
 }
