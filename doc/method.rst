@@ -257,6 +257,6 @@ Three proofs run after the lanes, in ``flows/reference.tcl`` and ``flows/proof.t
      - 200 seeds disjoint from the lanes' (1001 to 1200), one process a sample from ``decks/reference.sp`` (``.option seed=S``, no ``setseed``, no ``reset``), at the centre point of each arc (``run_reference``, ``check_agreement``)
      - one absolute figure per class of figures, derived in *Results*
 
-The reference has a template of its own, so a fault planted in the lane template does not reach it. It runs once per build and keeps its samples in build/mc, and the fault commands only compare with it.
+The reference has a template of its own, so a fault planted in the lane template does not reach it. It runs once per build and keeps its samples in build/mc, and the fault commands only compare with it. Each fault command runs ``flows/proof.tcl -D run_lanes=1``, which runs the lanes of the copy again and then reproduction and sigma agreement.
 
 Two faults are planted by the sign-off in copies of the project. ``seed_after_reset`` moves ``setseed`` after ``reset`` in the lane template. On stock ngspice 45 each sample is then drawn before its own seed is set, with the seed of the sample before it, and the first sample of a lane with the seed ngspice takes at start. Sigma does not collapse under this fault, although the specification expects it to, and the fault is caught by reproduction, because a seed rerun alone is drawn from another state than in its lane. ``option_seed_in_lane`` adds ``.option seed=1`` to the lane template. ngspice applies it again at every ``reset``, so every sample is the same, sigma collapses, and sigma agreement catches it, while reproduction passes, because the rerun draws the same values.
