@@ -597,3 +597,130 @@ The figures of this section come from one run of ``.ci/run`` on commit 8508377, 
 At the centre point (slew 122.5 ps, load 8.01 fF) the report gave the sigmas 8.27 ps (cell_rise), 3.17 ps (cell_fall), 2.80 ps (rise_transition) and 1.56 ps (fall_transition). The sigma library build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80_lvf.lib was read by OpenSTA in POCV mode with no warning, and the one-cell path at a 100 ps input slew and 5 fF showed a sigma of 7.223 ps on the cell's arc. The report states that per-device draws were not logged.
 
 A run of ``flows/mc.tcl`` for every cell on the files of the same commit, outside CI and with six lanes, ran 100 samples of each of the six cells with no failed or timed-out sample, and OpenSTA read the sigma library of all six.
+
+Mismatch proofs
+---------------
+
+The figures of this section come from one run of ``.ci/run`` on commit 20ef89f, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2). Every step of ``make check`` printed its time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Time (s)
+   * - tests
+     - 149
+   * - both libraries from an empty cache
+     - 548
+   * - the project's checks on both libraries
+     - 152
+   * - latch setup and hold against the sweep
+     - 39
+   * - mismatch lanes, report and sigma library
+     - 66
+   * - per-process reference, 200 samples
+     - 771
+   * - reproduction and sigma agreement
+     - 17
+   * - sign-off of tt_025C_1v80, with the three faults' commands (321 s)
+     - 331
+   * - sign-off of tt_025C_1v80_lv1v20, with its fault
+     - 59
+   * - ``make check`` in all
+     - 2133
+
+The lanes ran seeds 1 to 100 and sample 0 on 2 lanes with no restart, so reproduction reran seeds 1, 50, 51 and 100, each alone in a fresh process. Every figure of each, and of sample 0 against the written library, matched to the printed digit: the worst difference was 0.0000 ps, against the bound of 0.1 ps.
+
+The reference ran seeds 1001 to 1200, one process each, all ok. At the centre point (slew 122.5 ps, load 8.01 fF) the sigmas were as below, in ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - Lanes (100)
+     - Reference (200)
+     - Difference
+     - Figure F
+   * - cell_rise
+     - 8.268
+     - 7.228
+     - +1.040
+     - 4.0
+   * - cell_fall
+     - 3.165
+     - 2.710
+     - +0.455
+     - 1.6
+   * - rise_transition
+     - 2.805
+     - 2.820
+     - -0.016
+     - 1.0
+   * - fall_transition
+     - 1.558
+     - 1.429
+     - +0.129
+     - 1.0
+
+Sigma agreement
+~~~~~~~~~~~~~~~
+
+The standard error of a sigma estimate from n samples is sigma over the square root of 2(n - 1), so the difference of the lanes' (n = 100) and the reference's (n = 200) estimates has a standard error of 0.087 sigma. A run makes four comparisons, one a figure of the one arc, and a false failure rate of 0.1% a run over all of them puts z at 3.66 (two-sided, 0.025% each). A figure F of a class must be at least z times 0.087 times the largest sigma of the class, so that an honest run passes, and at most 0.84 times the smallest, so that a collapsed sigma fails. The bounds below take the larger of both estimates for the largest sigma and the smaller of both for the smallest.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Class
+     - Lower bound (ps)
+     - Upper bound (ps)
+     - F (ps)
+   * - delays (cell_rise and cell_fall) as one class
+     - 3.66 x 0.087 x 8.268 = 2.63
+     - 0.84 x 2.710 = 2.28
+     - none
+   * - cell_rise
+     - 2.63
+     - 0.84 x 7.228 = 6.07
+     - 4.0
+   * - cell_fall
+     - 3.66 x 0.087 x 3.165 = 1.01
+     - 2.28
+     - 1.6
+   * - transitions
+     - 3.66 x 0.087 x 2.820 = 0.90
+     - 0.84 x 1.429 = 1.20
+     - 1.0
+
+No figure fits both delays, so they are two classes. The figures are set in flows/mismatch.tcl.
+
+Seed faults
+~~~~~~~~~~~
+
+The sign-off caught both seed faults for the reason their entries state. Under ``seed_after_reset`` the copy's reproduction found 68 figures apart, seed 100 by up to 102.5 ps. Under ``option_seed_in_lane`` every lane sample was the same, the four lane sigmas were 0, and sigma agreement failed on all four figures, while reproduction passed.
+
+Sigma does not collapse under ``seed_after_reset``. A run of ``flows/mc.tcl`` and ``flows/proof.tcl`` with two lanes on the files of commit 5ec1855 with that patch applied, outside CI, gave the lane sigmas 8.257, 3.151, 2.817 and 1.543 ps, all within F of the reference, and reproduction failed with 136 figures apart, seed 50 by up to 95.0 ps.
+
+Speed
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Samples
+     - CPU time (s)
+     - CPU time a sample (s)
+   * - lanes (9 points a sample, models loaded twice)
+     - 101
+     - 122.7
+     - 1.21
+   * - reference (1 point a sample, models loaded each time)
+     - 200
+     - 1482.0
+     - 7.41
+
+A reference sample cost 6.1 times a lane sample, although it measures one point and a lane sample nine. The lanes took 0.179 of 100 times one model load (5.84 s) and one sample (1.03 s, the median of this run).
