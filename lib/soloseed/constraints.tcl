@@ -212,8 +212,11 @@ proc ::soloseed::constraints::lookup {table related {constrained {}}} {
     set index_2 [dict get $table index_2]
     set values [dict get $table values]
     if {$index_2 eq ""} {
-        # one axis: the table is one row, looked up as two equal columns
-        return [::soloseed::grid::bilinear $index_1 {0 1} [lmap value $values {list $value $value}] $related 0]
+        set i [::soloseed::grid::interval $index_1 $related]
+        set x0 [lindex $index_1 $i]
+        set x1 [lindex $index_1 [expr {$i + 1}]]
+        set f0 [lindex $values $i]
+        return [expr {$f0 + ($related - $x0) / double($x1 - $x0) * ([lindex $values [expr {$i + 1}]] - $f0)}]
     }
     ::soloseed::grid::bilinear $index_1 $index_2 $values $related $constrained
 }

@@ -25,14 +25,15 @@ proc ::soloseed::liberty::unquote {token} {
     return $token
 }
 
-# a comment becomes the newlines it held, so later line numbers stay right
-proc ::soloseed::liberty::strip_comments {text} {
+# a comment becomes the newlines it held, so later line numbers stay right; with a fill character
+# every other character of it becomes that one too, so offsets stay those of the file
+proc ::soloseed::liberty::strip_comments {text {fill {}}} {
     set result {}
     set position 0
     foreach span [regexp -all -inline -indices {/\*.*?\*/} $text] {
         lassign $span start end
         append result [string range $text $position [expr {$start - 1}]]
-        append result [regsub -all {[^\n]} [string range $text $start $end] {}]
+        append result [regsub -all {[^\n]} [string range $text $start $end] $fill]
         set position [expr {$end + 1}]
     }
     append result [string range $text $position end]

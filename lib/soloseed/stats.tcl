@@ -307,19 +307,6 @@ proc ::soloseed::stats::arc_grid {key found} {
     dict create index_1 $slews index_2 $loads tables $tables
 }
 
-# comments become blanks of their own length, so offsets stay those of the file
-proc ::soloseed::stats::blank_comments {text} {
-    set blank {}
-    set position 0
-    foreach span [regexp -all -inline -indices {/\*.*?\*/} $text] {
-        lassign $span start end
-        append blank [string range $text $position [expr {$start - 1}]]
-        append blank [regsub -all {[^\n]} [string range $text $start $end] " "]
-        set position [expr {$end + 1}]
-    }
-    append blank [string range $text $position end]
-}
-
 proc ::soloseed::stats::line_offset {text line} {
     set offset 0
     for {set number 1} {$number < $line} {incr number} {
@@ -530,7 +517,7 @@ proc ::soloseed::stats::template_insertions {library needed path} {
 
 proc ::soloseed::write_sigma_liberty {nominal out sigmas} {
     set text [read_text $nominal]
-    set blank [stats::blank_comments $text]
+    set blank [liberty::strip_comments $text { }]
     set insertions {}
     set needed {}
     set cells {}
