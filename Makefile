@@ -1,10 +1,12 @@
 JOBS ?= $(shell nproc)
 CORNERS = tt_025C_1v80 tt_025C_1v80_lv1v20
+# built whole by make release and committed under liberty/, with a fixed sample that CI builds again
+RELEASE = tt_025C_1v80_extracted
 SOLOSEED = ./bin/soloseed
 STEP = scripts/step
 CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_mapping
 
-.PHONY: setup lib test check liberty mc
+.PHONY: setup lib test check liberty release mc
 
 setup:
 	scripts/setup
@@ -15,6 +17,22 @@ lib: setup
 # the released library under liberty/ is this build's, copied
 liberty: lib
 	cp build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80.lib liberty/
+
+# every release library whole, its checks recorded in build/release, then liberty/ and liberty/sample/ rewritten
+release: liberty
+	mkdir -p build/release liberty/sample
+	for corner in $(RELEASE); do \
+		log=build/release/$$corner.checks.log; rm -f $$log; \
+		$(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; \
+		for check in $(CHECKS) check_constraints; do \
+			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; }; \
+		done; \
+		cat $$log; \
+	done
+	for corner in $(RELEASE); do \
+		cp build/lib/$$corner/soloseed_lpflow__$$corner.lib liberty/ && \
+		cp build/lib/$$corner/soloseed_lpflow__$${corner}_sample.lib liberty/sample/ || exit 1; \
+	done
 
 # mismatch lanes, report and sigma library for every written cell of tt_025C_1v80
 mc: lib
@@ -28,10 +46,13 @@ test: setup
 check: test
 	$(SOLOSEED) flows/check_pending.tcl
 	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
-		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc
+		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc build/extracted
 	$(STEP) libraries sh -c 'for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done'
+	$(STEP) samples sh -c 'for corner in $(RELEASE); do $(SOLOSEED) flows/$$corner.tcl -D sample=true -D jobs=$(JOBS) || exit 1; done'
 	$(STEP) checks sh -c 'for corner in $(CORNERS); do for check in $(CHECKS); do \
 		$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) || exit 1; done; done'
+	$(STEP) sample_checks sh -c 'for corner in $(RELEASE); do for check in $(CHECKS); do \
+		$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D sample=true -D jobs=$(JOBS) || exit 1; done; done'
 	$(STEP) constraints $(SOLOSEED) flows/check_constraints.tcl -D corner=tt_025C_1v80 -D jobs=$(JOBS)
 	$(STEP) lanes $(SOLOSEED) flows/mc.tcl -D jobs=$(JOBS) -D samples=100 \
 		-D mc_cells=sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
@@ -39,4 +60,6 @@ check: test
 	$(STEP) proofs $(SOLOSEED) flows/proof.tcl -D jobs=$(JOBS)
 	$(STEP) signoff signoff run signoff/soloseed.toml
 	$(STEP) signoff_dualrail signoff run signoff/dualrail.toml
+	$(STEP) signoff_extracted signoff run signoff/extracted.toml
+	$(STEP) signoff_extracted_sample signoff run signoff/extracted_sample.toml
 	$(SOLOSEED) flows/check_offset.tcl

@@ -206,3 +206,55 @@ Building the mismatch run and its proofs brought the cases below.
      - The fault commands run ``flows/proof.tcl -D run_lanes=1``, which runs the lanes and then reproduction and sigma agreement, without the report and the sigma library. The POCV report stays in ``flows/mc.tcl``, where a zero sigma still fails it.
      - The fault ``option_seed_in_lane`` in signoff/soloseed.toml, first seen failing in the CI run of commit 5ec1855.
 
+
+The plan of the next release (extraction with Magic, the kit's slow and fast corners, the dual-rail, high-to-low and hot corners, and the split into CI-built and release libraries) was read against the specification, the locked limits and the project as built. Its rows N2 to N6 are numbered 30 to 34 here. Building the extraction brought rows 35 to 37.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 30
+     - lpflow_lsbuf_lh_hl_isowell_tap_1 has no VNB pin, and Magic names its substrate VGND. Tying the substrate to VNB removes the VGND port or leaves the NMOS bodies on a net with no DC path, and the netlist no longer matches the schematic.
+     - high
+     - Magic's substrate node is renamed to the pin that the schematic gives every NMOS body, read from the schematic itself, and every extracted NMOS body must be on that pin.
+     - ``kit-substrate-vnb``, ``kit-substrate-vgnd``, ``hand-substrate-renamed`` and ``hand-body-elsewhere`` in tests/extraction.test, and the extracted sample, which holds the cell.
+   * - 31
+     - The two-core budget of the next release added its estimates to a total below the sum of its own measured rows and had no row for a new sign-off, so the upper total reached 59 to 66 minutes.
+     - high
+     - The unit test suites run in parallel (tests/all.tcl, at most ``JOBS`` or the core count at once), every step of ``make check`` prints its time, and the whole of ``.ci/run`` is measured on a fresh clone pinned to two cores before the issue lands.
+     - tests/runner.test, and the step times in *Results*.
+   * - 32
+     - A locked limits file with no cell list lets a cell that misses at one corner leave the flow and the configuration in one edit, and the sign-off passes with five cells and no pending row.
+     - medium
+     - Every configuration includes the locked limits file of its own name, which holds its cell list.
+     - ``signoff lock`` and the sign-off's liberty check of signoff/extracted.toml and signoff/extracted_sample.toml in ``make check``.
+   * - 33
+     - A committed release library goes stale. A change that moves the grids passes the CI sample's sign-off, the committed library keeps the old grids and passes its own, and nothing compares the two.
+     - medium
+     - ``make release`` writes the sample from the same run as the whole library into liberty/sample/. CI builds the sample alone from an empty cache, and the [[rebuilt]] entry of signoff/extracted_sample.toml holds it equal to liberty/sample/.
+     - The sign-off's rebuilt check of signoff/extracted_sample.toml in ``make check``.
+   * - 34
+     - Magic writes its .ext file beside the .mag, so an extraction of the kit's cell as loaded writes into the kit's own tree. On a read-only kit the run fails, and on a writable one it leaves files that a later run may read.
+     - medium
+     - ``magic/extract.tcl`` marks the loaded cell read-only and sets Magic's extract path to the cell's run folder, in which Magic also runs.
+     - ``kit-folder-unchanged`` in tests/extraction.test, which compares the names, sizes and times of the kit's layout folder before and after an extraction.
+   * - 35
+     - lpflow_lsbuf_lh_isowell_4 has a piece of n-well with no tap and no device. Magic extracts it as a net with capacitors only, and ngspice finds no DC path for it: the operating point stops on a singular matrix, gmin and source stepping fail, and the run goes on from a transient start.
+     - medium
+     - A net with no device terminal and no port is dropped with its capacitors, and their sum is recorded in ``build/extracted/CELL.tsv`` (0.384 fF, of which less than 0.003 fF is to a signal net).
+     - ``kit-joined`` and ``hand-capacitance`` in tests/extraction.test.
+   * - 36
+     - Magic writes the capacitors of a cell in an order that changes between two runs on the same layout, so the deck text and with it the cache key would change with every extraction.
+     - medium
+     - Capacitors between the same two nets are merged and written in the order of the net names.
+     - ``kit-folder-unchanged`` in tests/extraction.test, which extracts one cell twice and compares the two netlists byte for byte.
+   * - 37
+     - Magic marks capacitors as ``$ **FLOATING`` on lines whose nets are not floating, and the marks move between runs, so they cannot tell a floating net.
+     - low
+     - The marks are dropped, and a floating net is found from the devices and ports instead.
+     - ``hand-capacitance`` in tests/extraction.test, whose netlist marks a capacitor between two connected nets.

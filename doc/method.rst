@@ -42,6 +42,36 @@ The input and output voltage ranges are declared in the cell definitions, taken 
 
 lpflow_lsbuf_lh_isowell_4 is simulated from the kit CDL. Its kit SPICE, which is extracted from the layout, has no path from X to ``VGND``, and in ngspice its X settles at neither rail. The test ``kit-spice-shifter-stuck`` (tests/cdl.test) runs the kit SPICE at DC with ``LOWLVPWR`` at 1.2 V and every other rail at 1.8 V, and X is at 0.43 V with A at 0 V and at 0.91 V with A at 1.2 V. The CDL netlist of the same cell gives 0 V and 1.8 V in the test beside it. The sign-off's ``schematic`` key is set for this cell in both sign-off configurations, and the netlist the sign-off converts (build/signoff/NAME/netlists) holds the same instances, nodes, models and parameters as the project's conversion. The ``m`` of a CDL device is kept as ngspice's instance multiplier for the nominal decks.
 
+Netlists from layout
+--------------------
+
+The library tt_025C_1v80_extracted is characterised from netlists that the project extracts from the kit's layout with Magic. Decks, refinement, measurements and the writer are those of the schematic netlists. Only the subcircuit inlined in each deck differs. ``set_netlist_source extracted`` makes every following ``define_cell`` read the cell's schematic as its ``-netlist`` names it (kit SPICE, or kit CDL for lpflow_lsbuf_lh_isowell_4), extract the cell's layout and characterise the extracted netlist in the schematic's place.
+
+Magic runs in batch (``magic -dnull -noconsole``) under the kit's ``sky130A.magicrc``, once a cell, in its own run folder ``build/extracted/run/CELL``, with the script ``magic/extract.tcl``. It loads the kit's view ``libs.ref/sky130_fd_sc_hd/mag/CELL.mag``, marks the cell read-only and sets the extract path to the run folder, because Magic otherwise writes its .ext file beside the .mag in the kit's own tree. The extraction holds area and coupling capacitance and no resistance, and ``ext2spice`` writes every capacitor (``cthresh 0``) into a flat netlist.
+
+The raw netlist is then brought into the schematic's form by ``extract_cell``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Step
+     - Rule
+   * - Ports
+     - The subcircuit takes the schematic's ports in the schematic's order. A schematic port that the extraction lacks, or an extracted port that the schematic lacks, fails the cell.
+   * - Substrate
+     - Magic's substrate node (the ``substrate`` line of the .ext file) is renamed to the pin that the schematic gives every NMOS body, VNB in most cells and VGND in lpflow_lsbuf_lh_hl_isowell_tap_1, which has no VNB pin. Every extracted NMOS must have its body on that pin afterwards.
+   * - Joined nets
+     - A net drawn in more than one piece is accepted only when the cell definition joins it (``-joined``). lpflow_lsbuf_lh_isowell_4 is two rows high, and its VGND is drawn as a bottom and a top rail that the neighbouring rows join. Magic names both pieces VGND, so the netlist joins them by name. A joined net that is drawn in one piece fails.
+   * - Floating nets
+     - A net with no device terminal and no port carries only capacitance. ngspice finds no DC path for it, and its operating point fails with a singular matrix, so such a net is dropped with its capacitors. The only one in the six cells is a piece of n-well in lpflow_lsbuf_lh_isowell_4 (0.384 fF to the supplies and less than 0.003 fF to any signal net).
+   * - Capacitors
+     - Capacitors between the same two nets are merged and written in the order of their net names. Magic writes them in an order that changes from run to run, and the deck text, and so the cache key, must not.
+
+Anything in the .ext file or the raw netlist that is not one of Magic's own records, a device with four nodes and a kit model, or a capacitor in femtofarads fails the cell with the file and line. The netlist goes to ``build/extracted/CELL.spice`` and a row of device count, capacitance, dropped nets, joined nets and substrate to ``build/extracted/CELL.tsv``.
+
+The library's own flow extracts every cell afresh. The project's checks on that library (``-D corner=tt_025C_1v80_extracted``) read the same files again and fail when one is missing. The sign-off simulates exactly these files (``extracted`` in signoff/extracted.toml), and it refuses a netlist that is not an extraction of the cell's schematic.
+
 Deck
 ----
 

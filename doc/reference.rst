@@ -18,6 +18,8 @@ An error ends the run with exit code 1. An error raised by a soloseed command is
 
 ``make lib`` runs ``flows/tt_025C_1v80.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. That flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
 
+A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80_extracted.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. ``make release`` runs each release flow whole, runs the project's checks and ``check_constraints`` on the whole library into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``.
+
 Files written by a run
 ----------------------
 
@@ -35,6 +37,10 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - ngspice's stdout and stderr for that deck, line buffered.
    * - ``build/run/CORNER/CELL/passN/.spiceinit``
      - The ngspice settings of the session (``num_threads=1``, ``ngbehavior=hsa``, ``ng_nomodcheck``).
+   * - ``build/extracted/CELL.spice``, ``CELL.tsv``
+     - The netlist extracted from the cell's layout and its summary row (``extract_cell``).
+   * - ``build/extracted/run/CELL/``
+     - Magic's log, .ext file and raw netlist of one extraction.
    * - ``build/cache/KK/KEY.markers``
      - The marker lines of one complete session. KEY is the cache key and KK its first two characters.
    * - ``build/char/CORNER/summary.tsv``
@@ -407,7 +413,11 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
    * - ``-netlist``
      - ``spice``, ``cdl`` or a SPICE file
      - ``spice``
-     - Where the subcircuit is read. ``spice`` reads the kit SPICE and ``cdl`` the kit CDL, converted to ngspice as described below.
+     - Where the subcircuit is read. ``spice`` reads the kit SPICE and ``cdl`` the kit CDL, converted to ngspice as described below. After ``set_netlist_source extracted`` this is the schematic that the extracted netlist is brought in line with.
+   * - ``-joined``
+     - list of ports
+     - empty
+     - Nets drawn in more than one piece in the cell's layout, which the row joins. Read only when the cell is extracted.
    * - ``-rail_map``
      - pairs of ``pg_pin`` and corner rail
      - each ``pg_pin`` to the rail of its ``VOLTAGE_NAME``
@@ -479,6 +489,8 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - ``-drive_kohm`` is not a number above 0.
    * - ``define_cell NAME: -netlist is spice, cdl or a readable SPICE file, not 'VALUE'``
      - ``-netlist`` is neither ``spice``, ``cdl`` nor a readable file.
+   * - ``define_cell NAME: -joined names NET, which is no port of the cell``
+     - A net of ``-joined`` is not a port of the schematic.
    * - ``define_cell NAME: -rail_map takes pairs of pg_pin and rail``
      - ``-rail_map`` holds an odd number of words.
    * - ``define_cell NAME: -rail_map names PIN, which is no pg_pin of the cell``
@@ -513,6 +525,112 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - The macro has no ``SIZE`` statement.
 
 The kit CDL is converted line by line. Continuation lines are joined and comment lines are dropped. Each MOSFET line ``MNAME D G S B MODEL KEY=VALUE ...`` becomes the instance ``XMNAME D G S B sky130_fd_pr__MODEL ...`` of the model subcircuit. The parameters ``w``, ``l``, ``m``, ``mult``, ``nf``, ``sa``, ``sb``, ``sd``, ``ad``, ``as``, ``pd``, ``ps``, ``nrd`` and ``nrs`` keep their values, which are in microns as the models' scale expects, and ``topography``, ``area`` and ``perim`` are dropped. A line of any other element, a MOSFET line with fewer than six fields, a parameter that is not ``KEY=VALUE``, an unknown key, a value that is not a number (other than ``topography=normal``) and a missing ``.ends`` fail with the file, the line number and the line.
+
+set_netlist_source
+------------------
+
+::
+
+    set_netlist_source SOURCE ?-build FOLDER? ?-extract BOOLEAN?
+
+Selects the netlist that every following ``define_cell`` characterises and returns ``SOURCE``. With ``schematic``, the default, it is the netlist that ``-netlist`` names. With ``extracted``, ``define_cell`` reads that schematic and then either extracts the cell's layout with ``extract_cell`` or reads the netlist an earlier extraction wrote. The method is described in *Characterisation method*, section Netlists from layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder under which ``extracted/`` is written or read.
+   * - ``-extract``
+     - boolean
+     - ``true``
+     - ``true`` runs Magic for every cell. ``false`` reads ``FOLDER/extracted/CELL.spice`` as the library's own flow wrote it, and fails when the file is missing or its ports are not the schematic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``set_netlist_source: the source is schematic or extracted, not 'SOURCE'``
+     - ``SOURCE`` is another word.
+   * - ``set_netlist_source: -extract is true or false, not 'VALUE'``
+     - ``-extract`` is no boolean.
+   * - ``CELL: no extracted netlist PATH (the library's own flow extracts it)``
+     - ``-extract false`` and the file is missing.
+   * - ``CELL: the ports of PATH are not the schematic's (PORTS)``
+     - ``-extract false`` and the file's ports differ from the schematic's.
+
+extract_cell
+------------
+
+::
+
+    extract_cell CELL -schematic SUBCKT ?-joined LIST? ?-build FOLDER? ?-mag FILE? ?-magicrc FILE?
+
+Extracts one cell from the kit's layout with Magic, writes ``FOLDER/extracted/CELL.spice`` and ``FOLDER/extracted/CELL.tsv``, and returns the netlist as ``define_cell`` reads a subcircuit. ``define_cell`` calls it after ``set_netlist_source extracted``. ``SUBCKT`` is the schematic as a dict with ``text`` and ``ports``, as the SPICE and CDL readers return it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-schematic``
+     - subcircuit dict
+     - required
+     - The schematic that gives the port order and the NMOS body pin.
+   * - ``-joined``
+     - list of nets
+     - empty
+     - Nets drawn in pieces that are joined by name.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder of ``extracted/`` and of the run folder ``extracted/run/CELL``.
+   * - ``-mag``
+     - file
+     - the kit's ``mag/CELL.mag``
+     - The layout read.
+   * - ``-magicrc``
+     - file
+     - the kit's ``libs.tech/magic/sky130A.magicrc``
+     - Magic's technology set-up.
+
+``CELL.tsv`` holds one row with the columns ``cell``, ``devices``, ``wiring_ff`` (the sum of every capacitor kept, in fF), ``dropped_nets``, ``dropped_ff``, ``joined``, ``magic_substrate`` and ``body_pin``. The run folder keeps Magic's log ``magic.log``, its .ext file and the raw netlist ``raw.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``extract_cell CELL: no readable layout (PATH)``, ``no readable Magic set-up (PATH)``
+     - The .mag file or the magicrc is missing.
+   * - ``extract_cell CELL: Magic failed ...``, ``Magic ended without extracting the cell``, ``Magic wrote no FILE``
+     - Magic exits non-zero, reports an error of the script, does not print its end line or writes no .ext file or netlist. The message names the log.
+   * - ``PATH:LINE: unknown .ext line 'LINE'``, ``garbled KIND line``, ``PATH: no substrate line``
+     - The .ext file holds a record of no known kind, a ``port``, ``node`` or ``substrate`` record without a quoted name, or no substrate.
+   * - ``PATH:LINE: unexpected line 'LINE'`` and the device and capacitor messages
+     - The raw netlist holds anything but one ``.subckt`` of the cell, devices with four nodes and a kit model and numeric parameters, capacitors of two nodes in femtofarads, and ``.ends``.
+   * - ``extract_cell CELL: NET is drawn in N pieces, and the cell does not join it``
+     - A net is split and not in ``-joined``.
+   * - ``extract_cell CELL: NET is joined, but it is not drawn in pieces``
+     - A net of ``-joined`` is drawn whole.
+   * - ``extract_cell CELL: the schematic's NMOS bodies are on ..., not on one pin``
+     - The schematic's NMOS bodies are not all on one port.
+   * - ``extract_cell CELL: NMOS NAME has its body on NET, not PIN``
+     - An extracted NMOS body is off the substrate.
+   * - ``extract_cell CELL: the extracted netlist lacks the schematic's port PORT``, ``has port PORT, which the schematic lacks``
+     - The ports differ.
 
 define_arc
 ----------

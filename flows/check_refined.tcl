@@ -1,4 +1,4 @@
 source [file join $root flows corner.tcl]
-read_limits [file join $root signoff soloseed.limits.toml]
+read_limits $limits_file
 
 check_refined $library -jobs $jobs -build [file join $root build]

@@ -9,3 +9,6 @@ if {![file exists $corner_setup]} {
     error "no corner setup $corner_setup"
 }
 source $corner_setup
+if {![info exists limits_file]} {
+    set limits_file [file join $root signoff soloseed.limits.toml]
+}

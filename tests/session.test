@@ -58,4 +58,48 @@ test session-options {run_all refuses an unknown option} -body {
     soloseed::session::run_all [list [rc_session options]] 1 {-restarts 2}
 } -returnCodes error -match glob -result {session::run_all: unknown option -restarts*}
 
+# a session of count points, each the given analysis of an rc
+proc points_session {name count analysis} {
+    set lines [list "* $count points of $analysis" "v1 in 0 pulse(0 1 0 10p 10p 1n 2n)" "r1 in out 1k" "c1 out 0 1p" .control \
+        "echo SOLOSEED_LOADED"]
+    for {set point 0} {$point < $count} {incr point} {
+        lappend lines "echo SOLOSEED_BEGIN point=$point" $analysis "destroy all"
+    }
+    lappend lines "echo SOLOSEED_END points=$count" quit .endc .end
+    set folder [file join $::build $name]
+    soloseed::session::prepare $folder "[join $lines \n]\n"
+    return $folder
+}
+
+test session-progress {a session with a total reports every 250 points it ends} -body {
+    set folder [points_session progress 502 "tran 2p 1n"]
+    set results [soloseed::session::run_all [list [list rc $folder 502 "rc pass 2"]] 1 {-poll_ms 50}]
+    dict get $results rc exit
+} -output "soloseed: rc pass 2: 250 of 502 points\nsoloseed: rc pass 2: 500 of 502 points\n" -result 0
+
+test session-progress-short {a session of 249 points reports nothing} -body {
+    set folder [points_session short 249 "tran 2p 1n"]
+    set results [soloseed::session::run_all [list [list rc $folder 249 "rc pass 1"]] 1 {-poll_ms 50}]
+    dict get $results rc exit
+} -output {} -result 0
+
+test session-progress-none {a session without a total reports nothing} -body {
+    set folder [points_session none 502 op]
+    set results [soloseed::session::run_all [list [list rc $folder]] 1 {-poll_ms 50}]
+    dict get $results rc exit
+} -output {} -result 0
+
+# the first poll comes after ngspice has ended, so every point is counted from the rest of the log
+test session-progress-ended {points that end between polls are still reported, under the job's id} -body {
+    set folder [points_session ended 502 op]
+    set results [soloseed::session::run_all [list [list rc $folder 502]] 1 {-poll_ms 3000}]
+    dict get $results rc exit
+} -output "soloseed: rc: 250 of 502 points\nsoloseed: rc: 500 of 502 points\n" -result 0
+
+test session-progress-garbled {a total that is not a whole number stops run_all before any session starts} -body {
+    set folder [points_session garbled 2 op]
+    list [catch {soloseed::session::run_all [list [list rc $folder 5o2 "rc pass 1"]] 1} message] $message \
+        [file exists [file join $folder session.log]]
+} -result {1 {session::run_all: job rc has '5o2' as its total of points, not a whole number} 0}
+
 cleanupTests

@@ -39,8 +39,8 @@ define_cell sky130_fd_sc_hd__lpflow_clkbufkapwr_2 \
 define_arc sky130_fd_sc_hd__lpflow_clkbufkapwr_2 -from A -to X -sense positive_unate
 
 # level shifter from LOWLVPWR up to VPWR, simulated from the kit CDL, because the kit SPICE has
-# no path from X to VGND and never pulls X low
-define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 -netlist cdl \
+# no path from X to VGND and never pulls X low. Its layout draws VGND as two rails, which the row joins.
+define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 -netlist cdl -joined VGND \
     -pg_pins {{LOWLVPWR primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
     -rail_map {LOWLVPWR LOWLVPWR VPWR VPWR VGND VGND VPB VPB VNB VNB} \
     -pins {{A input LOWLVPWR VGND} {X output VPWR VGND}} \

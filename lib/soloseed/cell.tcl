@@ -8,20 +8,9 @@ proc ::soloseed::define_cell {name args} {
     variable cell_order
     set options [parse_options define_cell {
         -netlist spice -pg_pins {} -pins {} -functions {} -isolation {} -always_on false
-        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {} -latch {}
+        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {} -latch {} -joined {}
     } $args {-pg_pins -pins}]
-
-    set netlist [dict get $options -netlist]
-    switch -- $netlist {
-        spice { set subckt [read_subckt [kit_get spice] $name] }
-        cdl { set subckt [read_cdl_subckt [kit_get cdl] $name] }
-        default {
-            if {![file readable $netlist]} {
-                fail "define_cell $name: -netlist is spice, cdl or a readable SPICE file, not '$netlist'"
-            }
-            set subckt [read_subckt $netlist $name]
-        }
-    }
+    set subckt [cell_netlist $name [dict get $options -netlist] [dict get $options -joined]]
 
     set pg_pins {}
     foreach entry [dict get $options -pg_pins] {
@@ -123,6 +112,29 @@ proc ::soloseed::define_cell {name args} {
         functions $functions isolation $isolation level_shifter $level_shifter latch $latch rail_map $rail_map always_on [string is true [dict get $options -always_on]] \
         area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {} constraints {}]
     return $name
+}
+
+# the schematic that -netlist names, or the netlist extracted from the cell's layout against it
+proc ::soloseed::cell_netlist {name netlist joined} {
+    switch -- $netlist {
+        spice { set subckt [read_subckt [kit_get spice] $name] }
+        cdl { set subckt [read_cdl_subckt [kit_get cdl] $name] }
+        default {
+            if {![file readable $netlist]} {
+                fail "define_cell $name: -netlist is spice, cdl or a readable SPICE file, not '$netlist'"
+            }
+            set subckt [read_subckt $netlist $name]
+        }
+    }
+    foreach net $joined {
+        if {$net ni [dict get $subckt ports]} {
+            fail "define_cell $name: -joined names $net, which is no port of the cell"
+        }
+    }
+    if {$extraction::source eq "extracted"} {
+        set subckt [extracted_netlist $name $subckt $joined]
+    }
+    return $subckt
 }
 
 # the corner rail wired to each pg_pin, by default the rail of its own voltage_name

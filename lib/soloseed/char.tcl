@@ -9,18 +9,40 @@ proc ::soloseed::arc_name {arc} {
 }
 
 proc ::soloseed::run_char {args} {
-    variable cell_order
     variable build
-    variable results
     variable refinement
-    variable table_figures
     set options [parse_options run_char {-cells {} -jobs 1 -build build} $args]
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {
-        fail "run_char: -jobs must be a positive integer, not '$jobs'"
+    set limit [dict get $options -jobs]
+    if {![string is integer -strict $limit] || $limit < 1} {
+        fail "run_char: -jobs must be a positive integer, not '$limit'"
     }
     set build [dict get $options -build]
-    set cells [dict get $options -cells]
+    set cells [char_cells [dict get $options -cells]]
+    set corner [corner_get name]
+    set passes [dict get $refinement passes]
+    refinement_target 1.0
+    cache::set_folder [file join $build cache]
+    set report_folder [file join $build char $corner]
+    file mkdir $report_folder
+
+    set state [char_state $cells]
+    set failures {}
+    set started [clock milliseconds]
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        if {![refinement_pass $cells $pass $passes $limit state failures]} {
+            break
+        }
+    }
+    constraint_pass $cells state failures $corner $limit
+
+    store_results $cells $corner $state
+    write_summary [file join $report_folder summary.tsv] $cells $state [expr {([clock milliseconds] - $started) / 1000.0}]
+    write_failures [file join $report_folder failures.tsv] $failures
+    return [llength $cells]
+}
+
+proc ::soloseed::char_cells {cells} {
+    variable cell_order
     if {$cells eq ""} {
         set cells $cell_order
     }
@@ -30,14 +52,11 @@ proc ::soloseed::run_char {args} {
             fail "run_char: cell $cell has no arcs"
         }
     }
-    set corner [corner_get name]
-    set passes [dict get $refinement passes]
-    refinement_target 1.0
-    cache::set_folder [file join $build cache]
-    set report_folder [file join $build char $corner]
-    file mkdir $report_folder
+    return $cells
+}
 
-    # per cell and arc: index and simulated values
+# per cell and arc: index and simulated values
+proc ::soloseed::char_state {cells} {
     set state {}
     foreach cell $cells {
         set arcs {}
@@ -48,92 +67,121 @@ proc ::soloseed::run_char {args} {
         }
         dict set state $cell [dict create arcs $arcs clamp {} constraints {} done 0]
     }
-    set failures {}
-    set started [clock milliseconds]
+    return $state
+}
 
-    for {set pass 1} {$pass <= $passes} {incr pass} {
-        set jobs {}
-        set plans {}
-        foreach cell $cells {
-            if {[dict get $state $cell done]} {
-                continue
-            }
-            set points {}
-            set arc_number 0
-            foreach arc_state [dict get $state $cell arcs] {
-                foreach point [grid::needed [dict get $arc_state index_1] [dict get $arc_state index_2] [dict get $arc_state simulated]] {
-                    lassign $point slew load
-                    lappend points [dict create id [llength $points] kind arc arc $arc_number slew $slew load $load]
-                }
-                incr arc_number
-            }
-            if {$pass == 1 && [cell_get $cell isolation] ne ""} {
-                set first [lindex [cell_get $cell arcs] 0]
-                lappend points [dict create id [llength $points] kind clamp \
-                    slew [lindex [dict get $first index_1] 0] load [lindex [dict get $first index_2] 0]]
-            }
-            set deck [deck_text $cell $pass $points]
-            set expected {}
-            foreach point $points {
-                set kind [expr {[dict get $point kind] eq "clamp" ? "CLAMP" : "EDGE"}]
-                lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
-            }
-            set plan [session_plan $cell "pass $pass" pass$pass $deck $points $expected]
-            dict set plans $cell $plan
-            if {![dict exists $plan cached]} {
-                lappend jobs [list $cell [dict get $plan folder]]
-            }
-        }
-        if {[dict size $plans] == 0} {
-            break
-        }
-        set outcomes [session::run_all $jobs [dict get $options -jobs]]
-
-        dict for {cell plan} $plans {
-            if {[catch {session_markers $cell "pass $pass" $plan $outcomes} markers]} {
-                lappend failures [failure_row $cell $pass $plan {*}$markers]
-                dict set state $cell done -1
-                continue
-            }
-            set found [check_markers $markers [dict get $plan expected]]
-            if {[catch {absorb $cell $pass $plan $found state} message]} {
-                lassign $message point reason
-                lappend failures [failure_row $cell $pass $plan $point $reason]
-                dict set state $cell done -1
-                continue
-            }
-            set misses_left 0
-            set arc_states {}
-            foreach arc_state [dict get $state $cell arcs] arc [cell_get $cell arcs] {
-                lassign [grid::check [dict get $arc_state index_1] [dict get $arc_state index_2] \
-                    [dict get $arc_state simulated] $table_figures ::soloseed::refinement_target] misses worst
-                dict set arc_state worst $worst
-                dict set arc_state passes $pass
-                if {[llength $misses]} {
-                    if {$pass == $passes} {
-                        lappend failures [list $cell $pass "arc [arc_name $arc]" [format \
-                            "after %d passes %s at slew %.6g, load %.6g is %.6g against an interpolated %.6g (allowed %.3g)" \
-                            $pass [dict get $worst figure] [dict get $worst x] [dict get $worst y] \
-                            [dict get $worst value] [dict get $worst estimate] [dict get $worst allowed]]]
-                        dict set state $cell done -1
-                    } else {
-                        lassign [grid::refine [dict get $arc_state index_1] [dict get $arc_state index_2] $misses] index_1 index_2
-                        dict set arc_state index_1 $index_1
-                        dict set arc_state index_2 $index_2
-                        incr misses_left
-                    }
-                }
-                lappend arc_states $arc_state
-            }
-            dict set state $cell arcs $arc_states
-            if {[dict get $state $cell done] == 0 && $misses_left == 0} {
-                dict set state $cell done 1
-            }
+# returns 0 once no cell is left to refine
+proc ::soloseed::refinement_pass {cells pass passes limit stateName failuresName} {
+    upvar 1 $stateName state $failuresName failures
+    set plans {}
+    foreach cell $cells {
+        if {![dict get $state $cell done]} {
+            dict set plans $cell [arc_plan $cell $pass [dict get $state $cell arcs]]
         }
     }
+    if {[dict size $plans] == 0} {
+        return 0
+    }
+    set outcomes [session::run_all [plan_jobs $plans "pass $pass"] $limit]
 
-    constraint_pass $cells state failures $corner [dict get $options -jobs]
+    dict for {cell plan} $plans {
+        if {[absorb_session $cell $pass $plan $outcomes state failures]} {
+            check_grid $cell $pass $passes state failures
+        }
+    }
+    return 1
+}
 
+proc ::soloseed::arc_plan {cell pass arc_states} {
+    set points {}
+    set arc_number 0
+    foreach arc_state $arc_states {
+        foreach point [grid::needed [dict get $arc_state index_1] [dict get $arc_state index_2] [dict get $arc_state simulated]] {
+            lassign $point slew load
+            lappend points [dict create id [llength $points] kind arc arc $arc_number slew $slew load $load]
+        }
+        incr arc_number
+    }
+    if {$pass == 1 && [cell_get $cell isolation] ne ""} {
+        set first [lindex [cell_get $cell arcs] 0]
+        lappend points [dict create id [llength $points] kind clamp \
+            slew [lindex [dict get $first index_1] 0] load [lindex [dict get $first index_2] 0]]
+    }
+    set deck [deck_text $cell $pass $points]
+    set expected {}
+    foreach point $points {
+        set kind [expr {[dict get $point kind] eq "clamp" ? "CLAMP" : "EDGE"}]
+        lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
+    }
+    session_plan $cell "pass $pass" pass$pass $deck $points $expected
+}
+
+# uncached sessions with their totals
+proc ::soloseed::plan_jobs {plans label} {
+    set jobs {}
+    dict for {cell plan} $plans {
+        if {![dict exists $plan cached]} {
+            lappend jobs [list $cell [dict get $plan folder] [llength [dict get $plan points]] "$cell $label"]
+        }
+    }
+    return $jobs
+}
+
+# returns 0 when the cell has failed
+proc ::soloseed::absorb_session {cell pass plan outcomes stateName failuresName} {
+    upvar 1 $stateName state $failuresName failures
+    if {[catch {session_markers $cell "pass $pass" $plan $outcomes} markers]} {
+        lappend failures [failure_row $cell $pass $plan {*}$markers]
+        dict set state $cell done -1
+        return 0
+    }
+    set found [check_markers $markers [dict get $plan expected]]
+    if {[catch {absorb $cell $pass $plan $found state} message]} {
+        lassign $message point reason
+        lappend failures [failure_row $cell $pass $plan $point $reason]
+        dict set state $cell done -1
+        return 0
+    }
+    return 1
+}
+
+proc ::soloseed::check_grid {cell pass passes stateName failuresName} {
+    variable table_figures
+    upvar 1 $stateName state $failuresName failures
+    set misses_left 0
+    set arc_states {}
+    foreach arc_state [dict get $state $cell arcs] arc [cell_get $cell arcs] {
+        lassign [grid::check [dict get $arc_state index_1] [dict get $arc_state index_2] \
+            [dict get $arc_state simulated] $table_figures ::soloseed::refinement_target] misses worst
+        dict set arc_state worst $worst
+        dict set arc_state passes $pass
+        if {[llength $misses] && $pass == $passes} {
+            lappend failures [grid_failure $cell $pass $arc $worst]
+            dict set state $cell done -1
+        } elseif {[llength $misses]} {
+            lassign [grid::refine [dict get $arc_state index_1] [dict get $arc_state index_2] $misses] index_1 index_2
+            dict set arc_state index_1 $index_1
+            dict set arc_state index_2 $index_2
+            incr misses_left
+        }
+        lappend arc_states $arc_state
+    }
+    dict set state $cell arcs $arc_states
+    if {[dict get $state $cell done] == 0 && $misses_left == 0} {
+        dict set state $cell done 1
+    }
+}
+
+proc ::soloseed::grid_failure {cell pass arc worst} {
+    list $cell $pass "arc [arc_name $arc]" [format \
+        "after %d passes %s at slew %.6g, load %.6g is %.6g against an interpolated %.6g (allowed %.3g)" \
+        $pass [dict get $worst figure] [dict get $worst x] [dict get $worst y] \
+        [dict get $worst value] [dict get $worst estimate] [dict get $worst allowed]]
+}
+
+# a failed cell loses any earlier result
+proc ::soloseed::store_results {cells corner state} {
+    variable results
     foreach cell $cells {
         if {[dict get $state $cell done] == 1} {
             dict set results $corner $cell [cell_result $cell [dict get $state $cell]]
@@ -141,19 +189,21 @@ proc ::soloseed::run_char {args} {
             dict unset results $corner $cell
         }
     }
-    write_summary [file join $report_folder summary.tsv] $cells $state [expr {([clock milliseconds] - $started) / 1000.0}]
+}
+
+# written even when empty
+proc ::soloseed::write_failures {path failures} {
     set rows [list [join {cell pass point reason} \t]]
     foreach failure $failures {
         lappend rows [join $failure \t]
     }
-    write_text [file join $report_folder failures.tsv] "[join $rows \n]\n"
+    write_text $path "[join $rows \n]\n"
     if {[llength $failures]} {
         foreach failure $failures {
             puts stderr "soloseed: failed: [join $failure {, }]"
         }
-        fail "run_char: [llength $failures] failure(s), listed in [file join $report_folder failures.tsv]"
+        fail "run_char: [llength $failures] failure(s), listed in $path"
     }
-    return [llength $cells]
 }
 
 # a session's deck, cache key and folder, and its markers when the cache holds them
@@ -268,7 +318,27 @@ proc ::soloseed::cell_result {cell cell_state} {
 proc ::soloseed::constraint_pass {cells stateName failuresName corner jobs} {
     variable build
     upvar 1 $stateName state $failuresName failures
+    set plans [constraint_plans $cells state failures]
     set runs {}
+    dict for {cell plan} $plans {
+        if {![dict exists $plan cached]} {
+            lappend runs [list $cell [dict get $plan folder]]
+        }
+    }
+    set outcomes [session::run_all $runs $jobs]
+
+    set rows {}
+    dict for {cell plan} $plans {
+        lappend rows {*}[constraint_rows $cell $plan $outcomes state failures]
+    }
+    if {[dict size $plans]} {
+        set header [join {cell type related_slew constrained_slew edge value resolution} \t]
+        write_text [file join $build char $corner constraints.tsv] "[join [concat [list $header] $rows] \n]\n"
+    }
+}
+
+proc ::soloseed::constraint_plans {cells stateName failuresName} {
+    upvar 1 $stateName state $failuresName failures
     set plans {}
     foreach cell $cells {
         if {[dict get $state $cell done] != 1 || [llength [cell_get $cell constraints]] == 0} {
@@ -283,39 +353,35 @@ proc ::soloseed::constraint_pass {cells stateName failuresName corner jobs} {
         foreach point $points {
             lappend expected [list BISECT [dict get $point id] rise] [list BISECT [dict get $point id] fall]
         }
-        set plan [session_plan $cell constraints constraints [deck_text $cell constraints $points] $points $expected]
-        dict set plans $cell $plan
-        if {![dict exists $plan cached]} {
-            lappend runs [list $cell [dict get $plan folder]]
-        }
+        dict set plans $cell [session_plan $cell constraints constraints [deck_text $cell constraints $points] $points $expected]
     }
-    set outcomes [session::run_all $runs $jobs]
+    return $plans
+}
+
+# returns the rows of constraints.tsv
+proc ::soloseed::constraint_rows {cell plan outcomes stateName failuresName} {
+    upvar 1 $stateName state $failuresName failures
+    if {[catch {session_markers $cell constraints $plan $outcomes} markers]} {
+        lappend failures [failure_row $cell constraints $plan {*}$markers]
+        dict set state $cell done -1
+        return {}
+    }
+    set found [check_markers $markers [dict get $plan expected]]
     set rows {}
-    dict for {cell plan} $plans {
-        if {[catch {session_markers $cell constraints $plan $outcomes} markers]} {
-            lappend failures [failure_row $cell constraints $plan {*}$markers]
+    foreach point [dict get $plan points] {
+        if {[catch {constraints::reduce $point $found} values]} {
+            lappend failures [failure_row $cell constraints $plan [dict get $point id] $values]
             dict set state $cell done -1
             continue
         }
-        set found [check_markers $markers [dict get $plan expected]]
-        foreach point [dict get $plan points] {
-            if {[catch {constraints::reduce $point $found} values]} {
-                lappend failures [failure_row $cell constraints $plan [dict get $point id] $values]
-                dict set state $cell done -1
-                continue
-            }
-            set constrained [expr {[dict get $point type] eq "min_pulse_width" ? {} : [dict get $point constrained]}]
-            dict set state $cell constraints [dict get $point constraint] [list [dict get $point related] $constrained] $values
-            foreach edge {rise fall} {
-                lappend rows [join [list $cell [dict get $point type] [dict get $point related] [dict get $point constrained] \
-                    $edge [format %.6g [dict get $values $edge]] [format %.6g [dict get $values ${edge}_resolution]]] \t]
-            }
+        set constrained [expr {[dict get $point type] eq "min_pulse_width" ? {} : [dict get $point constrained]}]
+        dict set state $cell constraints [dict get $point constraint] [list [dict get $point related] $constrained] $values
+        foreach edge {rise fall} {
+            lappend rows [join [list $cell [dict get $point type] [dict get $point related] [dict get $point constrained] \
+                $edge [format %.6g [dict get $values $edge]] [format %.6g [dict get $values ${edge}_resolution]]] \t]
         }
     }
-    if {[dict size $plans]} {
-        set header [join {cell type related_slew constrained_slew edge value resolution} \t]
-        write_text [file join $build char $corner constraints.tsv] "[join [concat [list $header] $rows] \n]\n"
-    }
+    return $rows
 }
 
 proc ::soloseed::result_get {corner cell} {

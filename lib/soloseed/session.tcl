@@ -8,6 +8,7 @@ namespace eval ::soloseed::session {
     variable load {}
     variable points {}
     variable error {}
+    variable progress_step 250
 }
 
 proc ::soloseed::session::spiceinit {} {
@@ -21,12 +22,18 @@ proc ::soloseed::session::prepare {folder deck} {
     ::soloseed::write_text [file join $folder .spiceinit] [spiceinit]
 }
 
-# jobs are {id folder} pairs, run at most limit at once with one thread each
+# jobs are {id folder ?total? ?label?}, run at most limit at once with one thread each
 proc ::soloseed::session::run_all {jobs limit {arguments {}}} {
     variable results
     variable error
     if {![string is integer -strict $limit] || $limit < 1} {
         ::soloseed::fail "-jobs must be a positive integer"
+    }
+    foreach job $jobs {
+        lassign $job id folder total
+        if {$total ne "" && (![string is integer -strict $total] || $total < 0)} {
+            ::soloseed::fail "session::run_all: job $id has '$total' as its total of points, not a whole number"
+        }
     }
     reset $jobs $limit [::soloseed::parse_options session::run_all $::soloseed::supervisor::limits $arguments]
     if {[llength $jobs] == 0} {
@@ -87,10 +94,13 @@ proc ::soloseed::session::start_next {} {
     variable queue
     variable running
     set queue [lassign $queue job]
-    lassign $job id folder
+    lassign $job id folder total label
+    if {$label eq ""} {
+        set label $id
+    }
     lassign [::soloseed::supervisor::spawn $folder {stdbuf -oL ngspice -b deck.sp} session.log] channel pid
     dict set running $id [dict merge [::soloseed::supervisor::meter] [dict create channel $channel pid $pid folder $folder \
-        started [clock milliseconds] offset 0 partial {} begun 0 stall {}]]
+        started [clock milliseconds] offset 0 partial {} begun 0 stall {} total $total label $label done 0]]
 }
 
 # a session is judged like a lane, with each SOLOSEED_BEGIN opening a point as a start marker opens a sample
@@ -132,12 +142,39 @@ proc ::soloseed::session::progress {session} {
         } elseif {[regexp {^SOLOSEED_(BEGIN|END)(?:\s|$)} $line -> marker]} {
             if {[dict get $session begun]} {
                 set session [::soloseed::supervisor::end $session 1]
+                set session [point_done $session]
             }
             dict set session begun [expr {$marker eq "BEGIN"}]
             if {$marker eq "BEGIN"} {
                 set session [::soloseed::supervisor::begin $session]
             }
         }
+    }
+    return $session
+}
+
+# the log is read once more after the process ends, because the last poll may have missed its tail
+proc ::soloseed::session::last_points {session} {
+    set log [file join [dict get $session folder] session.log]
+    lassign [::soloseed::supervisor::read_log $log [dict get $session offset] [dict get $session partial]] offset partial lines
+    foreach line [linsert $lines end $partial] {
+        if {[regexp {^SOLOSEED_(BEGIN|END)(?:\s|$)} [string trim $line] -> marker]} {
+            if {[dict get $session begun]} {
+                set session [point_done $session]
+            }
+            dict set session begun [expr {$marker eq "BEGIN"}]
+        }
+    }
+    return $session
+}
+
+# a point is done when the next one begins or the deck ends
+proc ::soloseed::session::point_done {session} {
+    variable progress_step
+    dict incr session done
+    set total [dict get $session total]
+    if {$total ne "" && [dict get $session done] % $progress_step == 0} {
+        puts "soloseed: [dict get $session label]: [dict get $session done] of $total points"
     }
     return $session
 }
@@ -150,6 +187,8 @@ proc ::soloseed::session::collect {id} {
     set code [::soloseed::supervisor::reap [dict get $session channel]]
     if {[dict get $session stall] ne ""} {
         set code "stalled ([dict get $session stall])"
+    } else {
+        last_points $session
     }
     set log [file join [dict get $session folder] session.log]
     set text [expr {[file exists $log] ? [::soloseed::read_text $log] : ""}]

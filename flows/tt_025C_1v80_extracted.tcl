@@ -1,0 +1,3 @@
+set corner tt_025C_1v80_extracted
+set extract true
+source [file join $root flows library.tcl]
