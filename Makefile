@@ -63,3 +63,4 @@ check: test
 	$(STEP) signoff_extracted signoff run signoff/extracted.toml
 	$(STEP) signoff_extracted_sample signoff run signoff/extracted_sample.toml
 	$(SOLOSEED) flows/check_offset.tcl
+	$(SOLOSEED) flows/kit_medians.tcl

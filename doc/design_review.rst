@@ -207,7 +207,7 @@ Building the mismatch run and its proofs brought the cases below.
      - The fault ``option_seed_in_lane`` in signoff/soloseed.toml, first seen failing in the CI run of commit 5ec1855.
 
 
-The plan of the next release (extraction with Magic, the kit's slow and fast corners, the dual-rail, high-to-low and hot corners, and the split into CI-built and release libraries) was read against the specification, the locked limits and the project as built. Its rows N2 to N6 are numbered 30 to 34 here. Building the extraction brought rows 35 to 37.
+The plan of the next release (extraction with Magic, the kit's slow and fast corners, the dual-rail, high-to-low and hot corners, and the split into CI-built and release libraries) was read against the specification, the locked limits and the project as built. Its rows N2 to N6 are numbered 30 to 34 here. Building the extraction and the release brought rows 35 to 39.
 
 .. list-table::
    :header-rows: 1
@@ -258,3 +258,13 @@ The plan of the next release (extraction with Magic, the kit's slow and fast cor
      - low
      - The marks are dropped, and a floating net is found from the devices and ports instead.
      - ``hand-capacitance`` in tests/extraction.test, whose netlist marks a capacitor between two connected nets.
+   * - 38
+     - ``check_supply`` judged a vector that closes the latch at its DC operating point and accepted an output at either rail. A bistable cell has a third, metastable operating point, and the latch extracted from the kit's layout settled there (Q at 0.762 V with D=1 and SLEEP_B=0), so the check failed a working cell. A check that accepts either rail also never shows that the latch holds both values.
+     - medium
+     - A vector that closes a latch is run twice as a transient, after storing 0 and after storing 1, and each output must sit at the rail of the value stored.
+     - ``supply-latch-extracted``, ``latch-stored-levels``, ``latch-stored-shapes``, ``latch-inverted-enable``, ``latch-garbled-enable`` and ``latch-missing-store`` in tests/supply.test. ``supply-latch-extracted`` fails on the check as it was.
+   * - 39
+     - ``check_constraints`` swept the latch from the kit SPICE whatever netlist the library came from, so on the library from extracted netlists it compared the bisection of one netlist with the sweep of another and found no edge near the written hold.
+     - medium
+     - ``sweep_edge -subckt`` takes the netlist the library was characterised from, and ``check_constraints`` passes it. The sweep's decks and reduction stay apart from the bisection's.
+     - ``deck-subckt`` in tests/sweep.test, and ``check_constraints`` on the whole extracted library in ``make release``.

@@ -114,7 +114,7 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
      - After each edge of the clamp point of an isolation cell.
    * - ``SOLOSEED_LEVEL``
      - ``point``, ``edge``, and one field per output named after the pin
-     - After the operating point of each input vector of a ``check_supply`` deck. ``edge`` is ``dc``.
+     - After the operating point of each input vector of a ``check_supply`` deck, where ``edge`` is ``dc``, or after a vector that closes a latch has stored 0 or 1, where ``edge`` is ``store0`` or ``store1``.
    * - ``SOLOSEED_PATH``
      - ``point``, ``edge``, ``delay``, ``slew``, ``level_start``, ``level_end``
      - After each point of a path deck. ``edge`` is ``rise`` or ``fall``, the edge at the driven port.
@@ -851,7 +851,7 @@ Checks the supply data of a written library and returns the number of its cells.
      - ``build``
      - The folder that receives the ``supply`` sessions.
 
-The primary and backup power pins are set, in name order, from 1.8 V downwards in steps of 0.15 V. N-well pins are set to 1.8 V, and ground and p-well pins to 0 V. Each input vector drives every input at the voltage of its related power or ground pin, and an output level is accepted within 0.05 V of the expected rail. Every fault is printed to stderr as ``soloseed: supply: FAULT``.
+The primary and backup power pins are set, in name order, from 1.8 V downwards in steps of 0.15 V. N-well pins are set to 1.8 V, and ground and p-well pins to 0 V. Each input vector drives every input at the voltage of its related power or ground pin, and an output level is accepted within 0.05 V of the expected rail. A vector that closes a latch is not judged at its operating point, because a bistable cell may settle at its metastable point there (the latch extracted from the kit's layout gives Q at 0.762 V). It is run twice as a 4 ns transient instead: the latch opens with its data at the value to store, closes at 1 ns, the vector's own data is applied at 2 ns, and the outputs are read at 3.9 ns. After storing 0 and after storing 1, each output must sit at the rail that its function gives for that stored value. Every fault is printed to stderr as ``soloseed: supply: FAULT``.
 
 .. list-table::
    :header-rows: 1
@@ -1030,9 +1030,9 @@ sweep_edge
 
 ::
 
-    sweep_edge KIND EDGE SLEW_ENABLE SLEW_DATA CENTER STEP COUNT ?-load F? ?-supply V? ?-process P? ?-temp T? ?-jobs N? ?-build FOLDER?
+    sweep_edge KIND EDGE SLEW_ENABLE SLEW_DATA CENTER STEP COUNT ?-load F? ?-supply V? ?-process P? ?-temp T? ?-jobs N? ?-build FOLDER? ?-subckt SUBCKT?
 
-Simulates lpflow_inputisolatch_1 at the offsets ``CENTER + k * STEP`` for ``k`` from ``-COUNT`` to ``COUNT`` and returns a dict with the edge of function (``edge``), ``step``, the early data's delay of a setup (``reference``) and every offset's verdict (``verdicts``). ``KIND`` is ``setup`` or ``hold``, ``EDGE`` the data edge, and every time is in seconds (slews as 20 to 80% times), the load in farads (default 5 fF). Its decks (``decks/sweep.sp`` and ``decks/sweep_point.sp``) and their reduction are written apart from the bisection, each offset a transient from its own operating point. Each offset is judged by the rule of *Characterisation method*, section Constraints, and the edge is the least offset from which every larger offset passes. It fails when the sweep holds no passing or no failing offset, when its largest offset fails, on a missing, doubled or garbled marker, and on a failed session.
+Simulates lpflow_inputisolatch_1 at the offsets ``CENTER + k * STEP`` for ``k`` from ``-COUNT`` to ``COUNT`` and returns a dict with the edge of function (``edge``), ``step``, the early data's delay of a setup (``reference``) and every offset's verdict (``verdicts``). ``KIND`` is ``setup`` or ``hold``, ``EDGE`` the data edge, and every time is in seconds (slews as 20 to 80% times), the load in farads (default 5 fF). Its decks (``decks/sweep.sp`` and ``decks/sweep_point.sp``) and their reduction are written apart from the bisection, each offset a transient from its own operating point. The latch is the kit SPICE subcircuit, or ``SUBCKT`` (a subcircuit dict as ``define_cell`` keeps it), which ``check_constraints`` sets to the netlist the library was characterised from, so that a library from extracted netlists is swept on the same netlist. Each offset is judged by the rule of *Characterisation method*, section Constraints, and the edge is the least offset from which every larger offset passes. It fails when the sweep holds no passing or no failing offset, when its largest offset fails, on a missing, doubled or garbled marker, and on a failed session.
 
 check_refined
 -------------

@@ -71,17 +71,61 @@ test latch-state {an open latch follows its data, a closed one holds, in both or
     }
 } -result {{0 1} {1 0} {held held} {held held}}
 
-test latch-held-levels {a closed latch passes at either rail and fails between them} -body {
-    set written [dict create pg_pins {} latch {states {IQ IQ_N} data_in D enable SLEEP_B} pins {
+proc latch_written {enable} {
+    dict create pg_pins {} latch [list states {IQ IQ_N} data_in D enable $enable] pins {
         D {direction input function {} power VPWR ground VGND}
         SLEEP_B {direction input function {} power VPWR ground VGND}
-        Q {direction output function IQ power VPWR ground VGND}}]
+        Q {direction output function IQ power VPWR ground VGND}}
+}
+
+test latch-held-edges {a closed latch is run once after storing each value, an open one at its operating point} -body {
+    set written [latch_written SLEEP_B]
+    list [soloseed::supply::edges $written {D 1 SLEEP_B 0}] [soloseed::supply::edges $written {D 1 SLEEP_B 1}]
+} -result {{store0 store1} dc}
+
+test latch-stored-levels {a closed latch passes at the rail of the value it stored and fails elsewhere, in both orders} -body {
+    set written [latch_written SLEEP_B]
     set rails {VPWR 1.8 VGND 0}
     set vectors {{D 1 SLEEP_B 0}}
-    lmap level {0.0 1.8 0.9 1.74} {
-        llength [soloseed::supply::judge_levels $written $rails $vectors [dict create {0 dc} [list fields [list Q $level]]]]
+    lmap {zero one} {0.0 1.8 1.8 0.0 0.0 0.762 0.762 1.8 0.0 1.74} {
+        llength [soloseed::supply::judge_levels $written $rails $vectors \
+            [dict create {0 store0} [list fields [list Q $zero]] {0 store1} [list fields [list Q $one]]]]
     }
-} -result {0 0 1 1}
+} -result {0 2 1 1 1}
+
+test latch-stored-shapes {storing opens the latch with the data at the stored value, then closes it and applies the vector} -body {
+    set written [latch_written SLEEP_B]
+    set rails {VPWR 1.8 VGND 0}
+    list [soloseed::supply::shapes $written $rails {D 0 SLEEP_B 0} store1] \
+        [soloseed::supply::shapes $written $rails {D 1 SLEEP_B 0} store0]
+} -result {{D {0 1.8 2n 1.8 2.1n 0 4n 0} SLEEP_B {0 1.8 1n 1.8 1.1n 0 4n 0}} {D {0 0 2n 0 2.1n 1.8 4n 1.8} SLEEP_B {0 1.8 1n 1.8 1.1n 0 4n 0}}}
+
+test latch-inverted-enable {a latch open while its enable is low stores with the enable at 0} -body {
+    set written [latch_written !SLEEP_B]
+    list [soloseed::supply::edges $written {D 0 SLEEP_B 1}] [soloseed::supply::latch_pins $written] \
+        [dict get [soloseed::supply::shapes $written {VPWR 1.8 VGND 0} {D 0 SLEEP_B 1} store1] SLEEP_B]
+} -result {{store0 store1} {SLEEP_B 0 D 1} {0 0 1n 0 1.1n 1.8 4n 1.8}}
+
+test latch-garbled-enable {an enable of two pins or of no input fails} -body {
+    list [catch {soloseed::supply::latch_pins [latch_written {SLEEP_B & D}]} first] $first \
+        [catch {soloseed::supply::latch_pins [latch_written G]} second] $second
+} -result {1 {latch enable 'SLEEP_B & D' is not one input pin} 1 {latch enable 'G' is not one input pin}}
+
+test latch-missing-store {a stored run without its level fails} -body {
+    soloseed::supply::judge_levels [latch_written SLEEP_B] {VPWR 1.8 VGND 0} {{D 1 SLEEP_B 0}} \
+        [dict create {0 store0} {fields {Q 0.0}} {0 store1} {fields {}}]
+} -returnCodes error -result {vector 0 (store1): no level of output Q}
+
+# the netlist extracted from the latch's layout settles at 0.762 V at an operating point with its enable closed
+test supply-latch-extracted {the isolation latch from its layout holds both values at the rails} -body {
+    setup_supply
+    soloseed::set_netlist_source extracted -build $build
+    namespace eval ::flow {
+        source [file join $::root cells sky130_fd_sc_hd lpflow.tcl]
+    }
+    soloseed::set_netlist_source schematic
+    soloseed::check_supply [file join $cases supply_isolatch.lib] -kit_library $kit_library -jobs 2 -build $build
+} -result 1
 
 test supply-clean {the hand-written clkbufkapwr case agrees with the kit and with simulation} -body {
     setup_supply

@@ -128,6 +128,16 @@ test arguments {a kind other than setup or hold is refused before any run} -body
     soloseed::sweep_edge removal fall 1e-10 1e-10 0 1e-12 4
 } -returnCodes error -match glob -result {sweep_edge: kind is setup or hold*}
 
+test deck-subckt {a given subcircuit replaces the kit SPICE in the deck} -body {
+    soloseed::set_kit sky130A -library sky130_fd_sc_hd
+    set subckt [dict create text ".subckt sky130_fd_sc_hd__lpflow_inputisolatch_1 D SLEEP_B VGND VNB VPB VPWR Q\n* nokit netlist\n.ends" \
+        ports {D SLEEP_B VGND VNB VPB VPWR Q} source nokit.spice]
+    set setting [dict create kind hold edge rise ramp_sleep 1e-10 ramp_d 1e-10 load 5e-15 supply 1.8 process tt temp 25]
+    set given [soloseed::sweep::deck_text [dict merge $setting [list subckt $subckt]] {{0 0}} {}]
+    set kit [soloseed::sweep::deck_text [dict merge $setting {subckt {}}] {{0 0}} {}]
+    list [string match "*nokit netlist*" $given] [string match "*nokit netlist*" $kit] [regexp -line {^X\S+ } $kit]
+} -result {1 0 1}
+
 # simulation, about 40 s of ngspice on one core in all
 
 test sweep-reference-edges {swept setup (D falling) and hold (D rising) edges at 0.1 ns and 5 fF lie within 2 ps of 195 ps and 10.5 ps} -body {

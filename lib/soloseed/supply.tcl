@@ -165,28 +165,17 @@ proc ::soloseed::supply::deck {cell written rails vectors} {
         lappend supplies "vrail_$pin $pin 0 [::soloseed::si $volts]"
     }
     set sources {}
-    set blocks {}
     dict for {pin facts} [dict get $written pins] {
         if {[dict get $facts direction] eq "input"} {
-            lappend sources "vpin_$pin $pin 0 0"
+            lappend sources "vpin_$pin $pin 0 pwl(0 0 1 0)"
         }
     }
+    set blocks {}
     set number 0
     foreach values $vectors {
-        set lines [list "echo SOLOSEED_BEGIN point=$number"]
-        dict for {pin value} $values {
-            set rail [dict get $written pins $pin [expr {$value ? "power" : "ground"}]]
-            lappend lines "alter vpin_$pin = [::soloseed::si [dict get $rails $rail]]"
+        foreach edge [edges $written $values] {
+            lappend blocks [block $written $rails $values $number $edge]
         }
-        lappend lines "op"
-        set fields {}
-        dict for {pin facts} [dict get $written pins] {
-            if {[dict get $facts direction] eq "output"} {
-                lappend fields "$pin=\$&v($pin)"
-            }
-        }
-        lappend lines "echo SOLOSEED_LEVEL point=$number edge=dc [join $fields { }]" "destroy all"
-        lappend blocks [join $lines \n]
         incr number
     }
     set subckt [::soloseed::cell_get $cell subckt]
@@ -197,39 +186,135 @@ proc ::soloseed::supply::deck {cell written rails vectors} {
         [::soloseed::deck_template supply]
 }
 
+# a closed latch is judged twice, once after storing each value, because the operating point of a
+# bistable cell may be its metastable one
+proc ::soloseed::supply::edges {written values} {
+    dict for {pin facts} [dict get $written pins] {
+        if {[dict get $facts direction] eq "output" && [output_state $written [dict get $facts function] $values] eq "held"} {
+            return {store0 store1}
+        }
+    }
+    return dc
+}
+
+proc ::soloseed::supply::level {written rails pin value} {
+    ::soloseed::si [dict get $rails [dict get $written pins $pin [expr {$value ? "power" : "ground"}]]]
+}
+
+# the latch's enable and data pins, the enable level that opens it and the data level that stores a 1
+proc ::soloseed::supply::latch_pins {written} {
+    set latch [dict get $written latch]
+    set pins {}
+    foreach key {enable data_in} {
+        set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [dict get $latch $key]]
+        if {[llength $names] != 1 || ![dict exists $written pins [lindex $names 0]]} {
+            ::soloseed::fail "latch $key '[dict get $latch $key]' is not one input pin"
+        }
+        set pin [lindex $names 0]
+        set high [evaluate [dict get $latch $key] [list $pin 1]]
+        if {$high == [evaluate [dict get $latch $key] [list $pin 0]]} {
+            ::soloseed::fail "latch $key '[dict get $latch $key]' does not depend on $pin"
+        }
+        lappend pins $pin $high
+    }
+    return $pins
+}
+
+# the latch opens with its data at the stored value, closes at 1 ns, and the vector's data comes at 2 ns
+proc ::soloseed::supply::shapes {written rails values edge} {
+    set shapes {}
+    dict for {pin value} $values {
+        set volts [level $written $rails $pin $value]
+        dict set shapes $pin "0 $volts 1 $volts"
+    }
+    if {$edge eq "dc"} {
+        return $shapes
+    }
+    lassign [latch_pins $written] enable open data one
+    set stored [string index $edge end]
+    foreach pin [list $enable $data] first [list $open [expr {$stored ? $one : !$one}]] switched {1n 2n} {
+        set start [level $written $rails $pin $first]
+        set end [level $written $rails $pin [dict get $values $pin]]
+        dict set shapes $pin "0 $start $switched $start [expr {$pin eq $enable ? "1.1n" : "2.1n"}] $end 4n $end"
+    }
+    return $shapes
+}
+
+proc ::soloseed::supply::block {written rails values number edge} {
+    set lines [list "echo SOLOSEED_BEGIN point=$number"]
+    dict for {pin shape} [shapes $written $rails $values $edge] {
+        lappend lines "alter @vpin_$pin\[pwl\] = \[ $shape \]"
+    }
+    lappend lines [expr {$edge eq "dc" ? "op" : "tran 10p 4n"}]
+    set fields {}
+    dict for {pin facts} [dict get $written pins] {
+        if {[dict get $facts direction] ne "output"} {
+            continue
+        }
+        if {$edge eq "dc"} {
+            lappend fields "$pin=\$&v($pin)"
+        } else {
+            lappend lines "meas tran level_$pin find v($pin) at=3.9n"
+            lappend fields "$pin=\$&level_$pin"
+        }
+    }
+    lappend lines "echo SOLOSEED_LEVEL point=$number edge=$edge [join $fields { }]" "destroy all"
+    join $lines \n
+}
+
+# an output's value for one vector, with a closed latch holding the value its run stored
+proc ::soloseed::supply::expected_state {written function values edge} {
+    if {$edge eq "dc"} {
+        return [output_state $written $function $values]
+    }
+    set stored [string index $edge end]
+    lassign [dict get $written latch states] state state_n
+    evaluate $function [dict merge $values [list $state $stored $state_n [expr {!$stored}]]]
+}
+
 # each output's level for every input vector, against the rails the written library names
 proc ::soloseed::supply::judge_levels {written rails vectors found} {
     variable tolerance
     set faults {}
     set number 0
     foreach values $vectors {
-        set fields [dict get $found [list $number dc] fields]
-        dict for {pin facts} [dict get $written pins] {
-            if {[dict get $facts direction] ne "output"} {
-                continue
-            }
-            if {![dict exists $fields $pin]} {
-                ::soloseed::fail "vector $number: no level of output $pin"
-            }
-            set level [dict get $fields $pin]
-            set state [output_state $written [dict get $facts function] $values]
-            if {$state eq "held"} {
-                # a closed latch may hold either value, but its output must sit at one of the rails
-                set power [dict get $rails [dict get $facts power]]
-                set ground [dict get $rails [dict get $facts ground]]
-                set state [expr {abs($level - $power) < abs($level - $ground)}]
-            }
-            set rail [dict get $facts [expr {$state ? "power" : "ground"}]]
-            set expected [dict get $rails $rail]
-            if {abs($level - $expected) > $tolerance} {
-                lappend faults [format "%s is %.3f V with %s, but its %s %s is at %.3f V" \
-                    $pin $level [join [lmap {name value} $values {string cat $name = $value}] { }] \
-                    [expr {$state ? "related_power_pin" : "related_ground_pin"}] $rail $expected]
+        foreach edge [edges $written $values] {
+            set fields [dict get $found [list $number $edge] fields]
+            dict for {pin facts} [dict get $written pins] {
+                if {[dict get $facts direction] ne "output"} {
+                    continue
+                }
+                if {![dict exists $fields $pin]} {
+                    ::soloseed::fail "vector $number ($edge): no level of output $pin"
+                }
+                set level [dict get $fields $pin]
+                set state [expected_state $written [dict get $facts function] $values $edge]
+                set rail [dict get $facts [expr {$state ? "power" : "ground"}]]
+                set expected [dict get $rails $rail]
+                if {abs($level - $expected) > $tolerance} {
+                    lappend faults [format "%s is %.3f V with %s%s, but its %s %s is at %.3f V" \
+                        $pin $level [join [lmap {name value} $values {string cat $name = $value}] { }] \
+                        [expr {$edge eq "dc" ? "" : " after storing [string index $edge end]"}] \
+                        [expr {$state ? "related_power_pin" : "related_ground_pin"}] $rail $expected]
+                }
             }
         }
         incr number
     }
     return $faults
+}
+
+# the markers of a supply session
+proc ::soloseed::supply::expected {written vectors} {
+    set expected {}
+    set number 0
+    foreach values $vectors {
+        foreach edge [edges $written $values] {
+            lappend expected [list LEVEL $number $edge]
+        }
+        incr number
+    }
+    return $expected
 }
 
 proc ::soloseed::check_supply {library args} {
@@ -280,10 +365,7 @@ proc ::soloseed::check_supply {library args} {
     }
     dict for {cell plan} $plans {
         set run [dict get $outcomes $cell]
-        set expected {}
-        for {set number 0} {$number < [llength [dict get $plan vectors]]} {incr number} {
-            lappend expected [list LEVEL $number dc]
-        }
+        set expected [supply::expected [dict get $written_cells $cell] [dict get $plan vectors]]
         set outcome [session_outcome [dict get $run exit] [dict get $run log] $expected]
         if {[dict get $outcome status] ne "ok"} {
             lappend faults "$cell: the supply session failed at point [dict get $outcome point]: [dict get $outcome reason]"

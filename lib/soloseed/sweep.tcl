@@ -164,7 +164,11 @@ proc ::soloseed::sweep::deck_text {setting trials reference} {
     foreach pair $trials {
         lappend blocks [trial_text SWEEP {*}$pair $setting]
     }
-    set subckt [::soloseed::read_subckt [::soloseed::kit_get spice] $cell]
+    # the netlist that the library was characterised from, or else the kit SPICE
+    set subckt [dict get $setting subckt]
+    if {$subckt eq ""} {
+        set subckt [::soloseed::read_subckt [::soloseed::kit_get spice] $cell]
+    }
     string map [list @KIND@ [dict get $setting kind] @EDGE@ [dict get $setting edge] @CELL@ $cell \
         @MODELS@ [::soloseed::kit_get models] @SECTION@ [dict get $setting process] @TEMP@ [dict get $setting temp] \
         @SUBCKT@ [dict get $subckt text] @SUPPLY@ [::soloseed::si [dict get $setting supply]] \
@@ -230,7 +234,7 @@ proc ::soloseed::sweep::reference_delay {setting fields} {
 
 # offsets, slews and step are in seconds and the load in farads
 proc ::soloseed::sweep_edge {kind edge slew_sleep slew_d center step count args} {
-    set options [parse_options sweep_edge {-load 5e-15 -supply 1.8 -process tt -temp 25 -jobs 1 -build build} $args]
+    set options [parse_options sweep_edge {-load 5e-15 -supply 1.8 -process tt -temp 25 -jobs 1 -build build -subckt {}} $args]
     if {$kind ni {setup hold} || $edge ni {rise fall}} {
         fail "sweep_edge: kind is setup or hold and edge rise or fall, not '$kind' and '$edge'"
     }
@@ -248,7 +252,7 @@ proc ::soloseed::sweep_edge {kind edge slew_sleep slew_d center step count args}
     }
     set setting [dict create kind $kind edge $edge ramp_sleep [expr {$slew_sleep / 0.6}] ramp_d [expr {$slew_d / 0.6}] \
         load [dict get $options -load] supply [dict get $options -supply] \
-        process [dict get $options -process] temp [dict get $options -temp]]
+        process [dict get $options -process] temp [dict get $options -temp] subckt [dict get $options -subckt]]
 
     set trials {}
     for {set k [expr {-$count}]} {$k <= $count} {incr k} {
@@ -344,7 +348,8 @@ proc ::soloseed::check_constraints {library args} {
                 set result [sweep_edge $kind $edge [expr {[dict get $point related] * $unit}] \
                     [expr {[dict get $point constrained] * $unit}] $center $step $steps \
                     -load [expr {$constraints::load * [header_get units capacitance]}] -supply $supply \
-                    -process [corner_get process] -temp [corner_get temp] -jobs [dict get $options -jobs] -build $build]
+                    -process [corner_get process] -temp [corner_get temp] -jobs [dict get $options -jobs] -build $build \
+                    -subckt [cell_get $cell subckt]]
                 set difference [expr {([dict get $result edge] - $center) / $step}]
                 puts [format "soloseed: %s %s %s at slews %s and %s: bisected %.3f ps, swept %.3f ps in steps of %.4f ps (%+.1f steps)" \
                     $cell $type $edge [dict get $point related] [dict get $point constrained] [expr {$center * 1e12}] \
