@@ -279,24 +279,36 @@ proc ::soloseed::extraction::check_ports {cell wanted connected ports map body} 
     }
 }
 
+proc ::soloseed::extraction::add {dictName key value} {
+    upvar 1 $dictName sums
+    if {![dict exists $sums $key]} {
+        dict set sums $key 0.0
+    }
+    dict set sums $key [expr {[dict get $sums $key] + $value}]
+}
+
 # capacitors merged by node pair and sorted; those on a net with no device and no port are dropped by net
 proc ::soloseed::extraction::capacitors {capacitors map connected} {
     set pairs {}
     set dropped {}
     foreach capacitor $capacitors {
         lassign $capacitor first second value
-        lassign [lsort [rename [list $first $second] $map]] first second
-        if {$first eq $second} {
+        set pair [lsort [rename [list $first $second] $map]]
+        if {[lindex $pair 0] eq [lindex $pair 1]} {
             continue
         }
-        set floating [lmap node [list $first $second] {expr {$node in $connected ? [continue] : $node}}]
-        if {[llength $floating]} {
-            foreach node $floating {
-                dict set dropped $node [expr {([dict exists $dropped $node] ? [dict get $dropped $node] : 0) + $value}]
+        set floating {}
+        foreach node $pair {
+            if {$node ni $connected} {
+                lappend floating $node
             }
-            continue
         }
-        dict set pairs [list $first $second] [expr {([dict exists $pairs [list $first $second]] ? [dict get $pairs [list $first $second]] : 0) + $value}]
+        foreach node $floating {
+            add dropped $node $value
+        }
+        if {[llength $floating] == 0} {
+            add pairs $pair $value
+        }
     }
     set kept {}
     foreach pair [lsort [dict keys $pairs]] {
