@@ -1,7 +1,7 @@
 Project checks
 ==============
 
-The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance only roughly. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. ``make check`` runs every check below on each written library after the build and before the sign-off, and a failing check fails the build.
+The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance only roughly. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. ``make check`` runs every check below on each written library after the build and before the sign-off, and a failing check fails the build. A release library is built in CI only as its fixed sample, so ``make check`` runs the checks on the sample, and ``make release`` runs them, with the latch's sweep, on the whole library before it copies the library to liberty/.
 
 .. list-table::
    :header-rows: 1

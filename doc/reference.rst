@@ -1302,6 +1302,30 @@ Reads the sign-off's ``report.json`` and finds the worst offset between the sign
    * - ``REPORT: no grid-point delay or slew item``
      - No item name matches.
 
+kit_medians
+-----------
+
+::
+
+    kit_medians FILE ?FILE ...?
+
+Reads the reference tables that the sign-off writes (``build/signoff/NAME/models/reference.CORNER.csv``) and returns one row per cell, and a last row ``all``, with the count of entries and their median error in percent for each file. The error of an entry is the difference between the project's and the kit's value over the size of the kit's value, because a few kit delays are negative at the slowest input ramps. Only ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` entries count. A cell that a file lacks shows ``0`` and ``-``. ``flows/kit_medians.tcl`` prints the table of the tt_025C_1v80 and extracted sign-off runs at the end of ``make check``. The sign-off's own median is the one that is bounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``cannot read PATH``
+     - A file is missing.
+   * - ``PATH: the header is not that of a reference table``
+     - The first line is not the sign-off's header.
+   * - ``PATH:LINE: garbled row 'ROW'``
+     - A row has not seven fields, a value is no number, or the kit's value is 0.
+   * - ``PATH: no delay or transition row``
+     - The file holds constraints only.
+
 check_pending
 -------------
 

@@ -724,3 +724,222 @@ Speed
      - 7.41
 
 A reference sample cost 6.1 times a lane sample, although it measures one point and a lane sample nine. The lanes took 0.179 of 100 times one model load (5.84 s) and one sample (1.03 s, the median of this run).
+
+Extracted library
+-----------------
+
+The library tt_025C_1v80_extracted holds all six cells at tt_025C_1v80, characterised from netlists extracted from the kit's layout with Magic. ``make release`` wrote liberty/soloseed_lpflow__tt_025C_1v80_extracted.lib and liberty/sample/soloseed_lpflow__tt_025C_1v80_extracted_sample.lib, which were committed in ff34931, and ``make release`` on commit 87d1785 wrote both again, byte for byte the same. The figures of the sign-off, the kit medians and the step times below come from one run of ``.ci/run`` on commit ff34931, in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2). The project's checks on the whole library come from the log of ``make release`` on commit 87d1785 (build/release/tt_025C_1v80_extracted.checks.log).
+
+Extraction
+~~~~~~~~~~
+
+The sign-off accepted every netlist as an extraction of its cell's schematic, which it checks before it simulates. The capacitance is the sum of every capacitor kept in ``build/extracted/CELL.spice``, coupling and area, to signal and supply nets alike.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 16 16 16
+
+   * - Cell
+     - Devices
+     - Capacitance (fF)
+     - Dropped (fF)
+     - NMOS body pin
+   * - lpflow_lsbuf_lh_isowell_4
+     - 22
+     - 11.920
+     - 0.384
+     - VNB
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - 16
+     - 9.786
+     - 0
+     - VGND
+   * - lpflow_inputiso1p_1
+     - 6
+     - 2.859
+     - 0
+     - VNB
+   * - lpflow_isobufsrc_8
+     - 36
+     - 11.744
+     - 0
+     - VNB
+   * - lpflow_inputisolatch_1
+     - 16
+     - 6.957
+     - 0
+     - VNB
+   * - lpflow_clkbufkapwr_2
+     - 6
+     - 2.834
+     - 0
+     - VNB
+
+The dropped capacitance is that of the floating piece of n-well in lpflow_lsbuf_lh_isowell_4 (*Characterisation method*, section Netlists from layout). Its VGND was joined from its two rails, and Magic's substrate was already named after the NMOS body pin in every cell, so no substrate was renamed.
+
+Kit median
+~~~~~~~~~~
+
+``signoff run signoff/extracted.toml`` said SIGNOFF PASS on the committed library: lock, liberty (22 of 22), logic (6 of 6), arcs (86 of 86) and reference passed. The median error against the kit's tt_025C_1v80 tables (kit_median_error_tt_025C_1v80_extracted_pct) was 7.87%, against the specification's 10%. The same run's ``signoff/soloseed.toml`` gave 18.62% for the library from schematic netlists, against 25%. The sample's sign-off (``signoff/extracted_sample.toml``) said SIGNOFF PASS with a median of 5.75%, and its rebuilt check held the sample built in CI from an empty cache equal to liberty/sample/.
+
+The medians per cell below were computed by ``flows/kit_medians.tcl`` from the two sign-off runs' reference tables (models/reference.tt_025C_1v80.csv), as the median of the error against the size of the kit's value over every delay and transition entry. Constraints are not counted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Cell
+     - Entries, plain
+     - Median, plain (%)
+     - Entries, extracted
+     - Median, extracted (%)
+   * - lpflow_lsbuf_lh_isowell_4
+     - 196
+     - 19.59
+     - 196
+     - 4.34
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - 196
+     - 13.83
+     - 196
+     - 7.72
+   * - lpflow_inputiso1p_1
+     - 592
+     - 15.23
+     - 392
+     - 8.69
+   * - lpflow_isobufsrc_8
+     - 1336
+     - 21.98
+     - 1336
+     - 10.67
+   * - lpflow_inputisolatch_1
+     - 392
+     - 15.46
+     - 392
+     - 4.91
+   * - lpflow_clkbufkapwr_2
+     - 196
+     - 11.16
+     - 196
+     - 2.67
+   * - all
+     - 2908
+     - 18.62
+     - 2708
+     - 7.87
+
+Every cell moved closer to the kit. lpflow_isobufsrc_8 stays the worst and lies above 10% on its own, while the specification's bound is on the library's median. The plain library's lpflow_inputiso1p_1 holds more entries, because its A to X arc gained index values in refinement, and the extracted one's did not.
+
+Grids and sign-off items
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Only lpflow_isobufsrc_8 needed a second pass, and only its SLEEP to X arc gained index values, from 7 by 7 to 15 by 19, as in the plain library. The worst point between grid points in the sign-off's arcs check reached 0.40 of the bound (lpflow_inputisolatch_1 D to Q fall_transition at slew 1075 ps and 6.218 fF, 102.6 ps in the table against 104.7 ps). ``check_offset`` found the worst grid-point offset at 0.0484 of the bound (lpflow_inputisolatch_1 SLEEP_B to Q cell_fall, 351.253 ps against 352.104 ps), within the 0.10 that refinement assumes, and 0.0039 in the sample.
+
+Project checks
+~~~~~~~~~~~~~~
+
+``make release`` ran every project check on the whole library. The supply data of all six cells agreed with the kit and with simulation, the latch included, whose held values are stored by a transient (design review row 38). Both level shifters switched at both ends of their input range. The written capacitance of all nine inputs agreed with the second simulation within 0.06%. The sweep of the latch's setup and hold, on the same extracted netlist (row 39), found all four values within one step of the bisection.
+
+The timed paths, in ps, with OpenSTA's error against ngspice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 15 20 15 15
+
+   * - Path
+     - Input slew
+     - Edge
+     - OpenSTA
+     - ngspice
+     - Error
+   * - shifters
+     - 40
+     - rise
+     - 533.5
+     - 528.9
+     - +0.86%
+   * - shifters
+     - 40
+     - fall
+     - 458.9
+     - 455.1
+     - +0.83%
+   * - shifters
+     - 500
+     - rise
+     - 616.1
+     - 615.1
+     - +0.16%
+   * - shifters
+     - 500
+     - fall
+     - 627.7
+     - 628.5
+     - -0.13%
+   * - short
+     - 40
+     - fall
+     - 352.4
+     - 347.2
+     - +1.52%
+   * - long
+     - 40
+     - fall
+     - 1035.7
+     - 1015.0
+     - +2.04%
+   * - latch
+     - 40
+     - fall
+     - 590.6
+     - 579.5
+     - +1.92%
+   * - latch
+     - 500
+     - rise
+     - 497.8
+     - 504.9
+     - -1.41%
+
+The table gives the shifters path whole and, of the other three paths, the points with the largest error. All 16 points lay within 2.04% of ngspice, against the specification's 10%. The path ``shifters`` chains lpflow_lsbuf_lh_hl_isowell_tap_1 into lpflow_lsbuf_lh_isowell_4 and is the one path of the CI sample. Yosys mapped the mapping design with every written cell counted at its area, and the inferred latch went to lpflow_inputisolatch_1.
+
+Two-core run
+~~~~~~~~~~~~
+
+The run took 40 min 59 s in all, of which ``make check`` took 2459 s.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Step
+     - Time (s)
+   * - tests, 28 suites, two at a time
+     - 173
+   * - tt_025C_1v80 and tt_025C_1v80_lv1v20 from an empty cache
+     - 674
+   * - extracted sample from an empty cache, with the extraction of six cells
+     - 92
+   * - the project's checks on both libraries
+     - 220
+   * - the project's checks on the extracted sample
+     - 77
+   * - latch setup and hold against the sweep
+     - 52
+   * - mismatch lanes, report and sigma library
+     - 83
+   * - per-process reference, 200 samples
+     - 761
+   * - reproduction and sigma agreement
+     - 16
+   * - sign-off of tt_025C_1v80, with the two seed faults
+     - 249
+   * - sign-off of tt_025C_1v80_lv1v20, with its fault
+     - 42
+   * - sign-off of the committed extracted library
+     - 12
+   * - sign-off of the extracted sample
+     - 7
+
+The steps that the extracted library added (its sample, the checks on the sample and two sign-offs) took 188 s. The suites, two at a time, took 173 s, where earlier runs took 149 to 275 s one at a time. Nothing was trimmed, because the run stayed under 50 minutes.
