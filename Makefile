@@ -1,7 +1,8 @@
 JOBS ?= $(shell nproc)
-CORNERS = tt_025C_1v80 tt_025C_1v80_lv1v20
+CORNERS = tt_025C_1v80 tt_025C_1v80_lv1v20 tt_025C_1v60_hv1v95
 # built whole by make release and committed under liberty/, with a fixed sample that CI builds again
-RELEASE = tt_025C_1v80_extracted
+DUALRAIL = ss_100C_1v60_lv1v20 ff_n40C_1v95_lv1v20
+RELEASE = tt_025C_1v80_extracted $(DUALRAIL)
 SOLOSEED = ./bin/soloseed
 STEP = scripts/step
 CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_mapping
@@ -18,13 +19,15 @@ lib: setup
 liberty: lib
 	cp build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80.lib liberty/
 
-# every release library whole, its checks recorded in build/release, then liberty/ and liberty/sample/ rewritten
+# every release library whole, its checks recorded in build/release, then liberty/ and liberty/sample/ rewritten,
+# and the kit-corner study
 release: liberty
 	mkdir -p build/release liberty/sample
 	for corner in $(RELEASE); do \
 		log=build/release/$$corner.checks.log; rm -f $$log; \
 		$(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; \
-		for check in $(CHECKS) check_constraints; do \
+		case $$corner in *extracted) latch=check_constraints;; *) latch=;; esac; \
+		for check in $(CHECKS) $$latch; do \
 			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; }; \
 		done; \
 		cat $$log; \
@@ -33,6 +36,8 @@ release: liberty
 		cp build/lib/$$corner/soloseed_lpflow__$$corner.lib liberty/ && \
 		cp build/lib/$$corner/soloseed_lpflow__$${corner}_sample.lib liberty/sample/ || exit 1; \
 	done
+	$(SOLOSEED) flows/kit_corners.tcl -D jobs=$(JOBS) > build/release/kit_corners.log 2>&1 || { cat build/release/kit_corners.log; exit 1; }
+	cat build/release/kit_corners.log
 
 # mismatch lanes, report and sigma library for every written cell of tt_025C_1v80
 mc: lib
@@ -42,17 +47,17 @@ test: setup
 	$(STEP) tests tclsh tests/all.tcl
 
 # the libraries from an empty cache, the project's own checks on each, the mismatch run and its proofs,
-# then the sign-off; each step prints its time
+# then the sign-off; each step prints its time. Libraries, samples and checks run one corner a target
+# under make -j, so that the small corners fill the core that tt_025C_1v80's long last session leaves idle.
 check: test
 	$(SOLOSEED) flows/check_pending.tcl
 	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
 		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc build/extracted
-	$(STEP) libraries sh -c 'for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done'
-	$(STEP) samples sh -c 'for corner in $(RELEASE); do $(SOLOSEED) flows/$$corner.tcl -D sample=true -D jobs=$(JOBS) || exit 1; done'
-	$(STEP) checks sh -c 'for corner in $(CORNERS); do for check in $(CHECKS); do \
-		$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) || exit 1; done; done'
-	$(STEP) sample_checks sh -c 'for corner in $(RELEASE); do for check in $(CHECKS); do \
-		$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D sample=true -D jobs=$(JOBS) || exit 1; done; done'
+	$(STEP) libraries $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=built-%)
+	$(STEP) samples sh -c '$(SOLOSEED) flows/tt_025C_1v80_extracted.tcl -D sample=true -D jobs=$(JOBS) && \
+		$(MAKE) -s --no-print-directory -j$(JOBS) $(DUALRAIL:%=sample-%)'
+	$(STEP) checks $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=checked-%)
+	$(STEP) sample_checks $(MAKE) -s --no-print-directory -j$(JOBS) $(RELEASE:%=sample-checked-%)
 	$(STEP) constraints $(SOLOSEED) flows/check_constraints.tcl -D corner=tt_025C_1v80 -D jobs=$(JOBS)
 	$(STEP) lanes $(SOLOSEED) flows/mc.tcl -D jobs=$(JOBS) -D samples=100 \
 		-D mc_cells=sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
@@ -62,5 +67,21 @@ check: test
 	$(STEP) signoff_dualrail signoff run signoff/dualrail.toml
 	$(STEP) signoff_extracted signoff run signoff/extracted.toml
 	$(STEP) signoff_extracted_sample signoff run signoff/extracted_sample.toml
+	$(STEP) signoff_highlow signoff run signoff/highlow.toml
+	$(STEP) signoff_dualrail_corners signoff run signoff/dualrail_corners.toml
+	$(STEP) signoff_dualrail_corners_sample signoff run signoff/dualrail_corners_sample.toml
 	$(SOLOSEED) flows/check_offset.tcl
 	$(SOLOSEED) flows/kit_medians.tcl
+
+built-%:
+	$(SOLOSEED) flows/$*.tcl -D jobs=$(JOBS)
+
+# the dual-rail samples read the netlists that the extracted sample's flow has just written
+sample-%:
+	$(SOLOSEED) flows/$*.tcl -D sample=true -D extract=false -D jobs=$(JOBS)
+
+checked-%:
+	for check in $(CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D jobs=$(JOBS) || exit 1; done
+
+sample-checked-%:
+	for check in $(CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true -D jobs=$(JOBS) || exit 1; done

@@ -268,3 +268,55 @@ The plan of the next release (extraction with Magic, the kit's slow and fast cor
      - medium
      - ``sweep_edge -subckt`` takes the netlist the library was characterised from, and ``check_constraints`` passes it. The sweep's decks and reduction stay apart from the bisection's.
      - ``deck-subckt`` in tests/sweep.test, and ``check_constraints`` on the whole extracted library in ``make release``.
+
+The plan's rows N1 and N7 to N11, on nominal conditions and on the kit's slow and fast corners, are numbered 40 to 45 here. Building the dual-rail, high-to-low and study flows brought rows 46 and 47.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 40
+     - tt_025C_1v60_hv1v95 reads the kit's tt_025C_1v80 header, and the writer copied nom_voltage 1.8 and nom_temperature from it. The sign-off compares nom_voltage with the corner's 1.6 V, so the library failed on every run.
+     - high
+     - nom_voltage, nom_temperature and the operating_conditions group are written from the corner (its VPWR and temperature). Only nom_process and the thresholds come from the header.
+     - ``writer-nominal-corner`` in tests/liberty_writer.test, whose header sits at 1.8 V and 25 C and whose corner at 1.6 V and 100 C (it fails on the writer as it was), and the sign-off's liberty check of signoff/highlow.toml in ``make check``.
+   * - 41
+     - The kit's ss_100C_1v60 and ff_n40C_1v95 tables were made with corner models wider than the kit's current ones, so a library at either corner misses the specification's kit median whatever its netlists (throwaway flows of commit b8a45dc gave ss plain 26.5% against 25%, ss extracted 11.0% and ff extracted 15.5% against 10%).
+     - high
+     - The kit's own ss and ff corners are not rebuilt and no bound is eased. The release holds the dual-rail corners beside them, which have no kit table, from extracted netlists. The kit-corner study records the delay ratios of the kit's tables and of the current models at the same points.
+     - ``flows/kit_corners.tcl`` in ``make release``, and its table in *Results* (Kit corners).
+   * - 42
+     - With the kit's ss and ff corners dropped and their pending row removed, the list empties while a corner that the plan once named is not built, and the ff library from the kit's netlists would pass its 25% at 10.5%.
+     - high
+     - No fix. The specification asks for dual-rail corners that the kit lacks, not for the kit's own ss and ff. The ff library from the kit's netlists passes only because their missing wiring capacitance cancels the corner shift, so it would agree with the kit for the wrong reason. Both locked files were withdrawn.
+     - The kit-corner table in *Results*.
+   * - 43
+     - No CI build ran the fast corner, so an edit to its flow left CI green while the committed ff library kept passing its own sign-off.
+     - medium
+     - signoff/dualrail_corners_sample.toml holds lpflow_lsbuf_lh_isowell_4 at ss_100C_1v60_lv1v20 and ff_n40C_1v95_lv1v20, built in CI from an empty cache and held equal to liberty/sample/ by two [[rebuilt]] entries.
+     - The sign-off's rebuilt check of signoff/dualrail_corners_sample.toml in ``make check``.
+   * - 44
+     - The kit's ss and ff grids differ from tt's beyond the first point, so a ratio taken at each corner's own middle index mixes points of different slew and load.
+     - medium
+     - Every corner is simulated at tt's first grid point and at tt's middle slew and load, the kit's ss and ff tables are interpolated there, and each point is printed beside its ratios.
+     - ``kit-value-last``, ``kit-value-tt-point``, ``kit-value-on-grid``, ``kit-value-outside`` and ``points-first-middle`` in tests/kit_corners.test.
+   * - 45
+     - The study's ss and ff delays stand in no library, so no sign-off simulates them, and a ratio hides an error that both corners share (rise and fall swapped at both gives 1.78 for lpflow_inputiso1p_1 fall instead of 2.33).
+     - medium
+     - One study delay at ss and one at ff are simulated again from a deck of their own (decks/kit_corner_check.sp, its own sources, ramp, integration and measure), within 2%.
+     - ``second-ss`` and ``second-ff`` in tests/kit_corners.test, each of which also finds the other edge more than 2% away.
+   * - 46
+     - The sign-off samples a slow output edge at steps up to a tenth of its window. At tt_025C_1v60_hv1v95 its rise_transition of lpflow_lsbuf_lh_hl_isowell_tap_1 at 10 ps and 50.86 fF reads 857.15 ps, where the table holds 852.69 ps and the same deck at a 0.2 ps step gives 851.40 ps. The grid-point offset, 0.104 of the bound, exceeded the 0.10 that refinement assumed, so ``check_offset`` failed.
+     - medium
+     - The committed offset share was measured again and set to 0.11, which tightens the refinement target of every library. lpflow_inputiso1p_1 SLEEP to X at tt_025C_1v80 gained two index values in each axis under it, and liberty/ was written again.
+     - ``check_offset`` on every sign-off report in ``make check``.
+   * - 47
+     - A chain of the two level shifters at a dual-rail corner drives the second one's A, whose tables hold a 1.2 V input, from the first one's VPWR. ngspice switches the second stage early and hard, and OpenSTA, which times the chain from the tables, was 9.56% late at ss_100C_1v60_lv1v20 and 16.31% late at ff_n40C_1v95_lv1v20 (slew 40 ps, rising input).
+     - medium
+     - No fix in the model, because the tables describe an input that swings on its own rail, as input_signal_level states. The ss library is timed on that chain, within the specification's 10%, and on lpflow_lsbuf_lh_isowell_4 alone. The ff library is timed on lpflow_lsbuf_lh_isowell_4 alone, because the chain there lies outside what its tables describe.
+     - ``check_paths`` on the whole ss and ff libraries in ``make release``, whose logs are in *Results*.

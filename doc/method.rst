@@ -38,6 +38,10 @@ Level shifters
 
 The two level shifters are characterised with their own input rail, ``LOWLVPWR`` for lpflow_lsbuf_lh_isowell_4 and ``VPWRIN`` for lpflow_lsbuf_lh_hl_isowell_tap_1, both at the kit's tt_025C_1v80 corner, where every rail is at 1.8 V, and at the dual-rail corner tt_025C_1v80_lv1v20, where the input rails are at 1.2 V. The dual-rail corner uses the kit's tt models and the kit's tt index grids, and its library holds only the two level shifters. Its voltage_map lists every rail at the corner's voltage.
 
+Two more dual-rail corners hold both level shifters with their input rails at 1.2 V, from the netlists extracted from the kit's layout. ss_100C_1v60_lv1v20 uses the ss models at 100 C with every other rail at 1.6 V, and ff_n40C_1v95_lv1v20 the ff models at -40 C with every other rail at 1.95 V. Each reads the index grids and thresholds of the kit's library at the same process, voltage and temperature (ss_100C_1v60 and ff_n40C_1v95).
+
+At tt_025C_1v60_hv1v95 lpflow_lsbuf_lh_hl_isowell_tap_1 works from high to low. ``VPWRIN`` is at 1.95 V and every other rail at 1.6 V, so A is driven and measured on a 1.95 V swing and X on a 1.6 V swing. The corner uses the tt models and the kit's tt_025C_1v80 grids, and its library holds this cell alone, because lpflow_lsbuf_lh_isowell_4 is declared LH only.
+
 The input and output voltage ranges are declared in the cell definitions, taken from the kit's tt_025C_1v80 library (the cells' ``input_voltage_range`` and ``output_voltage_range``, 1.2 to 2.1 V for both). ``check_ranges`` simulates each level shifter with its input rail at both ends of the declared input range at every corner (*Command reference*).
 
 lpflow_lsbuf_lh_isowell_4 is simulated from the kit CDL. Its kit SPICE, which is extracted from the layout, has no path from X to ``VGND``, and in ngspice its X settles at neither rail. The test ``kit-spice-shifter-stuck`` (tests/cdl.test) runs the kit SPICE at DC with ``LOWLVPWR`` at 1.2 V and every other rail at 1.8 V, and X is at 0.43 V with A at 0 V and at 0.91 V with A at 1.2 V. The CDL netlist of the same cell gives 0 V and 1.8 V in the test beside it. The sign-off's ``schematic`` key is set for this cell in both sign-off configurations, and the netlist the sign-off converts (build/signoff/NAME/netlists) holds the same instances, nodes, models and parameters as the project's conversion. The ``m`` of a CDL device is kept as ngspice's instance multiplier for the nominal decks.

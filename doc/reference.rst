@@ -18,7 +18,9 @@ An error ends the run with exit code 1. An error raised by a soloseed command is
 
 ``make lib`` runs ``flows/tt_025C_1v80.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. That flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
 
-A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80_extracted.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. ``make release`` runs each release flow whole, runs the project's checks and ``check_constraints`` on the whole library into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``.
+A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl`` or ``flows/ff_n40C_1v95_lv1v20.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` where it holds the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``.
+
+A corner's set-up in ``flows/corners`` names the kit header it reads. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 read the kit's tt_025C_1v80 header, ss_100C_1v60_lv1v20 the kit's ss_100C_1v60 and ff_n40C_1v95_lv1v20 the kit's ff_n40C_1v95. Thresholds, units and index grids come from that header, and the nominal conditions from the corner.
 
 Files written by a run
 ----------------------
@@ -787,7 +789,7 @@ write_liberty
 
     write_liberty FILE ?-cells LIST? ?-name NAME? ?-comment TEXT?
 
-Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and nominal conditions are copied from the kit header. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. Table templates are named ``del_1_ROWS_COLUMNS``, constraint templates ``vio_ROWS_COLUMNS`` (``related_pin_transition`` by ``constrained_pin_transition``) and ``constraint_ROWS`` (``related_pin_transition``). A setup and a hold are written on the latch data as ``timing`` groups with ``rise_constraint`` (data rising) and ``fall_constraint`` (data falling), and a pulse width on the enable with ``rise_constraint`` alone. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
+Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and ``nom_process`` are copied from the kit header. ``nom_temperature`` and ``nom_voltage`` are the corner's temperature and ``VPWR`` voltage, because a corner may read the header of another corner. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. Table templates are named ``del_1_ROWS_COLUMNS``, constraint templates ``vio_ROWS_COLUMNS`` (``related_pin_transition`` by ``constrained_pin_transition``) and ``constraint_ROWS`` (``related_pin_transition``). A setup and a hold are written on the latch data as ``timing`` groups with ``rise_constraint`` (data rising) and ``fall_constraint`` (data falling), and a pulse width on the enable with ``rise_constraint`` alone. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
 
 .. list-table::
    :header-rows: 1
@@ -1325,6 +1327,210 @@ Reads the reference tables that the sign-off writes (``build/signoff/NAME/models
      - A row has not seven fields, a value is no number, or the kit's value is 0.
    * - ``PATH: no delay or transition row``
      - The file holds constraints only.
+
+kit_corner_runs
+---------------
+
+::
+
+    kit_corner_runs ?-jobs N? ?-build FOLDER?
+
+Simulates every defined cell at the kit's three corners at tt's slews and loads and returns the delays that ``kit_corner_report`` compares with the kit's libraries. The corners are set in turn with ``set_corner``, and ff_n40C_1v95 is left as the current corner when the command returns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Corner
+     - Model section
+     - Temperature
+     - Power rails
+   * - tt_025C_1v80
+     - ``tt``
+     - 25 C
+     - 1.8 V
+   * - ss_100C_1v60
+     - ``ss``
+     - 100 C
+     - 1.6 V
+   * - ff_n40C_1v95
+     - ``ff``
+     - -40 C
+     - 1.95 V
+
+The rails ``VPWR``, ``VPB``, ``KAPWR``, ``LOWLVPWR`` and ``VPWRIN`` are all set to the corner's voltage and ``VGND`` and ``VNB`` to 0 V, so a level shifter runs with equal input and output rails.
+
+Every delay arc is simulated at two points of the index that ``define_arc`` read from the header. The ``first`` point is the first slew and the first load. The ``middle`` point takes on each axis the value at position N/2 of its N values, counted from 0 and rounded down, which is the fourth of seven. The header must be the kit's ``LIBRARY__tt_025C_1v80.lib``, so every corner runs at tt's points. Each cell has one session per corner with both points of all its delay arcs and no clamp point, built from the deck and point templates of ``run_char``. The points are reduced with the checks of *Characterisation method*, section Measurements, and only ``cell_rise`` and ``cell_fall`` are kept. A failed session or point raises an error once the sessions of its corner have finished.
+
+The result is labelled with the netlist source in force when the command is called. The label is ``extracted`` after ``set_netlist_source extracted`` and ``plain`` after ``set_netlist_source schematic``. The netlists themselves are chosen when the cells are defined, so the cells must be defined under the same source. The command returns the dict ``{SOURCE {CORNER {KEY RECORD ...} ...}}``. KEY is ``{CELL FROM-TO FIGURE POINT}`` with POINT ``first`` or ``middle``. RECORD holds ``cell``, ``from``, ``to``, ``type``, ``figure``, ``point``, ``slew``, ``load`` and ``value``, which is the delay in the library's time unit. The results of the two sources are joined with ``dict merge`` for the report.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-jobs``
+     - positive integer
+     - ``1``
+     - The most ngspice sessions running at once, one thread each.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives the sessions in ``run/CORNER/CELL/SOURCE`` and the cache in ``cache``.
+
+The cache follows *Characterisation method*, section Cache. Each session prints ``soloseed: cache hit CELL kit corner study at CORNER, SOURCE netlists (P points)`` or the same line with ``cache miss``, and ``soloseed: CELL SOURCE netlists at CORNER ran in S s`` when it completes.
+
+``flows/kit_corners.tcl``, which ``make release`` runs last, reads the kit's sky130_fd_sc_hd tt_025C_1v80 header and defines the cells of ``cells/sky130_fd_sc_hd/lpflow.tcl`` twice. It runs the study on the schematic netlists and then on the extracted ones, both with ``-build build/kit_corners``, and passes the merged result to ``kit_corner_report`` with ``-folder build/kit_corners``. The extracted netlists are read from ``build/extracted`` as the release flow wrote them, and the cells are extracted afresh when any of them is missing. ``-D extract=true`` or ``-D extract=false`` overrides that choice. ``-D jobs=N`` sets the job limit, which otherwise is the core count from ``nproc``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``kit_corner_runs: -jobs must be a positive integer, not 'VALUE'``
+     - ``-jobs`` is not an integer of 1 or more.
+   * - ``kit_corner_runs: the points come from the header of LIBRARY__tt_025C_1v80.lib, not of FILE``
+     - The header in force was read from a file of another name.
+   * - ``kit_corner_runs: no cell is defined``
+     - No ``define_cell`` has run.
+   * - ``kit corner study at CORNER from SOURCE netlists: CELL, SOURCE, WHERE, REASON``
+     - A session breaks a rule of *Characterisation method*, section Session outcome, or a point fails its settling checks. WHERE is ``point N (FROM-TO, slew SLEW, load LOAD)``, or ``none`` before the first point.
+   * - ``kit corner study at CORNER from SOURCE netlists: CELL: REASON``
+     - The marker lines of a session do not pass the marker rules for its points.
+   * - ``kit corner study: no corner NAME (the study has tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95)``
+     - ``soloseed::kit_corners::set_study_corner`` is given another corner.
+   * - ``CELL: rail RAIL of pg_pin PIN is not set at corner CORNER``
+     - The cell's rail map names a rail that the study does not set.
+   * - ``MODELS: no section SECTION``
+     - The model library has no ``.lib`` section of the corner's process.
+   * - ``ngspice -v failed: TEXT``, ``ngspice -v printed no version line``
+     - ngspice cannot be started or names no version.
+
+A second deck, ``decks/kit_corner_check.sp``, measures one delay of the study with a circuit of its own. It is built and run by ``check_deck``, ``check_delay`` and ``check_result`` in the namespace ``soloseed::kit_corners``, and no flow calls them. They are used by the tests in ``tests/kit_corners.test``, which check one study delay at ss_100C_1v60 and one at ff_n40C_1v95. Each must lie within 2% of the check deck's delay, and the other figure of the same arc point must differ from it by more than 2%.
+
+::
+
+    soloseed::kit_corners::check_delay CELL -from PIN -to PIN -input EDGE -output EDGE ?-when {PIN STATE ...}? -slew SLEW -load LOAD -volts VOLTS -folder FOLDER
+
+The deck runs at the current corner's model section and temperature with ``.option reltol=1e-4 abstol=1e-13 vntol=1e-7``. Every ``pg_pin`` of type ``primary_ground``, ``backup_ground``, ``pwell`` or ``deeppwell`` is at 0 V and every other one at VOLTS. Every input other than ``-from`` must be held by ``-when``, at VOLTS for a true state and at 0 V for a false one. The ``-from`` pin is driven by one straight ramp over the full swing in the direction of ``-input`` (``rise`` or ``fall``). Its time between the edge's slew thresholds is SLEW times ``slew_derate_from_library``, and it crosses the first of those thresholds at 200 ps. ``-to`` carries the capacitor LOAD alone. SLEW and LOAD are in the library's units. The transient has a step and a maximum step of 1 ps and stops 5 ns after the ramp ends. The delay is measured from the input's first crossing of ``input_threshold_pct`` to the output's first crossing of ``output_threshold_pct`` in the direction of ``-output``, and is returned in the library's time unit. The session runs in FOLDER, which is deleted and made afresh, and the cache is not used.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_delay: KEY is rise or fall, not 'VALUE'``
+     - ``-input`` or ``-output`` is another word.
+   * - ``check_delay: KEY must be a positive number``
+     - ``-slew``, ``-load`` or ``-volts`` is not a number above 0.
+   * - ``kit corner check: input PIN of CELL is not held``
+     - ``-when`` lacks an input other than ``-from``.
+   * - ``kit corner check: LINE``
+     - A log line holds ``Error:``, ``failed!``, ``Timestep too small`` or ``simulation(s) aborted``. LINE is the first such line.
+   * - ``kit corner check: ngspice exited with CODE``
+     - ngspice exits with another code than 0, or the session is stopped as stalled.
+   * - ``kit corner check: the log holds no single measured delay``
+     - The log has no ``check_delay =`` line, has more than one, or its value is not a number.
+
+kit_corner_report
+-----------------
+
+::
+
+    kit_corner_report RUNS ?-folder FOLDER?
+
+Compares the delays of ``kit_corner_runs`` with the kit's own libraries of the three corners, writes ``FOLDER/points.tsv`` and ``FOLDER/ratios.tsv``, prints both tables and returns the ratio ranges. RUNS may hold several sources. The tt_025C_1v80 run of its first source gives the rows and their cells, and every other source must hold each of those rows at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-folder``
+     - folder
+     - ``build/kit_corners``
+     - The folder that receives ``points.tsv`` and ``ratios.tsv``.
+
+The kit libraries read are ``LIBRARY__tt_025C_1v80.lib``, ``LIBRARY__ss_100C_1v60.lib`` and ``LIBRARY__ff_n40C_1v95.lib`` in the kit's Liberty folder, and only their headers and the study's cells are parsed. Each library must have the header's input, output and slew thresholds, its ``slew_derate_from_library`` and its time and capacitance units. A row's kit value comes from the ``cell_rise`` or ``cell_fall`` table of the one ``timing`` group on the arc's output pin whose ``related_pin`` is the arc's input and whose ``timing_type`` is the arc's type, which is ``combinational`` when the group names none. The table's template must put the input slew on ``index_1`` and the load on ``index_2``, and the table is read at tt's slew and load by bilinear interpolation on that library's own ``index_1`` and ``index_2``, so the tt value is the table entry itself. A point outside a library's index is not extrapolated and fails.
+
+Each row holds the kit's value and every source's simulated value at the three corners, and the ratios of the ss and ff values to the tt value of the same source. A simulated point must match tt's slew and load within one part in 10^9, and both values of a ratio must be positive. The ranges give, for ss and ff, for the kit and for every source, and for the first points, the middle points and both together, the least and the greatest ratio with the rows they come from. Of equal ratios the first row is kept.
+
+Both files are tab-separated with a header line. The sources are ordered ``kit`` first and then as in RUNS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 30 55
+
+   * - File
+     - Columns
+     - Contents
+   * - ``points.tsv``
+     - ``cell``, ``arc``, ``figure``, ``point``
+     - The cell, the arc as ``FROM-TO``, ``cell_rise`` or ``cell_fall``, and ``first`` or ``middle``.
+   * - ``points.tsv``
+     - ``slew_ps``, ``load_ff``
+     - tt's slew in ps and load in fF, to four significant digits.
+   * - ``points.tsv``
+     - ``SOURCE_tt_ps``, ``SOURCE_ss_ps``, ``SOURCE_ff_ps``
+     - The delay of each source at each corner in ps, to three decimals.
+   * - ``points.tsv``
+     - ``SOURCE_ss_tt``, ``SOURCE_ff_tt``
+     - The ratios to tt of each source, to three decimals, after all the delays.
+   * - ``ratios.tsv``
+     - ``corner``, ``ratio``, ``source``, ``points``, ``count``
+     - The corner, ``ss/tt`` or ``ff/tt``, the source, ``first``, ``middle`` or ``both``, and the number of rows compared.
+   * - ``ratios.tsv``
+     - ``least``, ``least_at``, ``greatest``, ``greatest_at``
+     - The least and the greatest ratio to three decimals, each with its row as ``CELL FROM-TO FIGURE POINT (slew SLEW ps, load LOAD fF)``.
+
+The command prints ``soloseed: kit corner study, N points, written to FOLDER/points.tsv``, where N is the number of rows, and the points table in aligned columns. It then prints ``soloseed: ratio ranges, written to FOLDER/ratios.tsv`` and the ranges table. It returns one dict per line of ``ratios.tsv``, keyed by the columns, with ``least`` and ``greatest`` not rounded.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``kit_corner_report: no run at tt_025C_1v80``
+     - RUNS is empty or its first source has no tt_025C_1v80 run.
+   * - ``cannot read PATH``
+     - A kit library is missing.
+   * - ``PATH: KEY is VALUE, where the decks measure by HEADER_VALUE``
+     - A threshold or the slew derate of a kit library is not a number or differs from the header's.
+   * - ``PATH: the KEY unit differs from the header's``
+     - The ``time`` or ``capacitance`` unit of a kit library differs from the header's.
+   * - ``PATH: no cell CELL``
+     - A kit library lacks a study cell.
+   * - ``PATH: the library header has no KEY``, ``PATH:LINE: ...``
+     - A kit library cannot be read, as for ``read_liberty_header``.
+   * - ``PATH: cell CELL was not read``
+     - A row names a cell that the kit library was not read for.
+   * - ``PATH: cell CELL has N TYPE arcs from FROM to TO, not one``
+     - The kit library has no matching ``timing`` group or more than one.
+   * - ``PATH: cell CELL has no FIGURE table for FROM to TO``
+     - The matching ``timing`` group lacks the figure's table.
+   * - ``PATH: cell CELL FIGURE of FROM to TO uses template 'TEMPLATE' over 'VARIABLES', not input_net_transition by total_output_net_capacitance``
+     - The table's template is missing from the kit library or does not put the input slew on ``index_1`` and the load on ``index_2``.
+   * - ``PATH: CELL FROM to TO FIGURE at slew SLEW, load LOAD: REASON``
+     - tt's point lies outside the kit library's index, where REASON is ``VALUE lies outside the index LOW to HIGH``, or an index of the table has fewer than two values.
+   * - ``kit corner study: no runs``
+     - ``soloseed::kit_corners::point_rows`` is given no runs.
+   * - ``kit corner study: no SOURCE run at CORNER of CELL FROM-TO FIGURE at the POINT point``
+     - A source lacks a row of the first source at a corner.
+   * - ``kit corner study: CELL FROM-TO FIGURE ran at slew RUN_SLEW, load RUN_LOAD at CORNER from SOURCE netlists, not at slew SLEW, load LOAD``
+     - A simulated point differs from tt's slew or load by more than one part in 10^9.
+   * - ``kit corner study: no ratio SOURCE SHORT/tt of CELL FROM-TO FIGURE at the POINT point of VALUE to TT_VALUE, as both must be positive``
+     - A delay of a ratio is 0 or negative. SHORT is ``ss`` or ``ff``.
+   * - ``kit corner study: no rows for COLUMN``
+     - No row exists for a range, as when no cell has a delay arc.
 
 check_pending
 -------------

@@ -4,7 +4,7 @@ module path_shifters (in, out);
   wire n1;
   wire load_x1;
 
-  // every rail at one voltage, so the two level shifters chain
+  // the first stage drives the second from its VPWR, which is at or above the second input rail
   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 stage1 (.A(in), .X(n1));
   sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 stage2 (.A(n1), .X(out));
 

@@ -3,12 +3,7 @@ set_kit sky130A -library sky130_fd_sc_hd
 read_liberty_header sky130_fd_sc_hd__tt_025C_1v80.lib
 set_corner tt_025C_1v80_extracted -process tt -temp 25 \
     -rails {VPWR 1.8 VGND 0 VPB 1.8 VNB 0 KAPWR 1.8 LOWLVPWR 1.8 VPWRIN 1.8}
-if {![info exists extract]} {
-    set extract false
-}
-set_netlist_source extracted -build [file join $root build] -extract $extract
-source [file join $root cells sky130_fd_sc_hd lpflow.tcl]
-set_netlist_source schematic
+source [file join $root flows corners extracted_cells.tcl]
 set limits_file [file join $root signoff extracted.limits.toml]
 
 # the fixed sample that CI builds again from an empty cache

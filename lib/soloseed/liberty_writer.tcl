@@ -2,8 +2,7 @@ namespace eval ::soloseed::writer {
     variable copied_attributes {
         input_threshold_pct_fall input_threshold_pct_rise output_threshold_pct_fall output_threshold_pct_rise
         slew_derate_from_library slew_lower_threshold_pct_fall slew_lower_threshold_pct_rise
-        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise
-        nom_process nom_temperature nom_voltage
+        slew_upper_threshold_pct_fall slew_upper_threshold_pct_rise nom_process
     }
     variable unit_attributes {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit}
 }
@@ -268,6 +267,10 @@ proc ::soloseed::write_liberty {path args} {
     foreach attribute $writer::copied_attributes {
         lappend lines "    $attribute : [writer::number [header_get attributes $attribute]];"
     }
+
+    # nominal conditions are the corner's, because several corners read another corner's kit header
+    lappend lines "    nom_temperature : [writer::number [corner_get temp]];" \
+        "    nom_voltage : [writer::number [dict get $rails VPWR]];"
     lappend lines "    default_operating_conditions : \"$corner\";"
     lappend lines "    operating_conditions (\"$corner\") \{" \
         "        process : [writer::number [header_get attributes nom_process]];" \

@@ -1,0 +1,8 @@
+# the kit's ss models and grids, with the level shifters' input rails at 1.2 V and every cell
+# simulated from the netlist extracted from its layout
+set_kit sky130A -library sky130_fd_sc_hd
+set kit_header sky130_fd_sc_hd__ss_100C_1v60.lib
+read_liberty_header $kit_header
+set_corner ss_100C_1v60_lv1v20 -process ss -temp 100 \
+    -rails {VPWR 1.6 VGND 0 VPB 1.6 VNB 0 KAPWR 1.6 LOWLVPWR 1.2 VPWRIN 1.2}
+source [file join $root flows corners dualrail_extracted.tcl]

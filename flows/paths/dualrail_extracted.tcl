@@ -1,0 +1,3 @@
+# slews in ns and loads in pF, as the library's units
+define_path lsbuf -netlist [file join $root sta path_lsbuf.v] -from in -to out -load 0.005 \
+    -slews {0.04 0.5}

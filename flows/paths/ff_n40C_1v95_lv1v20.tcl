@@ -1,0 +1,1 @@
+source [file join $root flows paths dualrail_extracted.tcl]

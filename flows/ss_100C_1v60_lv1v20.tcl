@@ -1,0 +1,5 @@
+set corner ss_100C_1v60_lv1v20
+if {![info exists extract]} {
+    set extract true
+}
+source [file join $root flows library.tcl]
