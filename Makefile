@@ -1,13 +1,14 @@
 JOBS ?= $(shell nproc)
-CORNERS = tt_025C_1v80 tt_025C_1v80_lv1v20 tt_025C_1v60_hv1v95
+# built whole in CI
+CORNERS = tt_025C_1v80_lv1v20 tt_025C_1v60_hv1v95
 # built whole by make release and committed under liberty/, with a fixed sample that CI builds again
 DUALRAIL = ss_100C_1v60_lv1v20 ff_n40C_1v95_lv1v20
-RELEASE = tt_025C_1v80_extracted $(DUALRAIL)
+RELEASE = tt_025C_1v80 tt_025C_1v80_extracted $(DUALRAIL)
 SOLOSEED = ./bin/soloseed
 STEP = scripts/step
 CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_mapping
 
-.PHONY: setup lib test check liberty release mc
+.PHONY: setup lib test check release mc
 
 setup:
 	scripts/setup
@@ -15,18 +16,14 @@ setup:
 lib: setup
 	for corner in $(CORNERS); do $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; done
 
-# the released library under liberty/ is this build's, copied
-liberty: lib
-	cp build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80.lib liberty/
-
 # every release library whole, its checks recorded in build/release, then liberty/ and liberty/sample/ rewritten,
 # and the kit-corner study
-release: liberty
+release: setup
 	mkdir -p build/release liberty/sample
 	for corner in $(RELEASE); do \
 		log=build/release/$$corner.checks.log; rm -f $$log; \
 		$(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; \
-		case $$corner in *extracted) latch=check_constraints;; *) latch=;; esac; \
+		case $$corner in tt_025C_1v80*) latch=check_constraints;; *) latch=;; esac; \
 		for check in $(CHECKS) $$latch; do \
 			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; }; \
 		done; \
@@ -39,30 +36,31 @@ release: liberty
 	$(SOLOSEED) flows/kit_corners.tcl -D jobs=$(JOBS) > build/release/kit_corners.log 2>&1 || { cat build/release/kit_corners.log; exit 1; }
 	cat build/release/kit_corners.log
 
-# mismatch lanes, report and sigma library for every written cell of tt_025C_1v80
-mc: lib
+# mismatch lanes, report and sigma library for every cell of the whole tt_025C_1v80 library
+mc: setup
+	$(SOLOSEED) flows/tt_025C_1v80.tcl -D jobs=$(JOBS)
 	$(SOLOSEED) flows/mc.tcl -D jobs=$(JOBS)
 
 test: setup
 	$(STEP) tests tclsh tests/all.tcl
 
-# the libraries from an empty cache, the project's own checks on each, the mismatch run and its proofs,
-# then the sign-off; each step prints its time. Libraries, samples and checks run one corner a target
-# under make -j, so that the small corners fill the core that tt_025C_1v80's long last session leaves idle.
+# the libraries and the release samples from an empty cache, the project's own checks on each, the mismatch
+# run and its proofs on the tt_025C_1v80 sample, then the sign-off; each step prints its time. Libraries,
+# samples and checks run one corner a target under make -j, so that small corners share the cores.
 check: test
 	$(SOLOSEED) flows/check_pending.tcl
 	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
 		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc build/extracted
 	$(STEP) libraries $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=built-%)
-	$(STEP) samples sh -c '$(SOLOSEED) flows/tt_025C_1v80_extracted.tcl -D sample=true -D jobs=$(JOBS) && \
-		$(MAKE) -s --no-print-directory -j$(JOBS) $(DUALRAIL:%=sample-%)'
+	$(STEP) samples sh -c '$(MAKE) -s --no-print-directory -j$(JOBS) sampled-tt_025C_1v80 sampled-tt_025C_1v80_extracted && \
+		$(MAKE) -s --no-print-directory -j$(JOBS) $(DUALRAIL:%=dualrail-sampled-%)'
 	$(STEP) checks $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=checked-%)
 	$(STEP) sample_checks $(MAKE) -s --no-print-directory -j$(JOBS) $(RELEASE:%=sample-checked-%)
-	$(STEP) constraints $(SOLOSEED) flows/check_constraints.tcl -D corner=tt_025C_1v80 -D jobs=$(JOBS)
-	$(STEP) lanes $(SOLOSEED) flows/mc.tcl -D jobs=$(JOBS) -D samples=100 \
+	$(STEP) constraints $(SOLOSEED) flows/check_constraints.tcl -D corner=tt_025C_1v80 -D sample=true -D jobs=$(JOBS)
+	$(STEP) lanes $(SOLOSEED) flows/mc.tcl -D jobs=$(JOBS) -D samples=100 -D sample=true \
 		-D mc_cells=sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1
-	$(STEP) reference $(SOLOSEED) flows/reference.tcl -D jobs=$(JOBS)
-	$(STEP) proofs $(SOLOSEED) flows/proof.tcl -D jobs=$(JOBS)
+	$(STEP) reference $(SOLOSEED) flows/reference.tcl -D jobs=$(JOBS) -D sample=true
+	$(STEP) proofs $(SOLOSEED) flows/proof.tcl -D jobs=$(JOBS) -D sample=true
 	$(STEP) signoff signoff run signoff/soloseed.toml
 	$(STEP) signoff_dualrail signoff run signoff/dualrail.toml
 	$(STEP) signoff_extracted signoff run signoff/extracted.toml
@@ -76,8 +74,11 @@ check: test
 built-%:
 	$(SOLOSEED) flows/$*.tcl -D jobs=$(JOBS)
 
+sampled-%:
+	$(SOLOSEED) flows/$*.tcl -D sample=true -D jobs=$(JOBS)
+
 # the dual-rail samples read the netlists that the extracted sample's flow has just written
-sample-%:
+dualrail-sampled-%:
 	$(SOLOSEED) flows/$*.tcl -D sample=true -D extract=false -D jobs=$(JOBS)
 
 checked-%:

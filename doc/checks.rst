@@ -66,7 +66,7 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - four
      - 0.04 and 0.5 ns, 5 fF
    * - latch
-     - lpflow_isobufsrc_8 (A to X), lpflow_inputisolatch_1 (D to Q, transparent), clkbufkapwr_2
+     - lpflow_isobufsrc_8 (A to X), lpflow_inputisolatch_1 (D to Q, transparent), clkbufkapwr_2, or in the tt_025C_1v80 sample lpflow_inputiso1p_1 (A to X) in the first stage and as a receiver
      - two
      - 0.04 and 0.5 ns, 5 fF
    * - shift_lh (tt_025C_1v80_lv1v20)
@@ -77,8 +77,22 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - lpflow_lsbuf_lh_hl_isowell_tap_1 from the 1.2 V input, clkbufkapwr_2
      - one
      - 0.04 and 0.5 ns, 5 fF
+   * - shifters (tt_025C_1v80_extracted, ss_100C_1v60_lv1v20)
+     - lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_isowell_4
+     - one
+     - 0.04 and 0.5 ns, 5 fF
+   * - lsbuf (ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20)
+     - lpflow_lsbuf_lh_isowell_4 from the 1.2 V input
+     - none
+     - 0.04 and 0.5 ns, 5 fF
+   * - shift_hl (tt_025C_1v60_hv1v95)
+     - lpflow_lsbuf_lh_hl_isowell_tap_1 from the 1.95 V input
+     - none
+     - 0.04 and 0.5 ns, 5 fF
 
-The paths of the dual-rail corner start in the 1.2 V domain of the level shifter's input rail. The 1.8 V cells behind the level shifter are taken from the tt_025C_1v80 library, whose rails they share at this corner, by ``check_paths -with``, and are simulated at the dual-rail corner's rails.
+The paths of the dual-rail corner start in the 1.2 V domain of the level shifter's input rail. The 1.8 V cells behind the level shifter are taken from the tt_025C_1v80 sample, whose rails they share at this corner, by ``check_paths -with``, and are simulated at the dual-rail corner's rails.
+
+The libraries at ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and tt_025C_1v60_hv1v95 hold level shifters alone, and no written cell has an input on their output rail, so their paths end in the ``-load`` capacitance. The shifters path at ss_100C_1v60_lv1v20 drives the second level shifter's 1.2 V input from the first one's 1.6 V output, beyond the input swing that its tables describe, and is timed there on the whole library. It is not timed at ff_n40C_1v95_lv1v20, where the same overdrive from 1.95 V puts OpenSTA 16.3% above ngspice (*Design review*, row 47). The samples of both corners hold lpflow_lsbuf_lh_isowell_4 alone and are timed on the lsbuf path.
 
 The port ``sleep`` is held low in the short, long and latch paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
 

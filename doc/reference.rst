@@ -16,9 +16,9 @@ The flow is sourced in the namespace ``::flow``, into which every command of the
 
 An error ends the run with exit code 1. An error raised by a soloseed command is printed to stderr as ``soloseed: error: MESSAGE``. Any other Tcl error, for example a mistyped command or a wrong number of arguments, is printed with its full Tcl stack. A flow that completes exits with code 0.
 
-``make lib`` runs ``flows/tt_025C_1v80.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. That flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
+``make lib`` runs ``flows/tt_025C_1v80_lv1v20.tcl`` and ``flows/tt_025C_1v60_hv1v95.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. A flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
 
-A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl`` or ``flows/ff_n40C_1v95_lv1v20.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` where it holds the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``.
+A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80.tcl``, ``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl`` or ``flows/ff_n40C_1v95_lv1v20.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` at the two tt_025C_1v80 corners, which hold the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``.
 
 A corner's set-up in ``flows/corners`` names the kit header it reads. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 read the kit's tt_025C_1v80 header, ss_100C_1v60_lv1v20 the kit's ss_100C_1v60 and ff_n40C_1v95_lv1v20 the kit's ff_n40C_1v95. Thresholds, units and index grids come from that header, and the nominal conditions from the corner.
 

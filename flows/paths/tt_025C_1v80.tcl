@@ -3,5 +3,8 @@ define_path short -netlist [file join $root sta path_short.v] -from in -to out -
     -slews {0.04 0.5} -case {sleep 0}
 define_path long -netlist [file join $root sta path_long.v] -from in -to out -load 0.005 \
     -slews {0.04 0.5} -case {sleep 0}
-define_path latch -netlist [file join $root sta path_latch.v] -from in -to out -load 0.005 \
+
+# the sample has no lpflow_isobufsrc_8, so its latch path starts from lpflow_inputiso1p_1
+set latch_netlist [expr {$sample ? "path_latch_sample.v" : "path_latch.v"}]
+define_path latch -netlist [file join $root sta $latch_netlist] -from in -to out -load 0.005 \
     -slews {0.04 0.5} -case {sleep 0} -transparent {sleep_b 1}
