@@ -943,3 +943,420 @@ The run took 40 min 59 s in all, of which ``make check`` took 2459 s.
      - 7
 
 The steps that the extracted library added (its sample, the checks on the sample and two sign-offs) took 188 s. The suites, two at a time, took 173 s, where earlier runs took 149 to 275 s one at a time. Nothing was trimmed, because the run stayed under 50 minutes.
+
+Dual-rail, high-to-low and kit corners
+--------------------------------------
+
+This release adds three libraries and a study of the kit's slow and fast corners. ss_100C_1v60_lv1v20 and ff_n40C_1v95_lv1v20 hold both level shifters with their input rails at 1.2 V, characterised from the netlists extracted from the kit's layout. tt_025C_1v60_hv1v95 holds lpflow_lsbuf_lh_hl_isowell_tap_1 with VPWRIN at 1.95 V above a 1.6 V VPWR, from the kit SPICE. The library files under liberty/ and liberty/sample/ were written by ``make release`` on commit 6957e69 from an empty cache, in a fresh clone on six cores (35 min 56 s), and written again byte for byte, with the new tt_025C_1v80 sample, by ``make release`` on commit 7546d5a. The study's figures below come from the first of these runs, and the second printed the same. The sign-off verdicts, grid offsets and step times come from one run of ``.ci/run`` on commit 7546d5a, in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 4,5``, so ``JOBS`` was 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 22 14 14 12
+
+   * - Corner
+     - Models, temperature
+     - Rails
+     - Netlists
+     - Kit header
+     - Built in CI
+   * - ss_100C_1v60_lv1v20
+     - ss, 100 C
+     - LOWLVPWR and VPWRIN 1.2 V, others 1.6 V
+     - extracted
+     - ss_100C_1v60
+     - lpflow_lsbuf_lh_isowell_4
+   * - ff_n40C_1v95_lv1v20
+     - ff, -40 C
+     - LOWLVPWR and VPWRIN 1.2 V, others 1.95 V
+     - extracted
+     - ff_n40C_1v95
+     - lpflow_lsbuf_lh_isowell_4
+   * - tt_025C_1v60_hv1v95
+     - tt, 25 C
+     - VPWRIN 1.95 V, others 1.6 V
+     - kit SPICE
+     - tt_025C_1v80
+     - whole
+
+Every library writes nom_voltage, nom_temperature and its operating_conditions from its corner (VPWR and the corner temperature), so tt_025C_1v60_hv1v95 holds nom_voltage 1.6 although it reads the tt_025C_1v80 header. None of the three corners needed a second refinement pass. The worst steering error of the last pass was 0.52 of the target (lpflow_lsbuf_lh_hl_isowell_tap_1 cell_fall at ff_n40C_1v95_lv1v20).
+
+Sign-off
+~~~~~~~~
+
+The sign-off's verdicts, with the worst point between grid points of each corner as a share of the bound (5% or 2 ps), and the worst grid-point offset that ``check_offset`` read from the same report:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 12 28 18
+
+   * - Configuration
+     - Corner
+     - Verdict
+     - Worst between grid points
+     - Worst grid-point offset
+   * - dualrail_corners (committed)
+     - ss_100C_1v60_lv1v20
+     - SIGNOFF PASS
+     - 0.185, lpflow_lsbuf_lh_isowell_4 cell_fall at 1202 ps and 4.237 fF (1269 ps in the table, 1281 ps in ngspice)
+     - 0.0054
+   * - dualrail_corners (committed)
+     - ff_n40C_1v95_lv1v20
+     - SIGNOFF PASS
+     - 0.159, lpflow_lsbuf_lh_isowell_4 rise_transition at 38.09 ps and 12.34 fF (41.79 ps, 41.46 ps)
+     - 0.0054 (both corners)
+   * - dualrail_corners_sample (built in CI)
+     - both
+     - SIGNOFF PASS
+     - the same two items as the committed file
+     - 0.0054
+   * - highlow (built in CI)
+     - tt_025C_1v60_hv1v95
+     - SIGNOFF PASS
+     - 0.259, cell_fall at 202.4 ps and 2.218 fF (181.7 ps, 184.1 ps)
+     - 0.1042
+
+dualrail_corners passed liberty (20 of 20), logic (4 of 4) and arcs (36 of 36), its sample liberty (14 of 14), logic, arcs (18 of 18) and rebuilt (2 of 2), and highlow liberty (7 of 7), logic and arcs (9 of 9). The lock check passed in every configuration.
+
+The kit ships no tables at these three corners, so each locked limits file states ``unlike_kit`` and the reference check printed N/A with that reason. The sample configuration held both samples, built in CI from an empty cache, equal to liberty/sample/.
+
+The committed refinement offset share was 0.10. At tt_025C_1v60_hv1v95 the sign-off's grid point of lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at 10 ps and 50.86 fF read 857.15 ps against 852.69 ps in the table, an offset of 0.1042 of the bound, so ``check_offset`` failed. The same deck run again with the step cut to 0.2 ps gave 851.40 ps, and the sign-off's own deck settings gave 855.83 ps, so most of the offset lies in the sign-off's sampling of a slow edge. The share was set to 0.11 (*Design review*, row 46). Under the tighter target lpflow_inputiso1p_1 SLEEP to X at tt_025C_1v80 went from 7 by 7 to 9 by 9, and the committed tt_025C_1v80 library changed with it. The extracted library came out byte for byte the same.
+
+Delays at one shared point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first grid point (slew 10 ps, load 0.5 fF) lies on every corner's grid. The table gives the delays of both level shifters from the extracted netlists there, in ps, with the input rail at 1.2 V and at 2.1 V. The values at each corner's own input rail are written table entries, and the others were simulated by ``check_ranges`` in the ``make release`` run, with the deck that wrote the tables. lpflow_lsbuf_lh_isowell_4 is isowell_4 and lpflow_lsbuf_lh_hl_isowell_tap_1 is tap_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner, VPWR
+     - isowell_4 rise, fall at 1.2 V
+     - tap_1 rise, fall at 1.2 V
+     - isowell_4 rise, fall at 2.1 V
+     - tap_1 rise, fall at 2.1 V
+   * - ff_n40C_1v95_lv1v20, 1.95 V
+     - 162.06, 462.80
+     - 144.13, 415.11
+     - 158.15, 161.14
+     - 140.48, 111.69
+   * - tt_025C_1v80_extracted, 1.8 V
+     - 221.16, 507.75
+     - 196.99, 445.80
+     - 212.43, 199.40
+     - 188.63, 136.20
+   * - ss_100C_1v60_lv1v20, 1.6 V
+     - 338.67, 572.06
+     - 302.66, 478.92
+     - 320.81, 279.49
+     - 285.29, 186.19
+
+Every delay orders ff < tt < ss at both input rails. The input rail sets the falling output above all. With the input at 1.2 V its NMOS must overcome the cross-coupled PMOS on VPWR, so the fall is 2.9 times the rise at ff, where VPWR is highest, 2.3 times at tt and 1.6 to 1.7 times at ss. With the input at 2.1 V the fall is at most 2% longer than the rise. The rise changes with the input rail by 6.1% at most.
+
+The libraries from the kit SPICE give, at the same point, the delays below (ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner, input rail, VPWR
+     - isowell_4 rise, fall
+     - tap_1 rise, fall
+   * - tt_025C_1v80, 1.8 V, 1.8 V
+     - 144.77, 154.04
+     - 123.56, 101.59
+   * - tt_025C_1v80_lv1v20, 1.2 V, 1.8 V
+     - 152.87, 316.41
+     - 129.94, 297.73
+   * - tt_025C_1v60_hv1v95, 1.95 V, 1.6 V
+     - none (LH only)
+     - 151.40, 105.12
+
+High to low
+~~~~~~~~~~~
+
+At tt_025C_1v60_hv1v95 A of lpflow_lsbuf_lh_hl_isowell_tap_1 is driven and measured on a 1.95 V swing and X on a 1.6 V swing. At the first grid point its fall (105.12 ps) is close to that at tt_025C_1v80 (101.59 ps), where every rail is at 1.8 V, and far below that at tt_025C_1v80_lv1v20 (297.73 ps), where the input is at 1.2 V. Its rise (151.40 ps) is slower than at either, because VPWR is at 1.6 V. ``check_ranges`` switched it at both ends of its declared input range at this corner (rise 158.35 and fall 302.08 ps at 1.2 V, rise 151.17 and fall 99.53 ps at 2.1 V). ``check_refined`` simulated the written grid point at slew 122.5 ps and load 8.006 fF again and found cell_rise 274.587 against 274.586 ps and cell_fall 185.759 against 185.759 ps. The input capacitance of A, measured on the 1.95 V rail, was 5.593 fF written and 5.594 fF simulated.
+
+Timed paths
+~~~~~~~~~~~
+
+``check_paths`` gave the worst points below. The whole libraries were timed in the ``make release`` runs and the samples and tt_025C_1v60_hv1v95 in the CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 16 14 14 13 13
+
+   * - Library
+     - Path
+     - Slew, input edge
+     - OpenSTA (ps)
+     - ngspice (ps)
+     - Error
+   * - ss_100C_1v60_lv1v20
+     - lsbuf
+     - 500 ps, rise
+     - 612.3
+     - 616.9
+     - -0.74%
+   * - ss_100C_1v60_lv1v20
+     - shifters
+     - 40 ps, rise
+     - 851.5
+     - 777.2
+     - +9.56%
+   * - ff_n40C_1v95_lv1v20
+     - lsbuf
+     - 500 ps, rise
+     - 415.3
+     - 416.4
+     - -0.26%
+   * - tt_025C_1v60_hv1v95
+     - shift_hl
+     - 500 ps, fall
+     - 257.5
+     - 260.7
+     - -1.21%
+   * - tt_025C_1v80 sample
+     - latch (from lpflow_inputiso1p_1)
+     - 40 ps, fall
+     - 486.3
+     - 479.3
+     - +1.45%
+
+The samples of both dual-rail corners gave the lsbuf figures of their whole libraries. Yosys mapped the mapping design with every library and sample, counting each written cell at its area, and the latch went to the kit's sky130_fd_sc_hd__dlxtp_1 where the library holds no latch cell.
+
+The chain of both level shifters drives the second one's 1.2 V input from the first one's VPWR, beyond the swing its tables describe. At ss_100C_1v60_lv1v20 it lies within the specification's 10% (worst +9.56%), and the whole library is timed on it. At ff_n40C_1v95_lv1v20 ``check_paths`` with the same path, run once outside CI on the library that is now committed, gave +16.31% at 40 ps and +10.00% at 500 ps on the rising input, so that library is timed on lpflow_lsbuf_lh_isowell_4 alone (*Design review*, row 47). The written capacitance of A agreed with its second simulation within 0.04% at both corners (6.474 fF at ss_100C_1v60_lv1v20 and 6.784 fF at ff_n40C_1v95_lv1v20 for lpflow_lsbuf_lh_isowell_4).
+
+Kit corners
+~~~~~~~~~~~
+
+The kit's own ss_100C_1v60 and ff_n40C_1v95 libraries are not rebuilt. Their tables were made with corner models wider than the ones the kit ships now, so a library from the current models at either corner misses the specification's kit median whatever its netlists (*Design review*, rows 41 and 42). ``flows/kit_corners.tcl``, which ``make release`` runs, keeps the evidence. It simulates the cell_rise and cell_fall of every delay arc of the six cells (18 figures) at tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 with the characterisation decks, from the kit SPICE (CDL for lpflow_lsbuf_lh_isowell_4) and from the extracted netlists, at tt's first grid point and at tt's middle slew and load. The kit's ss and ff tables are interpolated at the same points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Ratio, points
+     - Kit tables
+     - Models, kit SPICE
+     - Models, extracted
+   * - ss/tt, first point
+     - 1.616 to 2.327
+     - 1.382 to 1.882
+     - 1.436 to 1.921
+   * - ss/tt, middle point
+     - 1.425 to 2.043
+     - 1.255 to 1.662
+     - 1.288 to 1.701
+   * - ff/tt, first point
+     - 0.581 to 0.729
+     - 0.665 to 0.820
+     - 0.655 to 0.813
+   * - ff/tt, middle point
+     - 0.474 to 0.813
+     - 0.563 to 0.845
+     - 0.591 to 0.848
+
+At every one of the 36 points the kit's ss/tt ratio is larger than the models' and its ff/tt ratio smaller. The kit's ratio over the extracted netlists' ratio has a median of 1.157 at ss (1.085 to 1.326) and 0.905 at ff (0.802 to 0.984), and the kit SPICE gives 1.177 and 0.894. The extracted netlists move a ratio from the kit SPICE's by 2.0% at the median (5.0% at most), so the shift lies in the corner models. At tt the extracted delays of the study lie 3.8% above the kit's at the signed median, while the kit SPICE lies 21.5% below, without the wiring capacitance. The ratios at the first point, where the grids of all three kit corners agree:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 11 11 11
+
+   * - Arc, figure
+     - ss/tt kit
+     - ss/tt extracted
+     - ss/tt kit SPICE
+     - ff/tt kit
+     - ff/tt extracted
+     - ff/tt kit SPICE
+   * - inputiso1p_1 A to X cell_rise
+     - 1.785
+     - 1.594
+     - 1.561
+     - 0.680
+     - 0.735
+     - 0.745
+   * - inputiso1p_1 A to X cell_fall
+     - 2.327
+     - 1.755
+     - 1.729
+     - 0.581
+     - 0.661
+     - 0.671
+   * - inputiso1p_1 SLEEP to X cell_rise
+     - 1.774
+     - 1.597
+     - 1.565
+     - 0.683
+     - 0.731
+     - 0.741
+   * - inputiso1p_1 SLEEP to X cell_fall
+     - 2.289
+     - 1.747
+     - 1.714
+     - 0.591
+     - 0.665
+     - 0.678
+   * - isobufsrc_8 A to X cell_rise
+     - 1.796
+     - 1.541
+     - 1.523
+     - 0.680
+     - 0.734
+     - 0.739
+   * - isobufsrc_8 A to X cell_fall
+     - 1.784
+     - 1.454
+     - 1.438
+     - 0.674
+     - 0.813
+     - 0.820
+   * - isobufsrc_8 SLEEP to X cell_rise
+     - 1.737
+     - 1.539
+     - 1.504
+     - 0.678
+     - 0.763
+     - 0.782
+   * - isobufsrc_8 SLEEP to X cell_fall
+     - 1.616
+     - 1.436
+     - 1.382
+     - 0.729
+     - 0.741
+     - 0.751
+   * - inputisolatch_1 D to Q cell_rise
+     - 2.087
+     - 1.921
+     - 1.882
+     - 0.620
+     - 0.655
+     - 0.665
+   * - inputisolatch_1 D to Q cell_fall
+     - 2.183
+     - 1.661
+     - 1.627
+     - 0.600
+     - 0.682
+     - 0.694
+   * - inputisolatch_1 SLEEP_B to Q cell_rise
+     - 2.052
+     - 1.807
+     - 1.791
+     - 0.634
+     - 0.660
+     - 0.671
+   * - inputisolatch_1 SLEEP_B to Q cell_fall
+     - 2.186
+     - 1.713
+     - 1.672
+     - 0.586
+     - 0.660
+     - 0.673
+   * - clkbufkapwr_2 A to X cell_rise
+     - 1.823
+     - 1.633
+     - 1.601
+     - 0.672
+     - 0.708
+     - 0.720
+   * - clkbufkapwr_2 A to X cell_fall
+     - 1.794
+     - 1.503
+     - 1.467
+     - 0.675
+     - 0.800
+     - 0.814
+   * - lsbuf_lh_isowell_4 A to X cell_rise
+     - 1.813
+     - 1.523
+     - 1.498
+     - 0.679
+     - 0.743
+     - 0.750
+   * - lsbuf_lh_isowell_4 A to X cell_fall
+     - 1.875
+     - 1.517
+     - 1.487
+     - 0.651
+     - 0.765
+     - 0.776
+   * - lsbuf_lh_hl_isowell_tap_1 A to X cell_rise
+     - 1.803
+     - 1.526
+     - 1.499
+     - 0.678
+     - 0.743
+     - 0.756
+   * - lsbuf_lh_hl_isowell_tap_1 A to X cell_fall
+     - 1.882
+     - 1.532
+     - 1.504
+     - 0.654
+     - 0.758
+     - 0.771
+
+The smallest kit ratio at ss is lpflow_isobufsrc_8 SLEEP to X cell_fall (1.616, against 1.436 from the extracted netlist), and the largest lpflow_inputiso1p_1 A to X cell_fall (2.327, against 1.755). The kit's ratios reach 2.3 on the falling outputs of lpflow_inputiso1p_1 and lpflow_inputisolatch_1, where the models give 1.6 to 1.8. A user who signs off with the kit's ss_100C_1v60 and ff_n40C_1v95 libraries therefore times these cells, relative to tt and at the median, about 16% slower at ss and 10% faster at ff than the current models do.
+
+Two study delays were simulated again from a deck of their own (decks/kit_corner_check.sp, trapezoidal integration and its own sources and measure) by ``second-ss`` and ``second-ff`` in tests/kit_corners.test. lpflow_inputiso1p_1 A to X cell_fall at ss_100C_1v60 and the first point read 233.491 ps in the study and 233.439 ps in the check (+0.022%), and SLEEP to X cell_rise at ff_n40C_1v95 and the middle point 112.934 and 112.937 ps (-0.002%), against a bound of 2%.
+
+Two-core run
+~~~~~~~~~~~~
+
+The run on commit 6957e69, with tt_025C_1v80 still built whole in CI, took 3321 s in ``make check``, past the 50 minutes at which the architecture's Budgets buy time back. The first lever was used: tt_025C_1v80 became a release library (commit 7546d5a). CI builds its fixed sample of every cell but lpflow_isobufsrc_8 and holds it equal to liberty/sample/ by [[rebuilt]], the committed whole library is signed off from its file, and the paths, mapping, constraints, lanes and seed faults use the sample. The latch path of the sample starts from lpflow_inputiso1p_1 in place of lpflow_isobufsrc_8. The run on commit 7546d5a took 2710 s in ``make check`` (45 min 10 s), so no sample was trimmed. Both runs had other work on the remaining cores for most of their length (``make release`` on six cores, and the other CI run), and the per-process reference, which needs no other core, took 952 s and 928 s against 761 to 820 s in earlier runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Step
+     - 6957e69 (s)
+     - 7546d5a (s)
+   * - tests, 30 suites, two at a time
+     - 226
+     - 210
+   * - libraries built whole (6957e69: tt_025C_1v80, tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95; 7546d5a: the last two)
+     - 836
+     - 91
+   * - release samples (7546d5a adds tt_025C_1v80's five cells)
+     - 198
+     - 483
+   * - the project's checks on the libraries built whole
+     - 307
+     - 126
+   * - the project's checks on the samples
+     - 163
+     - 343
+   * - latch setup and hold against the sweep
+     - 66
+     - 57
+   * - mismatch lanes, report and sigma library
+     - 82
+     - 89
+   * - per-process reference, 200 samples
+     - 952
+     - 928
+   * - reproduction and sigma agreement
+     - 28
+     - 26
+   * - sign-off of tt_025C_1v80, with the two seed faults
+     - 366
+     - 276
+   * - sign-off of tt_025C_1v80_lv1v20, with its fault
+     - 59
+     - 45
+   * - sign-off of the committed extracted library and of its sample
+     - 23
+     - 20
+   * - sign-off of tt_025C_1v60_hv1v95
+     - 2
+     - 2
+   * - sign-off of the committed dual-rail corners and of their sample
+     - 12
+     - 12
+   * - ``make check`` in all
+     - 3321
+     - 2710
+
+Libraries, samples and checks run one corner a target under ``make -j``. The two dual-rail samples hold one cell each and run side by side, and the small libraries share the cores. The kit median of the committed tt_025C_1v80 library was 18.71% in both runs (18.62% before the refinement offset changed), and that of the extracted library 7.87%.
