@@ -3,10 +3,13 @@ JOBS ?= $(shell nproc)
 CORNERS = tt_025C_1v80_lv1v20 tt_025C_1v60_hv1v95
 # built whole by make release and committed under liberty/, with a fixed sample that CI builds again
 DUALRAIL = ss_100C_1v60_lv1v20 ff_n40C_1v95_lv1v20
-RELEASE = tt_025C_1v80 tt_025C_1v80_extracted $(DUALRAIL)
+HOT = ss_150C_1v60
+RELEASE = tt_025C_1v80 tt_025C_1v80_extracted $(DUALRAIL) $(HOT)
 SOLOSEED = ./bin/soloseed
 STEP = scripts/step
-CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_mapping
+# the checks that share the cores among their sessions, and those that run one tool and take no job count
+CHECKS = check_supply check_ranges check_refined check_capacitance check_paths
+SERIAL_CHECKS = check_mapping check_temperature
 
 .PHONY: setup lib test check release mc
 
@@ -26,6 +29,9 @@ release: setup
 		case $$corner in tt_025C_1v80*) latch=check_constraints;; *) latch=;; esac; \
 		for check in $(CHECKS) $$latch; do \
 			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; }; \
+		done; \
+		for check in $(SERIAL_CHECKS); do \
+			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner >> $$log 2>&1 || { cat $$log; exit 1; }; \
 		done; \
 		cat $$log; \
 	done
@@ -53,7 +59,7 @@ check: test
 		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc build/extracted
 	$(STEP) libraries $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=built-%)
 	$(STEP) samples sh -c '$(MAKE) -s --no-print-directory -j$(JOBS) sampled-tt_025C_1v80 sampled-tt_025C_1v80_extracted && \
-		$(MAKE) -s --no-print-directory -j$(JOBS) $(DUALRAIL:%=dualrail-sampled-%)'
+		$(MAKE) -s --no-print-directory -j$(JOBS) $(DUALRAIL:%=reread-sampled-%) $(HOT:%=reread-sampled-%)'
 	$(STEP) checks $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=checked-%)
 	$(STEP) sample_checks $(MAKE) -s --no-print-directory -j$(JOBS) $(RELEASE:%=sample-checked-%)
 	$(STEP) constraints $(SOLOSEED) flows/check_constraints.tcl -D corner=tt_025C_1v80 -D sample=true -D jobs=$(JOBS)
@@ -68,6 +74,8 @@ check: test
 	$(STEP) signoff_highlow signoff run signoff/highlow.toml
 	$(STEP) signoff_dualrail_corners signoff run signoff/dualrail_corners.toml
 	$(STEP) signoff_dualrail_corners_sample signoff run signoff/dualrail_corners_sample.toml
+	$(STEP) signoff_hot signoff run signoff/hot.toml
+	$(STEP) signoff_hot_sample signoff run signoff/hot_sample.toml
 	$(SOLOSEED) flows/check_offset.tcl
 	$(SOLOSEED) flows/kit_medians.tcl
 
@@ -77,12 +85,16 @@ built-%:
 sampled-%:
 	$(SOLOSEED) flows/$*.tcl -D sample=true -D jobs=$(JOBS)
 
-# the dual-rail samples read the netlists that the extracted sample's flow has just written
-dualrail-sampled-%:
+# the dual-rail and hot samples read the netlists that the extracted sample's flow has just written
+reread-sampled-%:
 	$(SOLOSEED) flows/$*.tcl -D sample=true -D extract=false -D jobs=$(JOBS)
 
 checked-%:
 	for check in $(CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D jobs=$(JOBS) || exit 1; done
+	for check in $(SERIAL_CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* || exit 1; done
 
+# the hot sample holds lpflow_inputiso1p_1 alone and no level shifter, so check_ranges has nothing to judge in
+# it; make release runs check_ranges on the whole hot library
 sample-checked-%:
-	for check in $(CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true -D jobs=$(JOBS) || exit 1; done
+	for check in $(filter-out $(if $(filter $*,$(HOT)),check_ranges),$(CHECKS)); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true -D jobs=$(JOBS) || exit 1; done
+	for check in $(SERIAL_CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true || exit 1; done

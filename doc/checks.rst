@@ -37,6 +37,9 @@ The sign-off re-simulates each written table at a grid point and at a point betw
    * - Mapping
      - flows/check_mapping.tcl
      - every written cell counted with its area within 0.001, one latch mapped
+   * - Temperature flag
+     - flows/check_temperature.tcl
+     - past -40 to 125 C the note in the library's comment, above its library group and in doc/results.rst; inside, none
    * - Reproduction and nominal sample
      - flows/proof.tcl
      - every figure of a rerun seed, and of sample 0 against the library, within 0.1 ps
@@ -77,7 +80,7 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - lpflow_lsbuf_lh_hl_isowell_tap_1 from the 1.2 V input, clkbufkapwr_2
      - one
      - 0.04 and 0.5 ns, 5 fF
-   * - shifters (tt_025C_1v80_extracted, ss_100C_1v60_lv1v20)
+   * - shifters (tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ss_150C_1v60)
      - lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_lsbuf_lh_isowell_4
      - one
      - 0.04 and 0.5 ns, 5 fF
@@ -89,12 +92,18 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - lpflow_lsbuf_lh_hl_isowell_tap_1 from the 1.95 V input
      - none
      - 0.04 and 0.5 ns, 5 fF
+   * - iso (ss_150C_1v60 sample)
+     - lpflow_inputiso1p_1, lpflow_inputiso1p_1 (A to X)
+     - one
+     - 0.04 and 0.5 ns, 5 fF
 
 The paths of the dual-rail corner start in the 1.2 V domain of the level shifter's input rail. The 1.8 V cells behind the level shifter are taken from the tt_025C_1v80 sample, whose rails they share at this corner, by ``check_paths -with``, and are simulated at the dual-rail corner's rails.
 
 The libraries at ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and tt_025C_1v60_hv1v95 hold level shifters alone, and no written cell has an input on their output rail, so their paths end in the ``-load`` capacitance. The shifters path at ss_100C_1v60_lv1v20 drives the second level shifter's 1.2 V input from the first one's 1.6 V output, beyond the input swing that its tables describe, and is timed there on the whole library. It is not timed at ff_n40C_1v95_lv1v20, where the same overdrive from 1.95 V puts OpenSTA 16.3% above ngspice (*Design review*, row 47). The samples of both corners hold lpflow_lsbuf_lh_isowell_4 alone and are timed on the lsbuf path.
 
-The port ``sleep`` is held low in the short, long and latch paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
+The whole ss_150C_1v60 library is timed on the paths of the extracted tt library (short, long, latch and shifters), every rail at 1.6 V. Its sample holds lpflow_inputiso1p_1 alone and is timed on the iso path.
+
+The port ``sleep`` is held low in the short, long, latch and iso paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
 
 OpenSTA runs ``sta/path.tcl`` on the written library and the netlist. It sets the load on the end port with ``set_load`` and the input transition with ``set_input_transition``, holds the other inputs with ``set_case_analysis``, and reports the arrival at the end port for each input edge with ``find_timing_paths``. The arcs from a held input are also disabled with ``set_disable_timing``. OpenSTA takes the worst slew at an output over all of its arcs, including the arc from a held pin, whose slew is zero and whose table is then extrapolated below its first index. In the long path this raised the slew at the output of lpflow_inputiso1p_1 from 19.08 ps to 19.36 ps, which is a property of the timer and not of the library.
 
@@ -125,7 +134,11 @@ Latch setup and hold
 Written grid values
 -------------------
 
-One grid point of every written combinational arc is simulated again with the path deck, as a path of one cell whose other inputs are held at the arc's ``-when`` states and whose output carries the index load. The point is taken at index values that refinement added to the kit's index where there are any, because the sign-off's grid point may miss them. The written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there must lie within the sign-off's bound of the new values. The path deck and its reduction are written apart from the characterisation deck, so a fault in either shows as a difference. The path deck cannot store a value in a latch before its enable opens, so the ``rising_edge`` arc of lpflow_inputisolatch_1 is not simulated again here. The run prints a line for it, and the row ``plan:refined_clock_arcs`` stands on ``signoff/pending``. Its tables are simulated again only by the sign-off's arcs check, at one grid point and one point between grid points.
+One grid point of every written combinational and ``rising_edge`` arc is simulated again with the path deck, as a path of one cell whose output carries the index load. The point is taken at index values that refinement added to the kit's index where there are any, because the sign-off's grid point may miss them. The written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there must lie within the sign-off's bound of the new values. The path deck and its reduction are written apart from the characterisation deck, so a fault in either shows as a difference.
+
+A combinational arc has one point of ``decks/path_point.sp`` for each input edge, and the cell's other inputs are held at the arc's ``-when`` states.
+
+The ``rising_edge`` arc of lpflow_inputisolatch_1 has one point of ``decks/path_clock_point.sp`` for each output edge, on the same circuit, supplies and thresholds. The data pin is driven by a PWL source of its own (``vport_data``) instead of a held level. Each point starts from its own operating point with the enable high and the data at the value to be stored. The latch is closed at 50 ps, the data moves to the other value 1 ns after the enable has fallen, and the latch opens 1 ns after the data has settled. Every edge of the enable and the data has the point's slew. The first point stores 0 and opens on a 1, so the output rises, and the second stores 1 and opens on a 0, so it falls. The delay runs from the opening enable to the output, and the window after the opening is sized as for a path point, with the written delay in place of OpenSTA's arrival. The output must still hold the stored value when the latch opens, so a latch that never closed or an output edge taken the wrong way round fails the settling check. The gap is twice the characterisation deck's 0.5 ns, so a delay that still depended on it would show as a difference.
 
 For pin capacitance, an input whose first arc is a clock edge is simulated with the latch data held high, as in the clock arc's edge ``a``.
 
@@ -159,6 +172,11 @@ Mapping
 -------
 
 ``check_mapping`` generates a design that instantiates every cell of the written library by name and holds the fixed glue of ``synth/glue.v``, which is an xor and one inferred level-sensitive latch. Yosys runs ``synth/mapping.ys`` on it. The written libraries hold no inverter, so ``abc -liberty`` cannot map with them alone, and the glue is mapped with the kit's library with every lpflow cell marked ``dont_use``. The latch is mapped by ``dfflibmap`` with the written library when it holds a latch cell, which the tt_025C_1v80 library does (lpflow_inputisolatch_1). The dual-rail library holds only the level shifters, so its latch is mapped with the kit's library (to sky130_fd_sc_hd__dlxtp_1), and the run says so in a line of its own. ``stat -liberty`` on the written library must count every written cell with its written area, no internal cell may be left and no kit lpflow cell may be used.
+
+Temperature flag
+----------------
+
+``check_temperature`` reads a written library's ``default_operating_conditions`` and ``nom_temperature``. When the temperature lies below -40 C or above 125 C, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints, naming the corner, its temperature and the models' range, and a line of doc/results.rst must name the corner as extrapolated. When it lies inside, neither the comment attribute nor a comment above the library group may say extrapolated. It runs on every library built in CI and on every sample, and ``make release`` runs it on every release library. The tests take the range's ends (-40 C and 125 C, not flagged) and a value just past each (-40.01 C and 125.01 C, flagged), a flagged library that lacks its comment attribute or its header comment, results that do not list the corner, an unflagged library whose header says extrapolated, and a missing or garbled temperature.
 
 Mismatch proofs
 ---------------

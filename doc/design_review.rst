@@ -171,8 +171,8 @@ Building the isolation buffer, the latch and its constraints brought the cases b
    * - 25
      - A ``check_refined`` that passes over the latch's clock arc without a word would leave a written table unchecked by the project's own check.
      - low
-     - The run prints a line for the arc, and the row ``plan:refined_clock_arcs`` stands on ``signoff/pending`` until the path deck can store a value first. The sign-off simulates the arc's tables.
-     - The pending list printed by ``make check``.
+     - ``check_refined`` simulates one point of the clock arc again from a deck of its own (decks/path_clock_point.sp on the path deck's circuit), whose data port has a PWL source of its own: each point stores a value, closes the latch, moves the data and opens the latch, once for each output edge. Any other arc type that is not a constraint fails the check rather than being passed over. (Until this was built, the run printed a line for the arc and the row ``plan:refined_clock_arcs`` stood on ``signoff/pending``.)
+     - ``points-clock``, ``clock-edges``, ``clock-deck``, ``clock-swapped`` and ``check-latch`` in tests/refined.test, and ``check_refined`` in ``make check`` on the tt_025C_1v80 sample.
 
 Building the mismatch run and its proofs brought the cases below.
 

@@ -42,6 +42,11 @@ Two more dual-rail corners hold both level shifters with their input rails at 1.
 
 At tt_025C_1v60_hv1v95 lpflow_lsbuf_lh_hl_isowell_tap_1 works from high to low. ``VPWRIN`` is at 1.95 V and every other rail at 1.6 V, so A is driven and measured on a 1.95 V swing and X on a 1.6 V swing. The corner uses the tt models and the kit's tt_025C_1v80 grids, and its library holds this cell alone, because lpflow_lsbuf_lh_isowell_4 is declared LH only.
 
+Hot corner
+----------
+
+ss_150C_1v60 holds all six cells from the extracted netlists, with the ss models at 150 C and every rail at 1.6 V. The kit ships no library above 100 C, so the corner reads the index grids and thresholds of the kit's ss_100C_1v60 library, and its nominal conditions and operating_conditions are its own (1.6 V, 150 C). ngspice evaluates the models at 150 C as at any temperature, but the kit's models are characterised from -40 to 125 C only, so ``set_corner`` flags the corner as extrapolated. The run prints the flag, ``write_liberty`` writes the same sentence above the library group and as the library's ``comment`` attribute, and ``check_temperature`` holds the library and doc/results.rst to it. Refinement, the decks and the checks are those of every other corner.
+
 The input and output voltage ranges are declared in the cell definitions, taken from the kit's tt_025C_1v80 library (the cells' ``input_voltage_range`` and ``output_voltage_range``, 1.2 to 2.1 V for both). ``check_ranges`` simulates each level shifter with its input rail at both ends of the declared input range at every corner (*Command reference*).
 
 lpflow_lsbuf_lh_isowell_4 is simulated from the kit CDL. Its kit SPICE, which is extracted from the layout, has no path from X to ``VGND``, and in ngspice its X settles at neither rail. The test ``kit-spice-shifter-stuck`` (tests/cdl.test) runs the kit SPICE at DC with ``LOWLVPWR`` at 1.2 V and every other rail at 1.8 V, and X is at 0.43 V with A at 0 V and at 0.91 V with A at 1.2 V. The CDL netlist of the same cell gives 0 V and 1.8 V in the test beside it. The sign-off's ``schematic`` key is set for this cell in both sign-off configurations, and the netlist the sign-off converts (build/signoff/NAME/netlists) holds the same instances, nodes, models and parameters as the project's conversion. The ``m`` of a CDL device is kept as ngspice's instance multiplier for the nominal decks.

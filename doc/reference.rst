@@ -10,7 +10,49 @@ A flow is run with the entry point in ``bin``::
 
     bin/soloseed FLOW.tcl ?-D NAME=VALUE ...?
 
-Each ``-D NAME=VALUE`` sets the variable ``NAME`` to ``VALUE`` in the flow's namespace before the flow starts. ``NAME`` must start with a letter or underscore and hold only letters, digits and underscores. A missing flow or any other argument prints the usage line and exits with code 2. The variable ``root`` is always set to the repository folder, after the ``-D`` values, so a ``-D root=...`` has no effect.
+Each ``-D NAME=VALUE`` gives the flow the value of one of its parameters. ``NAME`` must start with a letter or underscore and hold only letters, digits and underscores. A missing flow or any other argument prints the usage line and exits with code 2. The variable ``root`` is set to the repository folder.
+
+A flow's first command names its parameters: the variables that it and the files it sources read when they are defined, and replace with a default when they are not::
+
+    parameters NAME ...
+
+``parameters`` sets each named variable that a ``-D`` defines, in the flow's namespace. A ``-D`` name that the flow does not name is refused before anything runs, with ``soloseed: error: FLOW does not read NAME; it reads A, B, C`` and exit code 1, so ``-D jobz=4`` never runs with the default job count. A name that the flow sets itself, such as ``corner`` in a corner's own flow or ``extract`` in ``flows/tt_025C_1v80_extracted.tcl``, is not among its parameters and is refused the same way. A defined parameter that the flow then sets itself stops the run at that ``set`` with ``soloseed: error: FLOW sets NAME itself, so -D NAME has no effect; it reads ...``. A flow that never calls ``parameters`` refuses every ``-D`` once it has run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Flows
+     - Parameters
+   * - ``tt_025C_1v80``, ``tt_025C_1v80_extracted``
+     - ``jobs``, ``sample``, ``cells``, ``library``
+   * - ``ss_100C_1v60_lv1v20``, ``ff_n40C_1v95_lv1v20``, ``ss_150C_1v60``
+     - ``jobs``, ``sample``, ``cells``, ``library``, ``extract``
+   * - ``tt_025C_1v80_lv1v20``, ``tt_025C_1v60_hv1v95``
+     - ``jobs``, ``cells``, ``library``
+   * - ``check_capacitance``, ``check_constraints``, ``check_ranges``, ``check_paths``
+     - ``jobs``, ``corner``, ``sample``, ``library``
+   * - ``check_refined``
+     - ``jobs``, ``corner``, ``sample``, ``library``, ``build``
+   * - ``check_supply``
+     - ``jobs``, ``corner``, ``sample``, ``library``, ``kit_library``
+   * - ``check_mapping``
+     - ``corner``, ``sample``, ``library``, ``kit_library``
+   * - ``check_temperature``
+     - ``corner``, ``sample``, ``library``
+   * - ``mc``
+     - ``jobs``, ``corner``, ``sample``, ``cells``, ``library``, ``mc_cells``, ``samples``, ``first_seed``
+   * - ``reference``
+     - ``jobs``, ``corner``, ``sample``, ``mc_cells``, ``samples``, ``first_seed``, ``reference_samples``, ``reference_first_seed``
+   * - ``proof``
+     - the parameters of ``reference``, ``library`` and ``run_lanes``
+   * - ``kit_corners``
+     - ``jobs``, ``extract``
+   * - ``kit_medians``
+     - ``plain``, ``extracted``
+   * - ``check_offset``, ``check_pending``
+     - none
+
+The check flows read ``sample`` through the corner's set-up. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 are built whole and have no sample, so ``flows/corner.tcl`` stops a check run at a corner whose set-up names no ``sample_cells`` when ``-D sample=true`` is given, rather than judge the whole library under the sample's name.
 
 The flow is sourced in the namespace ``::flow``, into which every command of the package is imported. Scripts that the flow sources, such as the cell definitions in ``cells/``, run in the same namespace and call the commands by their plain names.
 
@@ -18,9 +60,9 @@ An error ends the run with exit code 1. An error raised by a soloseed command is
 
 ``make lib`` runs ``flows/tt_025C_1v80_lv1v20.tcl`` and ``flows/tt_025C_1v60_hv1v95.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. A flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
 
-A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80.tcl``, ``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl`` or ``flows/ff_n40C_1v95_lv1v20.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` at the two tt_025C_1v80 corners, which hold the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``.
+A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80.tcl``, ``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl``, ``flows/ff_n40C_1v95_lv1v20.tcl`` or ``flows/ss_150C_1v60.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` at the two tt_025C_1v80 corners, which hold the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``.
 
-A corner's set-up in ``flows/corners`` names the kit header it reads. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 read the kit's tt_025C_1v80 header, ss_100C_1v60_lv1v20 the kit's ss_100C_1v60 and ff_n40C_1v95_lv1v20 the kit's ff_n40C_1v95. Thresholds, units and index grids come from that header, and the nominal conditions from the corner.
+A corner's set-up in ``flows/corners`` names the kit header it reads. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 read the kit's tt_025C_1v80 header, ss_100C_1v60_lv1v20 and ss_150C_1v60 the kit's ss_100C_1v60 and ff_n40C_1v95_lv1v20 the kit's ff_n40C_1v95. The release corners from extracted netlists share ``flows/corners/release_extracted.tcl``, after their own file has set the kit header, the limits file, ``library_cells`` (empty for every cell) and ``sample_cells``. Thresholds, units and index grids come from that header, and the nominal conditions from the corner.
 
 Files written by a run
 ----------------------
@@ -349,7 +391,7 @@ set_corner
 
     set_corner NAME -process SECTION -temp CELSIUS -rails {RAIL VOLTS ...}
 
-Sets the corner for every later command and returns its name. The name is used for the run, cache and report folders and for the written ``operating_conditions``. A temperature outside -40 to 125 C is accepted with a printed note that the corner's figures are extrapolated.
+Sets the corner for every later command and returns its name. The name is used for the run, cache and report folders and for the written ``operating_conditions``. A temperature below -40 C or above 125 C, the range over which the kit's models are characterised, is accepted and flagged as extrapolated: the run prints ``soloseed: NAME at T C lies outside the models' range of -40 to 125 C, so its figures are extrapolated``, and ``write_liberty`` writes the same sentence as a comment above the library group and as the library's ``comment`` attribute. -40 C and 125 C themselves are not flagged.
 
 .. list-table::
    :header-rows: 1
@@ -1043,7 +1085,7 @@ check_refined
 
     check_refined LIBRARY ?-jobs N? ?-build FOLDER?
 
-Simulates one written grid point of every delay arc again, with the path deck and a single cell, and compares the written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there with the new values. It returns the number of arcs. The point is taken at index values that refinement added to the kit's index where there are any, and otherwise at the middle index value of that axis. Each figure must agree within the bound of ``read_limits``, the larger of 5% and 2 ps. The cells must be defined in the flow, and ``read_limits`` must have run.
+Simulates one written grid point of every combinational and ``rising_edge`` arc again, with the path deck and a single cell, and compares the written ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` there with the new values. It returns the number of arcs. A ``rising_edge`` arc is simulated from ``decks/path_clock_point.sp``, which drives the latch's data pin to store a value before the enable opens (*Project checks*, section Written grid values). The point is taken at index values that refinement added to the kit's index where there are any, and otherwise at the middle index value of that axis. Each figure must agree within the bound of ``read_limits``, the larger of 5% and 2 ps. The cells must be defined in the flow, and ``read_limits`` must have run.
 
 .. list-table::
    :header-rows: 1
@@ -1062,7 +1104,7 @@ Simulates one written grid point of every delay arc again, with the path deck an
      - ``build``
      - The folder that receives ``refined/CORNER/CELL/FROM-TO``.
 
-Each figure is printed with the cell, the arc, the point and whether each index value was added by refinement or taken from the kit, and a figure outside the bound ends with ``MISS``.
+Each figure is printed with the cell, the arc, the point and whether each index value was added by refinement or taken from the kit, and a figure outside the bound ends with ``MISS``. A ``rising_edge`` arc is named with its type, as in ``SLEEP_B to Q (rising_edge)``.
 
 .. list-table::
    :header-rows: 1
@@ -1073,9 +1115,17 @@ Each figure is printed with the cell, the arc, the point and whether each index 
    * - ``check_refined: N written value(s) differ from the second simulation by more than the bound``
      - A figure misses.
    * - ``check_refined: LIBRARY holds no delay arc``
-     - The library has no combinational arc.
+     - The library has no combinational or ``rising_edge`` arc.
+   * - ``CELL: the TYPE arc FROM to TO has no second simulation here``
+     - A written arc that is no constraint is neither combinational nor ``rising_edge``.
+   * - ``CELL: the arc FROM to TO has no FIGURE table``
+     - One of the four delay and transition tables is missing.
    * - ``CELL: the written arc FROM to TO is not defined in the flow``
      - The flow has no ``define_arc`` for a written arc.
+   * - ``CELL: the written TYPE arc FROM to TO is a TYPE arc in the flow``
+     - The written ``rising_edge`` arc is defined with another type.
+   * - ``CELL: output PIN has the function 'FUNCTION', neither the latch's state nor its inverse``
+     - The output of a ``rising_edge`` arc does not follow the latch.
    * - ``ngspice failed at point N: REASON``
      - The session fails the outcome rules of *Characterisation method*.
 
@@ -1266,6 +1316,32 @@ check_agreement
     check_agreement -cells LIST -figures {FIGURE PS ...} ?-build FOLDER?
 
 Compares, for every column of ``reference.csv``, the sigma of the reference samples with the sigma of the lanes' ok samples other than sample 0 (both with n - 1). Their difference must lie within the figure given for the column's figure (``cell_rise``, ``cell_fall``, ``rise_transition`` or ``fall_transition``), in ps. Each comparison is printed, and every fault goes to stderr as ``soloseed: sigma agreement: FAULT`` before ``sigma agreement: N fault(s)`` ends the command. A point with fewer than two good samples, a missing file and a figure with no bound fail.
+
+check_temperature
+-----------------
+
+::
+
+    check_temperature LIBRARY -results FILE
+
+Checks the temperature flag of a written library and returns 1 when its temperature lies outside -40 to 125 C, 0 when it lies inside. The corner is the library's ``default_operating_conditions`` and the temperature its ``nom_temperature``. Outside the range, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints for that corner and temperature, and a line of ``FILE`` (doc/results.rst in ``flows/check_temperature.tcl``) must name the corner and the word extrapolated. Inside the range, neither the comment attribute nor a comment above the library group may say extrapolated; the results file is not read for such a corner. One line names the corner, its temperature and what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_temperature: LIBRARY at T C fails KEYS for a corner outside the models' range``
+     - The comment attribute (``comment_note``), the header comment (``header_note``) or the results (``results``) lack the flag.
+   * - ``check_temperature: LIBRARY at T C fails KEYS for a corner inside the models' range``
+     - The comment attribute (``comment_says``) or a header comment (``header_says``) says extrapolated.
+   * - ``LIBRARY: the library has no KEY``
+     - ``default_operating_conditions`` or ``nom_temperature`` is missing.
+   * - ``LIBRARY: nom_temperature 'VALUE' is not a number``
+     - The temperature is garbled.
+   * - ``cannot read FILE``
+     - The library or the results file is missing.
 
 check_offset
 ------------

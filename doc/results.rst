@@ -1360,3 +1360,8 @@ The run on commit 6957e69, with tt_025C_1v80 still built whole in CI, took 3321 
      - 2710
 
 Libraries, samples and checks run one corner a target under ``make -j``. The two dual-rail samples hold one cell each and run side by side, and the small libraries share the cores. The kit median of the committed tt_025C_1v80 library was 18.71% in both runs (18.62% before the refinement offset changed), and that of the extracted library 7.87%.
+
+Hot corner
+----------
+
+ss_150C_1v60 is extrapolated: 150 C lies outside the -40 to 125 C over which the kit's models are characterised, so every figure of the library at this corner is extrapolated.

@@ -1,3 +1,5 @@
+parameters corner sample library kit_library
+
 if {![info exists library] || ![info exists kit_library]} {
     source [file join $root flows corner.tcl]
 }

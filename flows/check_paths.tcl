@@ -1,3 +1,5 @@
+parameters jobs corner sample library
+
 source [file join $root flows corner.tcl]
 
 set paths_setup [file join $root flows paths $corner.tcl]

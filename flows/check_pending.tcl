@@ -1,1 +1,3 @@
+parameters
+
 check_pending [file join $root signoff pending]

@@ -1,3 +1,5 @@
+parameters jobs corner sample library
+
 source [file join $root flows corner.tcl]
 
 check_ranges $library -jobs $jobs -build [file join $root build]

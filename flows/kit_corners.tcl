@@ -1,3 +1,5 @@
+parameters jobs extract
+
 # the kit's ss_100C_1v60 and ff_n40C_1v95 tables against the current models, every corner at tt's slew and load
 set_kit sky130A -library sky130_fd_sc_hd
 read_liberty_header sky130_fd_sc_hd__tt_025C_1v80.lib

@@ -1,3 +1,5 @@
+parameters plain extracted
+
 # median error against the kit's tables per cell, from the reference tables of two sign-off runs
 if {![info exists plain]} {
     set plain [file join $root build signoff soloseed models reference.tt_025C_1v80.csv]

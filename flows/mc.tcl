@@ -1,3 +1,5 @@
+parameters jobs corner sample cells library mc_cells samples first_seed
+
 source [file join $root flows corner.tcl]
 read_limits [file join $root signoff soloseed.limits.toml]
 source [file join $root flows refinement.tcl]

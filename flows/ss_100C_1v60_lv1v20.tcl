@@ -1,3 +1,5 @@
+parameters jobs sample cells library extract
+
 set corner ss_100C_1v60_lv1v20
 if {![info exists extract]} {
     set extract true

@@ -7,21 +7,11 @@ package require soloseed
 set cases [file join $root tests cases]
 set build [file normalize [makeDirectory writer_build[pid]]]
 
-# one buffer with a made-up 2 by 2 table, so the writer runs without a simulation
+source [file join $root tests small_library.tcl]
+
+# the nominal and operating conditions of a small library written at a corner
 proc written_header {corner temperature vpwr} {
-    soloseed::read_liberty_header [file join $::cases small_header.lib]
-    soloseed::define_cell rc_stage -netlist [file join $::cases rc_stage.spice] -area 1 \
-        -pg_pins {{VIN primary_power} {VOUT primary_power} {VGND primary_ground}} \
-        -pins {{A input VIN VGND} {X output VOUT VGND}} -functions {X A}
-    soloseed::define_arc rc_stage -from A -to X -sense positive_unate -index_1 {0.01 0.1} -index_2 {0.001 0.01}
-    soloseed::set_corner $corner -process tt -temp $temperature -rails [list VIN 1.2 VOUT $vpwr VPWR $vpwr VGND 0]
-    set table {{0.1 0.2} {0.3 0.4}}
-    set arc [dict create index_1 {0.01 0.1} index_2 {0.001 0.01} tables [dict create cell_rise $table \
-        cell_fall $table rise_transition $table fall_transition $table]]
-    dict set soloseed::results $corner rc_stage [dict create arcs [list $arc] capacitance {A {0.001 0.001}} \
-        clamp {} constraints {}]
-    set path [file join $::build $corner.lib]
-    soloseed::write_liberty $path -cells rc_stage
+    set path [write_small_library $::build $corner $temperature $vpwr]
     set facts {}
     foreach line [split [soloseed::read_text $path] \n] {
         if {[regexp {^\s*(nom_voltage|nom_temperature|nom_process|process|voltage|temperature) : ([^;]+);} $line -> key value]} {

@@ -24,10 +24,9 @@ proc ::soloseed::set_corner {name args} {
             fail "set_corner: rail $rail has voltage '$volts'"
         }
     }
-    # the kit's models are characterised from -40 to 125 C
-    set extrapolated [expr {$temperature < -40 || $temperature > 125}]
+    set extrapolated [temperature::extrapolated $temperature]
     if {$extrapolated} {
-        puts "soloseed: corner $name at $temperature C is outside -40 to 125 C, so its figures are extrapolated"
+        puts "soloseed: [temperature::note $name $temperature]"
     }
     set corner [dict create name $name process $process temp $temperature rails $rails extrapolated $extrapolated]
     return $name

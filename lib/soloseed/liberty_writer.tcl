@@ -219,6 +219,28 @@ proc ::soloseed::writer::cell_text {corner cell} {
     join $lines \n
 }
 
+# the comments above the library group and its first line; a corner past the models' range says so above
+# the group and in its comment attribute
+proc ::soloseed::writer::opening {name comment} {
+    set lines {}
+    if {$comment ne ""} {
+        if {[string first */ $comment] >= 0} {
+            ::soloseed::fail "write_liberty: the comment may not hold */"
+        }
+        lappend lines "/* $comment */"
+    }
+    set corner [::soloseed::corner_get name]
+    set note [expr {[::soloseed::corner_get extrapolated] ? [::soloseed::temperature::note $corner [::soloseed::corner_get temp]] : ""}]
+    if {$note ne ""} {
+        lappend lines "/* $note */"
+    }
+    lappend lines "library (\"$name\") \{"
+    if {$note ne ""} {
+        lappend lines "    comment : \"$note\";"
+    }
+    return $lines
+}
+
 proc ::soloseed::write_liberty {path args} {
     variable cell_order
     variable results
@@ -249,15 +271,7 @@ proc ::soloseed::write_liberty {path args} {
     if {![dict exists $rails VPWR]} {
         fail "write_liberty: corner $corner has no VPWR rail for its operating voltage"
     }
-    set lines {}
-    set comment [dict get $options -comment]
-    if {$comment ne ""} {
-        if {[string first */ $comment] >= 0} {
-            fail "write_liberty: the comment may not hold */"
-        }
-        lappend lines "/* $comment */"
-    }
-    lappend lines "library (\"$name\") \{"
+    set lines [writer::opening $name [dict get $options -comment]]
     lappend lines "    technology (cmos);" "    delay_model : table_lookup;"
     foreach attribute $writer::unit_attributes {
         lappend lines "    $attribute : \"[header_get attributes $attribute]\";"

@@ -215,14 +215,20 @@ proc ::soloseed::paths::deck_setup {netlist from to} {
 }
 
 proc ::soloseed::paths::deck_text {name netlist from to case points} {
-    lassign [circuit $netlist] subckts supplies instances
+    set circuit [circuit $netlist]
     set setup [deck_setup $netlist $from $to]
     set blocks [lmap point $points {point_text $setup $point}]
+    frame_text $name $circuit $to [port_sources $netlist $from $case] $blocks
+}
+
+# the path deck around its point blocks, with the circuit as circuit gives it
+proc ::soloseed::paths::frame_text {name circuit to sources blocks} {
+    lassign $circuit subckts supplies instances
     lassign [::soloseed::model_line] models section
     string map [list @PATH@ $name @CORNER@ [::soloseed::corner_get name] @MODELS@ $models @SECTION@ $section \
         @TEMP@ [::soloseed::corner_get temp] @SUBCKTS@ $subckts @SUPPLIES@ $supplies \
-        @SOURCES@ [port_sources $netlist $from $case] @INSTANCES@ $instances @TO@ [node $to] \
-        @POINTS@ [join $blocks \n] @COUNT@ [llength $points]] [::soloseed::deck_template path]
+        @SOURCES@ $sources @INSTANCES@ $instances @TO@ [node $to] \
+        @POINTS@ [join $blocks \n] @COUNT@ [llength $blocks]] [::soloseed::deck_template path]
 }
 
 proc ::soloseed::paths::expected_markers {points} {

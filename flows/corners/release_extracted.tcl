@@ -1,16 +1,15 @@
-# both level shifters from extracted netlists at a dual-rail corner, after its set_corner
+# a release corner whose cells are simulated from the netlists extracted from their layout, after its
+# set_corner; the corner's file sets kit_header, limits_file, library_cells (empty for every cell of the
+# kit) and sample_cells
 source [file join $root flows corners extracted_cells.tcl]
-set limits_file [file join $root signoff dualrail_corners.limits.toml]
 
 # the fixed sample that CI builds again from an empty cache
-set sample_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4}
 set sample_library [file join $root build lib $corner soloseed_lpflow__${corner}_sample.lib]
 if {![info exists sample]} {
     set sample false
 }
 if {![info exists cells]} {
-    set cells [expr {$sample ? $sample_cells
-        : {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1}}]
+    set cells [expr {$sample ? $sample_cells : $library_cells}]
 }
 
 if {![info exists library]} {

@@ -1,0 +1,2 @@
+# a flow that declares no parameters command
+puts ran

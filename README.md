@@ -10,6 +10,8 @@ Two more release libraries hold both level shifters at the kit's slow and fast c
 
 Nominal voltage and temperature and the operating conditions of every library are those of its corner, whichever kit header it reads its thresholds and index grids from.
 
+The release library ss_150C_1v60 holds all six cells from the extracted netlists at 150 C with ss models and every rail at 1.6 V, for sign-off past the kit's hottest library. 150 C lies outside the -40 to 125 C over which the kit's models are characterised, so every figure of that library is extrapolated: the library says so in its `comment` attribute and in a comment above its library group, the run prints the same line, and doc/results.rst lists the corner as extrapolated. The kit ships no table above 100 C, so no figure of this library is compared with a kit table.
+
 ## Commands
 
 Both commands install what they need on a fresh Debian machine (scripts/setup) and run from the repository root.
@@ -21,9 +23,9 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 
 `make mc` builds the whole tt_025C_1v80 library, runs the mismatch lanes of every cell (100 samples each), writes their reports under build/mc and the sigma library build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80_lvf.lib. `make check` runs them for lpflow_lsbuf_lh_hl_isowell_tap_1 alone on the tt_025C_1v80 sample, with a per-process reference of 200 samples, and proves the run by reproduction and sigma agreement.
 
-`make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20 and ff_n40C_1v95_lv1v20), runs the project's own checks on each into build/release, and commits nothing itself: it copies each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log. CI signs off each committed release library as it is, rebuilds its sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves the sample's numbers fails until `make release` is run again.
+`make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60), runs the project's own checks on each into build/release, and commits nothing itself: it copies each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log. CI signs off each committed release library as it is, rebuilds its sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves the sample's numbers fails until `make release` is run again.
 
-`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when the build fails, when one of the project's own checks fails on a written library, when the sign-off fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values and pin capacitances a second time, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, and map a small design with Yosys. `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
+`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when the build fails, when one of the project's own checks fails on a written library, when the sign-off fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, and map a small design with Yosys. `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
 
 ## Tools
 
@@ -31,7 +33,7 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 |---|---|
 | ngspice 45 | every simulation |
 | tclsh 8.6 with tcllib | the package and its tests (Debian packages tcl and tcllib) |
-| signoff | the project's sign-off. signoff/dualrail.toml and signoff/highlow.toml judge the libraries built in CI (tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95). signoff/soloseed.toml, signoff/extracted.toml and signoff/dualrail_corners.toml judge the committed release libraries, and soloseed.toml, signoff/extracted_sample.toml and signoff/dualrail_corners_sample.toml hold the samples built in CI equal to liberty/sample/ |
+| signoff | the project's sign-off. signoff/dualrail.toml and signoff/highlow.toml judge the libraries built in CI (tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95). signoff/soloseed.toml, signoff/extracted.toml, signoff/dualrail_corners.toml and signoff/hot.toml judge the committed release libraries, and soloseed.toml, signoff/extracted_sample.toml, signoff/dualrail_corners_sample.toml and signoff/hot_sample.toml hold the samples built in CI equal to liberty/sample/ |
 | Magic | extracts the kit's cell layouts (magic/extract.tcl) |
 | OpenSTA (sta) | reads the written libraries in the sign-off, and times paths and writes and reads SDF in the project's own checks |
 | Yosys | reads the written libraries in the sign-off, and maps a small design with each in the project's own checks |
@@ -43,7 +45,7 @@ signoff is a tool the project needs. Its last line is its verdict, and only SIGN
 
 | Path | Contents |
 |---|---|
-| bin/soloseed | runs a flow script (`bin/soloseed FLOW.tcl -D NAME=VALUE`) |
+| bin/soloseed | runs a flow script (`bin/soloseed FLOW.tcl -D NAME=VALUE`); a name that the flow does not read is refused with the names it reads |
 | lib/soloseed/ | the Tcl package |
 | decks/ | SPICE deck templates |
 | cells/sky130_fd_sc_hd/ | define_cell and define_arc scripts |
