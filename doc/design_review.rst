@@ -232,12 +232,12 @@ The plan of the next release (extraction with Magic, the kit's slow and fast cor
      - A locked limits file with no cell list lets a cell that misses at one corner leave the flow and the configuration in one edit, and the sign-off passes with five cells and no pending row.
      - medium
      - Every configuration includes the locked limits file of its own name, which holds its cell list.
-     - ``signoff lock`` and the sign-off's liberty check of signoff/extracted.toml and signoff/extracted_sample.toml in ``make check``.
+     - ``signoff lock`` and the sign-off's liberty check of signoff/extracted.toml, signoff/extracted_sample.toml, signoff/hot.toml and signoff/hot_sample.toml in ``make check`` (hot.limits.toml names all six cells at ss_150C_1v60, hot_sample.limits.toml lpflow_inputiso1p_1).
    * - 33
      - A committed release library goes stale. A change that moves the grids passes the CI sample's sign-off, the committed library keeps the old grids and passes its own, and nothing compares the two.
      - medium
      - ``make release`` writes the sample from the same run as the whole library into liberty/sample/. CI builds the sample alone from an empty cache, and the [[rebuilt]] entry of signoff/extracted_sample.toml holds it equal to liberty/sample/.
-     - The sign-off's rebuilt check of signoff/extracted_sample.toml in ``make check``.
+     - The sign-off's rebuilt check of signoff/extracted_sample.toml, signoff/dualrail_corners_sample.toml and signoff/hot_sample.toml in ``make check``.
    * - 34
      - Magic writes its .ext file beside the .mag, so an extraction of the kit's cell as loaded writes into the kit's own tree. On a read-only kit the run fails, and on a writable one it leaves files that a later run may read.
      - medium
@@ -320,3 +320,36 @@ The plan's rows N1 and N7 to N11, on nominal conditions and on the kit's slow an
      - medium
      - No fix in the model, because the tables describe an input that swings on its own rail, as input_signal_level states. The ss library is timed on that chain, within the specification's 10%, and on lpflow_lsbuf_lh_isowell_4 alone. The ff library is timed on lpflow_lsbuf_lh_isowell_4 alone, because the chain there lies outside what its tables describe.
      - ``check_paths`` on the whole ss and ff libraries in ``make release``, whose logs are in *Results*.
+
+Building the hot corner, the clock arc's second simulation and the flow parameters brought the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 48
+     - ``bin/soloseed FLOW -D NAME=VALUE`` set any name in the flow's namespace, so ``-D jobz=4`` ran with the default job count, and ``-D corner=ss_100C_1v60`` on a corner's own flow or ``-D extract=false`` on the extracted flow was overwritten by the flow without a word.
+     - medium
+     - Each runnable flow opens with ``parameters`` and the names that it and the files it sources read. A ``-D`` name outside them is refused before anything runs, with the names the flow reads, and exits 1. A declared name that the flow then sets itself stops the run at that ``set``. A flow that declares nothing refuses every ``-D`` once it has run. A check run with ``-D sample=true`` at a corner that has no sample stops in flows/corner.tcl. The Makefile no longer gives ``-D jobs`` to check_mapping and check_temperature, which start no sessions.
+     - ``misspelt``, ``corner-own``, ``extract-own``, ``overwritten``, ``none-declared``, ``no-parameter-flow`` and ``first-command`` in tests/parameters.test.
+   * - 49
+     - A library at 150 C that carries no word of its temperature would be read as a signed-off corner, although the kit's models are characterised from -40 to 125 C only.
+     - medium
+     - ``set_corner`` flags a temperature past either end; the run prints one sentence, and the writer puts it above the library group and in the library's ``comment`` attribute. ``check_temperature`` holds every written library to it and doc/results.rst to a line that lists the corner as extrapolated.
+     - ``flag-ends``, ``writer-flagged``, ``check-no-comment``, ``check-no-header``, ``check-not-listed`` and ``check-stray-note`` in tests/temperature.test, and ``check_temperature`` in ``make check`` and ``make release``.
+   * - 50
+     - The kit ships no table above 100 C, so the sign-off's reference check, the only comparison with the kit, has nothing to compare at ss_150C_1v60.
+     - medium
+     - No fix, because no kit table exists there. The sign-off still simulates every arc at a grid point and between grid points at 150 C, the project's checks run on the whole library in ``make release``, and *Results* gives every delay at the first grid point beside the extracted delay at ss_100C_1v60 from the kit-corner study and the kit's ss_100C_1v60 table.
+     - The sign-off's arcs check of signoff/hot.toml in ``make check``, and *Results* (Hot corner).
+   * - 51
+     - The hot sample holds lpflow_inputiso1p_1 alone and no level shifter, so ``check_ranges`` had nothing to judge in it and failed, as a check with no input must.
+     - low
+     - The Makefile leaves ``check_ranges`` out of the hot sample's checks, and ``make release`` runs it on the whole hot library, which holds both level shifters.
+     - ``check_ranges`` in the hot corner's release log (*Results*).
+

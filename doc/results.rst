@@ -1,7 +1,7 @@
 Results
 =======
 
-Every figure below comes from one run of ``make check`` on commit 3cf49c2, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2). The library was built from an empty cache at tt_025C_1v80 and judged by ``signoff run signoff/soloseed.toml`` (signoff 1.6c).
+The figures of the sections from *Library at tt_025C_1v80* to *Speed* come from one run of ``make check`` on commit 3cf49c2, in a fresh clone with an empty HOME, limited to two cores (``taskset -c 0,1``, so ``JOBS`` was 2), and each later section names the runs that made its own. The library was built from an empty cache at tt_025C_1v80 and judged by ``signoff run signoff/soloseed.toml`` (signoff 1.6c).
 
 Library at tt_025C_1v80
 -----------------------
@@ -1364,4 +1364,316 @@ Libraries, samples and checks run one corner a target under ``make -j``. The two
 Hot corner
 ----------
 
-ss_150C_1v60 is extrapolated: 150 C lies outside the -40 to 125 C over which the kit's models are characterised, so every figure of the library at this corner is extrapolated.
+ss_150C_1v60 is extrapolated: 150 C lies outside the -40 to 125 C over which the kit's models are characterised, so every figure of the library at this corner is extrapolated. The library says so in its ``comment`` attribute and in a comment above its library group, and every run at the corner prints the same sentence.
+
+The library holds all six cells from the netlists extracted from the kit's layout, with the ss models at 150 C and every rail at 1.6 V. It reads the units, thresholds and index grids of the kit's ss_100C_1v60 library, because the kit ships none above 100 C, and writes nom_voltage 1.6, nom_temperature 150 and its operating_conditions from the corner. The files liberty/soloseed_lpflow__ss_150C_1v60.lib and liberty/sample/soloseed_lpflow__ss_150C_1v60_sample.lib were written by ``make release`` on commit 5b3c589 from an empty cache, in a fresh clone on six cores (``taskset -c 2-7``, 45 min 21 s). That run wrote every release library and sample again, and each is byte for byte the committed file (compared with ``cmp``), the five written before this release included. Its grid summary (build/char/ss_150C_1v60/summary.tsv) gives the grids below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 22
+
+   * - Cell, arc
+     - Kit grid
+     - Written grid
+     - Points
+     - Passes
+     - Worst steering error (share of target)
+   * - lpflow_inputiso1p_1 A to X
+     - 7 by 7
+     - 9 by 13
+     - 925
+     - 2
+     - 0.940, cell_rise
+   * - lpflow_inputiso1p_1 SLEEP to X
+     - 7 by 7
+     - 9 by 13
+     - 925
+     - 2
+     - 0.915, cell_rise
+   * - lpflow_isobufsrc_8 A to X
+     - 7 by 7
+     - 9 by 11
+     - 775
+     - 2
+     - 0.937, cell_rise
+   * - lpflow_isobufsrc_8 SLEEP to X
+     - 7 by 7
+     - 15 by 19
+     - 2365
+     - 2
+     - 0.821, fall_transition
+   * - lpflow_inputisolatch_1 D to Q, SLEEP_B to Q
+     - 7 by 7
+     - 7 by 7
+     - 361 each
+     - 1
+     - 0.878 and 0.639, cell_rise
+   * - lpflow_clkbufkapwr_2 A to X
+     - 7 by 7
+     - 7 by 7
+     - 361
+     - 1
+     - 0.991, cell_rise
+   * - lpflow_lsbuf_lh_isowell_4 A to X
+     - 7 by 7
+     - 7 by 7
+     - 361
+     - 1
+     - 0.643, cell_fall
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1 A to X
+     - 7 by 7
+     - 7 by 7
+     - 361
+     - 1
+     - 0.683, cell_fall
+
+Sign-off
+~~~~~~~~
+
+The verdicts come from one run of ``.ci/run`` on commit 5b3c589, in a fresh clone with ../shared beside it, an empty HOME and two cores (*Two-core run* below).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 40 26
+
+   * - Configuration
+     - Verdict
+     - Worst between grid points (share of the bound)
+     - Worst grid-point offset
+   * - hot (committed file)
+     - SIGNOFF PASS
+     - 0.795, lpflow_clkbufkapwr_2 fall_transition at 3387 ps and 3.496 fF (109.8 ps in the table, 114.3 ps in ngspice)
+     - 0.0750, lpflow_inputisolatch_1 SLEEP_B to Q rise_transition at 1775 ps and 346.4 fF (4657 ps, 4675 ps)
+   * - hot_sample (built in CI)
+     - SIGNOFF PASS
+     - 0.098, lpflow_inputiso1p_1 SLEEP to X cell_fall at 2312 ps and 1.985 fF (1036 ps, 1041 ps)
+     - 0.0546, lpflow_inputiso1p_1 SLEEP to X rise_transition at 3925 ps and 352.5 fF (4742 ps, 4755 ps)
+
+hot passed lock (2 of 2), liberty (22 of 22), logic (6 of 6) and arcs (86 of 86). hot_sample passed lock, liberty (7 of 7), logic (1 of 1), arcs (18 of 18) and rebuilt (1 of 1), which held the sample built in CI from an empty cache equal to liberty/sample/. Both grid-point offsets lie below the 0.11 that refinement assumes.
+
+The kit ships no table at 150 C, so the sign-off's reference check is not applicable at this corner: it printed N/A ("the kit ships none of its cells at ss, 1.6 V, 150 C; no table was compared with the kit's"), and no figure of this library is compared with a kit table. The sign-off still simulated every arc at a grid point and between grid points at 150 C.
+
+Project checks
+~~~~~~~~~~~~~~
+
+The project's checks ran on the whole library in the ``make release`` run above (build/release/ss_150C_1v60.checks.log), and on the sample in the two-core ``.ci/run``.
+
+* Supply data of all six cells agree with the kit's ss_100C_1v60 library and with simulation.
+* ``check_ranges`` switched both level shifters at both ends of their declared input range: lpflow_lsbuf_lh_isowell_4 rise 332.00 and fall 497.69 ps at 1.2 V, rise 313.91 and fall 266.53 ps at 2.1 V; lpflow_lsbuf_lh_hl_isowell_tap_1 rise 294.71 and fall 410.66 ps at 1.2 V, rise 277.20 and fall 179.87 ps at 2.1 V. Neither end is the corner's own 1.6 V rail, so no end was compared with the written table. The sample holds no level shifter, and this check is not run on it (*Design review*, row 51).
+* ``check_refined`` simulated one written grid point of every arc again, 36 figures, the worst 0.023 of the bound (lpflow_inputiso1p_1 SLEEP to X rise_transition, 97.008 ps written, 96.898 ps simulated). The latch's clock arc at slew 223.6 ps and load 13.16 fF read cell_rise 661.239 against 661.225 ps, rise_transition 221.970 against 221.809 ps, cell_fall 705.529 against 705.691 ps and fall_transition 189.298 against 189.340 ps.
+* ``check_capacitance`` found all nine input capacitances within 0.05% of a second simulation.
+* ``check_paths`` timed the short, long, latch and shifters paths at 16 points, the worst -2.09% (long, slew 0.5 ns, rising input), and the sample's iso path at 4 points, the worst -1.27%.
+* ``check_mapping`` mapped the design with every cell of the library and the latch to lpflow_inputisolatch_1.
+* ``check_temperature`` found the note in the comment attribute and above the library group, and the corner listed here as extrapolated.
+
+Delays at one shared point
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first grid point (slew 10 ps, load 0.5 fF) lies on the grid of every corner. The table gives the written delay of every arc at ss_150C_1v60 beside the delay that the kit-corner study simulated at ss_100C_1v60 from the same extracted netlists with the characterisation decks (``flows/kit_corners.tcl`` in the same ``make release`` run, whose 72 printed points are the same as those of the run on commit 6957e69), and the kit's ss_100C_1v60 table there (ps).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 16 14 12
+
+   * - Cell, arc, figure
+     - ss_150C_1v60
+     - ss_100C_1v60, study
+     - ss_100C_1v60, kit
+     - 150 C over 100 C
+   * - lpflow_inputiso1p_1 A to X, cell_rise
+     - 93.20
+     - 93.81
+     - 103.41
+     - 0.993
+   * - lpflow_inputiso1p_1 A to X, cell_fall
+     - 327.73
+     - 344.29
+     - 401.36
+     - 0.952
+   * - lpflow_inputiso1p_1 SLEEP to X, cell_rise
+     - 100.23
+     - 100.13
+     - 107.59
+     - 1.001
+   * - lpflow_inputiso1p_1 SLEEP to X, cell_fall
+     - 355.14
+     - 372.45
+     - 431.69
+     - 0.954
+   * - lpflow_isobufsrc_8 A to X, cell_rise
+     - 160.64
+     - 163.61
+     - 215.56
+     - 0.982
+   * - lpflow_isobufsrc_8 A to X, cell_fall
+     - 175.39
+     - 183.32
+     - 209.85
+     - 0.957
+   * - lpflow_isobufsrc_8 SLEEP to X, cell_rise
+     - 53.08
+     - 57.95
+     - 81.89
+     - 0.916
+   * - lpflow_isobufsrc_8 SLEEP to X, cell_fall
+     - 19.02
+     - 18.09
+     - 24.48
+     - 1.052
+   * - lpflow_inputisolatch_1 D to Q, cell_rise
+     - 233.90
+     - 230.43
+     - 251.89
+     - 1.015
+   * - lpflow_inputisolatch_1 D to Q, cell_fall
+     - 431.89
+     - 457.79
+     - 562.65
+     - 0.943
+   * - lpflow_inputisolatch_1 SLEEP_B to Q, cell_rise
+     - 415.67
+     - 419.39
+     - 452.59
+     - 0.991
+   * - lpflow_inputisolatch_1 SLEEP_B to Q, cell_fall
+     - 455.10
+     - 474.20
+     - 587.06
+     - 0.960
+   * - lpflow_clkbufkapwr_2 A to X, cell_rise
+     - 104.84
+     - 104.45
+     - 121.09
+     - 1.004
+   * - lpflow_clkbufkapwr_2 A to X, cell_fall
+     - 110.60
+     - 115.91
+     - 128.43
+     - 0.954
+   * - lpflow_lsbuf_lh_isowell_4 A to X, cell_rise
+     - 317.48
+     - 324.16
+     - 388.29
+     - 0.979
+   * - lpflow_lsbuf_lh_isowell_4 A to X, cell_fall
+     - 315.83
+     - 334.76
+     - 385.67
+     - 0.943
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1 A to X, cell_rise
+     - 280.74
+     - 288.61
+     - 325.07
+     - 0.973
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1 A to X, cell_fall
+     - 228.78
+     - 241.13
+     - 273.69
+     - 0.949
+
+Every delay at 150 C lies between 8.4% below and 5.2% above the one at 100 C (median 0.966). The falling outputs speed up most, by 4.0% to 5.7% on every arc but lpflow_isobufsrc_8 SLEEP to X, whose fall slows by 5.2%, and the rises move by less than 3% on every arc but the rise of that one, which is 8.4% faster. At 1.6 V the threshold voltage falls with temperature and offsets the loss of mobility, so heat barely slows these cells; the architecture (Kit corners) gives the kit's tt_100C_1v80 to tt_025C_1v80 delay ratio as 0.97 to 1.04 for the same reason. The 150 C figures carry that trend past the models' range, and nothing here measures how well the models hold there.
+
+Two-core run
+~~~~~~~~~~~~
+
+``.ci/run`` on commit 5b3c589 ran in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2), while ``make release`` ran on the other six cores for 45 of its 47 minutes. It passed in 46 min 40 s, of which ``make check`` took 2800 s, so no sample was trimmed, and the first lever of the architecture's Budgets (tt_025C_1v80 as a release library with a CI sample, commit 7546d5a) remains the only one used. The step times beside those of the run on commit 7546d5a:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Step
+     - 7546d5a (s)
+     - 5b3c589 (s)
+   * - tests (30 and 32 suites, two at a time)
+     - 210
+     - 237
+   * - libraries built whole (tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95)
+     - 91
+     - 83
+   * - release samples (5b3c589 adds lpflow_inputiso1p_1 at ss_150C_1v60)
+     - 483
+     - 591
+   * - the project's checks on the libraries built whole (5b3c589 adds check_temperature)
+     - 126
+     - 105
+   * - the project's checks on the samples (5b3c589 adds the hot sample, check_temperature and the clock arc of check_refined)
+     - 343
+     - 328
+   * - latch setup and hold against the sweep
+     - 57
+     - 51
+   * - mismatch lanes, report and sigma library
+     - 89
+     - 90
+   * - per-process reference, 200 samples
+     - 928
+     - 867
+   * - reproduction and sigma agreement
+     - 26
+     - 24
+   * - sign-off of tt_025C_1v80, with the two seed faults
+     - 276
+     - 326
+   * - sign-off of tt_025C_1v80_lv1v20, with its fault
+     - 45
+     - 46
+   * - sign-off of the committed extracted library and of its sample
+     - 20
+     - 22
+   * - sign-off of tt_025C_1v60_hv1v95
+     - 2
+     - 3
+   * - sign-off of the committed dual-rail corners and of their sample
+     - 12
+     - 13
+   * - sign-off of the committed hot library and of its sample
+     -
+     - 13
+   * - ``make check`` in all
+     - 2710
+     - 2800
+
+The 571 test cases passed, and every configuration said SIGNOFF PASS with its lock check passed. The worst grid-point offset of the nine reports was 0.1042 (tt_025C_1v60_hv1v95, as before), below the 0.11 that refinement assumes. The kit median of the committed tt_025C_1v80 library was 18.71% and that of the extracted library 7.87%, as in the runs before.
+
+Release
+-------
+
+The release was cut on commit 5b3c589, with ``signoff/pending`` empty. ``make release`` ran on that commit from an empty cache in a fresh clone (*Hot corner* above) and wrote every release library and sample byte for byte as committed. ``signoff run signoff/NAME.toml --release`` then ran on every configuration, in the clone of the two-core ``.ci/run`` on the same commit, with ../shared beside it and the libraries, samples, mismatch run and reference that run had built:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Configuration
+     - Verdict
+     - Not applicable (the sign-off's reasons)
+   * - soloseed
+     - SIGNOFF PASS
+     - spec, goals
+   * - dualrail
+     - SIGNOFF PASS
+     - reference (input rail at 1.2 V), spec, rebuilt, goals
+   * - extracted
+     - SIGNOFF PASS
+     - spec, rebuilt, goals, faults
+   * - extracted_sample
+     - SIGNOFF PASS
+     - spec, goals, faults
+   * - highlow
+     - SIGNOFF PASS
+     - reference (no kit table), spec, rebuilt, goals, faults
+   * - dualrail_corners
+     - SIGNOFF PASS
+     - reference (no kit table), spec, rebuilt, goals, faults
+   * - dualrail_corners_sample
+     - SIGNOFF PASS
+     - reference (no kit table), spec, goals, faults
+   * - hot
+     - SIGNOFF PASS
+     - reference (no kit table at 150 C), spec, rebuilt, goals, faults
+   * - hot_sample
+     - SIGNOFF PASS
+     - reference (no kit table at 150 C), spec, goals, faults
+
+The lock check passed in every configuration, and soloseed's two seed faults and dualrail's lvpwr_vpwr_swap were caught again (faults 2 of 2 and 1 of 1).
