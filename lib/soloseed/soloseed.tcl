@@ -5,7 +5,15 @@ namespace eval ::soloseed {
     variable root [file dirname [file dirname $home]]
 }
 
-foreach part {util liberty_reader kit corner cell netlist cdl extraction deck supervisor session cache measure grid liberty_writer char pending supply verilog paths refined mapping capacitance ranges bisection latch constraints sweep lanes mc stats reference reproduction agreement medians kit_corners temperature parameters} {
+# the package by concern: characterisation, netlists, Liberty, the project's checks and the mismatch run
+foreach part {
+    char/commands liberty/liberty_reader char/kit char/corner char/cell netlist/netlist netlist/cdl
+    netlist/extraction char/deck mismatch/supervisor char/session char/cache char/measure char/grid
+    liberty/liberty_writer char/char checks/pending checks/supply checks/verilog checks/paths
+    checks/refined checks/mapping checks/capacitance checks/ranges char/bisection char/latch char/constraints
+    checks/sweep mismatch/lanes mismatch/mc mismatch/stats mismatch/reference mismatch/reproduction
+    mismatch/agreement checks/medians checks/kit_corners checks/temperature char/parameters
+} {
     source [file join $::soloseed::home $part.tcl]
 }
 
