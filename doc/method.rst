@@ -5,6 +5,25 @@ Characterisation method
 
 The commands and their options are listed in *Command reference*.
 
+The package lies in lib/soloseed in one folder per concern, and lib/soloseed/soloseed.tcl loads its files in a fixed order.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Folder
+     - Files and their steps
+   * - char/
+     - commands.tcl (the exported command set and its shared helpers), kit.tcl (kit and header), corner.tcl (corner, rail map, temperature flag), refinement.tcl (limits and refinement target), cell.tcl (cell and arc definitions), deck.tcl (deck text), session.tcl (ngspice sessions), cache.tcl, measure.tcl (markers and their reduction), grid.tcl (grids and their refinement), char.tcl (run_char and its passes), bisection.tcl, constraints.tcl, latch.tcl, parameters.tcl (flow parameters)
+   * - netlist/
+     - netlist.tcl (the kit SPICE), cdl.tcl, extraction.tcl (Magic)
+   * - liberty/
+     - liberty_reader.tcl, liberty_writer.tcl
+   * - mismatch/
+     - lanes.tcl, supervisor.tcl, stats.tcl (statistics and sigma tables), reproduction.tcl, agreement.tcl, reference.tcl (per-process reference), mc.tcl (run_mc and its report)
+   * - checks/
+     - supply.tcl, ranges.tcl, refined.tcl, capacitance.tcl, paths.tcl (timed paths, SDF and table lookup), mapping.tcl, verilog.tcl (the Verilog reader of the paths and mapping), sweep.tcl (the latch's sweep), medians.tcl, pending.tcl, offset.tcl (the refinement offset), kit_corners.tcl (the kit-corner study), temperature.tcl (check_temperature)
+
 Rail map
 --------
 

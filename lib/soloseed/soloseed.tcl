@@ -7,9 +7,9 @@ namespace eval ::soloseed {
 
 # the package by concern: characterisation, netlists, Liberty, the project's checks and the mismatch run
 foreach part {
-    char/commands liberty/liberty_reader char/kit char/corner char/cell netlist/netlist netlist/cdl
+    char/commands liberty/liberty_reader char/kit char/corner char/refinement char/cell netlist/netlist netlist/cdl
     netlist/extraction char/deck mismatch/supervisor char/session char/cache char/measure char/grid
-    liberty/liberty_writer char/char checks/pending checks/supply checks/verilog checks/paths
+    liberty/liberty_writer char/char checks/offset checks/pending checks/supply checks/verilog checks/paths
     checks/refined checks/mapping checks/capacitance checks/ranges char/bisection char/latch char/constraints
     checks/sweep mismatch/lanes mismatch/mc mismatch/stats mismatch/reference mismatch/reproduction
     mismatch/agreement checks/medians checks/kit_corners checks/temperature char/parameters

@@ -3,6 +3,8 @@ namespace eval ::soloseed {
     variable cell_order {}
 }
 
+namespace eval ::soloseed::cell {}
+
 proc ::soloseed::define_cell {name args} {
     variable cells
     variable cell_order
@@ -11,92 +13,19 @@ proc ::soloseed::define_cell {name args} {
         -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {} -latch {} -joined {}
     } $args {-pg_pins -pins}]
     set subckt [cell_netlist $name [dict get $options -netlist] [dict get $options -joined]]
-
-    set pg_pins {}
-    foreach entry [dict get $options -pg_pins] {
-        lassign $entry pin type voltage_name bias
-        if {$type ni {primary_power primary_ground backup_power backup_ground nwell pwell deepnwell deeppwell}} {
-            fail "define_cell $name: pg_pin $pin has pg_type '$type'"
-        }
-        if {$voltage_name eq ""} {
-            set voltage_name $pin
-        }
-        dict set pg_pins $pin [dict create type $type voltage_name $voltage_name bias $bias]
-    }
-    set pg_names [dict keys $pg_pins]
-    dict for {pin facts} $pg_pins {
-        set bias [dict get $facts bias]
-        if {$bias ne "" && ($bias ni $pg_names || [dict get $pg_pins $bias type] ni {nwell pwell deepnwell deeppwell})} {
-            fail "define_cell $name: pg_pin $pin has related_bias_pin '$bias', which is no well pg_pin of the cell"
-        }
-    }
-
-    set pins {}
-    foreach entry [dict get $options -pins] {
-        lassign $entry pin direction power ground
-        if {$direction ni {input output}} {
-            fail "define_cell $name: pin $pin has direction '$direction'"
-        }
-        foreach rail [list $power $ground] {
-            if {$rail ni $pg_names} {
-                fail "define_cell $name: pin $pin is related to '$rail', which is no pg_pin of the cell"
-            }
-        }
-        dict set pins $pin [dict create direction $direction power $power ground $ground]
-    }
-
-    set ports [dict get $subckt ports]
-    foreach port $ports {
-        if {$port ni $pg_names && ![dict exists $pins $port]} {
-            fail "define_cell $name: netlist port $port is neither a pin nor a pg_pin"
-        }
-    }
-    foreach pin [concat $pg_names [dict keys $pins]] {
-        if {$pin ni $ports} {
-            fail "define_cell $name: unknown pin $pin (the netlist has [join $ports {, }])"
-        }
-    }
-
+    set pg_pins [cell::pg_pins $name [dict get $options -pg_pins]]
+    set pins [cell::pins $name $pg_pins [dict get $options -pins]]
+    cell::check_ports $name [dict get $subckt ports] $pg_pins $pins
     set functions [dict get $options -functions]
-    foreach {pin function} $functions {
-        if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "output"} {
-            fail "define_cell $name: a function is given for $pin, which is no output"
-        }
-    }
-    foreach pin [dict keys $pins] {
-        if {[dict get $pins $pin direction] eq "output" && ![dict exists $functions $pin]} {
-            fail "define_cell $name: output $pin has no function"
-        }
-    }
-
+    cell::check_functions $name $pins $functions
     set isolation [dict get $options -isolation]
-    if {$isolation ne ""} {
-        foreach key {enable enable_state condition data clamp output} {
-            if {![dict exists $isolation $key]} {
-                fail "define_cell $name: -isolation needs $key"
-            }
-        }
-        if {[dict get $isolation clamp] ni {0 1 latch}} {
-            fail "define_cell $name: clamp is 0, 1 or latch"
-        }
-        foreach key {enable data output} {
-            if {![dict exists $pins [dict get $isolation $key]]} {
-                fail "define_cell $name: isolation $key pin [dict get $isolation $key] is unknown"
-            }
-        }
-        if {[dict get $isolation enable_state] ni {0 1}} {
-            fail "define_cell $name: isolation enable_state is 0 or 1"
-        }
-    }
+    cell::check_isolation $name $pins $isolation
 
     set rail_map [cell_rail_map $name $pg_pins [dict get $options -rail_map]]
     set level_shifter [cell_level_shifter $name $pg_pins $pins [dict get $options -level_shifter]]
     set latch [cell_latch $name $pins $functions [dict get $options -latch]]
 
-    set area [dict get $options -area]
-    if {$area eq ""} {
-        set area [lef_area [kit_get lef] $name]
-    }
+    set area [cell::area $name [dict get $options -area]]
     set kit_cell [dict get $options -kit_cell]
     if {$kit_cell eq ""} {
         set kit_cell $name
@@ -112,6 +41,107 @@ proc ::soloseed::define_cell {name args} {
         functions $functions isolation $isolation level_shifter $level_shifter latch $latch rail_map $rail_map always_on [string is true [dict get $options -always_on]] \
         area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {} constraints {}]
     return $name
+}
+
+# each pg_pin's type, voltage_name and related_bias_pin, which must be a well pg_pin
+proc ::soloseed::cell::pg_pins {name entries} {
+    set pg_pins {}
+    foreach entry $entries {
+        lassign $entry pin type voltage_name bias
+        if {$type ni {primary_power primary_ground backup_power backup_ground nwell pwell deepnwell deeppwell}} {
+            ::soloseed::fail "define_cell $name: pg_pin $pin has pg_type '$type'"
+        }
+        if {$voltage_name eq ""} {
+            set voltage_name $pin
+        }
+        dict set pg_pins $pin [dict create type $type voltage_name $voltage_name bias $bias]
+    }
+    set pg_names [dict keys $pg_pins]
+    dict for {pin facts} $pg_pins {
+        set bias [dict get $facts bias]
+        if {$bias ne "" && ($bias ni $pg_names || [dict get $pg_pins $bias type] ni {nwell pwell deepnwell deeppwell})} {
+            ::soloseed::fail "define_cell $name: pg_pin $pin has related_bias_pin '$bias', which is no well pg_pin of the cell"
+        }
+    }
+    return $pg_pins
+}
+
+# each pin's direction and related power and ground pg_pins
+proc ::soloseed::cell::pins {name pg_pins entries} {
+    set pg_names [dict keys $pg_pins]
+    set pins {}
+    foreach entry $entries {
+        lassign $entry pin direction power ground
+        if {$direction ni {input output}} {
+            ::soloseed::fail "define_cell $name: pin $pin has direction '$direction'"
+        }
+        foreach rail [list $power $ground] {
+            if {$rail ni $pg_names} {
+                ::soloseed::fail "define_cell $name: pin $pin is related to '$rail', which is no pg_pin of the cell"
+            }
+        }
+        dict set pins $pin [dict create direction $direction power $power ground $ground]
+    }
+    return $pins
+}
+
+# netlist ports and declared pins must match one to one
+proc ::soloseed::cell::check_ports {name ports pg_pins pins} {
+    set pg_names [dict keys $pg_pins]
+    foreach port $ports {
+        if {$port ni $pg_names && ![dict exists $pins $port]} {
+            ::soloseed::fail "define_cell $name: netlist port $port is neither a pin nor a pg_pin"
+        }
+    }
+    foreach pin [concat $pg_names [dict keys $pins]] {
+        if {$pin ni $ports} {
+            ::soloseed::fail "define_cell $name: unknown pin $pin (the netlist has [join $ports {, }])"
+        }
+    }
+}
+
+# a function for each output, and none for inputs
+proc ::soloseed::cell::check_functions {name pins functions} {
+    foreach {pin function} $functions {
+        if {![dict exists $pins $pin] || [dict get $pins $pin direction] ne "output"} {
+            ::soloseed::fail "define_cell $name: a function is given for $pin, which is no output"
+        }
+    }
+    foreach pin [dict keys $pins] {
+        if {[dict get $pins $pin direction] eq "output" && ![dict exists $functions $pin]} {
+            ::soloseed::fail "define_cell $name: output $pin has no function"
+        }
+    }
+}
+
+proc ::soloseed::cell::check_isolation {name pins isolation} {
+    if {$isolation eq ""} {
+        return
+    }
+    foreach key {enable enable_state condition data clamp output} {
+        if {![dict exists $isolation $key]} {
+            ::soloseed::fail "define_cell $name: -isolation needs $key"
+        }
+    }
+    if {[dict get $isolation clamp] ni {0 1 latch}} {
+        ::soloseed::fail "define_cell $name: clamp is 0, 1 or latch"
+    }
+    foreach key {enable data output} {
+        if {![dict exists $pins [dict get $isolation $key]]} {
+            ::soloseed::fail "define_cell $name: isolation $key pin [dict get $isolation $key] is unknown"
+        }
+    }
+    if {[dict get $isolation enable_state] ni {0 1}} {
+        ::soloseed::fail "define_cell $name: isolation enable_state is 0 or 1"
+    }
+}
+
+# the given area, or the cell's area in the kit's LEF
+proc ::soloseed::cell::area {name given} {
+    if {$given ne ""} {
+        return $given
+    }
+    ::soloseed::lef_area [::soloseed::kit_get lef] $name
 }
 
 # the schematic that -netlist names, or the netlist extracted from the cell's layout against it

@@ -93,45 +93,24 @@ proc ::soloseed::capacitance::read_library {path} {
 
 # one point per input of a written cell, at the first slew and load of the pin's first arc
 proc ::soloseed::capacitance::cell_points {cell written units} {
-    variable figures
     if {[catch {::soloseed::cell_get $cell}]} {
         return [list {} [list "$cell: the cell is written but not defined in the flow"]]
     }
     set pins [::soloseed::cell_get $cell pins]
     set arcs [::soloseed::cell_get $cell arcs]
-    set faults {}
+    set faults [stray_inputs $cell $pins $written]
     set points {}
-    dict for {pin facts} $written {
-        if {[dict get $facts direction] eq "input" && (![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input")} {
-            lappend faults "$cell: written input $pin is no input of the flow's cell"
-        }
-    }
 
     dict for {pin facts} $pins {
         if {[dict get $facts direction] ne "input"} {
             continue
         }
-        if {![dict exists $written $pin] || [dict get $written $pin direction] ne "input"} {
-            lappend faults "$cell: input $pin is not written as an input"
+        set fault [written_fault $cell $pin $written]
+        if {$fault ne ""} {
+            lappend faults $fault
             continue
         }
-        set missing {}
-        foreach figure $figures {
-            if {[dict get $written $pin $figure] eq ""} {
-                lappend missing $figure
-            }
-        }
-        if {[llength $missing]} {
-            lappend faults "$cell: input $pin has no [join $missing {, }]"
-            continue
-        }
-        set arc {}
-        foreach candidate $arcs {
-            if {[dict get $candidate from] eq $pin} {
-                set arc $candidate
-                break
-            }
-        }
+        set arc [first_with $arcs from $pin]
         if {$arc eq ""} {
             lappend faults "$cell: input $pin is the -from pin of no arc in the flow"
             continue
@@ -139,33 +118,73 @@ proc ::soloseed::capacitance::cell_points {cell written units} {
         set to [dict get $arc to]
         set first {}
         if {[dict exists $written $to]} {
-            foreach timing [dict get $written $to timings] {
-                if {[dict get $timing related] eq $pin} {
-                    set first $timing
-                    break
-                }
-            }
+            set first [first_with [dict get $written $to timings] related $pin]
         }
         if {$first eq ""} {
             lappend faults "$cell: output $to has no written timing group related to $pin"
             continue
         }
-        set values [dict create]
-        foreach figure $figures {
-            dict set values $figure [dict get $written $pin $figure]
-        }
-        set when [dict get $arc when]
-        if {[dict get $arc type] eq "rising_edge"} {
-            # the clock arc's deck moves the latch data itself, so it is held high here, as in its edge a
-            dict set when [dict get [::soloseed::cell_get $cell latch] data_in] 1
-        }
-        lappend points [dict create id [llength $points] pin $pin to $to when $when \
-            slew [expr {[dict get $first slew] * [dict get $units time]}] \
-            load [expr {[dict get $first load] * [dict get $units capacitance]}] \
-            capacitance [expr {max([dict get $values rise_capacitance], [dict get $values fall_capacitance]) * [dict get $units capacitance]}] \
-            written $values]
+        lappend points [input_point $cell $pin $arc $first $written $units [llength $points]]
     }
     list $points $faults
+}
+
+# written inputs that the flow's cell does not have as inputs
+proc ::soloseed::capacitance::stray_inputs {cell pins written} {
+    set faults {}
+    dict for {pin facts} $written {
+        if {[dict get $facts direction] eq "input" && (![dict exists $pins $pin] || [dict get $pins $pin direction] ne "input")} {
+            lappend faults "$cell: written input $pin is no input of the flow's cell"
+        }
+    }
+    return $faults
+}
+
+# why an input of the flow's cell is not written as an input with all three figures, or nothing
+proc ::soloseed::capacitance::written_fault {cell pin written} {
+    variable figures
+    if {![dict exists $written $pin] || [dict get $written $pin direction] ne "input"} {
+        return "$cell: input $pin is not written as an input"
+    }
+    set missing {}
+    foreach figure $figures {
+        if {[dict get $written $pin $figure] eq ""} {
+            lappend missing $figure
+        }
+    }
+    if {[llength $missing]} {
+        return "$cell: input $pin has no [join $missing {, }]"
+    }
+    return {}
+}
+
+# the first arc or timing whose key holds value, or nothing
+proc ::soloseed::capacitance::first_with {entries key value} {
+    foreach entry $entries {
+        if {[dict get $entry $key] eq $value} {
+            return $entry
+        }
+    }
+    return {}
+}
+
+# the point of an input, its slew, load and capacitance in SI units
+proc ::soloseed::capacitance::input_point {cell pin arc first written units id} {
+    variable figures
+    set values [dict create]
+    foreach figure $figures {
+        dict set values $figure [dict get $written $pin $figure]
+    }
+    set when [dict get $arc when]
+    if {[dict get $arc type] eq "rising_edge"} {
+        # the clock arc's deck moves the latch data itself, so it is held high here, as in its edge a
+        dict set when [dict get [::soloseed::cell_get $cell latch] data_in] 1
+    }
+    dict create id $id pin $pin to [dict get $arc to] when $when \
+        slew [expr {[dict get $first slew] * [dict get $units time]}] \
+        load [expr {[dict get $first load] * [dict get $units capacitance]}] \
+        capacitance [expr {max([dict get $values rise_capacitance], [dict get $values fall_capacitance]) * [dict get $units capacitance]}] \
+        written $values
 }
 
 # the characterisation's ramp for the written slew, and a driver whose time constant is a small share of it
@@ -323,46 +342,75 @@ proc ::soloseed::check_capacitance {library args} {
     }
     set library_data [capacitance::read_library $library]
     set units [dict get $library_data units]
-    set faults {}
+    lassign [capacitance::plan_cells [dict get $library_data cells] $units] plans faults
+    capacitance::stop_on_faults $faults $library
+
+    set outcomes [capacitance::run_sessions $plans [dict get $options -build] $limit]
+    lassign [capacitance::simulated_values $plans $outcomes $units] written simulated faults
+
+    set judged [capacitance::judge $written $simulated]
+    capacitance::print_pins $written [dict get $judged rows] $units
+    lappend faults {*}[dict get $judged faults]
+    capacitance::stop_on_faults $faults $library
+    set count [llength [concat {*}[lmap {cell pins} $written {dict keys $pins}]]]
+    puts "soloseed: capacitance of $count input(s) in $library agrees with simulation within [expr {$capacitance::bound * 100}]%"
+    dict get $judged rows
+}
+
+# the points of every written cell, and the faults that keep any from being simulated
+proc ::soloseed::capacitance::plan_cells {cells units} {
     set plans {}
-    dict for {cell pins} [dict get $library_data cells] {
-        lassign [capacitance::cell_points $cell $pins $units] points cell_faults
+    set faults {}
+    dict for {cell pins} $cells {
+        lassign [cell_points $cell $pins $units] points cell_faults
         lappend faults {*}$cell_faults
         dict set plans $cell $points
     }
-    if {[llength $faults]} {
-        foreach fault $faults {
-            puts stderr "soloseed: capacitance: $fault"
-        }
-        fail "check_capacitance: [llength $faults] fault(s) in $library"
-    }
+    list $plans $faults
+}
 
+proc ::soloseed::capacitance::stop_on_faults {faults library} {
+    if {[llength $faults] == 0} {
+        return
+    }
+    foreach fault $faults {
+        puts stderr "soloseed: capacitance: $fault"
+    }
+    ::soloseed::fail "check_capacitance: [llength $faults] fault(s) in $library"
+}
+
+# one session per cell, in its own folder under the build
+proc ::soloseed::capacitance::run_sessions {plans build limit} {
     set jobs {}
     dict for {cell points} $plans {
-        set folder [file normalize [file join [dict get $options -build] capacitance [corner_get name] $cell]]
-        session::prepare $folder [capacitance::deck $cell $points]
+        set folder [file normalize [file join $build capacitance [::soloseed::corner_get name] $cell]]
+        ::soloseed::session::prepare $folder [deck $cell $points]
         lappend jobs [list $cell $folder]
     }
-    set outcomes [session::run_all $jobs $limit]
+    ::soloseed::session::run_all $jobs $limit
+}
 
+# written and simulated figures per cell and pin, and the faults of failed sessions and points
+proc ::soloseed::capacitance::simulated_values {plans outcomes units} {
     set written {}
     set simulated {}
+    set faults {}
     dict for {cell points} $plans {
         set run [dict get $outcomes $cell]
         set expected {}
         foreach point $points {
             lappend expected [list CHARGE [dict get $point id] a] [list CHARGE [dict get $point id] b]
         }
-        set outcome [session_outcome [dict get $run exit] [dict get $run log] $expected]
+        set outcome [::soloseed::session_outcome [dict get $run exit] [dict get $run log] $expected]
         if {[dict get $outcome status] ne "ok"} {
             lappend faults "$cell: the capacitance session failed at point [dict get $outcome point]: [dict get $outcome reason]"
             continue
         }
         puts [format "soloseed: capacitance of %s simulated in %.1f s" $cell [dict get $run seconds]]
-        set found [check_markers [dict get $outcome markers] $expected]
+        set found [::soloseed::check_markers [dict get $outcome markers] $expected]
         foreach point $points {
             set pin [dict get $point pin]
-            if {[catch {capacitance::reduce $cell $point $found [dict get $units capacitance]} values]} {
+            if {[catch {reduce $cell $point $found [dict get $units capacitance]} values]} {
                 lappend faults "$cell: input $pin, $values"
                 continue
             }
@@ -370,13 +418,16 @@ proc ::soloseed::check_capacitance {library args} {
             dict set simulated $cell $pin $values
         }
     }
+    list $written $simulated $faults
+}
 
-    set judged [capacitance::judge $written $simulated]
+# one line per input with each figure written and simulated, in fF
+proc ::soloseed::capacitance::print_pins {written rows units} {
     set femto [expr {1e-15 / [dict get $units capacitance]}]
     dict for {cell pins} $written {
         foreach pin [dict keys $pins] {
             set parts {}
-            foreach row [dict get $judged rows] {
+            foreach row $rows {
                 if {[dict get $row cell] eq $cell && [dict get $row pin] eq $pin} {
                     lappend parts [format "%s %.4f fF written, %.4f fF simulated (%+.2f%%)" [dict get $row figure] \
                         [expr {[dict get $row written] / $femto}] [expr {[dict get $row simulated] / $femto}] \
@@ -386,14 +437,4 @@ proc ::soloseed::check_capacitance {library args} {
             puts "soloseed: capacitance $cell $pin: [join $parts {, }]"
         }
     }
-    lappend faults {*}[dict get $judged faults]
-    if {[llength $faults]} {
-        foreach fault $faults {
-            puts stderr "soloseed: capacitance: $fault"
-        }
-        fail "check_capacitance: [llength $faults] fault(s) in $library"
-    }
-    set count [llength [concat {*}[lmap {cell pins} $written {dict keys $pins}]]]
-    puts "soloseed: capacitance of $count input(s) in $library agrees with simulation within [expr {$capacitance::bound * 100}]%"
-    dict get $judged rows
 }

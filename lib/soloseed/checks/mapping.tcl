@@ -313,23 +313,20 @@ proc ::soloseed::mapping::kit_latches {kit_path targets} {
     return $found
 }
 
-proc ::soloseed::check_mapping {library args} {
-    set options [parse_options check_mapping {-kit_library {} -build build} $args {-kit_library}]
-    set written [mapping::read_library $library]
-    set name [dict get $written name]
-    set kit [file normalize [dict get $options -kit_library]]
-    set folder [file normalize [file join [dict get $options -build] mapping $name]]
+# a report left by an earlier run must not pass this one
+proc ::soloseed::mapping::fresh_folder {folder} {
+    set folder [file normalize $folder]
     file mkdir $folder
-
-    # a report left by an earlier run must not pass this one
     foreach stale {stat.txt mapping.log} {
         file delete [file join $folder $stale]
     }
+    return $folder
+}
 
-    # design and script
-    set source [file normalize $library]
-    write_text [file join $folder design.v] [mapping::design $written $source]
-    set written_latches [mapping::latch_cells $written]
+# design and script, the latch mapped with the written library when it holds a latch cell
+proc ::soloseed::mapping::write_inputs {folder written source kit written_latches} {
+    variable top
+    ::soloseed::write_text [file join $folder design.v] [design $written $source]
     if {[llength $written_latches]} {
         set latch_library $source
         set latch_dont_use {}
@@ -337,32 +334,65 @@ proc ::soloseed::check_mapping {library args} {
         set latch_library $kit
         set latch_dont_use {-dont_use *lpflow*}
     }
-    write_text [file join $folder mapping.ys] [mapping::script [dict create \
+    ::soloseed::write_text [file join $folder mapping.ys] [script [dict create \
         WRITTEN $source GLUE [file join $::soloseed::root synth glue.v] DESIGN [file join $folder design.v] \
-        TOP $mapping::top LATCH_LIBRARY $latch_library LATCH_DONT_USE $latch_dont_use KIT $kit \
+        TOP $top LATCH_LIBRARY $latch_library LATCH_DONT_USE $latch_dont_use KIT $kit \
         STAT [file join $folder stat.txt]]]
+}
 
-    set run [mapping::run_yosys $folder mapping.ys mapping.log]
-    set log_path [file join $folder mapping.log]
-    set log [expr {[file exists $log_path] ? [read_text $log_path] : ""}]
+# the yosys log of a run that must exit cleanly
+proc ::soloseed::mapping::synthesise {folder log_path} {
+    set run [run_yosys $folder mapping.ys mapping.log]
+    set log [expr {[file exists $log_path] ? [::soloseed::read_text $log_path] : ""}]
     if {[dict get $run status] ne "0"} {
         set errors [regexp -all -inline -line {^ERROR:.*$} "$log\n[dict get $run output]"]
         set reason [expr {[llength $errors] ? [lindex $errors 0] : [lindex [split [string trim [dict get $run output]] \n] end]}]
-        fail "check_mapping: yosys exited with status [dict get $run status] in $folder: $reason"
+        ::soloseed::fail "check_mapping: yosys exited with status [dict get $run status] in $folder: $reason"
     }
+    return $log
+}
+
+# cells the latch may become: the written latch cells, or else the kit cells that dfflibmap chose
+proc ::soloseed::mapping::latch_targets {written written_latches kit maps} {
+    if {[llength $written_latches]} {
+        return $written_latches
+    }
+    set targets [lsort -unique [lmap map $maps {lindex $map 2}]]
+    kit_latches $kit [lmap target $targets {
+        if {[dict exists $written cells $target]} continue
+        set target
+    }]
+}
+
+# the synthesised cells with count and area, a kit cell marked as such
+proc ::soloseed::mapping::summary {written stat} {
+    set shown {}
+    dict for {cell entry} $stat {
+        lassign $entry count area
+        if {$cell eq "\$scopeinfo"} {
+            continue
+        }
+        lappend shown [expr {[dict exists $written cells $cell] ? "$cell x$count area $area" : "$cell x$count (kit)"}]
+    }
+    join $shown {, }
+}
+
+proc ::soloseed::check_mapping {library args} {
+    set options [parse_options check_mapping {-kit_library {} -build build} $args {-kit_library}]
+    set written [mapping::read_library $library]
+    set name [dict get $written name]
+    set kit [file normalize [dict get $options -kit_library]]
+    set folder [mapping::fresh_folder [file join [dict get $options -build] mapping $name]]
+    set written_latches [mapping::latch_cells $written]
+    mapping::write_inputs $folder $written [file normalize $library] $kit $written_latches
+    set log_path [file join $folder mapping.log]
+    set log [mapping::synthesise $folder $log_path]
 
     # judge
     set faults [mapping::log_faults $log]
     set stat [mapping::stat_report [file join $folder stat.txt] $mapping::top]
     set maps [mapping::latch_maps $log]
-    set latch_cells $written_latches
-    if {[llength $written_latches] == 0} {
-        set targets [lsort -unique [lmap map $maps {lindex $map 2}]]
-        set latch_cells [mapping::kit_latches $kit [lmap target $targets {
-            if {[dict exists $written cells $target]} continue
-            set target
-        }]]
-    }
+    set latch_cells [mapping::latch_targets $written $written_latches $kit $maps]
     lappend faults {*}[mapping::judge $written $stat $maps $latch_cells]
     if {[llength $faults]} {
         foreach fault $faults {
@@ -374,14 +404,6 @@ proc ::soloseed::check_mapping {library args} {
     if {[llength $written_latches] == 0} {
         puts "soloseed: mapping: the latch was mapped with the kit's library to [join $latch_cells {, }] because $name holds no latch cell"
     }
-    set shown {}
-    dict for {cell entry} $stat {
-        lassign $entry count area
-        if {$cell eq "\$scopeinfo"} {
-            continue
-        }
-        lappend shown [expr {[dict exists $written cells $cell] ? "$cell x$count area $area" : "$cell x$count (kit)"}]
-    }
-    puts "soloseed: mapping: yosys synthesised the design with $name: [join $shown {, }]"
+    puts "soloseed: mapping: yosys synthesised the design with $name: [mapping::summary $written $stat]"
     return [dict size [dict get $written cells]]
 }

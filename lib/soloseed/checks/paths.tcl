@@ -634,27 +634,26 @@ proc ::soloseed::paths::write_rows {path rows} {
     ::soloseed::write_text $path "[join $lines \n]\n"
 }
 
-proc ::soloseed::check_paths {library args} {
-    variable paths::path_order
-    variable paths::bound_pct
-    set options [parse_options check_paths {-paths {} -with {} -jobs 1 -build build} $args]
-    set names [dict get $options -paths]
+# the paths asked for, or else every defined path
+proc ::soloseed::paths::chosen {names} {
+    variable path_order
     if {$names eq ""} {
         set names $path_order
     }
     if {[llength $names] == 0} {
-        fail "check_paths: no path is defined"
+        ::soloseed::fail "check_paths: no path is defined"
     }
-    set libraries [concat [dict get $options -with] [list $library]]
-    set written [paths::read_libraries $libraries]
-    set base [file join [dict get $options -build] paths [corner_get name]]
-    set faults {}
-    set jobs {}
+    return $names
+}
+
+# points and a session of every path, a path that cannot be prepared kept as a fault
+proc ::soloseed::paths::prepare_all {written libraries names base jobsName faultsName} {
+    upvar 1 $jobsName jobs $faultsName faults
     set plans {}
     foreach name $names {
-        set path [paths::get $name]
+        set path [get $name]
         set folder [file normalize [file join $base $name]]
-        if {[catch {paths::prepare_path $written $libraries $path $folder} points details]} {
+        if {[catch {prepare_path $written $libraries $path $folder} points details]} {
             if {[dict get $details -errorcode] ne "SOLOSEED"} {
                 return -options $details $points
             }
@@ -664,11 +663,15 @@ proc ::soloseed::check_paths {library args} {
         dict set plans $name $points
         lappend jobs [list $name [file join $folder spice]]
     }
+    return $plans
+}
 
-    set outcomes [session::run_all $jobs [dict get $options -jobs]]
+# rows of every prepared path, a path whose session cannot be read kept as a fault
+proc ::soloseed::paths::collect_rows {plans outcomes faultsName} {
+    upvar 1 $faultsName faults
     set rows {}
     dict for {name points} $plans {
-        if {[catch {paths::path_rows [paths::get $name] $points [dict get $outcomes $name]} found details]} {
+        if {[catch {path_rows [get $name] $points [dict get $outcomes $name]} found details]} {
             if {[dict get $details -errorcode] ne "SOLOSEED"} {
                 return -options $details $found
             }
@@ -677,16 +680,42 @@ proc ::soloseed::check_paths {library args} {
         }
         lappend rows {*}$found
     }
-    paths::write_rows [file join $base paths.tsv] $rows
+    return $rows
+}
+
+proc ::soloseed::paths::show_rows {rows} {
     foreach row $rows {
         puts [format "soloseed: path %s slew %s %s to %s: OpenSTA %.4f, lookup %.4f, ngspice %.4f, error %+.2f%%" \
             [dict get $row path] [dict get $row slew] [dict get $row in_edge] [dict get $row out_edge] \
             [dict get $row sta] [dict get $row lookup] [dict get $row spice] [expr {100 * [dict get $row error]}]]
     }
-    foreach row [paths::misses $rows] {
-        lappend faults [format "%s: slew %s, input %s: OpenSTA is %+.2f%% off ngspice, beyond %s%%" \
-            [dict get $row path] [dict get $row slew] [dict get $row in_edge] [expr {100 * [dict get $row error]}] $bound_pct]
+}
+
+# a fault for every point beyond the bound against ngspice
+proc ::soloseed::paths::miss_faults {rows} {
+    variable bound_pct
+    lmap row [misses $rows] {
+        format "%s: slew %s, input %s: OpenSTA is %+.2f%% off ngspice, beyond %s%%" \
+            [dict get $row path] [dict get $row slew] [dict get $row in_edge] [expr {100 * [dict get $row error]}] $bound_pct
     }
+}
+
+proc ::soloseed::check_paths {library args} {
+    variable paths::bound_pct
+    set options [parse_options check_paths {-paths {} -with {} -jobs 1 -build build} $args]
+    set names [paths::chosen [dict get $options -paths]]
+    set libraries [concat [dict get $options -with] [list $library]]
+    set written [paths::read_libraries $libraries]
+    set base [file join [dict get $options -build] paths [corner_get name]]
+    set faults {}
+    set jobs {}
+    set plans [paths::prepare_all $written $libraries $names $base jobs faults]
+
+    set outcomes [session::run_all $jobs [dict get $options -jobs]]
+    set rows [paths::collect_rows $plans $outcomes faults]
+    paths::write_rows [file join $base paths.tsv] $rows
+    paths::show_rows $rows
+    lappend faults {*}[paths::miss_faults $rows]
     if {[llength $faults]} {
         foreach fault $faults {
             puts stderr "soloseed: paths: $fault"

@@ -180,6 +180,67 @@ proc ::soloseed::ranges::corner_faults {cell facts} {
     return $faults
 }
 
+# a session at each end of every shifter's input range, after the corner's own rails are checked
+proc ::soloseed::ranges::prepare_all {shifters base jobsName faultsName} {
+    upvar 1 $jobsName jobs $faultsName faults
+    set plans {}
+    dict for {cell facts} $shifters {
+        lappend faults {*}[corner_faults $cell $facts]
+        set rail [input_rail $cell [dict get $facts data] [dict get $facts level]]
+        set arc [arc_number $cell [dict get $facts data]]
+        foreach end {low high} volts [dict get $facts input] {
+            lassign [deck $cell $arc $rail $volts] deck swing
+            set folder [file normalize [file join $base $cell $end]]
+            ::soloseed::session::prepare $folder $deck
+            lappend jobs [list "$cell $end" $folder]
+            dict set plans "$cell $end" [dict create cell $cell end $end volts $volts swing $swing \
+                sense [dict get [lindex [::soloseed::cell_get $cell arcs] $arc] sense] data [dict get $facts data] \
+                corner_volts [dict get [::soloseed::corner_get rails] $rail]]
+        }
+    }
+    return $plans
+}
+
+# a row and a printed line for each output edge, the delays returned by output edge
+proc ::soloseed::ranges::show_delays {plan edges rowsName} {
+    upvar 1 $rowsName rows
+    set delays {}
+    foreach edge {a b} {
+        set rises [expr {($edge eq "a") == ([dict get $plan sense] eq "positive_unate")}]
+        set row [list [dict get $plan cell] [dict get $plan end] [dict get $plan volts] \
+            [expr {$rises ? "rise" : "fall"}] [format %.6g [dict get $edges $edge delay]]]
+        lappend rows $row
+        dict set delays [lindex $row 3] [dict get $edges $edge delay]
+        puts [format "soloseed: %s with its input rail at %.3f V (%s end): output %s, delay %.2f ps" \
+            [lindex $row 0] [lindex $row 2] [lindex $row 1] [lindex $row 3] [expr {[lindex $row 4] * 1e12}]]
+    }
+    return $delays
+}
+
+# one end of a shifter, returning 1 where it is at the corner's own rail and is compared with the written table
+proc ::soloseed::ranges::judge_end {written id plan run rowsName faultsName} {
+    upvar 1 $rowsName rows $faultsName faults
+    set expected {{EDGE 0 a} {EDGE 0 b}}
+    set outcome [::soloseed::session_outcome [dict get $run exit] [dict get $run log] $expected]
+    if {[dict get $outcome status] ne "ok"} {
+        lappend faults "$id: the session failed: [dict get $outcome reason]"
+        return 0
+    }
+    set edges [edges [::soloseed::check_markers [dict get $outcome markers] $expected]]
+    foreach fault [judge [dict get $plan sense] [dict get $plan swing] $edges] {
+        lappend faults [format "%s at %.3f V: %s" $id [dict get $plan volts] $fault]
+    }
+    set delays [show_delays $plan $edges rows]
+    if {abs([dict get $plan volts] - [dict get $plan corner_volts]) < 1e-9} {
+        set table [table_delays $written [dict get $plan cell] [dict get $plan data]]
+        foreach fault [compare_table $delays $table] {
+            lappend faults "$id at the corner's own rail: $fault"
+        }
+        return 1
+    }
+    return 0
+}
+
 proc ::soloseed::check_ranges {library args} {
     set options [parse_options check_ranges {-jobs 1 -build build} $args]
     set shifters [ranges::shifters $library]
@@ -191,54 +252,12 @@ proc ::soloseed::check_ranges {library args} {
     set base [file join [dict get $options -build] ranges [corner_get name]]
     set faults {}
     set jobs {}
-    set plans {}
-    dict for {cell facts} $shifters {
-        lappend faults {*}[ranges::corner_faults $cell $facts]
-        set rail [ranges::input_rail $cell [dict get $facts data] [dict get $facts level]]
-        set arc [ranges::arc_number $cell [dict get $facts data]]
-        foreach end {low high} volts [dict get $facts input] {
-            lassign [ranges::deck $cell $arc $rail $volts] deck swing
-            set folder [file normalize [file join $base $cell $end]]
-            session::prepare $folder $deck
-            lappend jobs [list "$cell $end" $folder]
-            dict set plans "$cell $end" [dict create cell $cell end $end volts $volts swing $swing \
-                sense [dict get [lindex [cell_get $cell arcs] $arc] sense] data [dict get $facts data] \
-                corner_volts [dict get [corner_get rails] $rail]]
-        }
-    }
+    set plans [ranges::prepare_all $shifters $base jobs faults]
 
     set outcomes [session::run_all $jobs [dict get $options -jobs]]
     set rows {}
-    set expected {{EDGE 0 a} {EDGE 0 b}}
     dict for {id plan} $plans {
-        set run [dict get $outcomes $id]
-        set outcome [session_outcome [dict get $run exit] [dict get $run log] $expected]
-        if {[dict get $outcome status] ne "ok"} {
-            lappend faults "$id: the session failed: [dict get $outcome reason]"
-            continue
-        }
-        set edges [ranges::edges [check_markers [dict get $outcome markers] $expected]]
-        set found [ranges::judge [dict get $plan sense] [dict get $plan swing] $edges]
-        foreach fault $found {
-            lappend faults [format "%s at %.3f V: %s" $id [dict get $plan volts] $fault]
-        }
-        set delays {}
-        foreach edge {a b} {
-            set rises [expr {($edge eq "a") == ([dict get $plan sense] eq "positive_unate")}]
-            set row [list [dict get $plan cell] [dict get $plan end] [dict get $plan volts] \
-                [expr {$rises ? "rise" : "fall"}] [format %.6g [dict get $edges $edge delay]]]
-            lappend rows $row
-            dict set delays [lindex $row 3] [dict get $edges $edge delay]
-            puts [format "soloseed: %s with its input rail at %.3f V (%s end): output %s, delay %.2f ps" \
-                [lindex $row 0] [lindex $row 2] [lindex $row 1] [lindex $row 3] [expr {[lindex $row 4] * 1e12}]]
-        }
-        if {abs([dict get $plan volts] - [dict get $plan corner_volts]) < 1e-9} {
-            set table [ranges::table_delays $written [dict get $plan cell] [dict get $plan data]]
-            foreach fault [ranges::compare_table $delays $table] {
-                lappend faults "$id at the corner's own rail: $fault"
-            }
-            incr compared
-        }
+        incr compared [ranges::judge_end $written $id $plan [dict get $outcomes $id] rows faults]
     }
     ranges::write_rows [file join $base ranges.tsv] $rows
 

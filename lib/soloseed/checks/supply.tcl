@@ -317,6 +317,66 @@ proc ::soloseed::supply::expected {written vectors} {
     return $expected
 }
 
+# the written supply data against the kit's cell of the same name
+proc ::soloseed::supply::kit_faults {cell written kit_text kit_path} {
+    lassign [::soloseed::liberty::cell_text $kit_text $cell $kit_path] kit_group line
+    set kit [cell_facts [lindex [::soloseed::liberty::parse_text $kit_group $kit_path $line] 0]]
+    compare_kit $cell $written $kit
+}
+
+# a pin related to no pg_pin leaves nothing to simulate against
+proc ::soloseed::supply::unusable_faults {cell written} {
+    set faults {}
+    dict for {pin facts} [dict get $written pins] {
+        foreach key {power ground} {
+            if {![dict exists $written pg_pins [dict get $facts $key]]} {
+                lappend faults "$cell: pin $pin is related to '[dict get $facts $key]', which is no pg_pin"
+            }
+        }
+        if {[dict get $facts direction] eq "output" && [dict get $facts function] eq ""} {
+            lappend faults "$cell: output $pin has no function"
+        }
+    }
+    return $faults
+}
+
+# test rails, input vectors and a session of every cell that can be simulated
+proc ::soloseed::supply::prepare_all {written_cells kit_text kit_path build jobsName faultsName} {
+    upvar 1 $jobsName jobs $faultsName faults
+    set plans {}
+    dict for {cell written} $written_cells {
+        lappend faults {*}[kit_faults $cell $written $kit_text $kit_path]
+        set unusable [unusable_faults $cell $written]
+        if {[llength $unusable]} {
+            lappend faults {*}$unusable
+            continue
+        }
+        set rails [test_rails $written]
+        set vectors [vectors $written]
+        set folder [file normalize [file join $build supply [::soloseed::corner_get name] $cell]]
+        ::soloseed::session::prepare $folder [deck $cell $written $rails $vectors]
+        lappend jobs [list $cell $folder]
+        dict set plans $cell [dict create rails $rails vectors $vectors]
+    }
+    return $plans
+}
+
+# the simulated levels of one cell, its faults returned and its test rails printed
+proc ::soloseed::supply::judge_cell {cell written plan run} {
+    set expected [expected $written [dict get $plan vectors]]
+    set outcome [::soloseed::session_outcome [dict get $run exit] [dict get $run log] $expected]
+    if {[dict get $outcome status] ne "ok"} {
+        return [list "$cell: the supply session failed at point [dict get $outcome point]: [dict get $outcome reason]"]
+    }
+    set found [::soloseed::check_markers [dict get $outcome markers] $expected]
+    set faults [lmap fault [judge_levels $written [dict get $plan rails] [dict get $plan vectors] $found] {
+        string cat "$cell: " $fault
+    }]
+    set shown [lmap {pin volts} [dict get $plan rails] {format "%s %.2f V" $pin $volts}]
+    puts "soloseed: supply levels of $cell simulated with [join $shown {, }]"
+    return $faults
+}
+
 proc ::soloseed::check_supply {library args} {
     set options [parse_options check_supply {-kit_library {} -jobs 1 -build build} $args {-kit_library}]
     set written_cells [supply::library_cells $library]
@@ -328,55 +388,14 @@ proc ::soloseed::check_supply {library args} {
     set build [dict get $options -build]
     set faults {}
     set jobs {}
-    set plans {}
-
-    dict for {cell written} $written_cells {
-        lassign [liberty::cell_text $kit_text $cell $kit_path] kit_group line
-        set kit [supply::cell_facts [lindex [liberty::parse_text $kit_group $kit_path $line] 0]]
-        lappend faults {*}[supply::compare_kit $cell $written $kit]
-
-        # a pin related to no pg_pin leaves nothing to simulate against
-        set unusable 0
-        dict for {pin facts} [dict get $written pins] {
-            foreach key {power ground} {
-                if {![dict exists $written pg_pins [dict get $facts $key]]} {
-                    lappend faults "$cell: pin $pin is related to '[dict get $facts $key]', which is no pg_pin"
-                    set unusable 1
-                }
-            }
-            if {[dict get $facts direction] eq "output" && [dict get $facts function] eq ""} {
-                lappend faults "$cell: output $pin has no function"
-                set unusable 1
-            }
-        }
-        if {$unusable} {
-            continue
-        }
-        set rails [supply::test_rails $written]
-        set vectors [supply::vectors $written]
-        set folder [file normalize [file join $build supply [corner_get name] $cell]]
-        session::prepare $folder [supply::deck $cell $written $rails $vectors]
-        lappend jobs [list $cell $folder]
-        dict set plans $cell [dict create rails $rails vectors $vectors]
-    }
+    set plans [supply::prepare_all $written_cells $kit_text $kit_path $build jobs faults]
 
     if {[llength $jobs]} {
         set outcomes [session::run_all $jobs [dict get $options -jobs]]
     }
     dict for {cell plan} $plans {
         set run [dict get $outcomes $cell]
-        set expected [supply::expected [dict get $written_cells $cell] [dict get $plan vectors]]
-        set outcome [session_outcome [dict get $run exit] [dict get $run log] $expected]
-        if {[dict get $outcome status] ne "ok"} {
-            lappend faults "$cell: the supply session failed at point [dict get $outcome point]: [dict get $outcome reason]"
-            continue
-        }
-        set found [check_markers [dict get $outcome markers] $expected]
-        foreach fault [supply::judge_levels [dict get $written_cells $cell] [dict get $plan rails] [dict get $plan vectors] $found] {
-            lappend faults "$cell: $fault"
-        }
-        set shown [lmap {pin volts} [dict get $plan rails] {format "%s %.2f V" $pin $volts}]
-        puts "soloseed: supply levels of $cell simulated with [join $shown {, }]"
+        lappend faults {*}[supply::judge_cell $cell [dict get $written_cells $cell] $plan $run]
     }
 
     if {[llength $faults]} {

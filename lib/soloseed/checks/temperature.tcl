@@ -1,23 +1,5 @@
-namespace eval ::soloseed::temperature {
-    # the temperatures over which the kit's models are characterised, in C
-    variable range {-40 125}
-}
 namespace eval ::soloseed {
     namespace export check_temperature
-}
-
-proc ::soloseed::temperature::extrapolated {temperature} {
-    variable range
-    lassign $range low high
-    expr {$temperature < $low || $temperature > $high}
-}
-
-# the one line that the run prints and the library carries at a corner outside the models' range
-proc ::soloseed::temperature::note {corner temperature} {
-    variable range
-    lassign $range low high
-    format "%s at %g C lies outside the models' range of %g to %g C, so its figures are extrapolated" \
-        $corner $temperature $low $high
 }
 
 # the library's corner and temperature, its library-level comment and the comments above its library group

@@ -76,57 +76,75 @@ proc ::soloseed::liberty::parse_body {tokens indexName path depth} {
         incr index
         lassign [lindex $tokens $index] token
         if {$token eq ":"} {
-            incr index
-            if {$index >= $count} {
-                ::soloseed::fail "$path:$line: attribute $name has no value"
-            }
-            set value [unquote [lindex $tokens $index 0]]
-            incr index
-            if {[lindex $tokens $index 0] ne ";"} {
-                ::soloseed::fail "$path:$line: attribute $name is not closed by ';'"
-            }
-            incr index
-            lappend statements [dict create kind simple name $name value $value line $line]
+            lappend statements [parse_simple $tokens index $path $name $line]
         } elseif {$token eq "("} {
-            incr index
-            set arguments {}
-            while {1} {
-                if {$index >= $count} {
-                    ::soloseed::fail "$path:$line: '$name (' is never closed"
-                }
-                set token [lindex $tokens $index 0]
-                incr index
-                if {$token eq ")"} {
-                    break
-                }
-                if {$token eq ","} {
-                    continue
-                }
-                if {[string first $token "{};:("] >= 0} {
-                    ::soloseed::fail "$path:[lindex $tokens [expr {$index - 1}] 1]: unexpected '$token' in the arguments of $name"
-                }
-                lappend arguments [unquote $token]
-            }
-            set token [lindex $tokens $index 0]
-            if {$token eq "\{"} {
-                incr index
-                set body [parse_body $tokens index $path [expr {$depth + 1}]]
-                if {$index >= $count} {
-                    ::soloseed::fail "$path:$line: group $name ([join $arguments {, }]) is never closed"
-                }
-                incr index
-                lappend statements [dict create kind group name $name args $arguments body $body line $line]
-            } elseif {$token eq ";"} {
-                incr index
-                lappend statements [dict create kind complex name $name args $arguments line $line]
-            } else {
-                ::soloseed::fail "$path:$line: $name (...) is followed by '$token', not '\{' or ';'"
-            }
+            lappend statements [parse_complex_or_group $tokens index $path $depth $name $line]
         } else {
             ::soloseed::fail "$path:$line: $name is followed by '$token', not ':' or '('"
         }
     }
     return $statements
+}
+
+# a simple attribute from its ':' on
+proc ::soloseed::liberty::parse_simple {tokens indexName path name line} {
+    upvar 1 $indexName index
+    incr index
+    if {$index >= [llength $tokens]} {
+        ::soloseed::fail "$path:$line: attribute $name has no value"
+    }
+    set value [unquote [lindex $tokens $index 0]]
+    incr index
+    if {[lindex $tokens $index 0] ne ";"} {
+        ::soloseed::fail "$path:$line: attribute $name is not closed by ';'"
+    }
+    incr index
+    dict create kind simple name $name value $value line $line
+}
+
+# a complex attribute or a group from its '(' on
+proc ::soloseed::liberty::parse_complex_or_group {tokens indexName path depth name line} {
+    upvar 1 $indexName index
+    incr index
+    set arguments [parse_arguments $tokens index $path $name $line]
+    set token [lindex $tokens $index 0]
+    if {$token eq "\{"} {
+        incr index
+        set body [parse_body $tokens index $path [expr {$depth + 1}]]
+        if {$index >= [llength $tokens]} {
+            ::soloseed::fail "$path:$line: group $name ([join $arguments {, }]) is never closed"
+        }
+        incr index
+        return [dict create kind group name $name args $arguments body $body line $line]
+    }
+    if {$token eq ";"} {
+        incr index
+        return [dict create kind complex name $name args $arguments line $line]
+    }
+    ::soloseed::fail "$path:$line: $name (...) is followed by '$token', not '\{' or ';'"
+}
+
+# the arguments up to and past the closing ')'
+proc ::soloseed::liberty::parse_arguments {tokens indexName path name line} {
+    upvar 1 $indexName index
+    set arguments {}
+    while {1} {
+        if {$index >= [llength $tokens]} {
+            ::soloseed::fail "$path:$line: '$name (' is never closed"
+        }
+        set token [lindex $tokens $index 0]
+        incr index
+        if {$token eq ")"} {
+            return $arguments
+        }
+        if {$token eq ","} {
+            continue
+        }
+        if {[string first $token "{};:("] >= 0} {
+            ::soloseed::fail "$path:[lindex $tokens [expr {$index - 1}] 1]: unexpected '$token' in the arguments of $name"
+        }
+        lappend arguments [unquote $token]
+    }
 }
 
 proc ::soloseed::liberty::find {statements kind name} {
@@ -232,67 +250,23 @@ proc ::soloseed::liberty::read_header {path cells} {
         ::soloseed::fail "$path: no cell group, so no library header can be told apart"
     }
     set library [parse_library_header [string range $text 0 [lindex $first_cell 0 0]] $path]
-    set body [dict get $library body]
 
     set header [dict create path $path name [lindex [dict get $library args] 0] \
         attributes {} units {} voltage_map {} operating_conditions {} templates {} grids {}]
-    foreach statement $body {
+    foreach statement [dict get $library body] {
         switch [dict get $statement kind] {
             simple {
                 dict set header attributes [dict get $statement name] [dict get $statement value]
             }
             complex {
-                set name [dict get $statement name]
-                set arguments [dict get $statement args]
-                switch $name {
-                    voltage_map {
-                        lassign $arguments rail volts
-                        if {![::soloseed::is_number $volts]} {
-                            ::soloseed::fail "$path:[dict get $statement line]: voltage_map $rail has no numeric voltage"
-                        }
-                        dict set header voltage_map $rail $volts
-                    }
-                    capacitive_load_unit {
-                        dict set header attributes capacitive_load_unit $arguments
-                    }
-                }
+                header_complex header $statement $path
             }
             group {
-                set name [dict get $statement name]
-                set group_name [lindex [dict get $statement args] 0]
-                switch $name {
-                    operating_conditions {
-                        set conditions {}
-                        foreach item [dict get $statement body] {
-                            if {[dict get $item kind] eq "simple"} {
-                                dict set conditions [dict get $item name] [dict get $item value]
-                            }
-                        }
-                        dict set header operating_conditions $group_name $conditions
-                    }
-                    lu_table_template {
-                        set template {}
-                        foreach item [dict get $statement body] {
-                            if {[dict get $item kind] eq "simple"} {
-                                dict set template [dict get $item name] [dict get $item value]
-                            }
-                        }
-                        dict set header templates $group_name $template
-                    }
-                }
+                header_group header $statement
             }
         }
     }
-
-    foreach key {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
-                 capacitive_load_unit input_threshold_pct_rise input_threshold_pct_fall
-                 output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
-                 slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
-                 slew_derate_from_library nom_voltage nom_temperature nom_process} {
-        if {![dict exists $header attributes $key]} {
-            ::soloseed::fail "$path: the library header has no $key"
-        }
-    }
+    require_header_attributes $header $path
     dict set header units time [time_scale [dict get $header attributes time_unit] $path]
     dict set header units capacitance [capacitance_scale [dict get $header attributes capacitive_load_unit] $path]
 
@@ -303,6 +277,61 @@ proc ::soloseed::liberty::read_header {path cells} {
         dict set header cells $cell [cell_facts [lindex $statements 0]]
     }
     return $header
+}
+
+# voltage_map and capacitive_load_unit, the complex attributes the header keeps
+proc ::soloseed::liberty::header_complex {headerName statement path} {
+    upvar 1 $headerName header
+    set arguments [dict get $statement args]
+    switch [dict get $statement name] {
+        voltage_map {
+            lassign $arguments rail volts
+            if {![::soloseed::is_number $volts]} {
+                ::soloseed::fail "$path:[dict get $statement line]: voltage_map $rail has no numeric voltage"
+            }
+            dict set header voltage_map $rail $volts
+        }
+        capacitive_load_unit {
+            dict set header attributes capacitive_load_unit $arguments
+        }
+    }
+}
+
+# operating_conditions and lu_table_template, the groups the header keeps
+proc ::soloseed::liberty::header_group {headerName statement} {
+    upvar 1 $headerName header
+    set group_name [lindex [dict get $statement args] 0]
+    switch [dict get $statement name] {
+        operating_conditions {
+            dict set header operating_conditions $group_name [simple_attributes [dict get $statement body]]
+        }
+        lu_table_template {
+            dict set header templates $group_name [simple_attributes [dict get $statement body]]
+        }
+    }
+}
+
+# the simple attributes of a group body by name, the last of a repeated name winning
+proc ::soloseed::liberty::simple_attributes {statements} {
+    set attributes {}
+    foreach statement $statements {
+        if {[dict get $statement kind] eq "simple"} {
+            dict set attributes [dict get $statement name] [dict get $statement value]
+        }
+    }
+    return $attributes
+}
+
+proc ::soloseed::liberty::require_header_attributes {header path} {
+    foreach key {time_unit voltage_unit current_unit leakage_power_unit pulling_resistance_unit
+                 capacitive_load_unit input_threshold_pct_rise input_threshold_pct_fall
+                 output_threshold_pct_rise output_threshold_pct_fall slew_lower_threshold_pct_rise
+                 slew_lower_threshold_pct_fall slew_upper_threshold_pct_rise slew_upper_threshold_pct_fall
+                 slew_derate_from_library nom_voltage nom_temperature nom_process} {
+        if {![dict exists $header attributes $key]} {
+            ::soloseed::fail "$path: the library header has no $key"
+        }
+    }
 }
 
 proc ::soloseed::liberty::time_scale {unit path} {

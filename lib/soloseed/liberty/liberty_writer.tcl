@@ -102,13 +102,32 @@ proc ::soloseed::writer::range {values} {
 proc ::soloseed::writer::cell_text {corner cell} {
     set result [::soloseed::result_get $corner $cell]
     set pins [::soloseed::cell_get $cell pins]
-    set isolation [::soloseed::cell_get $cell isolation]
     set lines [list "    cell (\"$cell\") \{"]
-    lappend lines "        area : [number [::soloseed::cell_get $cell area]];"
+    lappend lines {*}[cell_attributes $cell]
+    lappend lines {*}[pg_pin_groups $cell]
+
+    # inputs first, then outputs
+    dict for {pin facts} $pins {
+        if {[dict get $facts direction] eq "input"} {
+            lappend lines {*}[input_pin_group $cell $result $pin $facts]
+        }
+    }
+    dict for {pin facts} $pins {
+        if {[dict get $facts direction] eq "output"} {
+            lappend lines {*}[output_pin_group $cell $result $pin $facts]
+        }
+    }
+    lappend lines "    \}"
+    join $lines \n
+}
+
+# area, power intent and the latch group
+proc ::soloseed::writer::cell_attributes {cell} {
+    set lines [list "        area : [number [::soloseed::cell_get $cell area]];"]
     if {[::soloseed::cell_get $cell always_on]} {
         lappend lines "        always_on : true;"
     }
-    if {$isolation ne ""} {
+    if {[::soloseed::cell_get $cell isolation] ne ""} {
         lappend lines "        is_isolation_cell : true;"
     }
     set shifter [::soloseed::cell_get $cell level_shifter]
@@ -122,8 +141,13 @@ proc ::soloseed::writer::cell_text {corner cell} {
         lappend lines "        latch (\"[dict get $latch state]\",\"[dict get $latch state_n]\") \{" \
             "            data_in : \"[dict get $latch data_in]\";" "            enable : \"[dict get $latch enable]\";" "        \}"
     }
-    set pg_pins [::soloseed::cell_get $cell pg_pins]
-    dict for {pin facts} $pg_pins {
+    return $lines
+}
+
+proc ::soloseed::writer::pg_pin_groups {cell} {
+    set shifter [::soloseed::cell_get $cell level_shifter]
+    set lines {}
+    dict for {pin facts} [::soloseed::cell_get $cell pg_pins] {
         set type [dict get $facts type]
         lappend lines "        pg_pin (\"$pin\") \{" "            pg_type : $type;" \
             "            voltage_name : \"[dict get $facts voltage_name]\";"
@@ -138,85 +162,104 @@ proc ::soloseed::writer::cell_text {corner cell} {
         }
         lappend lines "        \}"
     }
+    return $lines
+}
 
-    dict for {pin facts} $pins {
-        if {[dict get $facts direction] ne "input"} {
+proc ::soloseed::writer::input_pin_group {cell result pin facts} {
+    set isolation [::soloseed::cell_get $cell isolation]
+    set shifter [::soloseed::cell_get $cell level_shifter]
+    set latch [::soloseed::cell_get $cell latch]
+    set lines [list "        pin (\"$pin\") \{" "            direction : input;"]
+    if {$latch ne "" && [dict get $latch enable] eq $pin} {
+        lappend lines "            clock : true;"
+    }
+    lappend lines {*}[related_pg_pins $facts]
+    lappend lines {*}[pin_capacitance $result $pin]
+    set slew [index_limit $cell $result from $pin index_1]
+    if {$slew ne ""} {
+        lappend lines "            max_transition : $slew;"
+    }
+    if {$isolation ne "" && [dict get $isolation enable] eq $pin} {
+        lappend lines "            isolation_cell_enable_pin : true;"
+    }
+    if {$isolation ne "" && [dict get $isolation data] eq $pin} {
+        lappend lines "            isolation_cell_data_pin : true;"
+    }
+    if {$shifter ne "" && [dict get $shifter data] eq $pin} {
+        set pg_pins [::soloseed::cell_get $cell pg_pins]
+        lappend lines "            level_shifter_data_pin : true;" \
+            "            input_signal_level : \"[dict get $pg_pins [dict get $facts power] voltage_name]\";"
+    }
+    lappend lines {*}[constraint_groups $cell $result $pin]
+    lappend lines "        \}"
+    return $lines
+}
+
+proc ::soloseed::writer::output_pin_group {cell result pin facts} {
+    set isolation [::soloseed::cell_get $cell isolation]
+    set lines [list "        pin (\"$pin\") \{" "            direction : output;"]
+    lappend lines "            function : \"[dict get [::soloseed::cell_get $cell functions] $pin]\";"
+    lappend lines {*}[related_pg_pins $facts]
+    lappend lines "            power_down_function : \"[power_down $cell $pin]\";"
+    if {$isolation ne "" && [dict get $isolation output] eq $pin} {
+        lappend lines "            isolation_enable_condition : \"[dict get $isolation condition]\";"
+        lappend lines "            clamp_[dict get $isolation clamp]_function : \"[dict get $isolation condition]\";"
+    }
+    set load [index_limit $cell $result to $pin index_2]
+    if {$load ne ""} {
+        lappend lines "            max_capacitance : $load;"
+    }
+    lappend lines {*}[delay_groups $cell $result $pin]
+    lappend lines "        \}"
+    return $lines
+}
+
+proc ::soloseed::writer::related_pg_pins {facts} {
+    list "            related_power_pin : \"[dict get $facts power]\";" \
+        "            related_ground_pin : \"[dict get $facts ground]\";"
+}
+
+# the pin's capacitance is the mean of its rise and fall capacitances
+proc ::soloseed::writer::pin_capacitance {result pin} {
+    if {![dict exists $result capacitance $pin]} {
+        return {}
+    }
+    lassign [dict get $result capacitance $pin] rise fall
+    list "            capacitance : [number [expr {($rise + $fall) / 2.0}]];" \
+        "            rise_capacitance : [number $rise];" "            fall_capacitance : [number $fall];"
+}
+
+# the smallest last index value over the arcs with the pin at one end, none without such arcs
+proc ::soloseed::writer::index_limit {cell result end pin index} {
+    set limits {}
+    foreach arc [::soloseed::cell_get $cell arcs] arc_result [dict get $result arcs] {
+        if {[dict get $arc $end] eq $pin} {
+            lappend limits [lindex [dict get $arc_result $index] end]
+        }
+    }
+    if {[llength $limits] == 0} {
+        return ""
+    }
+    number [tcl::mathfunc::min {*}$limits]
+}
+
+# the timing groups of the delay arcs that end at one pin
+proc ::soloseed::writer::delay_groups {cell result pin} {
+    set lines {}
+    foreach arc [::soloseed::cell_get $cell arcs] arc_result [dict get $result arcs] {
+        if {[dict get $arc to] ne $pin} {
             continue
         }
-        lappend lines "        pin (\"$pin\") \{" "            direction : input;"
-        if {$latch ne "" && [dict get $latch enable] eq $pin} {
-            lappend lines "            clock : true;"
+        lappend lines "            timing () \{"
+        lappend lines "                related_pin : \"[dict get $arc from]\";"
+        lappend lines "                timing_sense : [dict get $arc sense];"
+        lappend lines "                timing_type : [dict get $arc type];"
+        foreach figure $::soloseed::table_figures {
+            lappend lines [table "                " $figure $arc_result]
         }
-        lappend lines "            related_power_pin : \"[dict get $facts power]\";"
-        lappend lines "            related_ground_pin : \"[dict get $facts ground]\";"
-        if {[dict exists $result capacitance $pin]} {
-            lassign [dict get $result capacitance $pin] rise fall
-            lappend lines "            capacitance : [number [expr {($rise + $fall) / 2.0}]];"
-            lappend lines "            rise_capacitance : [number $rise];"
-            lappend lines "            fall_capacitance : [number $fall];"
-        }
-        set slews {}
-        foreach arc [::soloseed::cell_get $cell arcs] arc_result [dict get $result arcs] {
-            if {[dict get $arc from] eq $pin} {
-                lappend slews [lindex [dict get $arc_result index_1] end]
-            }
-        }
-        if {[llength $slews]} {
-            lappend lines "            max_transition : [number [tcl::mathfunc::min {*}$slews]];"
-        }
-        if {$isolation ne "" && [dict get $isolation enable] eq $pin} {
-            lappend lines "            isolation_cell_enable_pin : true;"
-        }
-        if {$isolation ne "" && [dict get $isolation data] eq $pin} {
-            lappend lines "            isolation_cell_data_pin : true;"
-        }
-        if {$shifter ne "" && [dict get $shifter data] eq $pin} {
-            lappend lines "            level_shifter_data_pin : true;" \
-                "            input_signal_level : \"[dict get $pg_pins [dict get $facts power] voltage_name]\";"
-        }
-        lappend lines {*}[constraint_groups $cell $result $pin]
-        lappend lines "        \}"
+        lappend lines "            \}"
     }
-
-    dict for {pin facts} $pins {
-        if {[dict get $facts direction] ne "output"} {
-            continue
-        }
-        lappend lines "        pin (\"$pin\") \{" "            direction : output;"
-        lappend lines "            function : \"[dict get [::soloseed::cell_get $cell functions] $pin]\";"
-        lappend lines "            related_power_pin : \"[dict get $facts power]\";"
-        lappend lines "            related_ground_pin : \"[dict get $facts ground]\";"
-        lappend lines "            power_down_function : \"[power_down $cell $pin]\";"
-        if {$isolation ne "" && [dict get $isolation output] eq $pin} {
-            lappend lines "            isolation_enable_condition : \"[dict get $isolation condition]\";"
-            lappend lines "            clamp_[dict get $isolation clamp]_function : \"[dict get $isolation condition]\";"
-        }
-        set loads {}
-        foreach arc [::soloseed::cell_get $cell arcs] arc_result [dict get $result arcs] {
-            if {[dict get $arc to] eq $pin} {
-                lappend loads [lindex [dict get $arc_result index_2] end]
-            }
-        }
-        if {[llength $loads]} {
-            lappend lines "            max_capacitance : [number [tcl::mathfunc::min {*}$loads]];"
-        }
-        foreach arc [::soloseed::cell_get $cell arcs] arc_result [dict get $result arcs] {
-            if {[dict get $arc to] ne $pin} {
-                continue
-            }
-            lappend lines "            timing () \{"
-            lappend lines "                related_pin : \"[dict get $arc from]\";"
-            lappend lines "                timing_sense : [dict get $arc sense];"
-            lappend lines "                timing_type : [dict get $arc type];"
-            foreach figure $::soloseed::table_figures {
-                lappend lines [table "                " $figure $arc_result]
-            }
-            lappend lines "            \}"
-        }
-        lappend lines "        \}"
-    }
-    lappend lines "    \}"
-    join $lines \n
+    return $lines
 }
 
 # the comments above the library group and its first line; a corner past the models' range says so above
@@ -242,26 +285,9 @@ proc ::soloseed::writer::opening {name comment} {
 }
 
 proc ::soloseed::write_liberty {path args} {
-    variable cell_order
-    variable results
     set options [parse_options write_liberty {-cells {} -name {} -comment {}} $args]
     set corner [corner_get name]
-    set cells [dict get $options -cells]
-    if {$cells eq ""} {
-        set cells $cell_order
-    }
-    set written {}
-    foreach cell $cells {
-        cell_get $cell
-        if {[dict exists $results $corner $cell]} {
-            lappend written $cell
-        } else {
-            puts "soloseed: $cell has no characterisation at $corner and is not written"
-        }
-    }
-    if {[llength $written] == 0} {
-        fail "write_liberty: no cell of [join $cells {, }] is characterised at $corner"
-    }
+    set written [writer::characterised_cells [dict get $options -cells] $corner]
     set name [dict get $options -name]
     if {$name eq ""} {
         set name [file rootname [file tail $path]]
@@ -272,60 +298,10 @@ proc ::soloseed::write_liberty {path args} {
         fail "write_liberty: corner $corner has no VPWR rail for its operating voltage"
     }
     set lines [writer::opening $name [dict get $options -comment]]
-    lappend lines "    technology (cmos);" "    delay_model : table_lookup;"
-    foreach attribute $writer::unit_attributes {
-        lappend lines "    $attribute : \"[header_get attributes $attribute]\";"
-    }
-    lassign [header_get attributes capacitive_load_unit] value unit
-    lappend lines "    capacitive_load_unit ([writer::number $value], \"$unit\");"
-    foreach attribute $writer::copied_attributes {
-        lappend lines "    $attribute : [writer::number [header_get attributes $attribute]];"
-    }
-
-    # nominal conditions are the corner's, because several corners read another corner's kit header
-    lappend lines "    nom_temperature : [writer::number [corner_get temp]];" \
-        "    nom_voltage : [writer::number [dict get $rails VPWR]];"
-    lappend lines "    default_operating_conditions : \"$corner\";"
-    lappend lines "    operating_conditions (\"$corner\") \{" \
-        "        process : [writer::number [header_get attributes nom_process]];" \
-        "        temperature : [writer::number [corner_get temp]];" \
-        "        voltage : [writer::number [dict get $rails VPWR]];" "    \}"
-    dict for {rail volts} $rails {
-        lappend lines "    voltage_map (\"$rail\", [writer::number $volts]);"
-    }
-
-    set sizes {}
-    foreach cell $written {
-        foreach arc_result [dict get [result_get $corner $cell] arcs] {
-            dict set sizes [list [llength [dict get $arc_result index_1]] [llength [dict get $arc_result index_2]]] 1
-        }
-    }
-    set constraint_sizes {}
-    foreach cell $written {
-        foreach tables [dict get [result_get $corner $cell] constraints] {
-            dict set constraint_sizes [list [llength [dict get $tables index_1]] [llength [dict get $tables index_2]]] 1
-        }
-    }
-    foreach size [lsort [dict keys $constraint_sizes]] {
-        lassign $size rows columns
-        lappend lines "    lu_table_template (\"[writer::constraint_template $rows $columns]\") \{" \
-            "        variable_1 : related_pin_transition;"
-        if {$columns} {
-            lappend lines "        variable_2 : constrained_pin_transition;"
-        }
-        lappend lines "        index_1 (\"[join [lmap i [lseq_count $rows] {expr {$i + 1}}] {, }]\");"
-        if {$columns} {
-            lappend lines "        index_2 (\"[join [lmap i [lseq_count $columns] {expr {$i + 1}}] {, }]\");"
-        }
-        lappend lines "    \}"
-    }
-    foreach size [lsort [dict keys $sizes]] {
-        lassign $size rows columns
-        lappend lines "    lu_table_template (\"[writer::template_name $rows $columns]\") \{" \
-            "        variable_1 : input_net_transition;" "        variable_2 : total_output_net_capacitance;" \
-            "        index_1 (\"[join [lmap i [lseq_count $rows] {expr {$i + 1}}] {, }]\");" \
-            "        index_2 (\"[join [lmap i [lseq_count $columns] {expr {$i + 1}}] {, }]\");" "    \}"
-    }
+    lappend lines {*}[writer::library_attributes]
+    lappend lines {*}[writer::corner_conditions $corner $rails]
+    lappend lines {*}[writer::constraint_templates [writer::table_sizes $corner $written constraints]]
+    lappend lines {*}[writer::delay_templates [writer::table_sizes $corner $written arcs]]
     foreach cell $written {
         lappend lines [writer::cell_text $corner $cell]
     }
@@ -333,6 +309,104 @@ proc ::soloseed::write_liberty {path args} {
     write_text $path "[join $lines \n]\n"
     puts "soloseed: wrote $path ([llength $written] cells)"
     return $written
+}
+
+# the cells asked for, all by default, less those with no results at the corner
+proc ::soloseed::writer::characterised_cells {cells corner} {
+    variable ::soloseed::cell_order
+    variable ::soloseed::results
+    if {$cells eq ""} {
+        set cells $cell_order
+    }
+    set written {}
+    foreach cell $cells {
+        ::soloseed::cell_get $cell
+        if {[dict exists $results $corner $cell]} {
+            lappend written $cell
+        } else {
+            puts "soloseed: $cell has no characterisation at $corner and is not written"
+        }
+    }
+    if {[llength $written] == 0} {
+        ::soloseed::fail "write_liberty: no cell of [join $cells {, }] is characterised at $corner"
+    }
+    return $written
+}
+
+# units and thresholds as the kit header gives them
+proc ::soloseed::writer::library_attributes {} {
+    variable unit_attributes
+    variable copied_attributes
+    set lines [list "    technology (cmos);" "    delay_model : table_lookup;"]
+    foreach attribute $unit_attributes {
+        lappend lines "    $attribute : \"[::soloseed::header_get attributes $attribute]\";"
+    }
+    lassign [::soloseed::header_get attributes capacitive_load_unit] value unit
+    lappend lines "    capacitive_load_unit ([number $value], \"$unit\");"
+    foreach attribute $copied_attributes {
+        lappend lines "    $attribute : [number [::soloseed::header_get attributes $attribute]];"
+    }
+    return $lines
+}
+
+# conditions and voltage maps, all the corner's, because several corners read another corner's kit header
+proc ::soloseed::writer::corner_conditions {corner rails} {
+    set temperature [number [::soloseed::corner_get temp]]
+    set voltage [number [dict get $rails VPWR]]
+    set lines [list "    nom_temperature : $temperature;" "    nom_voltage : $voltage;"]
+    lappend lines "    default_operating_conditions : \"$corner\";"
+    lappend lines "    operating_conditions (\"$corner\") \{" \
+        "        process : [number [::soloseed::header_get attributes nom_process]];" \
+        "        temperature : $temperature;" "        voltage : $voltage;" "    \}"
+    dict for {rail volts} $rails {
+        lappend lines "    voltage_map (\"$rail\", [number $volts]);"
+    }
+    return $lines
+}
+
+# the sorted index_1 by index_2 sizes of the cells' tables of one kind, arcs or constraints
+proc ::soloseed::writer::table_sizes {corner cells kind} {
+    set sizes {}
+    foreach cell $cells {
+        foreach tables [dict get [::soloseed::result_get $corner $cell] $kind] {
+            dict set sizes [list [llength [dict get $tables index_1]] [llength [dict get $tables index_2]]] 1
+        }
+    }
+    lsort [dict keys $sizes]
+}
+
+# a template index counts its points from 1
+proc ::soloseed::writer::template_index {count} {
+    join [lmap i [::soloseed::lseq_count $count] {expr {$i + 1}}] {, }
+}
+
+proc ::soloseed::writer::constraint_templates {sizes} {
+    set lines {}
+    foreach size $sizes {
+        lassign $size rows columns
+        lappend lines "    lu_table_template (\"[constraint_template $rows $columns]\") \{" \
+            "        variable_1 : related_pin_transition;"
+        if {$columns} {
+            lappend lines "        variable_2 : constrained_pin_transition;"
+        }
+        lappend lines "        index_1 (\"[template_index $rows]\");"
+        if {$columns} {
+            lappend lines "        index_2 (\"[template_index $columns]\");"
+        }
+        lappend lines "    \}"
+    }
+    return $lines
+}
+
+proc ::soloseed::writer::delay_templates {sizes} {
+    set lines {}
+    foreach size $sizes {
+        lassign $size rows columns
+        lappend lines "    lu_table_template (\"[template_name $rows $columns]\") \{" \
+            "        variable_1 : input_net_transition;" "        variable_2 : total_output_net_capacitance;" \
+            "        index_1 (\"[template_index $rows]\");" "        index_2 (\"[template_index $columns]\");" "    \}"
+    }
+    return $lines
 }
 
 proc ::soloseed::lseq_count {count} {
