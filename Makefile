@@ -26,13 +26,10 @@ release: setup
 	for corner in $(RELEASE); do \
 		log=build/release/$$corner.checks.log; rm -f $$log; \
 		$(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; \
-		case $$corner in tt_025C_1v80*) latch=check_constraints;; *) latch=;; esac; \
-		for check in $(CHECKS) $$latch; do \
-			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; }; \
-		done; \
-		for check in $(SERIAL_CHECKS); do \
-			$(SOLOSEED) flows/$$check.tcl -D corner=$$corner >> $$log 2>&1 || { cat $$log; exit 1; }; \
-		done; \
+		$(MAKE) -s --no-print-directory checked-$$corner >> $$log 2>&1 || { cat $$log; exit 1; }; \
+		case $$corner in tt_025C_1v80*) \
+			$(SOLOSEED) flows/check_constraints.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; };; \
+		esac; \
 		cat $$log; \
 	done
 	for corner in $(RELEASE); do \

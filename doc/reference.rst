@@ -1324,7 +1324,7 @@ check_temperature
 
     check_temperature LIBRARY -results FILE
 
-Checks the temperature flag of a written library and returns 1 when its temperature lies outside -40 to 125 C, 0 when it lies inside. The corner is the library's ``default_operating_conditions`` and the temperature its ``nom_temperature``. Outside the range, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints for that corner and temperature, and a line of ``FILE`` (doc/results.rst in ``flows/check_temperature.tcl``) must name the corner and the word extrapolated. Inside the range, neither the comment attribute nor a comment above the library group may say extrapolated; the results file is not read for such a corner. One line names the corner, its temperature and what was found.
+Checks the temperature flag of a written library and returns 1 when its temperature lies outside -40 to 125 C, 0 when it lies inside. The corner is the library's ``default_operating_conditions`` and the temperature its ``nom_temperature``. Outside the range, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints for that corner and temperature, and a line of ``FILE`` (doc/results.rst in ``flows/check_temperature.tcl``) must name the corner and the word extrapolated. Inside the range, neither the comment attribute nor a comment above the library group may say extrapolated; the results file must still be readable, but no line of it is asked for. One line names the corner, its temperature and what was found.
 
 .. list-table::
    :header-rows: 1

@@ -1677,3 +1677,5 @@ The release was cut on commit 5b3c589, with ``signoff/pending`` empty. ``make re
      - reference (no kit table at 150 C), spec, goals, faults
 
 The lock check passed in every configuration, and soloseed's two seed faults and dualrail's lvpwr_vpwr_swap were caught again (faults 2 of 2 and 1 of 1).
+
+The pending list was empty of the rows that this release asked to close. The architecture's next part, leakage and internal energy per power pin, is not built, and ``plan:power_per_rail`` stands on ``signoff/pending`` for it, so no further release is cut until it is.

@@ -155,4 +155,16 @@ test garbled-keeps-header {a failed read leaves the header as it was} -setup {
     set ::soloseed::header $saved
 } -result {path kept}
 
+# a grid point of a written table, on a table whose values all differ
+set grid_table {index_1 {0.01 0.1} index_2 {0.001 0.01 0.1} values {{1 2 3} {4 5 6}}}
+
+test grid-value-on {the value at a grid point, the last row and column among them} -body {
+    list [soloseed::liberty::grid_value $grid_table 0.01 0.001] [soloseed::liberty::grid_value $grid_table 0.1 0.1] \
+        [soloseed::liberty::grid_value $grid_table 0.1 0.01]
+} -result {1 6 5}
+
+test grid-value-off {a slew or a load off the grid gives nothing, in either axis} -body {
+    list [soloseed::liberty::grid_value $grid_table 0.05 0.01] [soloseed::liberty::grid_value $grid_table 0.1 0.05]
+} -result {{} {}}
+
 cleanupTests

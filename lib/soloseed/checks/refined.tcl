@@ -38,13 +38,11 @@ proc ::soloseed::refined::written_values {cell pin arc slew load} {
     set related [dict get $arc related_pin]
     set values {}
     foreach figure {cell_rise cell_fall rise_transition fall_transition} {
-        set table [dict get $arc tables $figure]
-        set row [lsearch -exact -real [dict get $table index_1] $slew]
-        set column [lsearch -exact -real [dict get $table index_2] $load]
-        if {$row < 0 || $column < 0} {
+        set found [::soloseed::liberty::grid_value [dict get $arc tables $figure] $slew $load]
+        if {$found eq ""} {
             ::soloseed::fail "$cell: table $figure of $related to $pin has another index than cell_rise"
         }
-        dict set values $figure [lindex [dict get $table values] $row $column]
+        dict set values $figure [lindex $found 0]
     }
     return $values
 }

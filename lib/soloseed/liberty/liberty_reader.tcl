@@ -458,6 +458,16 @@ proc ::soloseed::liberty::library_body {path} {
     dict get $library body
 }
 
+# the value of a written table at a grid point, or nothing when either index lacks the point
+proc ::soloseed::liberty::grid_value {table slew load} {
+    set row [lsearch -exact -real [dict get $table index_1] $slew]
+    set column [lsearch -exact -real [dict get $table index_2] $load]
+    if {$row < 0 || $column < 0} {
+        return {}
+    }
+    list [lindex [dict get $table values] $row $column]
+}
+
 proc ::soloseed::liberty::constraint_table {name} {
     expr {$name in {rise_constraint fall_constraint}}
 }

@@ -42,12 +42,11 @@ proc ::soloseed::reproduction::library_values {written cell columns} {
         if {$table eq ""} {
             ::soloseed::fail "$cell: the written library has no $figure from $from to $to"
         }
-        set row [lsearch -exact -real [dict get $table index_1] $slew]
-        set cell_column [lsearch -exact -real [dict get $table index_2] $load]
-        if {$row < 0 || $cell_column < 0} {
+        set found [::soloseed::liberty::grid_value $table $slew $load]
+        if {$found eq ""} {
             ::soloseed::fail "$cell: $figure from $from to $to has no grid point at $slew, $load"
         }
-        dict set values $column [lindex [dict get $table values] $row $cell_column]
+        dict set values $column [lindex $found 0]
     }
     return $values
 }
