@@ -8,7 +8,7 @@ RELEASE = tt_025C_1v80 tt_025C_1v80_extracted $(DUALRAIL) $(HOT)
 SOLOSEED = ./bin/soloseed
 STEP = scripts/step
 # the checks that share the cores among their sessions, and those that run one tool and take no job count
-CHECKS = check_supply check_ranges check_refined check_capacitance check_paths
+CHECKS = check_supply check_ranges check_refined check_capacitance check_paths check_power
 SERIAL_CHECKS = check_mapping check_temperature
 
 .PHONY: setup lib test check release mc
@@ -38,6 +38,9 @@ release: setup
 	done
 	$(SOLOSEED) flows/kit_corners.tcl -D jobs=$(JOBS) > build/release/kit_corners.log 2>&1 || { cat build/release/kit_corners.log; exit 1; }
 	cat build/release/kit_corners.log
+	$(SOLOSEED) flows/check_mapping.tcl -D corner=tt_025C_1v80 > build/release/power_report.log 2>&1 && \
+		$(SOLOSEED) flows/power_report.tcl -D corner=tt_025C_1v80 >> build/release/power_report.log 2>&1 || { cat build/release/power_report.log; exit 1; }
+	cat build/release/power_report.log
 
 # mismatch lanes, report and sigma library for every cell of the whole tt_025C_1v80 library
 mc: setup
@@ -53,7 +56,7 @@ test: setup
 check: test
 	$(SOLOSEED) flows/check_pending.tcl
 	rm -rf build/cache build/run build/char build/lib build/signoff build/supply build/refined \
-		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc build/extracted
+		build/capacitance build/paths build/mapping build/ranges build/sweep build/mc build/extracted build/power
 	$(STEP) libraries $(MAKE) -s --no-print-directory -j$(JOBS) $(CORNERS:%=built-%)
 	$(STEP) samples sh -c '$(MAKE) -s --no-print-directory -j$(JOBS) sampled-tt_025C_1v80 sampled-tt_025C_1v80_extracted && \
 		$(MAKE) -s --no-print-directory -j$(JOBS) $(DUALRAIL:%=reread-sampled-%) $(HOT:%=reread-sampled-%)'
@@ -91,7 +94,8 @@ checked-%:
 	for check in $(SERIAL_CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* || exit 1; done
 
 # the hot sample holds lpflow_inputiso1p_1 alone and no level shifter, so check_ranges has nothing to judge in
-# it; make release runs check_ranges on the whole hot library
+# it; make release runs check_ranges on the whole hot library. Of the samples only the extracted one has
+# check_power, to keep CI within its time.
 sample-checked-%:
-	for check in $(filter-out $(if $(filter $*,$(HOT)),check_ranges),$(CHECKS)); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true -D jobs=$(JOBS) || exit 1; done
+	for check in $(filter-out $(if $(filter $*,$(HOT)),check_ranges) $(if $(filter-out tt_025C_1v80_extracted,$*),check_power),$(CHECKS)); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true -D jobs=$(JOBS) || exit 1; done
 	for check in $(SERIAL_CHECKS); do $(SOLOSEED) flows/$$check.tcl -D corner=$* -D sample=true || exit 1; done

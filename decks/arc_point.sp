@@ -7,7 +7,8 @@ meas tran slew trig v(@TO@) val=@SLEW_A_TRIG@ td=@T1@ @OUT_EDGE_A@=1 targ v(@TO@
 meas tran charge integ i(vpin_@FROM@) from=@T1@ to=@STOP_A@
 meas tran level_start find v(@TO@) at=@T1@
 meas tran level_end find v(@TO@) at=@STOP_A@
-echo SOLOSEED_EDGE point=@ID@ edge=a delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end
+@ENERGY_A@
+echo SOLOSEED_EDGE point=@ID@ edge=a delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end @ENERGY_FIELDS_A@
 destroy all
 @SETUP_B@
 tran @TSTEP_B@ @TRUN_B@ 0 @TMAX_B@
@@ -16,5 +17,6 @@ meas tran slew trig v(@TO@) val=@SLEW_B_TRIG@ td=@T1@ @OUT_EDGE_B@=1 targ v(@TO@
 meas tran charge integ i(vpin_@FROM@) from=@T1@ to=@STOP_B@
 meas tran level_start find v(@TO@) at=@T1@
 meas tran level_end find v(@TO@) at=@STOP_B@
-echo SOLOSEED_EDGE point=@ID@ edge=b delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end
+@ENERGY_B@
+echo SOLOSEED_EDGE point=@ID@ edge=b delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end @ENERGY_FIELDS_B@
 destroy all

@@ -9,6 +9,7 @@
 @SOURCES@
 xdut @PORTS@ @CELL@
 @LOADS@
+@NODESETS@
 
 .control
 echo SOLOSEED_LOADED

@@ -7,7 +7,8 @@ meas tran slew trig v(@TO@) val=@SLEW_RISE_TRIG@ td=@TOPEN0@ rise=1 targ v(@TO@)
 meas tran charge integ i(vpin_@FROM@) from=@TOPEN0@ to=@STOP@
 meas tran level_start find v(@TO@) at=@TOPEN0@
 meas tran level_end find v(@TO@) at=@STOP@
-echo SOLOSEED_EDGE point=@ID@ edge=a delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end
+@ENERGY@
+echo SOLOSEED_EDGE point=@ID@ edge=a delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end @ENERGY_FIELDS@
 destroy all
 @SETUP_B@
 tran @TSTEP@ @TRUN@ 0 @TMAX@
@@ -17,5 +18,6 @@ meas tran slew trig v(@TO@) val=@SLEW_FALL_TRIG@ td=@TOPEN0@ fall=1 targ v(@TO@)
 meas tran charge integ i(vpin_@FROM@) from=@T1@ to=@TDATA0@
 meas tran level_start find v(@TO@) at=@TOPEN0@
 meas tran level_end find v(@TO@) at=@STOP@
-echo SOLOSEED_EDGE point=@ID@ edge=b delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end
+@ENERGY@
+echo SOLOSEED_EDGE point=@ID@ edge=b delay=$&delay slew=$&slew charge=$&charge level_start=$&level_start level_end=$&level_end @ENERGY_FIELDS@
 destroy all

@@ -1,7 +1,7 @@
 Project checks
 ==============
 
-The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance only roughly. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. ``make check`` runs every check below on each written library after the build and before the sign-off, and a failing check fails the build. A release library is built in CI only as its fixed sample, so ``make check`` runs the checks on the sample, and ``make release`` runs them, with the latch's sweep, on the whole library before it copies the library to liberty/.
+The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance, leakage and energy only roughly, with the power pins summed. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. ``make check`` runs every check below on each written library after the build and before the sign-off, and a failing check fails the build. A release library is built in CI only as its fixed sample, so ``make check`` runs the checks on the sample, except ``check_power``, which runs on the extracted sample alone to keep CI within its time. ``make release`` runs them, with the latch's sweep, on the whole library before it copies the library to liberty/.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,9 @@ The sign-off re-simulates each written table at a grid point and at a point betw
    * - Mapping
      - flows/check_mapping.tcl
      - every written cell counted with its area within 0.001, one latch mapped
+   * - Leakage and internal energy
+     - flows/check_power.tcl
+     - each power pin's energy and leakage against a second simulation, the load's share of the output rail against a hand value, and OpenSTA's report_power against a sum by hand, each within the bound of section Leakage and internal energy
    * - Temperature flag
      - flows/check_temperature.tcl
      - past -40 to 125 C the note in the library's comment, above its library group and in doc/results.rst; inside, none
@@ -177,6 +180,74 @@ Temperature flag
 ----------------
 
 ``check_temperature`` reads a written library's ``default_operating_conditions`` and ``nom_temperature``. When the temperature lies below -40 C or above 125 C, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints, naming the corner, its temperature and the models' range, and a line of doc/results.rst must name the corner as extrapolated. When it lies inside, neither the comment attribute nor a comment above the library group may say extrapolated. It runs on every library built in CI and on every sample, and ``make release`` runs it on every release library. The tests take the range's ends (-40 C and 125 C, not flagged) and a value just past each (-40.01 C and 125.01 C, flagged), a flagged library that lacks its comment attribute or its header comment, results that do not list the corner, an unflagged library whose header says extrapolated, and a missing or garbled temperature.
+
+Leakage and internal energy
+---------------------------
+
+``check_power`` simulates the written leakage and energy of every cell of a library a second time, power pin by power pin, and then compares OpenSTA's ``report_power`` with a sum by hand from the written groups. Each cell has one ngspice session in ``build/power/CORNER/CELL``, built on ``decks/cell.sp`` with points from ``decks/power_point.sp`` and ``decks/leakage_hold.sp``. The cells must be defined in the flow, because their arcs, input states and leakage states are those of *Characterisation method*, section Leakage and internal energy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 28 32 20
+
+   * - Figure
+     - Where
+     - Compared with
+     - Bound
+   * - ``rise_power`` and ``fall_power`` of each power pin
+     - The middle grid point of every arc's written tables (the value at position N/2 of each index, counted from 0), and the cell's first input state at the middle of its input transitions
+     - The same edges simulated with every window twice as long from its start (``SOLOSEED_ENERGY``)
+     - the larger of 2% and 0.5 fJ
+   * - ``leakage_power`` of each power pin
+     - The state with the smallest written power-pin value among the states that need no stored value
+     - The mean current of every source over a 100 ns transient that holds the state at the leakage points' ``gmin``, times the source's voltage (``SOLOSEED_HOLD``)
+     - the larger of 10% and 0.0005 pW
+   * - Raw energy of the output's power pin on the output's rising edge, as a step between two loads
+     - The first input transition and the two largest loads of every arc
+     - (C2 - C1) times the output's swing times the pin's voltage
+     - 5% of that step
+   * - Growth of the written ``rise_power`` between the same two loads, each power pin
+     - As above
+     - zero
+     - 10% of the step above
+   * - Internal, leakage and total power of each instance in ``report_power``
+     - One instance of every cell
+     - The sum by hand described below
+     - 1%
+
+The second simulation has decks of its own, and the longer windows take in any charge that a slow tail still draws after the characterisation's window end. It reduces the charges with the characterisation's energy formula and source list, so the energy rows test the decks, the windows, the table positions and the writer. The slope rows test the formula itself. The raw step is computed without the load share and must match the hand value of the extra load charge, and the written tables, from which the load share has been taken, must hardly grow between the same loads. A load share taken twice or not at all, and a source counted under the wrong power pin, show there, while energy written under the wrong pin shows in the energy rows. The leakage state is the one with the smallest written value, because a fault that scales the leakage is hardest to tell from the floor there. A state that needs a stored value is left out, because the check's deck holds no nodeset. The hold transient starts from its operating point with every input at the state's level, the charge of each source over the whole run is divided by its length, and the output must still sit within 10% of its swing from the state's level at the end.
+
+Each compared figure is printed as ``soloseed: power CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D, passes`` or ``MISSES``, in library units. The OpenSTA comparison runs next, and a miss there ends the check. Every miss of the second simulation is then printed to stderr as ``soloseed: check_power misses: CELL ITEM PIN: ...``, and the check fails.
+
+The sign-off's fault ``energy_rail_swap`` (signoff/dualrail.toml) writes the energy that each level shifter draws from its input rail under its output rail and the reverse. The sign-off sums the pins and cannot see it. At tt_025C_1v80_lv1v20, where the two rails differ, ``check_power`` must print ``check_power misses: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 A-X rise_power LOWLVPWR``.
+
+What OpenSTA counts
+~~~~~~~~~~~~~~~~~~~
+
+The OpenSTA comparison (``sta/power.tcl``) reads the written library alone and a generated netlist in ``build/power/sta/LIBRARY`` that holds one instance ``u_CELL`` of every cell with each pin on a port of its own. Each input port gets a transition and an activity and each output port a load, and ``report_power -instances`` reports every instance. Each input's transition and each output's load is the middle of the index values shared by every power table that looks it up, so every lookup lands on a grid point and needs no interpolation. The hand sum follows the rules of OpenSTA 3.1 below, so the comparison shows that OpenSTA reads every group, template and ``when`` as written, not that those rules are right.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Part
+     - Rule
+   * - Activities
+     - Data inputs toggle 0.02 times per ns at a duty of 0.3, ``SLEEP`` 0.002 times per ns at 0.2 and ``SLEEP_B`` 0.002 times per ns at 0.8. The enables differ in duty so that a state weighted the wrong way shows. OpenSTA caps a pin's density at one over its transition, so every density times the cell's slowest written transition must stay below 0.5, or the check fails.
+   * - Output activity
+     - An output's density is the sum over its inputs of each input's density times the chance that the input reaches the output (the Boolean difference of the function), and its duty is the chance that the function is true, every input taken as independent. The latch output takes the data's duty, and the data's density while that is at most half the enable's density, else the data's density times the enable's duty.
+   * - Output energy
+     - Each ``internal_power`` group of an output is weighted by its related pin's density times the chance that the pin reaches the output: the Boolean difference where the function holds the pin, the chance of the group's ``when`` where it does not, and 0.5 where neither applies. The output's density is shared among the groups of each ``related_pg_pin`` by these weights, each group at the mean of its rise and fall energy, and the pins are summed.
+   * - Input energy
+     - An input's group counts at the pin's density times the chance of its ``when``, except where the ``when`` names an output whose function holds the pin, where the Boolean difference is taken instead.
+   * - Leakage
+     - Only groups whose ``related_pg_pin`` is a ``primary_power`` pin count. The groups of a ``backup_power`` pin (``KAPWR`` of lpflow_clkbufkapwr_2), and of ground and well pins, are dropped. Per pin, each state counts at the product of its pins' duties, with the latch output taken as independent of its data, and ``cell_leakage_power`` adds its value times one less the duties of that pin's states with a positive value. A cell with no group left counts ``cell_leakage_power`` alone.
+   * - Switching
+     - Half of each output's load times the square of the voltage of its ``related_power_pin``, times the output's density. It is part of the total only.
+
+The library keeps its ``backup_power`` leakage groups, so OpenSTA's leakage of lpflow_clkbufkapwr_2 leaves out what the cell draws from ``KAPWR``. The check fails when a figure differs from the hand sum by more than 1% of it, when a hand sum is zero, and when an instance has no row or the report holds a row for an instance that the netlist lacks. Each miss is printed to stderr as ``soloseed: power_sta: MISS``. The tests take each figure just past and just inside 1% either way, a backup_power pin relabelled ``primary_power``, the latch's data density just below and just above half the enable's, a density near the cap, a garbled report or library, and a machine without ``sta``.
+
+``make release`` also reports the power of a whole design with ``flows/power_report.tcl``. After ``check_mapping`` has mapped its design with the tt_025C_1v80 library, OpenSTA reads the kit library and the written one and the mapped netlist, sets every input to the data activity above and runs ``report_power``. The report goes to ``build/release/power_report.log``. It is not judged against a bound, and the flow fails only when OpenSTA fails or its report has no Total row.
 
 Mismatch proofs
 ---------------

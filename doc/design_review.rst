@@ -353,3 +353,28 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - The Makefile leaves ``check_ranges`` out of the hot sample's checks, and ``make release`` runs it on the whole hot library, which holds both level shifters.
      - ``check_ranges`` in the hot corner's release log (*Results*).
 
+   * - 52
+     - Power pins alone leave out the n-well current, which is most of a cell's leakage. lpflow_clkbufkapwr_2 with A high draws 0.09 pA from ``KAPWR`` and 1.51 pA from ``VPB`` at gmin 1e-15, so a state written from the power pins alone sums to 0.16 pW against the 2.88 pW that every source gives, a ratio of 18 where the sign-off allows 1.35 (review of power, P1).
+     - high
+     - The current of an n-well pin is counted at its own voltage under the power pin whose ``related_bias_pin`` it is (``VPWR`` in every cell), for leakage and for energy, so the groups of one state sum to every source.
+     - ``lpflow-leakage-sum`` in tests/power.test (one state of each of the six cells against the total of all sources), ``stage-leakage`` and ``leakage-nwell`` (an n-well at its own voltage under its power pin), and the sign-off's leakage items in CI (*Results*, Leakage and internal energy).
+   * - 53
+     - A latch state taken as an operating point loses its stored value: with D and SLEEP_B at 0, ``op`` returns Q at 2 nV for a stored 1, so a held state would carry the currents of the other one (review of power, P2).
+     - medium
+     - Each held state is solved with ``.nodeset`` on the storage nodes that ``define_cell -latch`` names (``storage``), the marker carries the output's level, and a state whose output differs from its ``when`` fails the cell. The held states run in a session of their own, because a nodeset in the netlist moved the operating points of the pass-1 transients (a latch slew of 58.4077 ps became 58.4009 ps in a throwaway deck).
+     - ``held-states`` and ``held-states-no-storage`` in tests/power.test, on a stand-in latch whose operating point without a nodeset falls to 0, and the six latch states of every library that holds lpflow_inputisolatch_1.
+   * - 54
+     - With a leakage floor of 0.5 pW, a state written under its complement or a halved current moves a power-pin value of 0.02 to 0.23 pW by less than the floor and passes, and the sign-off only sums the pins (review of power, P3).
+     - medium
+     - ``check_power`` holds each power pin's leakage in the state of the cell's smallest written power-pin value that needs no stored value to 10% or 0.0005 pW, against the mean current of a 100 ns transient at gmin 1e-15. The plan's floor was 0.01 pW, below the values measured at tt, but the input rail of both level shifters at ff_n40C_1v95_lv1v20 leaks 0.0021 pW, where a halved current would have passed that floor, so the floor was tightened.
+     - ``leakage-floor``, ``leakage-share`` and ``leakage-halved`` in tests/power_check.test, ``check-state-swapped`` on the stand-in cell, and ``check_power`` on every library built whole in CI, the extracted sample and every release library.
+   * - 55
+     - The power budget counted ``check_power`` once, while it runs on several libraries, and left out the rebuild of the dual-rail library in the fault's copy, so the upper total passed the 50 minutes at which samples are trimmed (review of power, P4).
+     - low
+     - ``check_power`` runs on the libraries built whole in CI and on the extracted sample only, and on every whole release library in ``make release``. The whole run is measured on two cores.
+     - The two-core run of ``.ci/run`` (*Results*, Leakage and internal energy).
+   * - 56
+     - The sign-off sums the energy groups over the power pins, so energy written under the wrong rail of a level shifter passes it.
+     - medium
+     - ``check_power`` compares each power pin's energy at one grid point of every arc with a second simulation over a window twice as long (2% or 0.5 fJ).
+     - The sign-off's [[fault]] ``energy_rail_swap`` in signoff/dualrail.toml, caught by ``check_power`` at tt_025C_1v80_lv1v20, and ``check-rails-swapped`` in tests/power_check.test.

@@ -1,7 +1,7 @@
 Characterisation method
 =======================
 
-``run_char`` characterises every cell at the current corner from the cell's transistor netlist in ngspice. Each refinement pass writes one deck per cell, and the deck holds a literal list of points. A point is one input transition and one output load of one arc. ngspice prints a marker line for every edge of every point, and the Tcl code reduces those lines to delay, transition and capacitance. The grid starts from the kit's index values and is refined where bilinear interpolation of the simulated table misses the simulated value between grid points. Every value in a written table was simulated at that index value.
+``run_char`` characterises every cell at the current corner from the cell's transistor netlist in ngspice. Each refinement pass writes one deck per cell, and the deck holds a literal list of points. A point is one input transition and one output load of one arc. ngspice prints a marker line for every edge of every point, and the Tcl code reduces those lines to delay, transition, capacitance and the energy of each power pin. Leakage is taken from DC operating points in the first pass. The grid starts from the kit's index values and is refined where bilinear interpolation of the simulated table misses the simulated value between grid points. Every value in a written table was simulated at that index value.
 
 The commands and their options are listed in *Command reference*.
 
@@ -14,15 +14,15 @@ The package lies in lib/soloseed in one folder per concern, and lib/soloseed/sol
    * - Folder
      - Files and their steps
    * - char/
-     - commands.tcl (the exported command set and its shared helpers), kit.tcl (kit and header), corner.tcl (corner, rail map, temperature flag), refinement.tcl (limits and refinement target), cell.tcl (cell and arc definitions), deck.tcl (deck text), session.tcl (ngspice sessions), cache.tcl, measure.tcl (markers and their reduction), grid.tcl (grids and their refinement), char.tcl (run_char and its passes), bisection.tcl, constraints.tcl, latch.tcl, parameters.tcl (flow parameters)
+     - commands.tcl (the exported command set and its shared helpers), kit.tcl (kit and header), corner.tcl (corner, rail map, temperature flag), refinement.tcl (limits and refinement target), cell.tcl (cell and arc definitions), deck.tcl (deck text), session.tcl (ngspice sessions), cache.tcl, measure.tcl (markers and their reduction), grid.tcl (grids and their refinement), char.tcl (run_char and its passes), bisection.tcl, constraints.tcl, latch.tcl, power.tcl (power sources, leakage states and energy points), parameters.tcl (flow parameters)
    * - netlist/
      - netlist.tcl (the kit SPICE), cdl.tcl, extraction.tcl (Magic)
    * - liberty/
-     - liberty_reader.tcl, liberty_writer.tcl
+     - liberty_reader.tcl, liberty_writer.tcl, power.tcl (the writer's power groups and templates)
    * - mismatch/
      - lanes.tcl, supervisor.tcl, stats.tcl (statistics and sigma tables), reproduction.tcl, agreement.tcl, reference.tcl (per-process reference), mc.tcl (run_mc and its report)
    * - checks/
-     - supply.tcl, ranges.tcl, refined.tcl, capacitance.tcl, paths.tcl (timed paths, SDF and table lookup), mapping.tcl, verilog.tcl (the Verilog reader of the paths and mapping), sweep.tcl (the latch's sweep), medians.tcl, pending.tcl, offset.tcl (the refinement offset), kit_corners.tcl (the kit-corner study), temperature.tcl (check_temperature)
+     - supply.tcl, ranges.tcl, refined.tcl, capacitance.tcl, paths.tcl (timed paths, SDF and table lookup), mapping.tcl, verilog.tcl (the Verilog reader of the paths and mapping), sweep.tcl (the latch's sweep), medians.tcl, pending.tcl, offset.tcl (the refinement offset), kit_corners.tcl (the kit-corner study), temperature.tcl (check_temperature), power.tcl (check_power), power_sta.tcl (OpenSTA's report_power against a hand sum, and the report of a mapped design)
 
 Rail map
 --------
@@ -103,11 +103,11 @@ The library's own flow extracts every cell afresh. The project's checks on that 
 Deck
 ----
 
-The deck of a cell follows ``decks/cell.sp``. It holds the corner's section of the kit's combined model library, the corner temperature, the subcircuit read from the netlist, the rail sources, one PWL source ``vpin_PIN`` per input, the cell instance and one capacitor ``cload_PIN`` per output. The ``.control`` block prints ``SOLOSEED_LOADED``, runs the points in order and prints ``SOLOSEED_END``. Every transient runs with the options of the deck's ``.option`` line::
+The deck of a cell follows ``decks/cell.sp``. It holds the corner's section of the kit's combined model library, the corner temperature, the subcircuit read from the netlist, the rail sources ``vrail_PIN``, one PWL source ``vpin_PIN`` per input, the cell instance and one capacitor ``cload_PIN`` per output. The deck of a latch's held leakage states also holds the ``.param`` and ``.nodeset`` lines of section Leakage and internal energy. The ``.control`` block prints ``SOLOSEED_LOADED``, runs the points in order and prints ``SOLOSEED_END``. Every transient runs with the options of the deck's ``.option`` line::
 
     .option method=gear reltol=1e-3 trtol=0.15 chgtol=1e-16 noinit klu
 
-ngspice runs in the session's run folder ``build/run/CORNER/CELL/passN`` as ``stdbuf -oL ngspice -b deck.sp > session.log 2>&1``, so that ngspice's stderr, where it reports measurement errors, reaches the same log. The folder holds a ``.spiceinit`` with ``num_threads=1``, ``ngbehavior=hsa`` and ``ng_nomodcheck``. At most ``-jobs`` sessions run at once.
+ngspice runs in the session's run folder ``build/run/CORNER/CELL/passN``, or ``build/run/CORNER/CELL/held`` for the held leakage states, as ``stdbuf -oL ngspice -b deck.sp > session.log 2>&1``, so that ngspice's stderr, where it reports measurement errors, reaches the same log. The folder holds a ``.spiceinit`` with ``num_threads=1``, ``ngbehavior=hsa`` and ``ng_nomodcheck``. At most ``-jobs`` sessions run at once.
 
 Points
 ------
@@ -158,6 +158,8 @@ Every crossing measured is the first one after the edge start, and charge is int
      - The charge returned to the input's source over the window of edge ``b``, divided by the same swing.
    * - ``capacitance``
      - The mean of ``rise_capacitance`` and ``fall_capacitance``.
+   * - ``rise_power``, ``fall_power``, ``leakage_power``
+     - Energy and leakage of each power pin, defined in section Leakage and internal energy.
 
 The rise and fall thresholds of each attribute are used on edges of that direction. Delays and transitions are converted to the library's time unit and capacitances to its capacitance unit.
 
@@ -182,7 +184,7 @@ A session's log is judged by the rules below, in this order. The first rule brok
      - ``ngspice exited with CODE`` and the last line of the log that is not blank. A session ended by a signal shows ``killed`` and the signal.
    * - Every marker line parses and has a known name, a point, an edge and every field of its kind. Every field other than ``edge`` is numeric, and a value holding ``nan`` or ``inf`` is not.
      - The garbled line, the unknown name, or the point with the field that is missing or not a number.
-   * - Every expected marker is present. An arc point expects ``SOLOSEED_EDGE`` and the clamp point ``SOLOSEED_CLAMP``, each for edges ``a`` and ``b``.
+   * - Every expected marker is present. An arc point expects ``SOLOSEED_EDGE``, the clamp point ``SOLOSEED_CLAMP`` and an input-energy point ``SOLOSEED_INPUT``, each for edges ``a`` and ``b``, and a leakage point expects ``SOLOSEED_LEAK`` for edge ``op``.
      - The point and the edge whose marker is missing.
    * - The log holds ``SOLOSEED_END``.
      - ``the session never reached its end marker``.
@@ -228,6 +230,46 @@ Setup, hold and pulse width of the latch are found by bisection inside the cell'
 The data rising gives ``rise_constraint`` and the data falling ``fall_constraint``. A trial passes for large offsets and fails for small ones, so the least passing offset is the constraint. The bracket is scaled from the data to output delay d, interpolated in the cell's own table at the data's slew and 5 fF (the larger of both edges), and from the ramps r of the enable and the data: setup and hold start from plus and minus 2d + r_enable + r_data, and the pulse width from 0 to 2d + 2r_enable. Both ends are simulated first. When the lower end passes or the upper end fails, the bracket is widened once about its centre to twice its width (a pulse width never below 0), and when its ends still do not straddle the answer the bisection prints ``status=0`` and the cell fails. Otherwise 12 halvings follow, so the resolution is the final bracket's width over 4096. Offsets are carried between trials in ngspice variables, which keep six significant digits. The value written is the least passing offset found. A value within one resolution of either end of the bracket is never written, and the cell fails. The resolution of every value is written to ``build/char/CORNER/constraints.tsv``.
 
 The sign-off checks at one grid point that the cell works at each constraint and is disturbed 30% short of it. A value near zero has no such margin, so an item that fails only for that reason may stand on ``signoff/pending`` as a row whose reason starts with ``tool:`` and gives the measured edge of function. ``check_pending`` accepts such a row on a setup, hold or pulse-width item of the arcs check and on no other item. The offset sweep of ``check_constraints`` stands in for it.
+
+Leakage and internal energy
+---------------------------
+
+Every library carries the leakage of each input state and the internal energy of each arc and of each input that switches alone, per power pin. Both come from the first pass. The leakage is taken from DC operating points at the top of the pass-1 session, and the energy from the supply charge of the arc points that the pass simulates anyway. Refinement reads neither, so the energy tables lie on the kit's index of each arc, and the points that later passes add carry no energy.
+
+The power of a cell is drawn through its power sources. Every ``primary_power`` and ``backup_power`` pin is a source under its own name. Every ``nwell`` and ``deepnwell`` pin is a source too, because the n-well carries leakage of its own into the reverse-biased PMOS drains. Its current is counted at the well's own voltage and written under the power pin that names the well as ``related_bias_pin`` (``VPWR`` in every cell of the library). A well that is the bias pin of no power pin, or of more than one, fails the cell. Ground and p-well pins are not sources. The power of a source is its voltage times the current it delivers, so the groups of one state sum to the power of every supply of the cell.
+
+A leakage state is one combination of the cell's signal inputs. The latch has six. With its enable high the stored value is the data, which gives two states, and with its enable low each data value comes with both stored values, which gives four. A state's ``when`` names every input in definition order, with ``!`` before a low one, joined by ``&``, and a latch state adds the output that follows the stored value (for example ``!D&!SLEEP_B&Q``).
+
+Each state is one DC operating point at a ``gmin`` of 1e-15 S, because the default of 1e-12 S across every junction carries currents of the order of the leakage itself. The leakage points come first in the pass-1 deck. The block sets ``option gmin=1e-15``, and each point holds every input at its state's level, runs ``op``, prints ``SOLOSEED_LEAK`` with edge ``op``, the level of every output and the current of every ``pg_pin`` source, and runs ``destroy all``. ``option gmin=1e-12`` follows the last leakage point, so every transient of the session runs at ngspice's default. Every output of a leakage point must lie within 10% of its swing from the level that the function gives in the state (for the latch, from the stored value), or the cell fails with the state's ``when``. The leakage of a power pin is the sum over its sources, in the header's ``leakage_power_unit``, and ``cell_leakage_power`` is the mean over the states of the sum over the power pins.
+
+An operating point of the closed latch cannot tell which value it holds, so the four states with the enable low run in a session of their own, ``build/run/CORNER/CELL/held``. Its netlist holds ``.param soloseed_held=... soloseed_held_n=...`` and a ``.nodeset`` that starts the two storage nodes named by the ``storage`` key of ``define_cell -latch`` at the rail of the stored value and at the other rail of the output's swing. The states with a stored 1 run first. Before the first stored 0 the block sets both parameters with ``alterparam``, runs ``reset`` and sets the low ``gmin`` again, because ``reset`` restores the options of the netlist. The nodeset is kept out of the pass-1 deck, because a nodeset in the netlist moves the operating point of every transient slightly and with it the delays. The held session runs beside pass 1 under the same job limit and is cached like any session. Its failures carry ``held states`` in the pass column of ``failures.tsv``. A latch defined without ``storage`` gets no nodeset, and a held state whose output falls to the other value fails the cell.
+
+Every arc point measures, for each power source, the integral of the source's current over the edge's window (``q_PIN``) and the current at time 0 (``i_PIN``), which is that of the transient's starting operating point, and the points of pass 1 are reduced to energy. Both figures are printed with the window's length (``window``) on the point's ``SOLOSEED_EDGE`` lines. The window runs from the edge start to the window end of the arc point. On both edges of the latch's ``rising_edge`` arc it runs from the start of the opening enable edge to the window end. The energy of a power pin is the sum over its sources of the source's voltage times the charge it delivers over the window, less the current of the starting operating point times the window, which stands for the leakage over the window. The clock arc's window opens in another state than the one its transient starts from, and the difference between the leakage of the two is small against the energy of the edge.
+
+On the edge where the output rises, the output's related power pin also charges the load. C times the output's swing times that pin's voltage, which is C V squared for an output that swings from rail to rail (half stored in the load, half lost in the pull-up), is subtracted from that pin's energy. The tables therefore hold the cell's internal energy only, and a timing tool adds the switching energy of the net from the load. On the edge where the output falls the supplies deliver nothing to the load. Energies are written in the header's ``capacitive_load_unit`` times its ``voltage_unit`` squared, which is pJ for the kit's libraries. ``rise_power`` takes the edge on which the output rises and ``fall_power`` the edge on which it falls, as the arc's sense orders them, and on the clock arc edge ``a`` rises. Every arc gets one pair of tables per power pin over its kit index.
+
+An input whose edges leave the output still draws energy too, and it gets input-energy points in pass 1, after the arc and clamp points, from ``decks/input_point.sp``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Input state
+     - Cells
+     - Edges and windows
+   * - Every input, in each state of the other inputs where the function does not depend on it
+     - every cell but the latch
+     - As an arc point, with the other inputs held at the state. The input rises on edge ``a`` and falls on edge ``b``.
+   * - The enable with the data equal to the stored value, for both values (``D&Q`` and ``!D&!Q``)
+     - lpflow_inputisolatch_1
+     - The enable falls at the edge start and, on edge ``a``, rises again as in the clock arc. Edge ``a`` opens the latch, with the window of the clock arc's opening edge. Edge ``b`` closes it, with a window from the edge start to the time the clock arc reopens the latch.
+   * - The data while the latch is closed (``!SLEEP_B``)
+     - lpflow_inputisolatch_1
+     - The latch closes on the old value and the data moves as in the clock arc, rising on edge ``a`` with a stored 0 and falling on edge ``b`` with a stored 1. The window runs from the data edge's start through the ramp and the settling time of an arc point.
+
+The isolation cells thus get two input states each and the latch three. A buffer or level shifter has one input, on which its output always depends, and gets none. An input point is simulated at every input transition of the index of the pin's first arc (of the cell's first arc for a pin that starts none), with the first load of the cell's first arc on the output. Each edge prints ``SOLOSEED_INPUT`` with the output's level at the window's start and end, its lowest and highest level over the window, and the charge fields of an arc point. All four levels must lie within 10% of the output's swing from the level it holds, or the cell fails naming the input, the edge and the state. The energy is that of an arc edge without a load share. The input's ``rise_power`` is its rising edge and ``fall_power`` its falling edge. Input energy is measured on cells of one output only, and a cell with more outputs and an input state fails.
+
+The mismatch lanes and the per-process reference use the same arc templates, so their ``SOLOSEED_EDGE`` lines carry the charge fields too. The mismatch reduction ignores them.
 
 Grid refinement
 ---------------

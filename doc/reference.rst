@@ -39,6 +39,10 @@ A flow's first command names its parameters: the variables that it and the files
      - ``corner``, ``sample``, ``library``, ``kit_library``
    * - ``check_temperature``
      - ``corner``, ``sample``, ``library``
+   * - ``check_power``
+     - ``jobs``, ``corner``, ``sample``, ``library``, ``sta``
+   * - ``power_report``
+     - ``corner``, ``sample``, ``library``, ``kit_library``
    * - ``mc``
      - ``jobs``, ``corner``, ``sample``, ``cells``, ``library``, ``mc_cells``, ``samples``, ``first_seed``
    * - ``reference``
@@ -60,7 +64,7 @@ An error ends the run with exit code 1. An error raised by a soloseed command is
 
 ``make lib`` runs ``flows/tt_025C_1v80_lv1v20.tcl`` and ``flows/tt_025C_1v60_hv1v95.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. A flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
 
-A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80.tcl``, ``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl``, ``flows/ff_n40C_1v95_lv1v20.tcl`` or ``flows/ss_150C_1v60.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` at the two tt_025C_1v80 corners, which hold the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``.
+A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80.tcl``, ``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl``, ``flows/ff_n40C_1v95_lv1v20.tcl`` or ``flows/ss_150C_1v60.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` at the two tt_025C_1v80 corners, which hold the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``, and ``check_mapping`` and ``flows/power_report.tcl`` on the whole tt_025C_1v80 library into ``build/release/power_report.log``.
 
 A corner's set-up in ``flows/corners`` names the kit header it reads. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 read the kit's tt_025C_1v80 header, ss_100C_1v60_lv1v20 and ss_150C_1v60 the kit's ss_100C_1v60 and ff_n40C_1v95_lv1v20 the kit's ff_n40C_1v95. The release corners from extracted netlists share ``flows/corners/release_extracted.tcl``, after their own file has set the kit header, the limits file, ``library_cells`` (empty for every cell) and ``sample_cells``. Thresholds, units and index grids come from that header, and the nominal conditions from the corner.
 
@@ -81,6 +85,8 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - ngspice's stdout and stderr for that deck, line buffered.
    * - ``build/run/CORNER/CELL/passN/.spiceinit``
      - The ngspice settings of the session (``num_threads=1``, ``ngbehavior=hsa``, ``ng_nomodcheck``).
+   * - ``build/run/CORNER/CELL/held/``
+     - The session of a latch's held leakage states, run beside pass 1, with the same three files.
    * - ``build/extracted/CELL.spice``, ``CELL.tsv``
      - The netlist extracted from the cell's layout and its summary row (``extract_cell``).
    * - ``build/extracted/run/CELL/``
@@ -124,7 +130,13 @@ The run, cache and report files are placed under the folder given to ``run_char 
    * - ``build/capacitance/CORNER/CELL/``
      - The ngspice session of one ``check_capacitance`` cell.
    * - ``build/mapping/LIBRARY/``
-     - The generated design, the Yosys script and log, and the ``stat`` report of ``check_mapping``.
+     - The generated design, the Yosys script and log, the ``stat`` report and the mapped netlist ``mapped.v`` of ``check_mapping``.
+   * - ``build/power/CORNER/CELL/``
+     - The ngspice session of one ``check_power`` cell.
+   * - ``build/power/sta/LIBRARY/``
+     - The netlist ``design.v``, the OpenSTA setup and log (``power.setup.tcl``, ``power.log``) and ``report.txt`` of the ``report_power`` comparison of ``check_power``.
+   * - ``build/power/report/LIBRARY/``
+     - The OpenSTA setup, log and ``report.txt`` of ``flows/power_report.tcl``.
    * - ``build/ranges/CORNER/CELL/END/``
      - The ngspice session of one level shifter at one end (``low`` or ``high``) of its input range, from ``check_ranges``.
    * - ``build/ranges/CORNER/ranges.tsv``
@@ -151,8 +163,20 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
      - ``point``
      - Before the first command of each point.
    * - ``SOLOSEED_EDGE``
-     - ``point``, ``edge``, ``delay``, ``slew``, ``charge``, ``level_start``, ``level_end``
+     - ``point``, ``edge``, ``delay``, ``slew``, ``charge``, ``level_start``, ``level_end``, and ``q_PIN``, ``i_PIN`` and ``window`` for the power sources
      - After the measurements of each edge of an arc point. ``edge`` is ``a`` for the rising input edge and ``b`` for the falling one.
+   * - ``SOLOSEED_LEAK``
+     - ``point``, ``edge``, ``level_PIN`` for every output, ``i_PIN`` for every ``pg_pin``
+     - After the operating point of each leakage state, where ``edge`` is ``op``.
+   * - ``SOLOSEED_INPUT``
+     - ``point``, ``edge``, ``level_start``, ``level_end``, ``level_low``, ``level_high``, and the power-source fields of ``SOLOSEED_EDGE``
+     - After each edge of an input-energy point. ``level_low`` and ``level_high`` are the output's lowest and highest voltage over the window.
+   * - ``SOLOSEED_ENERGY``
+     - ``point``, ``edge``, ``level_end``, and the power-source fields of ``SOLOSEED_EDGE``
+     - After each edge of an energy point of ``check_power``.
+   * - ``SOLOSEED_HOLD``
+     - ``point``, ``edge``, ``level_end``, ``q_PIN`` for the power sources
+     - After the leakage hold of ``check_power``, where ``edge`` is ``hold``.
    * - ``SOLOSEED_CLAMP``
      - ``point``, ``edge``, ``level_start``, ``level_end``
      - After each edge of the clamp point of an isolation cell.
@@ -181,7 +205,7 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
      - ``points``, or ``vectors`` in a ``check_supply`` deck
      - Once, after the last point, with the number of points or vectors in the deck.
 
-``delay`` is the time from the input threshold crossing to the output threshold crossing. ``slew`` is the output's time between its slew thresholds, before the derate is applied. ``charge`` is the integral of the current through the input's source ``vpin_PIN``, which is negative on a rising edge. ``level_start`` and ``level_end`` are the output voltage when the input edge starts and at the end of the measurement window. A ``SOLOSEED_LEVEL`` field gives the output's DC voltage.
+``delay`` is the time from the input threshold crossing to the output threshold crossing. ``slew`` is the output's time between its slew thresholds, before the derate is applied. ``charge`` is the integral of the current through the input's source ``vpin_PIN``, which is negative on a rising edge. ``level_start`` and ``level_end`` are the output voltage when the input edge starts and at the end of the measurement window. A ``SOLOSEED_LEVEL`` field gives the output's DC voltage. The power sources are the cell's power pins and n-well pins. ``q_PIN`` is the integral of the current through the source ``vrail_PIN`` over the energy window (over the whole hold in ``SOLOSEED_HOLD``), ``i_PIN`` the current through it at time 0, which is that of the starting operating point (of the operating point itself in ``SOLOSEED_LEAK``), and ``window`` the window's length. ngspice gives a source's current as flowing into its positive terminal, so a source that delivers power shows a negative current.
 
 Errors common to every command
 ------------------------------
@@ -274,7 +298,7 @@ read_liberty_header
 
     read_liberty_header FILE ?-cells LIST?
 
-Reads the library-level attributes, units, ``voltage_map`` entries, ``operating_conditions`` and ``lu_table_template`` groups of a kit library and returns the library name. When a kit is set, a relative ``FILE`` that does not exist in the current folder is looked up in the kit's Liberty folder. The index grids of a kit cell are read when an arc first needs them. No table value of the kit reaches the written library.
+Reads the library-level attributes, units, ``voltage_map`` entries, ``operating_conditions``, ``lu_table_template`` and ``power_lut_template`` groups of a kit library and returns the library name. Of a ``power_lut_template`` the sizes of its indices are kept, which ``write_liberty`` matches with its power tables. When a kit is set, a relative ``FILE`` that does not exist in the current folder is looked up in the kit's Liberty folder. The index grids of a kit cell are read when an arc first needs them. No table value of the kit reaches the written library.
 
 .. list-table::
    :header-rows: 1
@@ -289,7 +313,7 @@ Reads the library-level attributes, units, ``voltage_map`` entries, ``operating_
      - empty
      - Kit cells whose index grids are read at once.
 
-The header must hold ``time_unit``, ``capacitive_load_unit``, the rise and fall forms of ``input_threshold_pct``, ``output_threshold_pct``, ``slew_lower_threshold_pct`` and ``slew_upper_threshold_pct``, and ``slew_derate_from_library``, ``nom_voltage``, ``nom_temperature`` and ``nom_process``. ``time_unit`` must be in ps, ns or us, and ``capacitive_load_unit`` in ff or pf.
+The header must hold ``time_unit``, ``capacitive_load_unit``, the rise and fall forms of ``input_threshold_pct``, ``output_threshold_pct``, ``slew_lower_threshold_pct`` and ``slew_upper_threshold_pct``, and ``slew_derate_from_library``, ``nom_voltage``, ``nom_temperature`` and ``nom_process``. ``time_unit`` must be in ps, ns or us, and ``capacitive_load_unit`` in ff or pf. ``voltage_unit`` (V or mV) and ``leakage_power_unit`` (W, mW, uW, nW or pW) set the units of energy and leakage. They are read when ``run_char`` reduces the first pass, and any other unit fails every cell with ``KEY 'TEXT' is not understood``.
 
 .. list-table::
    :header-rows: 1
@@ -479,9 +503,9 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - empty
      - The isolation data. ``enable``, ``data`` and ``output`` are pins, ``enable_state`` is 0 or 1, ``condition`` is the Liberty expression written as ``isolation_enable_condition`` and as the clamp function, and ``clamp`` is ``0``, ``1`` or ``latch``.
    * - ``-latch``
-     - dict with ``state``, ``state_n``, ``data_in`` and ``enable``
+     - dict with ``state``, ``state_n``, ``data_in``, ``enable`` and optionally ``storage``
      - empty
-     - A level-sensitive latch, open while ``enable`` is high, written as the ``latch`` group with ``data_in`` and ``enable``. The enable pin is written with ``clock : true``. An output's function names ``state`` or ``state_n``.
+     - A level-sensitive latch, open while ``enable`` is high, written as the ``latch`` group with ``data_in`` and ``enable``. The enable pin is written with ``clock : true``. An output's function names ``state`` or ``state_n``. ``storage`` is the pair of internal nodes of the subcircuit that hold the state and its complement, in that order, as the netlist names them (``{a_629_21# a_476_47#}`` for lpflow_inputisolatch_1, in the kit netlist and in the extracted one). The held leakage states are solved with a ``.nodeset`` on these nodes (*Characterisation method*, section Leakage and internal energy), and without them a held state that loses its value fails the cell.
    * - ``-always_on``
      - boolean
      - ``false``
@@ -561,6 +585,8 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - Both keys name the same pin.
    * - ``define_cell NAME: latch KEY NAME is the name of a pin``
      - ``state`` or ``state_n`` is a pin name.
+   * - ``define_cell NAME: latch storage is the pair of internal nodes that hold the state and its complement``
+     - ``storage`` is not two node names of letters, digits, ``_``, ``#`` and ``.``.
    * - ``PATH:LINE: MESSAGE``
      - A line of the kit CDL cannot be converted (see below).
    * - ``LEF: no MACRO NAME``
@@ -799,7 +825,7 @@ Characterises the cells at the current corner and returns the number of cells. F
      - ``build``
      - The folder that receives the run, cache and report files.
 
-Each cell prints ``soloseed: cache hit CELL pass N (P points)`` or ``soloseed: cache miss CELL pass N (P points)`` for every pass, and ``soloseed: CELL pass N ran in S s`` when its session completes.
+Each cell prints ``soloseed: cache hit CELL pass N (P points)`` or ``soloseed: cache miss CELL pass N (P points)`` for every pass, and ``soloseed: CELL pass N ran in S s`` when its session completes. A latch's held leakage states print the same lines with ``held states`` in place of ``pass N``.
 
 .. list-table::
    :header-rows: 1
@@ -823,6 +849,12 @@ Each cell prints ``soloseed: cache hit CELL pass N (P points)`` or ``soloseed: c
      - ngspice's version output holds no ``ngspice-`` version line.
    * - ``the refinement target at VALUE is TARGET, so no grid can meet it``
      - The offset share and the 0.1 ps margin leave no error to allow.
+   * - ``CELL: n-well WELL is the related_bias_pin of N power pins, so its power has no one pin to go under``
+     - An n-well pin is the bias pin of no power pin or of several.
+   * - ``CELL: input energy is measured on cells of one output, not N``
+     - A cell with an input-energy state has more than one output.
+   * - ``CELL: no output follows the latch state STATE``
+     - No output's function is the latch's ``state`` alone.
 
 write_liberty
 -------------
@@ -832,6 +864,25 @@ write_liberty
     write_liberty FILE ?-cells LIST? ?-name NAME? ?-comment TEXT?
 
 Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and ``nom_process`` are copied from the kit header. ``nom_temperature`` and ``nom_voltage`` are the corner's temperature and ``VPWR`` voltage, because a corner may read the header of another corner. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. Table templates are named ``del_1_ROWS_COLUMNS``, constraint templates ``vio_ROWS_COLUMNS`` (``related_pin_transition`` by ``constrained_pin_transition``) and ``constraint_ROWS`` (``related_pin_transition``). A setup and a hold are written on the latch data as ``timing`` groups with ``rise_constraint`` (data rising) and ``fall_constraint`` (data falling), and a pulse width on the enable with ``rise_constraint`` alone. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
+
+Every cell also holds its power groups, whose method is given in *Characterisation method*, section Leakage and internal energy. Power values are written with six significant digits, energies in ``capacitive_load_unit`` times ``voltage_unit`` squared and leakage in ``leakage_power_unit``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Group
+     - Contents
+   * - ``cell_leakage_power``
+     - The mean over the cell's leakage states of the sum over its power pins.
+   * - ``leakage_power``
+     - One group per leakage state and power pin (``primary_power`` or ``backup_power``), with the state's ``when``, ``related_pg_pin`` and ``value``. An n-well's leakage is part of the value of the power pin whose ``related_bias_pin`` it is.
+   * - ``internal_power`` of an output
+     - One group per arc that ends at the output and per power pin, with ``related_pin``, ``related_pg_pin`` and the arc's ``when`` where the arc has one. ``rise_power`` and ``fall_power`` hold the energy of the output's rising and falling edge over ``input_transition_time`` by ``total_output_net_capacitance``, on the arc's kit index.
+   * - ``internal_power`` of an input
+     - One group per input-energy state of the pin and per power pin, with ``related_pg_pin`` and the state's ``when``. ``rise_power`` and ``fall_power`` hold the energy of the input's rising and falling edge over ``input_transition_time`` alone.
+
+A power table names the kit header's ``power_lut_template`` whose indices have the table's size (``power_outputs_1`` and ``power_inputs_1`` in the kit's libraries), and that template is written into the library. A size that no kit template has gets a template of its own, ``power_1_ROWS_COLUMNS`` or ``power_1_ROWS``.
 
 .. list-table::
    :header-rows: 1
@@ -1192,7 +1243,7 @@ Proves that Yosys synthesises a small design with a written library and returns 
    * - ``-build``
      - folder
      - ``build``
-     - The folder that receives ``mapping/LIBNAME/`` with ``design.v``, ``mapping.ys``, ``mapping.log`` and ``stat.txt``.
+     - The folder that receives ``mapping/LIBNAME/`` with ``design.v``, ``mapping.ys``, ``mapping.log``, ``stat.txt`` and the mapped netlist ``mapped.v``, which ``flows/power_report.tcl`` reads.
 
 The run passes when Yosys exits with status 0 and its log reaches ``End of script``. The only Yosys warning allowed is the one latch inferral for the glue's ``held`` signal, and abc may print only its notes on a network without flip-flops and on the kit's multi-output cells. In the ``stat -liberty LIBRARY`` report of the top module, every written cell must be counted as often as the design holds it, with an area per cell within 0.001 of its ``area`` attribute. No internal ``$`` cell other than ``$scopeinfo`` may remain, and no kit lpflow cell may be used. ``dfflibmap`` must map exactly one latch, to a cell that holds a ``latch`` group. Every fault is printed to stderr as ``soloseed: mapping: FAULT``.
 
@@ -1214,6 +1265,101 @@ The run passes when Yosys exits with status 0 and its log reaches ``End of scrip
      - The report cannot be read in full.
    * - ``LIBRARY: no cell``, ``LIBRARY:LINE: cell CELL has no numeric area``
      - The written library cannot be turned into a design.
+
+check_power
+-----------
+
+::
+
+    check_power LIBRARY ?-jobs N? ?-build FOLDER? ?-sta BOOLEAN?
+
+Simulates the leakage and energy of every cell of a written library a second time, power pin by power pin, and compares OpenSTA's ``report_power`` with a sum by hand from the written groups. It returns one row per compared figure with the cell, the item, the pin, the written and simulated values, the allowed difference and the verdict. The points, bounds and OpenSTA's rules are given in *Project checks*, section Leakage and internal energy. Every cell of ``LIBRARY`` must be defined with ``define_cell`` and ``define_arc``, and the corner must be set. ``flows/check_power.tcl`` runs it on the corner's library, or its sample with ``-D sample=true``, and passes ``-D sta`` on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-jobs``
+     - positive integer
+     - ``1``
+     - The most ngspice sessions running at once, one per cell.
+   * - ``-build``
+     - folder
+     - ``build``
+     - The folder that receives ``power/CORNER/CELL/`` and ``power/sta/LIBNAME/``.
+   * - ``-sta``
+     - boolean
+     - ``true``
+     - Whether the ``report_power`` comparison runs. It needs ``sta`` on ``PATH``.
+
+Each cell prints ``soloseed: power of CELL simulated in S s``, and each figure ``soloseed: power CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D, passes`` or ``MISSES``. The ``report_power`` comparison prints a table of each instance's internal and leakage power, reported and by hand, with their ratios, and ``soloseed: power_sta: report_power of N cell(s) of LIBNAME within 1% of the hand sums`` when it passes. It runs after the figures are printed and before their misses are judged. A passing command ends with ``soloseed: power of LIBRARY agrees with its second simulation in N figure(s)``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_power: N figure(s) of LIBRARY miss their bound``
+     - A figure of the second simulation misses. Each miss is printed to stderr first as ``soloseed: check_power misses: CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D``.
+   * - ``check_power: CELL: the session failed at point N: REASON``
+     - A session fails the outcome rules of *Characterisation method*, section Session outcome.
+   * - ``check_power: -jobs must be a positive integer``
+     - ``-jobs`` is not an integer of 1 or more.
+   * - ``CELL ARC: no internal_power group``, ``CELL: input PIN has no internal_power group when WHEN``, ``no internal_power group of PIN``
+     - An arc, an input-energy state or a power pin has no group in the library.
+   * - ``internal_power of PIN has no FIGURE``, ``internal_power of PIN has no FIGURE value at row R, column C``
+     - A table or a value at the compared point is missing.
+   * - ``CELL ARC: the energy tables have no two loads``
+     - An arc's tables have fewer than two loads, so there is no load step.
+   * - ``CELL: leakage state 'WHEN' is no state of the cell``, ``CELL: no written leakage state needs no stored value``, ``CELL: no leakage_power of PIN when WHEN``
+     - The written leakage states are not those of the cell definition.
+   * - ``CELL: PIN is at V V after holding WHEN``
+     - The output left the state's level during the leakage hold.
+   * - ``power_sta: N miss(es) in LIBRARY (see REPORT)``
+     - A figure of ``report_power`` lies beyond its bound from the hand sum, a hand sum is zero, or an instance's row is missing or unknown. Each miss is printed to stderr first as ``soloseed: power_sta: MISS``.
+   * - ``power_sta: OpenSTA (sta) is not on PATH``
+     - OpenSTA cannot be found.
+   * - ``power_sta: OpenSTA on LIBNAME (LOG): LINE``, ``OpenSTA failed on power (LOG): LINE``
+     - The OpenSTA log holds a ``Warning`` or ``Error`` line, OpenSTA wrote no report, or OpenSTA exits with an error.
+   * - ``REPORT: no report_power table``, ``REPORT: report_power line not read: 'LINE'``, ``REPORT: instance NAME is reported twice``
+     - The report cannot be read in full.
+   * - ``CELL: density D per ns at PIN comes near one over the slowest slew of S ns``
+     - An activity is too close to OpenSTA's cap for the hand sum to follow it.
+   * - ``CELL: the power tables of PIN share no KIND grid point``, ``CELL: no power table is indexed by the KIND of PIN``
+     - No input transition or output load lies on every table of a pin.
+   * - ``CELL: a leakage_power group (line N) lacks a when or a related_pg_pin``
+     - A leakage group cannot be weighted.
+   * - ``PATH:LINE: leakage_power has value 'VALUE', not a number``, ``PATH:LINE: cell_leakage_power 'VALUE' is not a number``, ``PATH:LINE: internal_power holds NAME, not a power table``
+     - The library's power groups are garbled.
+
+power_report
+------------
+
+::
+
+    bin/soloseed flows/power_report.tcl -D corner=CORNER ?-D sample=BOOLEAN? ?-D library=FILE? ?-D kit_library=FILE?
+
+Reports the power of the design that ``check_mapping`` has just mapped, and is a flow rather than a command. It reads ``build/mapping/LIBNAME/mapped.v``, where LIBNAME is the library group's name, with the kit library and then the written library in OpenSTA, sets every input of the top module to the data activity of ``check_power`` (*Project checks*, section Leakage and internal energy) and runs ``report_power`` on the whole design. The report is printed, with any ``Warning`` or ``Error`` line of OpenSTA printed to stderr as ``soloseed: power_sta: LINE``, and kept in ``build/power/report/LIBNAME/report.txt``. The library defaults to the corner's, or to its sample with ``-D sample=true``, and the kit library to the kit library that the corner's set-up names. ``make release`` runs ``check_mapping`` and this flow on the whole tt_025C_1v80 library into ``build/release/power_report.log``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``power_sta::report: cannot read PATH``
+     - The mapped netlist or a library is missing, for example when ``check_mapping`` has not run.
+   * - ``OpenSTA failed on power (LOG): LINE``
+     - OpenSTA exits with an error.
+   * - ``power_sta::report: OpenSTA wrote no report (LOG)``
+     - OpenSTA ran but left no report.
+   * - ``REPORT: report_power prints no Total row``, ``REPORT: the Total row holds 'TEXT', not a number``
+     - The report cannot be read.
 
 run_mc
 ------

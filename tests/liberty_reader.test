@@ -167,4 +167,68 @@ test grid-value-off {a slew or a load off the grid gives nothing, in either axis
     list [soloseed::liberty::grid_value $grid_table 0.05 0.01] [soloseed::liberty::grid_value $grid_table 0.1 0.05]
 } -result {{} {}}
 
+# leakage and internal energy of a written library
+test power-leakage {cell_leakage_power and one leakage group per state and power pin} -body {
+    set cell [dict get [soloseed::liberty::read_library [case power_small.lib]] cells kapwr_buf]
+    list [dict get $cell cell_leakage_power] [llength [dict get $cell leakage]] \
+        [lmap group [dict get $cell leakage] {dict filter $group key when related_pg_pin value}]
+} -result {0.0151000 4 {{when !A related_pg_pin KAPWR value 0.0021} {when !A related_pg_pin VPWR value 0.0105} {when A related_pg_pin KAPWR value 0.0034} {when A related_pg_pin VPWR value 0.0142}}}
+
+test power-output-groups {an output's groups by related pin, power pin and when, with both tables} -body {
+    set groups [dict get [soloseed::liberty::read_library [case power_small.lib]] cells iso_buf pins X internal_power]
+    set second [lindex $groups 1]
+    list [lmap group $groups {list [dict get $group related_pin] [dict get $group related_pg_pin] [dict get $group when]}] \
+        [lsort [dict keys [dict get $second tables]]] [dict get $second tables fall_power index_2] \
+        [lindex [dict get $second tables rise_power values] 2 1] [dict get $second tables rise_power template]
+} -result {{{A VPWR !SLEEP} {SLEEP VPWR A}} {fall_power rise_power} {0.001 0.01 0.1} 0.019 power_1_3_3}
+
+test power-input-groups {an input's groups over input transition alone, with one row of values} -body {
+    set groups [dict get [soloseed::liberty::read_library [case power_small.lib]] cells iso_latch pins SLEEP_B internal_power]
+    set first [dict get [lindex $groups 0] tables rise_power]
+    list [lmap group $groups {list [dict get $group related_pin] [dict get $group when]}] \
+        [dict get $first index_1] [dict get $first index_2] [dict get $first values]
+} -result {{{{} D&Q} {{} !D&!Q}} {0.01 0.1 1.0} {} {0.00213 0.00224 0.00268}}
+
+test power-pg-pins-latch {pg_pin types, the latch group and the power template} -body {
+    set written [soloseed::liberty::read_library [case power_small.lib]]
+    list [dict get $written cells kapwr_buf pg_pins KAPWR pg_type] [dict get $written cells iso_latch latch] \
+        [dict get $written templates power_1_3] [dict get $written voltage_map KAPWR]
+} -result {backup_power {state IQ state_n IQ_N data_in D enable SLEEP_B} {input_transition_time {}} 1.6}
+
+test power-absent {a library without power groups reads them as empty} -body {
+    set cell [dict get [soloseed::liberty::read_library [file join $::cases paths_small.lib]] cells inv_t]
+    list [dict get $cell cell_leakage_power] [dict get $cell leakage] [dict get $cell pins A internal_power] \
+        [dict get $cell pins Y internal_power]
+} -result {{} {} {} {}}
+
+test power-garbled-table {a power table with a short row fails naming file and line} -body {
+    soloseed::liberty::read_library [case power_garbled.lib]
+} -returnCodes error -result "[case power_garbled.lib]:148: a row of table rise_power has 2 values for 3 index_2 values"
+
+set power_folder [file join [temporaryDirectory] power_reader]
+
+test power-garbled-leakage {a leakage value that is no number fails naming file and line} -setup {
+    set folder [makeDirectory power_reader]
+    set path [file join $folder leakage.lib]
+    set text [soloseed::read_text [case power_shifter.lib]]
+    soloseed::write_text $path [string map {"value : 0.0264000;" "value : 0.0264x;"} $text]
+} -body {
+    soloseed::liberty::read_library $path
+} -cleanup {
+    removeDirectory power_reader
+} -returnCodes error -match glob -result "[file join $power_folder leakage.lib]:*: leakage_power has value '0.0264x', not a number"
+
+test power-one-axis-delay {a delay table without index_2 still fails} -setup {
+    set folder [makeDirectory power_reader]
+    set path [file join $folder delay.lib]
+    set text [soloseed::read_text [case power_shifter.lib]]
+    set start [string first "cell_rise" $text]
+    set at [string first "index_2" $text $start]
+    soloseed::write_text $path [string replace $text $at [expr {[string first \n $text $at] - 1}] ""]
+} -body {
+    soloseed::liberty::read_library $path
+} -cleanup {
+    removeDirectory power_reader
+} -returnCodes error -match glob -result "[file join $power_folder delay.lib]:*: table cell_rise has no index_2"
+
 cleanupTests

@@ -60,7 +60,7 @@ test failing-point {a point whose measure fails stops run_char, names the point 
     set code [catch {soloseed::run_char -jobs 1 -build $build} message]
     set rows [split [string trim [soloseed::read_text [file join $build char test_corner failures.tsv]]] \n]
     list $code [string match *failure* $message] [llength $rows] \
-        [string match "rc_slow\t1\tpoint 0 (A-X, slew 0.01, load 0.001)\tError:*" [lindex $rows 1]] \
+        [string match "rc_slow\t1\tpoint 2 (A-X, slew 0.01, load 0.001)\tError:*" [lindex $rows 1]] \
         [expr {[soloseed::sha256_file $pending] eq $before}] \
         [catch {soloseed::result_get test_corner rc_slow}]
 } -result {1 1 2 1 1 1}

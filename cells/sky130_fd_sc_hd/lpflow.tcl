@@ -17,12 +17,13 @@ define_cell sky130_fd_sc_hd__lpflow_isobufsrc_8 \
 define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8 -from A -to X -sense positive_unate -when {SLEEP 0}
 define_arc sky130_fd_sc_hd__lpflow_isobufsrc_8 -from SLEEP -to X -sense negative_unate -when {A 1}
 
-# isolation latch, transparent while SLEEP_B is high and holding Q while it is low
+# isolation latch, transparent while SLEEP_B is high and holding Q while it is low; a_629_21# follows the
+# stored value and a_476_47# its complement, in the kit netlist and in the extracted one
 define_cell sky130_fd_sc_hd__lpflow_inputisolatch_1 \
     -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
     -pins {{D input VPWR VGND} {SLEEP_B input VPWR VGND} {Q output VPWR VGND}} \
     -functions {Q "IQ"} \
-    -latch {state IQ state_n IQ_N data_in D enable SLEEP_B} \
+    -latch {state IQ state_n IQ_N data_in D enable SLEEP_B storage {a_629_21# a_476_47#}} \
     -isolation {enable SLEEP_B enable_state 0 condition "!SLEEP_B" data D output Q clamp latch}
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from D -to Q -sense positive_unate -when {SLEEP_B 1}
 define_arc sky130_fd_sc_hd__lpflow_inputisolatch_1 -from SLEEP_B -to Q -sense non_unate -type rising_edge

@@ -238,6 +238,10 @@ proc ::soloseed::cell_latch {name pins functions given} {
     if {[dict get $given data_in] eq [dict get $given enable]} {
         fail "define_cell $name: the latch's data_in and enable are one pin"
     }
+    if {[dict exists $given storage] && ([llength [dict get $given storage]] != 2
+            || [lsearch -not -regexp [dict get $given storage] {^[A-Za-z_0-9#.]+$}] >= 0)} {
+        fail "define_cell $name: latch storage is the pair of internal nodes that hold the state and its complement"
+    }
     foreach key {state state_n} {
         if {[dict exists $pins [dict get $given $key]]} {
             fail "define_cell $name: latch $key [dict get $given $key] is the name of a pin"

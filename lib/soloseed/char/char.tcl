@@ -62,10 +62,10 @@ proc ::soloseed::char_state {cells} {
         set arcs {}
         foreach arc [cell_get $cell arcs] {
             lappend arcs [dict create index_1 [dict get $arc index_1] index_2 [dict get $arc index_2] \
-                simulated {} kit_size [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]] \
+                simulated {} energy {} kit_size [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]] \
                 worst {} points 0 passes 0]
         }
-        dict set state $cell [dict create arcs $arcs clamp {} constraints {} done 0]
+        dict set state $cell [dict create arcs $arcs clamp {} constraints {} done 0 leakage {} inputs {}]
     }
     return $state
 }
@@ -93,7 +93,7 @@ proc ::soloseed::refinement_pass {cells pass passes limit stateName failuresName
 }
 
 proc ::soloseed::arc_plan {cell pass arc_states} {
-    set points {}
+    set points [expr {$pass == 1 ? [power::leakage_points $cell 0] : {}}]
     set arc_number 0
     foreach arc_state $arc_states {
         foreach point [grid::needed [dict get $arc_state index_1] [dict get $arc_state index_2] [dict get $arc_state simulated]] {
@@ -107,13 +107,35 @@ proc ::soloseed::arc_plan {cell pass arc_states} {
         lappend points [dict create id [llength $points] kind clamp \
             slew [lindex [dict get $first index_1] 0] load [lindex [dict get $first index_2] 0]]
     }
+    if {$pass == 1} {
+        lappend points {*}[power::input_points $cell [llength $points]]
+    }
     set deck [deck_text $cell $pass $points]
     set expected {}
     foreach point $points {
-        set kind [expr {[dict get $point kind] eq "clamp" ? "CLAMP" : "EDGE"}]
-        lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
+        switch [dict get $point kind] {
+            leakage { lappend expected [list LEAK [dict get $point id] op] }
+            default {
+                set kind [dict get {arc EDGE clamp CLAMP input INPUT} [dict get $point kind]]
+                lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
+            }
+        }
     }
-    session_plan $cell "pass $pass" pass$pass $deck $points $expected
+    set plan [session_plan $cell "pass $pass" pass$pass $deck $points $expected]
+    if {$pass == 1} {
+        dict set plan held [held_plan $cell]
+    }
+    return $plan
+}
+
+# the latch's held leakage states, solved from a nodeset in a session of their own
+proc ::soloseed::held_plan {cell} {
+    set points [power::leakage_points $cell 1]
+    if {[llength $points] == 0} {
+        return {}
+    }
+    set expected [lmap point $points {list LEAK [dict get $point id] op}]
+    session_plan $cell "held states" held [deck_text $cell held $points] $points $expected
 }
 
 # uncached sessions with their totals
@@ -122,6 +144,9 @@ proc ::soloseed::plan_jobs {plans label} {
     dict for {cell plan} $plans {
         if {![dict exists $plan cached]} {
             lappend jobs [list $cell [dict get $plan folder] [llength [dict get $plan points]] "$cell $label"]
+        }
+        if {[dict exists $plan held] && [dict get $plan held] ne "" && ![dict exists $plan held cached]} {
+            lappend jobs [list "$cell held" [dict get $plan held folder] [llength [dict get $plan held points]] "$cell held states"]
         }
     }
     return $jobs
@@ -142,7 +167,20 @@ proc ::soloseed::absorb_session {cell pass plan outcomes stateName failuresName}
         dict set state $cell done -1
         return 0
     }
+    if {[dict exists $plan held] && [dict get $plan held] ne ""
+            && [catch {absorb_held $cell $pass [dict get $plan held] $outcomes state} message]} {
+        lassign $message point reason
+        lappend failures [failure_row $cell "held states" [dict get $plan held] $point $reason]
+        dict set state $cell done -1
+        return 0
+    }
     return 1
+}
+
+proc ::soloseed::absorb_held {cell pass plan outcomes stateName} {
+    upvar 1 $stateName state
+    set markers [session_markers $cell "held states" $plan $outcomes "$cell held"]
+    absorb $cell $pass $plan [check_markers $markers [dict get $plan expected]] state
 }
 
 proc ::soloseed::check_grid {cell pass passes stateName failuresName} {
@@ -225,11 +263,11 @@ proc ::soloseed::session_plan {cell label folder_name deck points expected} {
 }
 
 # the marker lines of a finished or cached session; an error carries the point and the reason
-proc ::soloseed::session_markers {cell label plan outcomes} {
+proc ::soloseed::session_markers {cell label plan outcomes {job {}}} {
     if {[dict exists $plan cached]} {
         return [dict get $plan cached]
     }
-    set run [dict get $outcomes $cell]
+    set run [dict get $outcomes [expr {$job eq "" ? $cell : $job}]]
     set outcome [session_outcome [dict get $run exit] [dict get $run log] [dict get $plan expected]]
     if {[dict get $outcome status] ne "ok"} {
         return -code error [list [dict get $outcome point] [dict get $outcome reason]]
@@ -248,6 +286,11 @@ proc ::soloseed::failure_row {cell pass plan point reason} {
                 switch [dict get $item kind] {
                     arc { set arc [arc_name [lindex [cell_get $cell arcs] [dict get $item arc]]] }
                     constraint { set arc "[dict get $item type] of [dict get [lindex [cell_get $cell constraints] [dict get $item constraint]] to]" }
+                    leakage {
+                        set where "point $point (leakage, [power::state_when $cell [dict get $item state]])"
+                        continue
+                    }
+                    input { set arc "energy of [dict get [lindex [power::input_states $cell] [dict get $item input]] pin]" }
                     default { set arc [dict get $item kind] }
                 }
                 set where [format "point %s (%s, slew %.6g, load %.6g)" $point $arc [dict get $item slew] [dict get $item load]]
@@ -257,30 +300,63 @@ proc ::soloseed::failure_row {cell pass plan point reason} {
     list $cell $pass $where $reason
 }
 
-# reduced values go into the cell's state, and an error names the point
+# reduced values go into the cell's state, and an error names the point; leakage states come last, so a fault
+# that also moves an output in a leakage state is named by its own check first
 proc ::soloseed::absorb {cell pass plan found stateName} {
     upvar 1 $stateName state
-    set arcs [cell_get $cell arcs]
-    set arc_states [dict get $state $cell arcs]
-    foreach point [dict get $plan points] {
+    set points [dict get $plan points]
+    set ordered [concat [lmap point $points {expr {[dict get $point kind] ne "leakage" ? $point : [continue]}}] \
+        [lmap point $points {expr {[dict get $point kind] eq "leakage" ? $point : [continue]}}]]
+    foreach point $ordered {
         set id [dict get $point id]
-        set fields [dict create a [dict get $found [list $id a] fields] b [dict get $found [list $id b] fields]]
-        if {[dict get $point kind] eq "clamp"} {
-            if {[catch {check_clamp $cell $fields} message]} {
-                return -code error [list $id $message]
-            }
-            dict set state $cell clamp [dict create value $message fields $fields]
-            continue
+        if {[catch {absorb_point $cell $pass $point $found state} message]} {
+            return -code error [list $id $message]
         }
-        set number [dict get $point arc]
-        if {[catch {reduce_arc_point $cell [lindex $arcs $number] $fields} values]} {
-            return -code error [list $id $values]
-        }
-        set arc_state [lindex $arc_states $number]
-        dict set arc_state simulated [grid::key [dict get $point slew] [dict get $point load]] $values
-        dict incr arc_state points
-        lset arc_states $number $arc_state
     }
+}
+
+proc ::soloseed::absorb_point {cell pass point found stateName} {
+    upvar 1 $stateName state
+    set id [dict get $point id]
+    switch [dict get $point kind] {
+        leakage {
+            set values [power::reduce_leakage $cell [dict get $point state] [dict get $found [list $id op] fields]]
+            set leakage [dict get $state $cell leakage]
+            lappend leakage [dict create when [power::state_when $cell [dict get $point state]] values $values]
+            dict set state $cell leakage $leakage
+            return
+        }
+    }
+    set fields [dict create a [dict get $found [list $id a] fields] b [dict get $found [list $id b] fields]]
+    switch [dict get $point kind] {
+        input {
+            dict set state $cell inputs [dict get $point input] [grid::key [dict get $point slew] 0] \
+                [power::reduce_input $cell $point $fields]
+        }
+        clamp {
+            dict set state $cell clamp [dict create value [check_clamp $cell $fields] fields $fields]
+        }
+        arc {
+            absorb_arc_point $cell $pass $point $fields state
+        }
+    }
+}
+
+proc ::soloseed::absorb_arc_point {cell pass point fields stateName} {
+    upvar 1 $stateName state
+    set number [dict get $point arc]
+    set arc [lindex [cell_get $cell arcs] $number]
+    set values [reduce_arc_point $cell $arc $fields]
+    set arc_states [dict get $state $cell arcs]
+    set arc_state [lindex $arc_states $number]
+    set key [grid::key [dict get $point slew] [dict get $point load]]
+    if {$pass == 1} {
+        set load [expr {[dict get $point load] * [header_get units capacitance]}]
+        dict set arc_state energy $key [power::arc_energy $cell $arc $fields $load]
+    }
+    dict set arc_state simulated $key $values
+    dict incr arc_state points
+    lset arc_states $number $arc_state
     dict set state $cell arcs $arc_states
 }
 
@@ -295,7 +371,7 @@ proc ::soloseed::cell_result {cell cell_state} {
         foreach figure $table_figures {
             dict set tables $figure [grid::table $index_1 $index_2 [dict get $arc_state simulated] $figure]
         }
-        lappend arcs [dict create index_1 $index_1 index_2 $index_2 tables $tables \
+        lappend arcs [dict create index_1 $index_1 index_2 $index_2 tables $tables power [power::arc_tables $cell $arc $arc_state] \
             kit_size [dict get $arc_state kit_size] worst [dict get $arc_state worst] points [dict get $arc_state points]]
         # pin capacitance at the fastest edge and lightest load of the pin's first arc
         set from [dict get $arc from]
@@ -311,7 +387,8 @@ proc ::soloseed::cell_result {cell cell_state} {
             tables [constraints::tables $constraint [dict get $cell_state constraints $number]]]
         incr number
     }
-    dict create arcs $arcs capacitance $capacitance clamp [dict get $cell_state clamp] constraints $constraint_tables
+    dict create arcs $arcs capacitance $capacitance clamp [dict get $cell_state clamp] constraints $constraint_tables \
+        leakage [dict get $cell_state leakage] input_power [power::input_tables $cell [dict get $cell_state inputs]]
 }
 
 # setup, hold and pulse width of the cells whose arcs converged, one bisection session per cell

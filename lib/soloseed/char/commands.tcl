@@ -3,7 +3,7 @@ namespace eval ::soloseed {
         run_char write_liberty read_limits set_refinement check_offset check_pending check_supply kit_get \
         define_path check_paths check_refined check_mapping check_capacitance check_ranges \
         check_constraints sweep_edge run_mc write_mc_report write_sigma_liberty run_reference \
-        check_reproduction check_agreement set_netlist_source extract_cell kit_medians
+        check_reproduction check_agreement set_netlist_source extract_cell kit_medians check_power kit_power_medians
 }
 
 proc ::soloseed::fail {message} {
@@ -68,4 +68,14 @@ proc ::soloseed::sha256_text {text} {
 
 proc ::soloseed::sha256_file {path} {
     lindex [exec sha256sum $path] 0
+}
+
+# a report left by an earlier run must not pass this one
+proc ::soloseed::fresh_folder {folder stale} {
+    set folder [file normalize $folder]
+    file mkdir $folder
+    foreach name $stale {
+        file delete [file join $folder $name]
+    }
+    return $folder
 }

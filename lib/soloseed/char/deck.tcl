@@ -101,6 +101,12 @@ proc ::soloseed::arc_point_text {cell point} {
         lassign {fall rise} out_a out_b
     }
     set map [edge_map $cell $point $from [dict get $arc when]]
+    foreach edge {a b} {
+        set plan [edge_plan $cell $point $edge]
+        lassign [power::window_measures $cell [si [dict get $plan t1]] [si [dict get $plan stop]]] lines fields
+        set upper [string toupper $edge]
+        lappend map @ENERGY_$upper@ $lines @ENERGY_FIELDS_$upper@ $fields
+    }
     lappend map @FROM@ $from @TO@ $to \
         @IN_A@ [si [level_at $in_swing [threshold input_threshold_pct_rise]]] \
         @IN_B@ [si [level_at $in_swing [threshold input_threshold_pct_fall]]] \
@@ -157,9 +163,13 @@ proc ::soloseed::circuit_map {cell} {
 
 # the control-block text of the points, the same for nominal and mismatch decks
 proc ::soloseed::point_blocks {cell points} {
-    set blocks {}
+    set blocks [list [power::leakage_blocks $cell [lmap point $points {
+        expr {[dict get $point kind] eq "leakage" ? $point : [continue]}
+    }]]]
     foreach point $points {
         switch [dict get $point kind] {
+            leakage {}
+            input { lappend blocks [power::input_point_text $cell $point] }
             arc {
                 if {[dict get [lindex [cell_get $cell arcs] [dict get $point arc]] type] eq "rising_edge"} {
                     lappend blocks [latch::clock_point_text $cell $point]
@@ -177,12 +187,14 @@ proc ::soloseed::point_blocks {cell points} {
             constraint { lappend blocks [constraints::point_text $cell $point] }
         }
     }
-    join $blocks \n
+    join [lsearch -all -inline -not -exact $blocks {}] \n
 }
 
 proc ::soloseed::deck_text {cell pass points} {
     lassign [model_line] models section
+    set leakage [lmap point $points {expr {[dict get $point kind] eq "leakage" ? $point : [continue]}}]
     string map [concat [circuit_map $cell] [list @PASS@ $pass @MODELS@ $models @SECTION@ $section \
+        @NODESETS@ [join [power::nodeset_lines $cell $leakage] \n] \
         @SUBCKT@ [cell_get $cell subckt text] @POINTS@ [point_blocks $cell $points] @COUNT@ [llength $points]]] \
         [deck_template cell]
 }

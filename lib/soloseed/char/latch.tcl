@@ -60,7 +60,10 @@ proc ::soloseed::latch::clock_point_text {cell point} {
     set plan [plan $cell $point]
     set in_swing [::soloseed::pin_swing $cell $from]
     set out_swing [::soloseed::pin_swing $cell $to]
+    lassign [::soloseed::power::window_measures $cell [::soloseed::si [dict get $plan open]] \
+        [::soloseed::si [dict get $plan stop]]] lines fields
     set map [concat [timing_map $plan] [list @ID@ [dict get $point id] @FROM@ $from @TO@ $to \
+        @ENERGY@ $lines @ENERGY_FIELDS@ $fields \
         @LOAD@ [::soloseed::si [dict get $plan load]] \
         @SETUP_A@ [join [sources $cell $plan 0 1 1] \n] @SETUP_B@ [join [sources $cell $plan 1 0 1] \n] \
         @IN_HALF@ [::soloseed::si [::soloseed::level_at $in_swing [::soloseed::threshold input_threshold_pct_rise]]] \

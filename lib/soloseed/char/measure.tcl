@@ -2,6 +2,10 @@ namespace eval ::soloseed {
     variable marker_fields {
         EDGE {delay slew charge level_start level_end}
         CLAMP {level_start level_end}
+        LEAK {}
+        INPUT {level_start level_end level_low level_high}
+        ENERGY {level_end window}
+        HOLD {level_end}
         LEVEL {}
         PATH {delay slew level_start level_end}
         CHARGE {charge level_start level_end current_end}

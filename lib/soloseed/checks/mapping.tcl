@@ -313,16 +313,6 @@ proc ::soloseed::mapping::kit_latches {kit_path targets} {
     return $found
 }
 
-# a report left by an earlier run must not pass this one
-proc ::soloseed::mapping::fresh_folder {folder} {
-    set folder [file normalize $folder]
-    file mkdir $folder
-    foreach stale {stat.txt mapping.log} {
-        file delete [file join $folder $stale]
-    }
-    return $folder
-}
-
 # design and script, the latch mapped with the written library when it holds a latch cell
 proc ::soloseed::mapping::write_inputs {folder written source kit written_latches} {
     variable top
@@ -337,7 +327,7 @@ proc ::soloseed::mapping::write_inputs {folder written source kit written_latche
     ::soloseed::write_text [file join $folder mapping.ys] [script [dict create \
         WRITTEN $source GLUE [file join $::soloseed::root synth glue.v] DESIGN [file join $folder design.v] \
         TOP $top LATCH_LIBRARY $latch_library LATCH_DONT_USE $latch_dont_use KIT $kit \
-        STAT [file join $folder stat.txt]]]
+        STAT [file join $folder stat.txt] NETLIST [file join $folder mapped.v]]]
 }
 
 # the yosys log of a run that must exit cleanly
@@ -382,7 +372,7 @@ proc ::soloseed::check_mapping {library args} {
     set written [mapping::read_library $library]
     set name [dict get $written name]
     set kit [file normalize [dict get $options -kit_library]]
-    set folder [mapping::fresh_folder [file join [dict get $options -build] mapping $name]]
+    set folder [fresh_folder [file join [dict get $options -build] mapping $name] {stat.txt mapping.log mapped.v}]
     set written_latches [mapping::latch_cells $written]
     mapping::write_inputs $folder $written [file normalize $library] $kit $written_latches
     set log_path [file join $folder mapping.log]

@@ -252,7 +252,7 @@ proc ::soloseed::liberty::read_header {path cells} {
     set library [parse_library_header [string range $text 0 [lindex $first_cell 0 0]] $path]
 
     set header [dict create path $path name [lindex [dict get $library args] 0] \
-        attributes {} units {} voltage_map {} operating_conditions {} templates {} grids {}]
+        attributes {} units {} voltage_map {} operating_conditions {} templates {} power_templates {} grids {}]
     foreach statement [dict get $library body] {
         switch [dict get $statement kind] {
             simple {
@@ -308,7 +308,21 @@ proc ::soloseed::liberty::header_group {headerName statement} {
         lu_table_template {
             dict set header templates $group_name [simple_attributes [dict get $statement body]]
         }
+        power_lut_template {
+            dict set header power_templates $group_name [template_sizes [dict get $statement body]]
+        }
     }
+}
+
+# the variables of a template with the number of points in each index
+proc ::soloseed::liberty::template_sizes {statements} {
+    set sizes [simple_attributes $statements]
+    foreach statement $statements {
+        if {[dict get $statement kind] eq "complex" && [dict get $statement name] in {index_1 index_2}} {
+            dict set sizes [dict get $statement name] [llength [split [lindex [dict get $statement args] 0] ,]]
+        }
+    }
+    return $sizes
 }
 
 # the simple attributes of a group body by name, the last of a repeated name winning
@@ -403,8 +417,9 @@ proc ::soloseed::liberty::table_values {table path} {
             dict set found [dict get $item name] [list [dict get $item args] [dict get $item line]]
         }
     }
-    # a table over one axis, such as a pulse width, has no index_2 and one row of values
-    set axes [expr {[dict exists $found index_2] || ![constraint_table [dict get $table name]] ? {index_1 index_2} : {index_1}}]
+    # a table over one axis, such as a pulse width or an input pin's energy, has no index_2 and one row of values
+    set one_axis [expr {[constraint_table [dict get $table name]] || [power_table [dict get $table name]]}]
+    set axes [expr {[dict exists $found index_2] || !$one_axis ? {index_1 index_2} : {index_1}}]
     foreach key [concat $axes values] {
         if {![dict exists $found $key]} {
             ::soloseed::fail "$path:[dict get $table line]: table [dict get $table name] has no $key"
@@ -412,37 +427,47 @@ proc ::soloseed::liberty::table_values {table path} {
     }
     lassign [dict get $found index_1] arguments line
     set index_1 [numbers $arguments $path $line]
-    lassign [dict get $found values] arguments line
-    set rows [lmap row $arguments {numbers [list $row] $path $line}]
+    lassign [dict get $found values] arguments values_line
+    set rows [lmap row $arguments {numbers [list $row] $path $values_line}]
     if {$axes eq "index_1"} {
         if {[llength $rows] != 1 || [llength [lindex $rows 0]] != [llength $index_1]} {
-            ::soloseed::fail "$path:$line: table [dict get $table name] over index_1 alone needs one row of [llength $index_1] values"
+            ::soloseed::fail "$path:$values_line: table [dict get $table name] over index_1 alone needs one row of [llength $index_1] values"
         }
         return [dict create index_1 $index_1 index_2 {} values [lindex $rows 0] template [lindex [dict get $table args] 0]]
     }
     lassign [dict get $found index_2] arguments line
     set index_2 [numbers $arguments $path $line]
     if {[llength $rows] != [llength $index_1]} {
-        ::soloseed::fail "$path:$line: table [dict get $table name] has [llength $rows] rows for [llength $index_1] index_1 values"
+        ::soloseed::fail "$path:$values_line: table [dict get $table name] has [llength $rows] rows for [llength $index_1] index_1 values"
     }
     foreach row $rows {
         if {[llength $row] != [llength $index_2]} {
-            ::soloseed::fail "$path:$line: a row of table [dict get $table name] has [llength $row] values for [llength $index_2] index_2 values"
+            ::soloseed::fail "$path:$values_line: a row of table [dict get $table name] has [llength $row] values for [llength $index_2] index_2 values"
         }
     }
     dict create index_1 $index_1 index_2 $index_2 values $rows template [lindex [dict get $table args] 0]
+}
+
+# the tables of a group body by name; a check names the tables that belong there
+proc ::soloseed::liberty::group_tables {body path {owner {}} {check {}}} {
+    set tables {}
+    foreach table $body {
+        if {[dict get $table kind] ne "group"} {
+            continue
+        }
+        if {$check ne "" && ![{*}$check [dict get $table name]]} {
+            ::soloseed::fail "$path:[dict get $table line]: $owner holds [dict get $table name], not a power table"
+        }
+        dict set tables [dict get $table name] [table_values $table $path]
+    }
+    return $tables
 }
 
 proc ::soloseed::liberty::timing_arcs {pin_group path} {
     set arcs {}
     foreach timing [find [dict get $pin_group body] group timing] {
         set body [dict get $timing body]
-        set tables {}
-        foreach table $body {
-            if {[dict get $table kind] eq "group"} {
-                dict set tables [dict get $table name] [table_values $table $path]
-            }
-        }
+        set tables [group_tables $body $path]
         lappend arcs [dict create related_pin [attribute $body related_pin] sense [attribute $body timing_sense] \
             type [attribute $body timing_type combinational] tables $tables line [dict get $timing line]]
     }
@@ -472,38 +497,102 @@ proc ::soloseed::liberty::constraint_table {name} {
     expr {$name in {rise_constraint fall_constraint}}
 }
 
+proc ::soloseed::liberty::power_table {name} {
+    expr {$name in {rise_power fall_power power}}
+}
+
 # setup, hold, recovery, removal, pulse width and the like, which hold no delay tables
 proc ::soloseed::liberty::constraint_type {type} {
     expr {[regexp {^(setup|hold|recovery|removal|skew|nochange)_} $type] || $type in {min_pulse_width minimum_period}}
 }
 
-# pins with their capacitances and timing arcs, and the table templates, of a whole library
+# pins with their capacitances, timing arcs and energies, the cells' leakage, and the table templates, of a whole library
 proc ::soloseed::liberty::read_library {path} {
     set top [parse_text [::soloseed::read_text $path] $path]
     set library [lindex [find $top group library] 0]
     if {$library eq ""} {
         ::soloseed::fail "$path: no library group"
     }
+    set body [dict get $library body]
     set templates {}
-    foreach group [find [dict get $library body] group lu_table_template] {
-        set body [dict get $group body]
+    foreach group [concat [find $body group lu_table_template] [find $body group power_lut_template]] {
+        set template_body [dict get $group body]
         dict set templates [lindex [dict get $group args] 0] \
-            [list [attribute $body variable_1] [attribute $body variable_2]]
+            [list [attribute $template_body variable_1] [attribute $template_body variable_2]]
     }
-    set cells {}
-    foreach group [find [dict get $library body] group cell] {
-        set pins {}
-        foreach pin [find [dict get $group body] group pin] {
-            set body [dict get $pin body]
-            set facts [dict create direction [attribute $body direction] line [dict get $pin line]]
-            foreach key {capacitance rise_capacitance fall_capacitance} {
-                dict set facts $key [attribute $body $key]
-            }
-            dict set facts arcs [timing_arcs $pin $path]
-            dict set pins [lindex [dict get $pin args] 0] $facts
+    set voltage_map {}
+    foreach statement [find $body complex voltage_map] {
+        lassign [dict get $statement args] rail volts
+        if {[llength [dict get $statement args]] != 2 || ![::soloseed::is_number $volts]} {
+            ::soloseed::fail "$path:[dict get $statement line]: voltage_map ([join [dict get $statement args] {, }]) is not a name and a voltage"
         }
-        dict set cells [lindex [dict get $group args] 0] [dict create pins $pins \
-            area [attribute [dict get $group body] area] line [dict get $group line]]
+        dict set voltage_map $rail [expr {double($volts)}]
     }
-    dict create path $path name [lindex [dict get $library args] 0] templates $templates cells $cells
+    set load_unit [lindex [find $body complex capacitive_load_unit] 0]
+    set cells {}
+    foreach group [find $body group cell] {
+        dict set cells [lindex [dict get $group args] 0] [cell_facts_written $group $path]
+    }
+    dict create path $path name [lindex [dict get $library args] 0] templates $templates cells $cells \
+        attributes [simple_attributes $body] voltage_map $voltage_map \
+        capacitive_load_unit [expr {$load_unit eq "" ? {} : [dict get $load_unit args]}]
+}
+
+proc ::soloseed::liberty::cell_facts_written {group path} {
+    set body [dict get $group body]
+    set pins {}
+    foreach pin [find $body group pin] {
+        set pin_body [dict get $pin body]
+        set facts [dict create direction [attribute $pin_body direction] line [dict get $pin line]]
+        foreach key {capacitance rise_capacitance fall_capacitance function related_power_pin} {
+            dict set facts $key [attribute $pin_body $key]
+        }
+        dict set facts arcs [timing_arcs $pin $path]
+        dict set facts internal_power [internal_power $pin $path]
+        dict set pins [lindex [dict get $pin args] 0] $facts
+    }
+    set pg_pins {}
+    foreach pg_pin [find $body group pg_pin] {
+        set pg_body [dict get $pg_pin body]
+        dict set pg_pins [lindex [dict get $pg_pin args] 0] \
+            [dict create pg_type [attribute $pg_body pg_type] voltage_name [attribute $pg_body voltage_name]]
+    }
+    set latch {}
+    foreach latch_group [find $body group latch] {
+        lassign [dict get $latch_group args] state state_n
+        set latch [dict create state $state state_n $state_n \
+            data_in [attribute [dict get $latch_group body] data_in] enable [attribute [dict get $latch_group body] enable]]
+    }
+    set cell_leakage [attribute $body cell_leakage_power]
+    if {$cell_leakage ne "" && ![::soloseed::is_number $cell_leakage]} {
+        ::soloseed::fail "$path:[dict get $group line]: cell_leakage_power '$cell_leakage' is not a number"
+    }
+    dict create pins $pins pg_pins $pg_pins latch $latch area [attribute $body area] line [dict get $group line] \
+        cell_leakage_power $cell_leakage leakage [leakage_groups $body $path]
+}
+
+# leakage_power groups as when, related_pg_pin and value, either name empty where the group has none
+proc ::soloseed::liberty::leakage_groups {body path} {
+    set groups {}
+    foreach group [find $body group leakage_power] {
+        set group_body [dict get $group body]
+        set value [attribute $group_body value]
+        if {![::soloseed::is_number $value]} {
+            ::soloseed::fail "$path:[dict get $group line]: leakage_power has value '$value', not a number"
+        }
+        lappend groups [dict create when [attribute $group_body when] \
+            related_pg_pin [attribute $group_body related_pg_pin] value [expr {double($value)}] line [dict get $group line]]
+    }
+    return $groups
+}
+
+proc ::soloseed::liberty::internal_power {pin_group path} {
+    set groups {}
+    foreach group [find [dict get $pin_group body] group internal_power] {
+        set body [dict get $group body]
+        set tables [group_tables $body $path internal_power ::soloseed::liberty::power_table]
+        lappend groups [dict create related_pin [attribute $body related_pin] \
+            related_pg_pin [attribute $body related_pg_pin] when [attribute $body when] tables $tables line [dict get $group line]]
+    }
+    return $groups
 }

@@ -32,21 +32,26 @@ proc ::soloseed::writer::constraint_template {rows columns} {
     return "vio_${rows}_$columns"
 }
 
-proc ::soloseed::writer::constraint_table {indent figure constraint} {
-    set index_1 [dict get $constraint index_1]
-    set index_2 [dict get $constraint index_2]
-    set values [dict get $constraint tables $figure]
-    set lines [list "$indent$figure (\"[constraint_template [llength $index_1] [llength $index_2]]\") \{"]
+# a table group on its template, one row of values for a single index; format names the proc that writes a row
+proc ::soloseed::writer::table_text {indent figure template index_1 index_2 values {format row}} {
+    set lines [list "$indent$figure (\"$template\") \{"]
     lappend lines "$indent    index_1 (\"[index_row $index_1]\");"
     if {$index_2 eq ""} {
-        lappend lines "$indent    values (\"[row $values]\");"
+        lappend lines "$indent    values (\"[$format $values]\");"
     } else {
         lappend lines "$indent    index_2 (\"[index_row $index_2]\");"
-        set rows [lmap values_row $values {string cat "\"" [row $values_row] "\""}]
+        set rows [lmap values_row $values {string cat "\"" [$format $values_row] "\""}]
         lappend lines "$indent    values ([join $rows ", \\\n$indent        "]);"
     }
     lappend lines "$indent\}"
     join $lines \n
+}
+
+proc ::soloseed::writer::constraint_table {indent figure constraint} {
+    set index_1 [dict get $constraint index_1]
+    set index_2 [dict get $constraint index_2]
+    table_text $indent $figure [constraint_template [llength $index_1] [llength $index_2]] $index_1 $index_2 \
+        [dict get $constraint tables $figure]
 }
 
 # the timing groups of the constraints on one pin
@@ -72,14 +77,8 @@ proc ::soloseed::writer::constraint_groups {cell result pin} {
 proc ::soloseed::writer::table {indent figure arc_result} {
     set index_1 [dict get $arc_result index_1]
     set index_2 [dict get $arc_result index_2]
-    set values [dict get $arc_result tables $figure]
-    set lines [list "$indent$figure (\"[template_name [llength $index_1] [llength $index_2]]\") \{"]
-    lappend lines "$indent    index_1 (\"[index_row $index_1]\");"
-    lappend lines "$indent    index_2 (\"[index_row $index_2]\");"
-    set rows [lmap values_row $values {string cat "\"" [row $values_row] "\""}]
-    lappend lines "$indent    values ([join $rows ", \\\n$indent        "]);"
-    lappend lines "$indent\}"
-    join $lines \n
+    table_text $indent $figure [template_name [llength $index_1] [llength $index_2]] $index_1 $index_2 \
+        [dict get $arc_result tables $figure]
 }
 
 # a level shifter's output is also down without its input rail
@@ -104,6 +103,7 @@ proc ::soloseed::writer::cell_text {corner cell} {
     set pins [::soloseed::cell_get $cell pins]
     set lines [list "    cell (\"$cell\") \{"]
     lappend lines {*}[cell_attributes $cell]
+    lappend lines {*}[leakage_groups $result]
     lappend lines {*}[pg_pin_groups $cell]
 
     # inputs first, then outputs
@@ -190,6 +190,7 @@ proc ::soloseed::writer::input_pin_group {cell result pin facts} {
         lappend lines "            level_shifter_data_pin : true;" \
             "            input_signal_level : \"[dict get $pg_pins [dict get $facts power] voltage_name]\";"
     }
+    lappend lines {*}[input_power_groups $result $pin]
     lappend lines {*}[constraint_groups $cell $result $pin]
     lappend lines "        \}"
     return $lines
@@ -210,6 +211,7 @@ proc ::soloseed::writer::output_pin_group {cell result pin facts} {
         lappend lines "            max_capacitance : $load;"
     }
     lappend lines {*}[delay_groups $cell $result $pin]
+    lappend lines {*}[output_power_groups $cell $result $pin]
     lappend lines "        \}"
     return $lines
 }
@@ -302,6 +304,7 @@ proc ::soloseed::write_liberty {path args} {
     lappend lines {*}[writer::corner_conditions $corner $rails]
     lappend lines {*}[writer::constraint_templates [writer::table_sizes $corner $written constraints]]
     lappend lines {*}[writer::delay_templates [writer::table_sizes $corner $written arcs]]
+    lappend lines {*}[writer::power_templates $corner $written]
     foreach cell $written {
         lappend lines [writer::cell_text $corner $cell]
     }
@@ -380,31 +383,33 @@ proc ::soloseed::writer::template_index {count} {
     join [lmap i [::soloseed::lseq_count $count] {expr {$i + 1}}] {, }
 }
 
-proc ::soloseed::writer::constraint_templates {sizes} {
-    set lines {}
-    foreach size $sizes {
-        lassign $size rows columns
-        lappend lines "    lu_table_template (\"[constraint_template $rows $columns]\") \{" \
-            "        variable_1 : related_pin_transition;"
-        if {$columns} {
-            lappend lines "        variable_2 : constrained_pin_transition;"
-        }
-        lappend lines "        index_1 (\"[template_index $rows]\");"
-        if {$columns} {
-            lappend lines "        index_2 (\"[template_index $columns]\");"
-        }
-        lappend lines "    \}"
+# a template group: its variables, then an index for each variable that the size counts
+proc ::soloseed::writer::template_group {kind name variables rows columns} {
+    set lines [list "    $kind (\"$name\") \{" "        variable_1 : [lindex $variables 0];"]
+    if {$columns} {
+        lappend lines "        variable_2 : [lindex $variables 1];"
     }
-    return $lines
+    lappend lines "        index_1 (\"[template_index $rows]\");"
+    if {$columns} {
+        lappend lines "        index_2 (\"[template_index $columns]\");"
+    }
+    lappend lines "    \}"
+}
+
+proc ::soloseed::writer::constraint_templates {sizes} {
+    templates $sizes lu_table_template constraint_template {related_pin_transition constrained_pin_transition}
 }
 
 proc ::soloseed::writer::delay_templates {sizes} {
+    templates $sizes lu_table_template template_name {input_net_transition total_output_net_capacitance}
+}
+
+# one template group per size, named by the naming proc
+proc ::soloseed::writer::templates {sizes kind naming variables} {
     set lines {}
     foreach size $sizes {
         lassign $size rows columns
-        lappend lines "    lu_table_template (\"[template_name $rows $columns]\") \{" \
-            "        variable_1 : input_net_transition;" "        variable_2 : total_output_net_capacitance;" \
-            "        index_1 (\"[template_index $rows]\");" "        index_2 (\"[template_index $columns]\");" "    \}"
+        lappend lines {*}[template_group $kind [$naming $rows $columns] $variables $rows $columns]
     }
     return $lines
 }

@@ -1,0 +1,25 @@
+source $env(SOLOSEED_STA_SETUP)
+set_cmd_units -time ns -capacitance pF -digits 6
+foreach library $liberty {
+    read_liberty $library
+}
+read_verilog $netlist
+link_design $top
+
+# densities are toggles per ns, because the command time unit is ns
+foreach {port slew density duty} $inputs {
+    set_input_transition $slew [get_ports $port]
+    set_power_activity -input_ports [get_ports $port] -density $density -duty $duty
+}
+foreach {port load} $outputs {
+    set_load $load [get_ports $port]
+}
+if {[llength $input_activity]} {
+    set_power_activity -input -density [lindex $input_activity 0] -duty [lindex $input_activity 1]
+}
+
+if {$instances} {
+    report_power -instances [get_cells *] -digits 8 > $report
+} else {
+    report_power -digits 8 > $report
+}

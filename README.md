@@ -2,7 +2,7 @@
 
 soloseed characterises the low-power (lpflow) cells of sky130_fd_sc_hd in ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is a Tcl package driven by flow scripts with a command set in the style of production characterisers (set_kit, read_liberty_header, set_corner, define_cell, define_arc, run_char, write_liberty, and define_path with the project's checks). Every number in a written library comes from the project's own ngspice runs on the kit's combined sky130 model library. The kit's Liberty is read for its units, thresholds, nominal conditions and index grids only.
 
-The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V.
+The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. Every library also carries leakage and internal energy per power pin: a `leakage_power` group for each input state (and for the latch each stored value) and power pin, `cell_leakage_power`, and `internal_power` tables for each arc and for each input that switches while its output stays still, with the n-well's share under the power pin it biases. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V.
 
 The release library tt_025C_1v80 holds all six cells characterised from the kit's schematic netlists. The release library tt_025C_1v80_extracted holds all six cells characterised at tt_025C_1v80 from netlists that the project extracts from the kit's layout with Magic (coupling and area capacitance, no resistance). Its median error against the kit's tables is held to 10%, against 25% for the libraries from the kit's schematic netlists.
 
@@ -23,9 +23,9 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 
 `make mc` builds the whole tt_025C_1v80 library, runs the mismatch lanes of every cell (100 samples each), writes their reports under build/mc and the sigma library build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80_lvf.lib. `make check` runs them for lpflow_lsbuf_lh_hl_isowell_tap_1 alone on the tt_025C_1v80 sample, with a per-process reference of 200 samples, and proves the run by reproduction and sigma agreement.
 
-`make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60), runs the project's own checks on each into build/release, and commits nothing itself: it copies each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log. CI signs off each committed release library as it is, rebuilds its sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves the sample's numbers fails until `make release` is run again.
+`make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60), runs the project's own checks on each into build/release, and commits nothing itself: it copies each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log, and OpenSTA's report_power of the mapping design with the tt_025C_1v80 library (flows/power_report.tcl) into build/release/power_report.log. CI signs off each committed release library as it is, rebuilds its sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves the sample's numbers fails until `make release` is run again.
 
-`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when the build fails, when one of the project's own checks fails on a written library, when the sign-off fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, and map a small design with Yosys. `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
+`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when the build fails, when one of the project's own checks fails on a written library, when the sign-off fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on the libraries built whole and on the extracted sample). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
 
 ## Tools
 
@@ -35,7 +35,7 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 | tclsh 8.6 with tcllib | the package and its tests (Debian packages tcl and tcllib) |
 | signoff | the project's sign-off. signoff/dualrail.toml and signoff/highlow.toml judge the libraries built in CI (tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95). signoff/soloseed.toml, signoff/extracted.toml, signoff/dualrail_corners.toml and signoff/hot.toml judge the committed release libraries, and soloseed.toml, signoff/extracted_sample.toml, signoff/dualrail_corners_sample.toml and signoff/hot_sample.toml hold the samples built in CI equal to liberty/sample/ |
 | Magic | extracts the kit's cell layouts (magic/extract.tcl) |
-| OpenSTA (sta) | reads the written libraries in the sign-off, and times paths and writes and reads SDF in the project's own checks |
+| OpenSTA (sta) | reads the written libraries in the sign-off, and times paths, writes and reads SDF and reports power in the project's own checks |
 | Yosys | reads the written libraries in the sign-off, and maps a small design with each in the project's own checks |
 | sky130A in $PDK_ROOT | models, cell netlists, LEF and the kit's Liberty |
 
@@ -46,7 +46,7 @@ signoff is a tool the project needs. Its last line is its verdict, and only SIGN
 | Path | Contents |
 |---|---|
 | bin/soloseed | runs a flow script (`bin/soloseed FLOW.tcl -D NAME=VALUE`); a name that the flow does not read is refused with the names it reads |
-| lib/soloseed/ | the Tcl package, in folders by concern: char/ (commands, kit, corner, refinement, cells, decks, sessions, cache, measurements, grids, run_char, bisection, constraints, latch, flow parameters), netlist/ (kit SPICE, CDL, extraction), liberty/ (reader, writer), mismatch/ (lanes, supervisor, statistics, reproduction, agreement, per-process reference) and checks/ (supply, ranges, refined values, capacitance, paths, mapping, Verilog reader, sweep, medians, pending, offset, kit corners, temperature) |
+| lib/soloseed/ | the Tcl package, in folders by concern: char/ (commands, kit, corner, refinement, cells, decks, sessions, cache, measurements, grids, run_char, bisection, constraints, latch, power, flow parameters), netlist/ (kit SPICE, CDL, extraction), liberty/ (reader, writer, power writer), mismatch/ (lanes, supervisor, statistics, reproduction, agreement, per-process reference) and checks/ (supply, ranges, refined values, capacitance, paths, mapping, Verilog reader, sweep, medians, pending, offset, kit corners, temperature, power, power_sta) |
 | decks/ | SPICE deck templates |
 | cells/sky130_fd_sc_hd/ | define_cell and define_arc scripts |
 | flows/ | flow scripts for the corner and for the project's own checks, with the corner set-up in flows/corners and the timed paths in flows/paths |
