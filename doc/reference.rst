@@ -53,6 +53,8 @@ A flow's first command names its parameters: the variables that it and the files
      - ``jobs``, ``extract``
    * - ``kit_medians``
      - ``plain``, ``extracted``
+   * - ``kit_power_medians``
+     - ``library``, ``kit_library``
    * - ``check_offset``, ``check_pending``
      - none
 
@@ -1549,6 +1551,15 @@ Reads the reference tables that the sign-off writes (``build/signoff/NAME/models
      - A row has not seven fields, a value is no number, or the kit's value is 0.
    * - ``PATH: no delay or transition row``
      - The file holds constraints only.
+
+kit_power_medians
+-----------------
+
+::
+
+    kit_power_medians LIBRARY KIT_LIBRARY
+
+Compares the leakage and internal energy of a written library with the kit's library of the same corner and returns one row per written cell, and a last row ``all``, with the count of leakage states and their median error and the count of energy points and theirs, in percent. A leakage state is one that the kit lists, and its written value is the sum of the written groups whose ``when`` has the same terms, in any order. An energy point is a point of the kit's grid of an output arc, and its value is rise plus fall energy summed over the written groups of the arc's related pin, because the kit moves half the load's C V squared between its rise and fall tables. Index values match within a relative 1e-5. The error is the difference over the size of the kit's value. A kit state, arc or grid point that the written library lacks, units that differ or do not parse, a garbled value and a kit value of zero fail. The figure is not a bound. ``flows/kit_power_medians.tcl`` prints the table, by default for liberty/soloseed_lpflow__tt_025C_1v80.lib and the kit's tt_025C_1v80 library.
 
 kit_corner_runs
 ---------------

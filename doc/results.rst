@@ -1636,10 +1636,476 @@ Two-core run
 
 The 571 test cases passed, and every configuration said SIGNOFF PASS with its lock check passed. The worst grid-point offset of the nine reports was 0.1042 (tt_025C_1v60_hv1v95, as before), below the 0.11 that refinement assumes. The kit median of the committed tt_025C_1v80 library was 18.71% and that of the extracted library 7.87%, as in the runs before.
 
+Leakage and internal energy
+---------------------------
+
+Every library now carries leakage per state and power pin and internal energy per arc, input state and power pin (*Characterisation method*, Leakage and internal energy). ``make release`` ran from an empty cache on the working tree that became commit 8b8c420, before its last refactoring of the writer and its tighter leakage floor, in a fresh clone on six cores while the unit tests ran beside it, and took 44 min 17 s. It wrote every release library and sample again. With the power groups, ``cell_leakage_power`` lines and power templates taken out, each file is byte for byte the one committed before (compared with ``cmp``), so no delay, transition, constraint or capacitance moved. The release flows of the commit itself, run again on the same cache, wrote every library and sample byte for byte as that run did.
+
+Leakage at tt
+~~~~~~~~~~~~~
+
+The written leakage of liberty/soloseed_lpflow__tt_025C_1v80.lib, per state and power pin, with the cell's ``cell_leakage_power`` (pW). The n-well's power is in the ``VPWR`` rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 26 16 12 12
+
+   * - Cell
+     - State
+     - Power pin
+     - Leakage (pW)
+     - Cell mean (pW)
+   * - lpflow_inputiso1p_1
+     - ``!A&!SLEEP``
+     - VPWR
+     - 2.879
+     - 2.976
+   * -
+     - ``!A&SLEEP``
+     - VPWR
+     - 0.427
+     -
+   * -
+     - ``A&!SLEEP``
+     - VPWR
+     - 4.298
+     -
+   * -
+     - ``A&SLEEP``
+     - VPWR
+     - 4.298
+     -
+   * - lpflow_isobufsrc_8
+     - ``!A&!SLEEP``
+     - VPWR
+     - 1.882
+     - 15.119
+   * -
+     - ``!A&SLEEP``
+     - VPWR
+     - 22.259
+     -
+   * -
+     - ``A&!SLEEP``
+     - VPWR
+     - 9.061
+     -
+   * -
+     - ``A&SLEEP``
+     - VPWR
+     - 27.276
+     -
+   * - lpflow_inputisolatch_1
+     - ``!D&SLEEP_B&!Q``
+     - VPWR
+     - 8.256
+     - 7.821
+   * -
+     - ``D&SLEEP_B&Q``
+     - VPWR
+     - 7.336
+     -
+   * -
+     - ``!D&!SLEEP_B&Q``
+     - VPWR
+     - 7.375
+     -
+   * -
+     - ``D&!SLEEP_B&Q``
+     - VPWR
+     - 7.375
+     -
+   * -
+     - ``!D&!SLEEP_B&!Q``
+     - VPWR
+     - 8.269
+     -
+   * -
+     - ``D&!SLEEP_B&!Q``
+     - VPWR
+     - 8.318
+     -
+   * - lpflow_clkbufkapwr_2
+     - ``!A``
+     - KAPWR
+     - 0.092
+     - 4.205
+   * -
+     - ``!A``
+     - VPWR
+     - 5.439
+     -
+   * -
+     - ``A``
+     - KAPWR
+     - 0.159
+     -
+   * -
+     - ``A``
+     - VPWR
+     - 2.720
+     -
+   * - lpflow_lsbuf_lh_isowell_4
+     - ``!A``
+     - LOWLVPWR
+     - 0.047
+     - 11.85
+   * -
+     - ``!A``
+     - VPWR
+     - 14.531
+     -
+   * -
+     - ``A``
+     - LOWLVPWR
+     - 2.820
+     -
+   * -
+     - ``A``
+     - VPWR
+     - 6.302
+     -
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - ``!A``
+     - VPWRIN
+     - 0.076
+     - 7.831
+   * -
+     - ``!A``
+     - VPWR
+     - 6.429
+     -
+   * -
+     - ``A``
+     - VPWRIN
+     - 2.728
+     -
+   * -
+     - ``A``
+     - VPWR
+     - 6.429
+     -
+
+Each level shifter's input rail leaks 0.05 to 2.8 pW and its output rail 6.3 to 14.5 pW. In lpflow_clkbufkapwr_2 most of the leakage comes from the n-well, under ``VPWR``, while ``KAPWR`` draws 0.09 to 0.16 pW. The smallest power-pin value written in any library is 0.0021 pW, the input rail of both level shifters with A low at ff_n40C_1v95_lv1v20.
+
+Energy at one point
+~~~~~~~~~~~~~~~~~~~
+
+The written internal energy at the first grid point of every group of the same library (slew 10 ps, and load 0.5 fF on the output groups). Output groups refer to the output's edge and input groups to the input's edge. The load's C V squared is taken out of the output rail's rising energy, so a rising edge can show less energy than a falling one, and an edge on which charge returns to a supply through the cell's capacitances shows a negative value. Rise plus fall is positive on every group at this point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 14 12 11 11
+
+   * - Cell
+     - Group
+     - Power pin
+     - Slew, load
+     - rise_power (fJ)
+     - fall_power (fJ)
+   * - lpflow_inputiso1p_1
+     - input A when ``SLEEP``
+     - VPWR
+     - 10.0 ps
+     - -0.521
+     - 0.749
+   * -
+     - input SLEEP when ``A``
+     - VPWR
+     - 10.0 ps
+     - -1.277
+     - 1.382
+   * -
+     - A to X when ``!SLEEP``
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 4.159
+     - 7.543
+   * -
+     - SLEEP to X when ``!A``
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 4.519
+     - 8.455
+   * - lpflow_isobufsrc_8
+     - input A when ``SLEEP``
+     - VPWR
+     - 10.0 ps
+     - 23.133
+     - 32.401
+   * -
+     - input SLEEP when ``!A``
+     - VPWR
+     - 10.0 ps
+     - -10.273
+     - 15.505
+   * -
+     - A to X when ``!SLEEP``
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 58.164
+     - 56.997
+   * -
+     - SLEEP to X when ``A``
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 44.174
+     - -13.117
+   * - lpflow_inputisolatch_1
+     - input D when ``!SLEEP_B``
+     - VPWR
+     - 10.0 ps
+     - -2.025
+     - 2.229
+   * -
+     - input SLEEP_B when ``D&Q``
+     - VPWR
+     - 10.0 ps
+     - 4.056
+     - 8.308
+   * -
+     - input SLEEP_B when ``!D&!Q``
+     - VPWR
+     - 10.0 ps
+     - 4.200
+     - 8.280
+   * -
+     - D to Q when ``SLEEP_B``
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 11.464
+     - 15.478
+   * -
+     - SLEEP_B to Q
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 16.938
+     - 16.267
+   * - lpflow_clkbufkapwr_2
+     - A to X
+     - KAPWR
+     - 10.0 ps, 0.5 fF
+     - 6.839
+     - 11.268
+   * -
+     - A to X
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - -0.069
+     - 0.079
+   * - lpflow_lsbuf_lh_isowell_4
+     - A to X
+     - LOWLVPWR
+     - 10.0 ps, 0.5 fF
+     - -1.485
+     - 17.238
+   * -
+     - A to X
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 45.667
+     - 43.119
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - A to X
+     - VPWRIN
+     - 10.0 ps, 0.5 fF
+     - -1.432
+     - 17.225
+   * -
+     - A to X
+     - VPWR
+     - 10.0 ps, 0.5 fF
+     - 29.329
+     - 28.547
+
+Project check
+~~~~~~~~~~~~~
+
+``check_power`` passed on every release library in the ``make release`` run above (``build/release/CORNER.checks.log``), on the libraries built whole in CI and on the extracted sample (the two-core run below). The worst figure of each kind, as a share of its allowed difference:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 54
+
+   * - Library
+     - Figures
+     - Worst share of the allowed difference
+   * - tt_025C_1v80
+     - 60
+     - energy 0.221 (lpflow_isobufsrc_8 A to X fall_power, 56.77 fJ against 57.02 fJ), leakage 0.002, raw step 0.033, growth 0.017
+   * - tt_025C_1v80_extracted
+     - 60
+     - energy 0.343 (lpflow_isobufsrc_8 A to X fall_power, 74.67 fJ against 75.18 fJ), leakage 0.020, raw step 0.023, growth 0.011
+   * - ss_100C_1v60_lv1v20
+     - 18
+     - energy 0.001, leakage 0.000, raw step 0.020, growth 0.011
+   * - ff_n40C_1v95_lv1v20
+     - 18
+     - energy 0.004, leakage 0.002 (0.0021 pW against 0.0021 pW), raw step 0.022, growth 0.011
+   * - ss_150C_1v60
+     - 60
+     - energy 0.436 (lpflow_isobufsrc_8 A to X fall_power, 62.08 fJ against 62.63 fJ), leakage 0.000, raw step 0.021, growth 0.011
+
+The release logs were written with the leakage floor of 0.01 pW, which was then tightened to 0.0005 pW (*Design review*, row 54). Every leakage row of those logs passes the tighter floor as well, because the largest difference below 0.1 pW was 0.00002 pW. The second simulation's longer window finds up to 0.9% more energy on the falling edge of lpflow_isobufsrc_8, whose output stage still draws a tail after the characterisation's window, within the 2% bound. OpenSTA's report_power agreed with the hand sum to 1e-5 or better on every instance of every library.
+
+OpenSTA 3.1 counts a ``leakage_power`` group only where its ``related_pg_pin`` is a ``primary_power`` pin, so report_power leaves out the ``KAPWR`` groups of lpflow_clkbufkapwr_2 (0.09 to 0.16 pW at tt) and the hand sum does the same. Relabelled ``primary_power`` in a test library, the same groups count in full (``check-kapwr-primary`` in tests/power_sta.test). OpenSTA also treats the latch's Q as independent of D in a ``when`` and adds ``cell_leakage_power`` for the share of the time that its state duties leave uncovered.
+
+Kit tables
+~~~~~~~~~~
+
+The kit's tables follow another convention, so their comparison is a figure and not a bound. ``flows/kit_power_medians.tcl`` compares the written leakage of every state the kit lists, summed over the power pins, with the kit's value, and the written rise plus fall energy of every output arc, summed over the power pins, with the kit's rise plus fall at every point of the kit's grid (the kit moves half the load's C V squared from fall_power into rise_power, so only the sum compares). The median size of the error (%):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Cell
+     - Leakage, tt_025C_1v80
+     - Energy, tt_025C_1v80
+     - Leakage, extracted
+     - Energy, extracted
+   * - lpflow_clkbufkapwr_2
+     - 20.2
+     - 28.7
+     - 20.3
+     - 4.0
+   * - lpflow_inputiso1p_1
+     - 160.2
+     - 30.6
+     - 159.2
+     - 10.4
+   * - lpflow_inputisolatch_1
+     - 50.4
+     - 19.9
+     - 49.4
+     - 29.8
+   * - lpflow_isobufsrc_8
+     - 84.9
+     - 39.5
+     - 89.1
+     - 57.1
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - 45.6
+     - 34.3
+     - 44.4
+     - 1.9
+   * - lpflow_lsbuf_lh_isowell_4
+     - 59.9
+     - 26.4
+     - 58.0
+     - 2.7
+   * - all (20 states, 441 points)
+     - 50.7
+     - 30.1
+     - 53.5
+     - 8.7
+
+The energy of the extracted library lies within 10% of the kit's on four of six cells, while the leakage differs by factors of up to 12 from state to state in both libraries (lpflow_inputiso1p_1 with A high: 0.35 and 1.15 pW in the kit, 4.3 pW written). The commands were ``bin/soloseed flows/kit_power_medians.tcl`` and the same with ``-D library=liberty/soloseed_lpflow__tt_025C_1v80_extracted.lib``, on commit 8b8c420.
+
+Mapping design
+~~~~~~~~~~~~~~
+
+``flows/power_report.tcl`` ran after ``check_mapping`` on liberty/soloseed_lpflow__tt_025C_1v80.lib, in the release clone with the code of commit 8b8c420 (build/release/power_report.log). The design holds one instance of each written cell, the inferred latch mapped to a second lpflow_inputisolatch_1, and one kit sky130_fd_sc_hd__xor2_1 of glue. Every input port toggles 0.02 times per ns with a duty of 0.3, and OpenSTA's default input transition and load apply. report_power gave (W):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 19 19 19 19
+
+   * - Group
+     - Internal
+     - Switching
+     - Leakage
+     - Total
+   * - Sequential
+     - 4.904e-07
+     - 0
+     - 1.554e-11
+     - 4.904e-07
+   * - Combinational
+     - 7.290e-06
+     - 1.343e-06
+     - 4.394e-11
+     - 8.633e-06
+   * - Total
+     - 7.781e-06
+     - 1.343e-06
+     - 5.948e-11
+     - 9.124e-06
+
+Sign-off
+~~~~~~~~
+
+The sign-off's arcs check compares three leakage states of each cell and the rise plus fall energy of each pin, summed over the power pins, with its own ngspice run within a factor of 1.35, and says that it compares them roughly. In the two-core run below every leakage and energy item of the nine configurations passed. At tt_025C_1v80 (signoff/soloseed.toml, 13 leakage and 12 energy items) Liberty and the sign-off's ngspice at gmin 1e-15 agree within 0.22% on every leakage state (lpflow_isobufsrc_8 with A and SLEEP low, 1.882 pW against 1.878 pW), while the sign-off's figure at its configured gmin is 2.2 to 38 times larger. On the output pins of soloseed, dualrail, extracted and hot the energies agree within 0.2% (lpflow_isobufsrc_8 of the extracted library, 151.8 fJ against 151.5 fJ). The input pins of the isolation cells agree within 6.7% (lpflow_inputiso1p_1 SLEEP in the extracted library, 0.1182 fJ against 0.1108 fJ), because their rise and fall energies nearly cancel and the sum is small. The largest ratio is that of the latch's data pin while the latch is closed, 0.2039 fJ against 0.164 fJ at tt_025C_1v80, 0.3474 fJ against 0.2259 fJ in the extracted library and 0.453 fJ against 0.1785 fJ at ss_150C_1v60. Its rise and fall energies nearly cancel too (-2.03 and 2.23 fJ at tt), and the written rise is taken with a stored 0 and the fall with a stored 1, so the small sum depends on the stored value that a reader assumes.
+
+The fault ``energy_rail_swap`` (signoff/dualrail.toml) was caught for its stated reason, in the two-core run and again in the release run below. The patched build wrote each level shifter's input-rail energy under ``VPWR`` and the reverse, and ``check_power`` at tt_025C_1v80_lv1v20 exited with 1 and printed ``check_power misses: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 A-X rise_power LOWLVPWR``, with 47.69 fJ written where the second simulation gave -0.63 fJ (build/signoff/dualrail/faults/energy_rail_swap). ``lvpwr_vpwr_swap`` was caught as before, on the delay item named in its entry.
+
+Two-core run
+~~~~~~~~~~~~
+
+``.ci/run`` on commit 8b8c420 ran in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2), with the other six cores idle. It passed in 46 min 17 s, of which ``make check`` took 2777 s, so no sample was trimmed and no further lever of the architecture's Budgets was used. The step times beside those of the run on commit 5b3c589:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
+
+   * - Step
+     - 5b3c589 (s)
+     - 8b8c420 (s)
+   * - tests (8b8c420: 36 suites, two at a time)
+     - 237
+     - 177
+   * - libraries built whole (tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95)
+     - 83
+     - 63
+   * - release samples
+     - 591
+     - 560
+   * - the project's checks on the libraries built whole (8b8c420 adds check_power)
+     - 105
+     - 143
+   * - the project's checks on the samples (8b8c420 adds check_power on the extracted sample)
+     - 328
+     - 315
+   * - latch setup and hold against the sweep
+     - 51
+     - 48
+   * - mismatch lanes, report and sigma library
+     - 90
+     - 74
+   * - per-process reference, 200 samples
+     - 867
+     - 889
+   * - reproduction and sigma agreement
+     - 24
+     - 25
+   * - sign-off of tt_025C_1v80, with the two seed faults
+     - 326
+     - 364
+   * - sign-off of tt_025C_1v80_lv1v20, with its two faults (8b8c420 adds energy_rail_swap)
+     - 46
+     - 55
+   * - sign-off of the committed extracted library and of its sample
+     - 22
+     - 27
+   * - sign-off of tt_025C_1v60_hv1v95
+     - 3
+     - 3
+   * - sign-off of the committed dual-rail corners and of their sample
+     - 13
+     - 16
+   * - sign-off of the committed hot library and of its sample
+     - 13
+     - 17
+   * - ``make check`` in all
+     - 2800
+     - 2777
+
+The run of 5b3c589 had ``make release`` on the other six cores for most of its time, which explains why several steps that did not change ran faster now. The power points added to pass 1 and the held-state session cost less than that difference. Every test case passed, and every configuration said SIGNOFF PASS with its lock check passed. The worst grid-point offset of the nine reports was 0.0546 of the bound (lpflow_inputiso1p_1 SLEEP to X rise_transition at ss_150C_1v60), below the 0.11 that refinement assumes. The kit medians of the committed tt_025C_1v80 and extracted libraries were 18.71% and 7.87%, as before.
+
 Release
 -------
 
-The release was cut on commit 5b3c589, with ``signoff/pending`` empty. ``make release`` ran on that commit from an empty cache in a fresh clone (*Hot corner* above) and wrote every release library and sample byte for byte as committed. ``signoff run signoff/NAME.toml --release`` then ran on every configuration, in the clone of the two-core ``.ci/run`` on the same commit, with ../shared beside it and the libraries, samples, mismatch run and reference that run had built:
+The release was cut on commit 8b8c420, with ``signoff/pending`` empty. ``make release`` ran on its code (*Leakage and internal energy* above) and wrote every release library and sample as committed. ``signoff run signoff/NAME.toml --release`` then ran on every configuration, in the clone of the two-core ``.ci/run`` on the same commit, with ../shared beside it and the libraries, samples, mismatch run and reference that run had built:
 
 .. list-table::
    :header-rows: 1
@@ -1676,6 +2142,6 @@ The release was cut on commit 5b3c589, with ``signoff/pending`` empty. ``make re
      - SIGNOFF PASS
      - reference (no kit table at 150 C), spec, goals, faults
 
-The lock check passed in every configuration, and soloseed's two seed faults and dualrail's lvpwr_vpwr_swap were caught again (faults 2 of 2 and 1 of 1).
+The lock check passed in every configuration, soloseed's two seed faults were caught again (faults 2 of 2), and dualrail's lvpwr_vpwr_swap and energy_rail_swap were caught (faults 2 of 2). ``signoff/pending`` holds no row.
 
-The pending list was empty of the rows that this release asked to close. The architecture's next part, leakage and internal energy per power pin, is not built, and ``plan:power_per_rail`` stands on ``signoff/pending`` for it, so no further release is cut until it is.
+The release before this one was cut on commit 5b3c589 with the same verdicts, on libraries without power groups.
