@@ -231,4 +231,14 @@ test power-one-axis-delay {a delay table without index_2 still fails} -setup {
     removeDirectory power_reader
 } -returnCodes error -match glob -result "[file join $power_folder delay.lib]:*: table cell_rise has no index_2"
 
+test unit-scale {voltage and leakage units with and without a prefix or a space} -body {
+    lmap {name text} {voltage_unit 1V voltage_unit 1mV leakage_power_unit 1nW leakage_power_unit {10 pW}} {
+        soloseed::liberty::unit_scale $name $text lib
+    }
+} -result {1 0.001 1e-9 1e-11}
+
+test unit-scale-garbled {a unit of another quantity fails} -body {
+    soloseed::liberty::unit_scale leakage_power_unit 1nA lib
+} -returnCodes error -result {lib: leakage_power_unit '1nA' is not understood}
+
 cleanupTests

@@ -77,15 +77,19 @@ proc ::soloseed::latch::clock_point_text {cell point} {
     string map $map [::soloseed::deck_template clock_point]
 }
 
+# the latch closes, then its data moves and settles
+proc ::soloseed::latch::closed_plan {cell point} {
+    set plan [plan $cell $point]
+    set ramp [dict get $plan ramp]
+    set stop [expr {[dict get $plan data] + $ramp + 1e-9 + 3 * $ramp
+        + 6 * [::soloseed::cell_get $cell drive_kohm] * 1e3 * [dict get $plan load]}]
+    dict merge $plan [dict create stop $stop run [expr {$stop * 1.001}] tstep [expr {$stop / 1000.0}] tmax [expr {$stop / 100.0}]]
+}
+
 # the clamp of a latch: each value stored, then the data toggled with the latch closed
 proc ::soloseed::latch::clamp_point_text {cell point} {
     set isolation [::soloseed::cell_get $cell isolation]
-    set plan [plan $cell $point]
-    dict set plan stop [expr {[dict get $plan data] + [dict get $plan ramp] + 1e-9 + 3 * [dict get $plan ramp]
-        + 6 * [::soloseed::cell_get $cell drive_kohm] * 1e3 * [dict get $plan load]}]
-    dict set plan run [expr {[dict get $plan stop] * 1.001}]
-    dict set plan tstep [expr {[dict get $plan stop] / 1000.0}]
-    dict set plan tmax [expr {[dict get $plan stop] / 100.0}]
+    set plan [closed_plan $cell $point]
     set map [concat [timing_map $plan] [list @ID@ [dict get $point id] @TO@ [dict get $isolation output] \
         @LOAD@ [::soloseed::si [dict get $plan load]] \
         @SETUP_A@ [join [sources $cell $plan 0 1 0] \n] @SETUP_B@ [join [sources $cell $plan 1 0 0] \n]]]

@@ -45,21 +45,16 @@ proc ::soloseed::power::power_pins {cell} {
 
 # energy in capacitive_load_unit times voltage_unit squared, leakage in leakage_power_unit
 proc ::soloseed::power::energy_unit {} {
-    set volts [unit_value voltage_unit {V 1 mV 1e-3}]
+    set volts [header_unit voltage_unit]
     expr {[::soloseed::header_get units capacitance] * $volts * $volts}
 }
 
 proc ::soloseed::power::leakage_unit {} {
-    unit_value leakage_power_unit {W 1 mW 1e-3 uW 1e-6 nW 1e-9 pW 1e-12}
+    header_unit leakage_power_unit
 }
 
-proc ::soloseed::power::unit_value {attribute suffixes} {
-    set text [::soloseed::header_get attributes $attribute]
-    if {![regexp {^\s*([0-9.eE+-]+)\s*([A-Za-z]+)\s*$} $text -> number suffix] || ![dict exists $suffixes $suffix]
-            || ![::soloseed::is_number $number]} {
-        ::soloseed::fail "$attribute '$text' is not understood"
-    }
-    expr {$number * [dict get $suffixes $suffix]}
+proc ::soloseed::power::header_unit {name} {
+    ::soloseed::liberty::unit_scale $name [::soloseed::header_get attributes $name] [::soloseed::header_get path]
 }
 
 # the meas lines and marker fields of every source's charge over a window, and its current at the operating
@@ -404,7 +399,7 @@ proc ::soloseed::power::input_edges {cell state point {factor 1.0}} {
                 setup [join [::soloseed::latch::sources $cell $closing $stored $stored 0] \n]]
         }
         closed {
-            set plan [closed_plan $cell $point]
+            set plan [::soloseed::latch::closed_plan $cell $point]
             set plan [stretch $plan [dict get $plan data] $factor]
             foreach {edge old new} {a 0 1 b 1 0} {
                 dict set edges $edge [dict create plan $plan from [dict get $plan data] until [dict get $plan stop] \
@@ -426,15 +421,6 @@ proc ::soloseed::power::stretch {plan start factor {until {}}} {
     }
     dict merge $plan [dict create stop $stop run [expr {$stop * 1.001}] tstep [expr {$stop / 1000.0}] \
         tmax [expr {min([dict get $plan tmax], $stop / 100.0)}]]
-}
-
-# the latch closes, then its data moves and settles
-proc ::soloseed::power::closed_plan {cell point} {
-    set plan [::soloseed::latch::plan $cell $point]
-    set ramp [dict get $plan ramp]
-    set stop [expr {[dict get $plan data] + $ramp + 1e-9 + 3 * $ramp
-        + 6 * [::soloseed::cell_get $cell drive_kohm] * 1e3 * [dict get $plan load]}]
-    dict merge $plan [dict create stop $stop run [expr {$stop * 1.001}] tstep [expr {$stop / 1000.0}] tmax [expr {$stop / 100.0}]]
 }
 
 proc ::soloseed::power::input_point_text {cell point} {

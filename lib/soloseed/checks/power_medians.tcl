@@ -7,14 +7,6 @@ proc ::soloseed::power_medians::terms {when} {
     lsort -unique [split [regsub -all {\s} $when {}] &]
 }
 
-proc ::soloseed::power_medians::unit_scale {name text path} {
-    set base [dict get {leakage_power_unit W voltage_unit V} $name]
-    if {![regexp "^\\s*(\\S+?)\\s*(\[fpnum\]?)$base\\s*\$" $text -> number prefix] || ![::soloseed::is_number $number]} {
-        ::soloseed::fail "$path: $name '$text' is not understood"
-    }
-    expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1} $prefix]}
-}
-
 # leakage in leakage_power_unit and energy in capacitive_load_unit times voltage_unit squared, in SI
 proc ::soloseed::power_medians::units {attributes load_unit path} {
     set units {}
@@ -22,7 +14,7 @@ proc ::soloseed::power_medians::units {attributes load_unit path} {
         if {![dict exists $attributes $name]} {
             ::soloseed::fail "$path: the library has no $name"
         }
-        dict set units $name [unit_scale $name [dict get $attributes $name] $path]
+        dict set units $name [::soloseed::liberty::unit_scale $name [dict get $attributes $name] $path]
     }
     if {$load_unit eq ""} {
         ::soloseed::fail "$path: the library has no capacitive_load_unit"

@@ -448,12 +448,8 @@ proc ::soloseed::power_sta::units {written} {
         ::soloseed::fail "$path: the library has no capacitive_load_unit"
     }
     set scales {}
-    foreach {key suffixes} {voltage_unit {V 1 mV 1e-3} leakage_power_unit {W 1 mW 1e-3 uW 1e-6 nW 1e-9 pW 1e-12 fW 1e-15}} {
-        if {![regexp {^\s*([0-9.eE+-]+)\s*([a-zA-Z]+)\s*$} [dict get $attributes $key] -> number suffix]
-                || ![::soloseed::is_number $number] || ![dict exists $suffixes $suffix]} {
-            ::soloseed::fail "$path: $key '[dict get $attributes $key]' is not understood"
-        }
-        dict set scales $key [expr {$number * [dict get $suffixes $suffix]}]
+    foreach key {voltage_unit leakage_power_unit} {
+        dict set scales $key [::soloseed::liberty::unit_scale $key [dict get $attributes $key] $path]
     }
     set time [::soloseed::liberty::time_scale [dict get $attributes time_unit] $path]
     set capacitance [::soloseed::liberty::capacitance_scale [dict get $written capacitive_load_unit] $path]

@@ -355,6 +355,15 @@ proc ::soloseed::liberty::time_scale {unit path} {
     expr {$number * [dict get {ps 1e-12 ns 1e-9 us 1e-6} $suffix]}
 }
 
+# a voltage_unit or leakage_power_unit in volts or watts
+proc ::soloseed::liberty::unit_scale {name text path} {
+    set base [dict get {leakage_power_unit W voltage_unit V} $name]
+    if {![regexp "^\\s*(\\S+?)\\s*(\[fpnum\]?)$base\\s*\$" $text -> number prefix] || ![::soloseed::is_number $number]} {
+        ::soloseed::fail "$path: $name '$text' is not understood"
+    }
+    expr {$number * [dict get {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 {} 1} $prefix]}
+}
+
 proc ::soloseed::liberty::capacitance_scale {arguments path} {
     lassign $arguments number suffix
     set suffix [string tolower $suffix]
