@@ -128,6 +128,38 @@ test hand-two-bodies {a schematic with NMOS bodies on two pins fails} -body {
     soloseed::extraction::netlist inverter [file join $cases inverter.ext] [file join $cases inverter.spice] $schematic {}
 } -returnCodes error -match glob -result {*NMOS bodies are on VGND, VNB, not on one pin}
 
+test hand-continued {a .subckt line and a device line continued with + read as joined} -body {
+    set continued [hand_netlist raw [file join $cases inverter_continued.spice]]
+    list [expr {[dict get $continued text] eq [dict get [hand_netlist] text]}] [dict get $continued devices] \
+        [lindex [regexp -inline -line {^X0 .*$} [dict get $continued text]] 0]
+} -result {1 2 {X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15}}
+
+test hand-continued-first {a continuation with no line before it fails with its line number} -body {
+    hand_netlist raw [edited inverter_continued.spice {^\* NGSPICE .*$} {+ VPB VPWR Y}]
+} -returnCodes error -match glob -result {*inverter_continued.spice:1: continuation '+ VPB VPWR Y' has no line before it}
+
+test hand-device-missing {an extraction short of a schematic device fails on the count} -body {
+    hand_netlist raw [edited inverter.spice {^X1 .*$} {}]
+} -returnCodes error -result {extract_cell inverter: the schematic has 2 devices and the extraction 1}
+
+test hand-device-connection {a device on other nets than the schematic's fails with both named} -body {
+    hand_netlist raw [edited inverter.spice {^X0 Y A } {X0 A Y }]
+} -returnCodes error -result {extract_cell inverter: schematic device X0 (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15, drain Y, gate A, source VGND, body VNB) has no match in the extraction, nor extracted device X0 (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15, drain A, gate Y, source VGND, body VNB) in the schematic}
+
+test hand-device-size {a device of another width than the schematic's fails} -body {
+    hand_netlist raw [edited inverter.spice {w=0\.65 l=0\.15$} {w=0.6 l=0.15}]
+} -returnCodes error -match glob -result {*: schematic device X0 (sky130_fd_pr__nfet_01v8 w=0.65 l=0.15,*extracted device X0 (sky130_fd_pr__nfet_01v8 w=0.6 l=0.15,*}
+
+test hand-multiplier {a schematic device with m=2 matches two extracted devices in parallel, and not one} -body {
+    set schematic [schematic]
+    dict set schematic text [string map {{w=0.65 l=0.15} {w=0.65 l=0.15 m=2}} [dict get $schematic text]]
+    set raw [edited inverter.spice {^X1 } \
+        "X2 Y A VGND VSUBS sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.169 ps=1.82 w=0.65 l=0.15\nX1 "]
+    set ext [file join $cases inverter.ext]
+    list [dict get [soloseed::extraction::netlist inverter $ext $raw $schematic {}] devices] \
+        [catch {soloseed::extraction::netlist inverter $ext [file join $cases inverter.spice] $schematic {}} message] $message
+} -result {3 1 {extract_cell inverter: the schematic has 3 devices and the extraction 2}}
+
 test missing-layout {a cell with no layout fails with the cell named} -body {
     kit_extract sky130_fd_sc_hd__lpflow_inputiso1p_1 -mag [file join $build nokit_cell.mag]
 } -returnCodes error -match glob -result {extract_cell sky130_fd_sc_hd__lpflow_inputiso1p_1: no readable layout*}

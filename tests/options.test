@@ -291,6 +291,47 @@ test shifter-main-rail-once {std_cell_main_rail stands on VPWR alone} -setup {
     set ::soloseed::results $saved_results
 } -result {1 1}
 
+# always-on cells and pins
+test always-on-cell {a cell always on whole writes the cell attribute and no pin attribute} -setup {
+    save_cells
+    set saved_results $::soloseed::results
+} -body {
+    define_options_iso -always_on true
+    dict set ::soloseed::results options options_iso [dict create arcs {} capacitance {}]
+    set text [soloseed::writer::cell_text options options_iso]
+    list [regexp -all -line {^        always_on : true;} $text] [regexp -all -line {^            always_on : true;} $text]
+} -cleanup {
+    restore_cells
+    set ::soloseed::results $saved_results
+} -result {1 0}
+
+test always-on-pins {pins that stay on write the pin attribute, in both orders of the list, and the cell none} -setup {
+    save_cells
+    set saved_results $::soloseed::results
+} -body {
+    set found {}
+    foreach pins {{SLEEP X} {X SLEEP}} {
+        define_options_iso -always_on $pins
+        dict set ::soloseed::results options options_iso [dict create arcs {} capacitance {}]
+        set text [soloseed::writer::cell_text options options_iso]
+        set marked {}
+        foreach pin {A SLEEP X} {
+            regexp "pin \\(\"$pin\"\\) \\{\[^\\}\]*" $text group
+            lappend marked [regexp {always_on : true;} $group]
+        }
+        lappend found [regexp -all -line {^        always_on} $text] $marked
+    }
+    set found
+} -cleanup {
+    restore_cells
+    set ::soloseed::results $saved_results
+} -result {0 {0 1 1} 0 {0 1 1}}
+
+test always-on-unknown-pin {an always-on pin that the cell lacks fails} -setup save_cells -body {
+    define_options_iso -always_on {SLEEP Y}
+} -cleanup restore_cells -returnCodes error \
+    -result {define_cell options_iso: -always_on is true, false or a list of pins, and Y is no pin of the cell}
+
 # latches and their constraints
 set latch {state IQ state_n IQ_N data_in A enable SLEEP}
 

@@ -155,7 +155,7 @@ test lpflow-leakage-sum {one state's groups sum to the power of every source, in
         lappend found [list $cell [expr {abs($sum - $total) <= 1e-9 * abs($total)}] [expr {$total > 0}]]
     }
     set found
-} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1}}
+} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_inputiso0n_1 1 1} {sky130_fd_sc_hd__lpflow_inputiso0p_1 1 1} {sky130_fd_sc_hd__lpflow_inputiso1n_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_2 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_4 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_16 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1}}
 
 test lpflow-transient-after-leakage {an arc point after the leakage points gives the digits it gives alone} -body {
     setup_lpflow
@@ -213,13 +213,13 @@ test latch-leakage-states {the latch's states are the six whens of the kit's lib
     list [llength $ours] [expr {[lsort $ours] eq [lsort $kit]}] $ours
 } -result {6 1 {!D&!SLEEP_B&!Q !D&!SLEEP_B&Q !D&SLEEP_B&!Q D&!SLEEP_B&!Q D&!SLEEP_B&Q D&SLEEP_B&Q}}
 
-test input-states {isolation cells have two states, the latch three, buffer and level shifters none} -body {
+test input-states {isolation cells have two states, the latch three, buffer and level shifters none, with each enable's sense} -body {
     setup_lpflow
     lmap cell $::soloseed::cell_order {
         list [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] \
             [lmap state [soloseed::power::input_states $cell] {list [dict get $state pin] [dict get $state when]}]
     }
-} -result {{inputiso1p_1 {{A SLEEP} {SLEEP A}}} {isobufsrc_8 {{A SLEEP} {SLEEP !A}}} {inputisolatch_1 {{SLEEP_B D&Q} {SLEEP_B !D&!Q} {D !SLEEP_B}}} {clkbufkapwr_2 {}} {lsbuf_lh_isowell_4 {}} {lsbuf_lh_hl_isowell_tap_1 {}}}
+} -result {{inputiso1p_1 {{A SLEEP} {SLEEP A}}} {isobufsrc_8 {{A SLEEP} {SLEEP !A}}} {inputisolatch_1 {{SLEEP_B D&Q} {SLEEP_B !D&!Q} {D !SLEEP_B}}} {clkbufkapwr_2 {}} {lsbuf_lh_isowell_4 {}} {lsbuf_lh_hl_isowell_tap_1 {}} {inputiso0n_1 {{A !SLEEP_B} {SLEEP_B !A}}} {inputiso0p_1 {{A SLEEP} {SLEEP !A}}} {inputiso1n_1 {{A !SLEEP_B} {SLEEP_B A}}} {isobufsrc_1 {{A SLEEP} {SLEEP !A}}} {isobufsrc_2 {{A SLEEP} {SLEEP !A}}} {isobufsrc_4 {{A SLEEP} {SLEEP !A}}} {isobufsrc_16 {{A SLEEP} {SLEEP !A}}} {isobufsrckapwr_16 {{A SLEEP} {SLEEP !A}}}}
 
 # marker fields
 # 6 fC from VIN, 21.6 fC from VOUT and 0.1 fC from VPB over a 1 ns window, less 1.2, 0.9 and 0.5 nA of

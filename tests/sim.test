@@ -89,4 +89,43 @@ test clamp-leaky {an output clamped 15% short of its rail fails the clamp check}
     list $code [string match "*not clamped to 1*" [lindex $rows 1]]
 } -result {1 1}
 
+# data on VPWR and the output and enable on KAPWR, as in the KAPWR isolation buffer
+proc define_kapwr_isolation {name} {
+    soloseed::define_cell $name -netlist [file join $::cases rc_stage.spice] -area 1 \
+        -pg_pins {{KAPWR backup_power} {VPWR primary_power} {VGND primary_ground}} \
+        -pins {{A input VPWR VGND} {SLEEP input KAPWR VGND} {X output KAPWR VGND}} -functions {X "(A&!SLEEP)"} \
+        -isolation {enable SLEEP enable_state 1 condition SLEEP data A output X clamp 0} -always_on {SLEEP X}
+    soloseed::define_arc $name -from A -to X -sense positive_unate -when {SLEEP 0} -index_1 {0.01 0.02} -index_2 {0.001 0.002}
+}
+
+test clamp-off-rail-point {an output on another rail than its data gets a second clamp point with the data's rail off} -body {
+    setup_corner {KAPWR 1.8 VPWR 1.8 VGND 0}
+    define_kapwr_isolation iso_kapwr_good
+    define_isolation iso_good
+    set ::soloseed::build $build
+    soloseed::cache::set_folder [file join $build cache]
+    set plan [soloseed::arc_plan iso_kapwr_good 1 [dict get [soloseed::char_state iso_kapwr_good] iso_kapwr_good arcs]]
+    set offs [lmap point [dict get $plan points] {expr {[dict exists $point off] ? [dict get $point off] : [continue]}}]
+    set deck [soloseed::deck_text iso_kapwr_good 1 [dict get $plan points]]
+    list $offs [soloseed::clamp_off_rail iso_good] [regexp -all {alter vrail_VPWR = 0\n} $deck] \
+        [regexp -all {alter vrail_VPWR = 1.8\n} $deck]
+} -result {VPWR {} 1 1}
+
+test clamp-off-rail-held {a clamp that holds with its data's rail off passes both clamp points} -body {
+    setup_corner {KAPWR 1.8 VPWR 1.8 VGND 0}
+    define_kapwr_isolation iso_kapwr_good
+    soloseed::run_char -jobs 2 -build $build
+    set result [soloseed::result_get test_corner iso_kapwr_good]
+    list [dict get $result clamp value] [dict get $result clamp_off value]
+} -result {0 0}
+
+# the broken stand-in clamps through its data's rail, so it lets A through once VPWR is off
+test clamp-off-rail-lost {a clamp that needs the data's rail fails at the point with that rail off} -body {
+    setup_corner {KAPWR 1.8 VPWR 1.8 VGND 0}
+    define_kapwr_isolation iso_kapwr_broken
+    set code [catch {soloseed::run_char -jobs 2 -build $build} message]
+    set rows [split [string trim [soloseed::read_text [file join $build char test_corner failures.tsv]]] \n]
+    list $code [llength $rows] [string match "*(clamp with VPWR off, *not clamped to 0*" [lindex $rows 1]]
+} -result {1 2 1}
+
 cleanupTests

@@ -150,6 +150,65 @@ test supply-wrong-pg-type {KAPWR written as primary_power fails against the kit}
     set message
 } -match glob -result {check_supply: * fault(s) in *}
 
+proc planted_kapwr {from to} {
+    set text [soloseed::read_text [file join $::cases supply_isobufsrckapwr.lib]]
+    if {[string first $from $text] < 0} {
+        error "the case has no '$from'"
+    }
+    set path [file join $::build planted_kapwr.lib]
+    soloseed::write_text $path [string map [list $from $to] $text]
+    return $path
+}
+
+test supply-kapwr-clean {the KAPWR isolation buffer with SLEEP and X always on agrees with the kit and with simulation} -body {
+    setup_supply
+    soloseed::check_supply [file join $cases supply_isobufsrckapwr.lib] -kit_library $kit_library -jobs 1 -build $build
+} -result 1
+
+test supply-kapwr-pin-not-always-on {SLEEP without always_on fails against the kit} -body {
+    setup_supply
+    set path [planted_kapwr {            always_on : true;
+            isolation_cell_enable_pin} {            isolation_cell_enable_pin}]
+    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
+    set message
+} -match glob -result {check_supply: 1 fault(s) in *}
+
+test supply-kapwr-cell-always-on {the whole cell written always_on, where the kit marks two pins, fails} -body {
+    setup_supply
+    set path [planted_kapwr {        is_isolation_cell : true;} {        is_isolation_cell : true;
+        always_on : true;}]
+    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
+    set message
+} -match glob -result {check_supply: 1 fault(s) in *}
+
+test supply-kapwr-a-on-kapwr {A related to KAPWR instead of VPWR fails against the kit} -body {
+    setup_supply
+    set path [planted_kapwr {            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            isolation_cell_data_pin} {            related_power_pin : "KAPWR";
+            related_ground_pin : "VGND";
+            isolation_cell_data_pin}]
+    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
+    set message
+} -match glob -result {check_supply: * fault(s) in *}
+
+test supply-clkbuf-not-always-on {the always-on clock buffer written without always_on fails against the kit} -body {
+    setup_supply
+    set path [planted {        always_on : true;
+} {}]
+    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
+    set message
+} -match glob -result {check_supply: 1 fault(s) in *}
+
+test supply-always-on-garbled {an always_on that is no Liberty boolean fails} -body {
+    setup_supply
+    set path [planted_kapwr {            always_on : true;
+            isolation_cell_enable_pin} {            always_on : maybe;
+            isolation_cell_enable_pin}]
+    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
+    set message
+} -result {'maybe' is no Liberty boolean}
+
 test supply-missing {a missing library fails} -body {
     setup_supply
     catch {soloseed::check_supply [file join $build absent.lib] -kit_library $kit_library -build $build} message

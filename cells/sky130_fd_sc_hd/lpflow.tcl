@@ -59,3 +59,54 @@ define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 \
     -level_shifter {type HL_LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
         source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
 define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 -from A -to X -sense positive_unate
+
+# isolation, clamp 0 while SLEEP_B is low
+define_cell sky130_fd_sc_hd__lpflow_inputiso0n_1 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{A input VPWR VGND} {SLEEP_B input VPWR VGND} {X output VPWR VGND}} \
+    -functions {X "(A&SLEEP_B)"} \
+    -isolation {enable SLEEP_B enable_state 0 condition "!SLEEP_B" data A output X clamp 0}
+define_arc sky130_fd_sc_hd__lpflow_inputiso0n_1 -from A -to X -sense positive_unate -when {SLEEP_B 1}
+define_arc sky130_fd_sc_hd__lpflow_inputiso0n_1 -from SLEEP_B -to X -sense positive_unate -when {A 1}
+
+# isolation, clamp 0 while SLEEP is high
+define_cell sky130_fd_sc_hd__lpflow_inputiso0p_1 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{A input VPWR VGND} {SLEEP input VPWR VGND} {X output VPWR VGND}} \
+    -functions {X "(A&!SLEEP)"} \
+    -isolation {enable SLEEP enable_state 1 condition SLEEP data A output X clamp 0}
+define_arc sky130_fd_sc_hd__lpflow_inputiso0p_1 -from A -to X -sense positive_unate -when {SLEEP 0}
+define_arc sky130_fd_sc_hd__lpflow_inputiso0p_1 -from SLEEP -to X -sense negative_unate -when {A 1}
+
+# isolation, clamp 1 while SLEEP_B is low
+define_cell sky130_fd_sc_hd__lpflow_inputiso1n_1 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{A input VPWR VGND} {SLEEP_B input VPWR VGND} {X output VPWR VGND}} \
+    -functions {X "(A) | (!SLEEP_B)"} \
+    -isolation {enable SLEEP_B enable_state 0 condition "!SLEEP_B" data A output X clamp 1}
+define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -from A -to X -sense positive_unate -when {SLEEP_B 1}
+define_arc sky130_fd_sc_hd__lpflow_inputiso1n_1 -from SLEEP_B -to X -sense negative_unate -when {A 0}
+
+# the other drives of the isolation buffer; the two largest reach loads where the window follows their drive
+foreach {drive kohm} {1 15 2 15 4 15 16 2} {
+    define_cell sky130_fd_sc_hd__lpflow_isobufsrc_$drive \
+        -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+        -pins {{A input VPWR VGND} {SLEEP input VPWR VGND} {X output VPWR VGND}} \
+        -functions {X "(A&!SLEEP)"} \
+        -isolation {enable SLEEP enable_state 1 condition SLEEP data A output X clamp 0} \
+        -drive_kohm $kohm
+    define_arc sky130_fd_sc_hd__lpflow_isobufsrc_$drive -from A -to X -sense positive_unate -when {SLEEP 0}
+    define_arc sky130_fd_sc_hd__lpflow_isobufsrc_$drive -from SLEEP -to X -sense negative_unate -when {A 1}
+}
+
+# isolation buffer whose output stage runs from KAPWR; SLEEP drives the NMOS that pull the first stage low
+# without VPWR, so SLEEP and X stay on while VPWR is off and A is the only pin on VPWR. Its kit grid
+# reaches 1.72 pF.
+define_cell sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 \
+    -pg_pins {{KAPWR backup_power} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{A input VPWR VGND} {SLEEP input KAPWR VGND} {X output KAPWR VGND}} \
+    -functions {X "(A&!SLEEP)"} \
+    -isolation {enable SLEEP enable_state 1 condition SLEEP data A output X clamp 0} \
+    -always_on {SLEEP X} -drive_kohm 1
+define_arc sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 -from A -to X -sense positive_unate -when {SLEEP 0}
+define_arc sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 -from SLEEP -to X -sense negative_unate -when {A 1}

@@ -1,25 +1,10 @@
 # the kit's tt models and grids, with every cell simulated from the netlist extracted from its layout
 set_kit sky130A -library sky130_fd_sc_hd
-read_liberty_header sky130_fd_sc_hd__tt_025C_1v80.lib
+set kit_header sky130_fd_sc_hd__tt_025C_1v80.lib
+read_liberty_header $kit_header
 set_corner tt_025C_1v80_extracted -process tt -temp 25 \
     -rails {VPWR 1.8 VGND 0 VPB 1.8 VNB 0 KAPWR 1.8 LOWLVPWR 1.8 VPWRIN 1.8}
-source [file join $root flows corners extracted_cells.tcl]
 set limits_file [file join $root signoff extracted.limits.toml]
-
-# the fixed sample that CI builds again from an empty cache
+set library_cells {}
 set sample_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1}
-set sample_library [file join $root build lib tt_025C_1v80_extracted soloseed_lpflow__tt_025C_1v80_extracted_sample.lib]
-if {![info exists sample]} {
-    set sample false
-}
-if {![info exists cells]} {
-    set cells [expr {$sample ? $sample_cells : {}}]
-}
-
-if {![info exists library]} {
-    set library [expr {$sample ? $sample_library
-        : [file join $root build lib tt_025C_1v80_extracted soloseed_lpflow__tt_025C_1v80_extracted.lib]}]
-}
-if {![info exists kit_library]} {
-    set kit_library [file join [kit_get lib] sky130_fd_sc_hd__tt_025C_1v80.lib]
-}
+source [file join $root flows corners release_extracted.tcl]

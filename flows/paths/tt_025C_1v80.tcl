@@ -8,3 +8,9 @@ define_path long -netlist [file join $root sta path_long.v] -from in -to out -lo
 set latch_netlist [expr {$sample ? "path_latch_sample.v" : "path_latch.v"}]
 define_path latch -netlist [file join $root sta $latch_netlist] -from in -to out -load 0.005 \
     -slews {0.04 0.5} -case {sleep 0} -transparent {sleep_b 1}
+
+# the whole library also chains the isolation gates enabled low and the KAPWR isolation buffer
+if {!$sample} {
+    define_path isolation -netlist [file join $root sta path_isolation.v] -from in -to out -load 0.005 \
+        -slews {0.04 0.5} -case {sleep 0 sleep_b 1}
+}

@@ -25,6 +25,7 @@ proc ::soloseed::define_cell {name args} {
     set level_shifter [cell_level_shifter $name $pg_pins $pins [dict get $options -level_shifter]]
     set latch [cell_latch $name $pins $functions [dict get $options -latch]]
 
+    set always_on [cell::always_on $name $pins [dict get $options -always_on]]
     set area [cell::area $name [dict get $options -area]]
     set kit_cell [dict get $options -kit_cell]
     if {$kit_cell eq ""} {
@@ -38,7 +39,8 @@ proc ::soloseed::define_cell {name args} {
         lappend cell_order $name
     }
     dict set cells $name [dict create name $name subckt $subckt pg_pins $pg_pins pins $pins \
-        functions $functions isolation $isolation level_shifter $level_shifter latch $latch rail_map $rail_map always_on [string is true [dict get $options -always_on]] \
+        functions $functions isolation $isolation level_shifter $level_shifter latch $latch rail_map $rail_map always_on [dict get $always_on cell] \
+        always_on_pins [dict get $always_on pins] \
         area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {} constraints {}]
     return $name
 }
@@ -134,6 +136,19 @@ proc ::soloseed::cell::check_isolation {name pins isolation} {
     if {[dict get $isolation enable_state] ni {0 1}} {
         ::soloseed::fail "define_cell $name: isolation enable_state is 0 or 1"
     }
+}
+
+# true for a cell that is always on whole, or the list of its pins that are
+proc ::soloseed::cell::always_on {name pins given} {
+    if {[string is boolean -strict $given]} {
+        return [dict create cell [string is true $given] pins {}]
+    }
+    foreach pin $given {
+        if {![dict exists $pins $pin]} {
+            ::soloseed::fail "define_cell $name: -always_on is true, false or a list of pins, and $pin is no pin of the cell"
+        }
+    }
+    dict create cell 0 pins [lsort -unique $given]
 }
 
 # the given area, or the cell's area in the kit's LEF

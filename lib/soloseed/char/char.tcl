@@ -65,7 +65,7 @@ proc ::soloseed::char_state {cells} {
                 simulated {} energy {} kit_size [list [llength [dict get $arc index_1]] [llength [dict get $arc index_2]]] \
                 worst {} points 0 passes 0]
         }
-        dict set state $cell [dict create arcs $arcs clamp {} constraints {} done 0 leakage {} inputs {}]
+        dict set state $cell [dict create arcs $arcs clamp {} clamp_off {} constraints {} done 0 leakage {} inputs {}]
     }
     return $state
 }
@@ -104,8 +104,12 @@ proc ::soloseed::arc_plan {cell pass arc_states} {
     }
     if {$pass == 1 && [cell_get $cell isolation] ne ""} {
         set first [lindex [cell_get $cell arcs] 0]
-        lappend points [dict create id [llength $points] kind clamp \
-            slew [lindex [dict get $first index_1] 0] load [lindex [dict get $first index_2] 0]]
+        set clamp [dict create kind clamp slew [lindex [dict get $first index_1] 0] load [lindex [dict get $first index_2] 0]]
+        lappend points [dict merge $clamp [dict create id [llength $points]]]
+        set off [clamp_off_rail $cell]
+        if {$off ne ""} {
+            lappend points [dict merge $clamp [dict create id [llength $points] off $off]]
+        }
     }
     if {$pass == 1} {
         lappend points {*}[power::input_points $cell [llength $points]]
@@ -291,6 +295,7 @@ proc ::soloseed::failure_row {cell pass plan point reason} {
                         continue
                     }
                     input { set arc "energy of [dict get [lindex [power::input_states $cell] [dict get $item input]] pin]" }
+                    clamp { set arc [expr {[dict exists $item off] ? "clamp with [dict get $item off] off" : "clamp"}] }
                     default { set arc [dict get $item kind] }
                 }
                 set where [format "point %s (%s, slew %.6g, load %.6g)" $point $arc [dict get $item slew] [dict get $item load]]
@@ -334,7 +339,8 @@ proc ::soloseed::absorb_point {cell pass point found stateName} {
                 [power::reduce_input $cell $point $fields]
         }
         clamp {
-            dict set state $cell clamp [dict create value [check_clamp $cell $fields] fields $fields]
+            set key [expr {[dict exists $point off] ? "clamp_off" : "clamp"}]
+            dict set state $cell $key [dict create value [check_clamp $cell $fields] fields $fields]
         }
         arc {
             absorb_arc_point $cell $pass $point $fields state
@@ -387,7 +393,8 @@ proc ::soloseed::cell_result {cell cell_state} {
             tables [constraints::tables $constraint [dict get $cell_state constraints $number]]]
         incr number
     }
-    dict create arcs $arcs capacitance $capacitance clamp [dict get $cell_state clamp] constraints $constraint_tables \
+    dict create arcs $arcs capacitance $capacitance clamp [dict get $cell_state clamp] \
+        clamp_off [dict get $cell_state clamp_off] constraints $constraint_tables \
         leakage [dict get $cell_state leakage] input_power [power::input_tables $cell [dict get $cell_state inputs]]
 }
 

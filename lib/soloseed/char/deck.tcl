@@ -135,7 +135,29 @@ proc ::soloseed::clamp_point_text {cell point} {
     dict set held [dict get $isolation enable] [dict get $isolation enable_state]
     set map [edge_map $cell $point [dict get $isolation data] $held]
     lappend map @TO@ [dict get $isolation output]
-    string map $map [deck_template clamp_point]
+    set text [string map $map [deck_template clamp_point]]
+    if {![dict exists $point off]} {
+        return $text
+    }
+
+    # the data pin's rail is switched off for this point alone, and its inputs keep their corner levels
+    set rail [dict get $point off]
+    set volts [si [dict get [rail_map $cell] $rail]]
+    join [list "alter vrail_$rail = 0" $text "alter vrail_$rail = $volts"] \n
+}
+
+# the data pin's own power pin, where the isolation output is powered from another that stays on
+proc ::soloseed::clamp_off_rail {cell} {
+    set isolation [cell_get $cell isolation]
+    if {$isolation eq "" || [dict get $isolation clamp] eq "latch"} {
+        return ""
+    }
+    set pins [cell_get $cell pins]
+    set data_rail [dict get $pins [dict get $isolation data] power]
+    if {$data_rail eq [dict get $pins [dict get $isolation output] power]} {
+        return ""
+    }
+    return $data_rail
 }
 
 proc ::soloseed::model_line {} {

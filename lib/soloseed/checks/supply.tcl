@@ -58,11 +58,26 @@ proc ::soloseed::supply::cell_facts {cell_group} {
             data_in [::soloseed::liberty::attribute [dict get $group body] data_in] \
             enable [::soloseed::liberty::attribute [dict get $group body] enable]]
     }
-    dict create latch $latch \
+    set pins [named_groups $body pin {direction direction function function
+        power related_power_pin ground related_ground_pin always_on always_on}]
+    dict for {pin facts} $pins {
+        dict set pins $pin always_on [flag [dict get $facts always_on]]
+    }
+    dict create latch $latch always_on [flag [::soloseed::liberty::attribute $body always_on]] \
         pg_pins [named_groups $body pg_pin {pg_type pg_type voltage_name voltage_name
             related_bias_pin related_bias_pin physical_connection physical_connection}] \
-        pins [named_groups $body pin {direction direction function function
-            power related_power_pin ground related_ground_pin}]
+        pins $pins
+}
+
+# a Liberty boolean, false where the attribute is absent
+proc ::soloseed::supply::flag {value} {
+    if {$value eq ""} {
+        return false
+    }
+    if {![string is boolean -strict $value]} {
+        ::soloseed::fail "'$value' is no Liberty boolean"
+    }
+    expr {[string is true $value] ? "true" : "false"}
 }
 
 proc ::soloseed::supply::library_cells {path} {
@@ -76,6 +91,9 @@ proc ::soloseed::supply::library_cells {path} {
 # differences between the written supply data and the kit's, one line each
 proc ::soloseed::supply::compare_kit {cell written kit} {
     set faults {}
+    if {[dict get $written always_on] ne [dict get $kit always_on]} {
+        lappend faults "$cell: always_on is [dict get $written always_on], the kit has [dict get $kit always_on]"
+    }
     set written_pg [dict get $written pg_pins]
     set kit_pg [dict get $kit pg_pins]
     if {[lsort [dict keys $written_pg]] ne [lsort [dict keys $kit_pg]]} {
@@ -96,7 +114,7 @@ proc ::soloseed::supply::compare_kit {cell written kit} {
             lappend faults "$cell: pin $pin is not in the kit's cell"
             continue
         }
-        foreach key {direction power ground} name {direction related_power_pin related_ground_pin} {
+        foreach key {direction power ground always_on} name {direction related_power_pin related_ground_pin always_on} {
             if {[dict get $facts $key] ne [dict get $kit pins $pin $key]} {
                 lappend faults "$cell: pin $pin has $name '[dict get $facts $key]', the kit has '[dict get $kit pins $pin $key]'"
             }

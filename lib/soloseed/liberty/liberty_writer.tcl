@@ -173,7 +173,7 @@ proc ::soloseed::writer::input_pin_group {cell result pin facts} {
     if {$latch ne "" && [dict get $latch enable] eq $pin} {
         lappend lines "            clock : true;"
     }
-    lappend lines {*}[related_pg_pins $facts]
+    lappend lines {*}[related_pg_pins $cell $pin $facts]
     lappend lines {*}[pin_capacitance $result $pin]
     set slew [index_limit $cell $result from $pin index_1]
     if {$slew ne ""} {
@@ -200,7 +200,7 @@ proc ::soloseed::writer::output_pin_group {cell result pin facts} {
     set isolation [::soloseed::cell_get $cell isolation]
     set lines [list "        pin (\"$pin\") \{" "            direction : output;"]
     lappend lines "            function : \"[dict get [::soloseed::cell_get $cell functions] $pin]\";"
-    lappend lines {*}[related_pg_pins $facts]
+    lappend lines {*}[related_pg_pins $cell $pin $facts]
     lappend lines "            power_down_function : \"[power_down $cell $pin]\";"
     if {$isolation ne "" && [dict get $isolation output] eq $pin} {
         lappend lines "            isolation_enable_condition : \"[dict get $isolation condition]\";"
@@ -216,9 +216,14 @@ proc ::soloseed::writer::output_pin_group {cell result pin facts} {
     return $lines
 }
 
-proc ::soloseed::writer::related_pg_pins {facts} {
-    list "            related_power_pin : \"[dict get $facts power]\";" \
-        "            related_ground_pin : \"[dict get $facts ground]\";"
+# a pin that stays on while the cell's primary power is off says so
+proc ::soloseed::writer::related_pg_pins {cell pin facts} {
+    set lines [list "            related_power_pin : \"[dict get $facts power]\";" \
+        "            related_ground_pin : \"[dict get $facts ground]\";"]
+    if {$pin in [::soloseed::cell_get $cell always_on_pins]} {
+        lappend lines "            always_on : true;"
+    }
+    return $lines
 }
 
 # the pin's capacitance is the mean of its rise and fall capacitances

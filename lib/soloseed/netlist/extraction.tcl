@@ -129,20 +129,36 @@ proc ::soloseed::extraction::read_ext {path} {
     dict create ports $ports pieces $pieces substrate $substrate
 }
 
-# the ext2spice output, line by line; anything but its own devices and capacitors fails
-proc ::soloseed::extraction::read_raw {path cell} {
-    set text [::soloseed::read_text $path]
-    set ports {}
-    set devices {}
-    set capacitors {}
-    set state before
+# logical lines as {number text} pairs, numbered by their first physical line
+proc ::soloseed::extraction::raw_lines {path} {
+    set lines {}
     set number 0
-    foreach line [split $text \n] {
+    foreach line [split [::soloseed::read_text $path] \n] {
         incr number
         set line [string trim [regsub {\s\$.*$} $line {}]]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue
         }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $lines]} {
+                ::soloseed::fail "$path:$number: continuation '$line' has no line before it"
+            }
+            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+            continue
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# the ext2spice output with continuations joined, in which anything but its own devices and capacitors fails
+proc ::soloseed::extraction::read_raw {path cell} {
+    set ports {}
+    set devices {}
+    set capacitors {}
+    set state before
+    foreach statement [raw_lines $path] {
+        lassign $statement number line
         set fields [regexp -all -inline {\S+} $line]
         set where "$path:$number"
         switch -regexp -- "$state [lindex $fields 0]" {
@@ -246,6 +262,7 @@ proc ::soloseed::extraction::netlist {cell ext_path raw_path schematic joined} {
         lappend connected {*}$nodes
     }
     check_ports $cell [dict get $schematic ports] $connected [rename [dict get $raw ports] $map] $map $body
+    check_devices $cell $schematic $devices
     lassign [capacitors [dict get $raw capacitors] $map $connected] kept dropped
 
     set lines [list "* $cell extracted with Magic from the kit layout by soloseed, generated" \
@@ -277,6 +294,146 @@ proc ::soloseed::extraction::check_ports {cell wanted connected ports map body} 
             ::soloseed::fail "extract_cell $cell: the extracted netlist has port $port, which the schematic lacks"
         }
     }
+}
+
+# every transistor of the schematic has one of the same model, size and nets in the extraction
+proc ::soloseed::extraction::check_devices {cell schematic devices} {
+    set wanted [transistors $cell schematic [split [dict get $schematic text] \n]]
+    set found [transistors $cell extracted $devices]
+    if {[llength $wanted] != [llength $found]} {
+        ::soloseed::fail "extract_cell $cell: the schematic has [llength $wanted] devices and the extraction [llength $found]"
+    }
+    lassign [classes [dict get $schematic ports] $wanted $found] wanted_kinds found_kinds
+    set missing [unmatched $wanted $wanted_kinds $found_kinds]
+    if {[llength $missing]} {
+        set extra [lindex [unmatched $found $found_kinds $wanted_kinds] 0]
+        ::soloseed::fail "extract_cell $cell: schematic device [describe [lindex $missing 0]] has no match in the\
+            extraction, nor extracted device [describe $extra] in the schematic"
+    }
+}
+
+# transistors as {name model size drain gate source body}, with m and mult expanded into parallel devices
+proc ::soloseed::extraction::transistors {cell what lines} {
+    set transistors {}
+    foreach line $lines {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] == 0 || [string index [lindex $fields 0] 0] in {* .}} {
+            continue
+        }
+        if {![string match -nocase x* [lindex $fields 0]] || [llength $fields] < 6} {
+            ::soloseed::fail "extract_cell $cell: the $what line '$line' is no transistor"
+        }
+        set values {m 1 mult 1}
+        foreach parameter [lrange $fields 6 end] {
+            if {[regexp {^([^=]+)=(\S+)$} $parameter -> key value] && [string tolower $key] in {w l m mult}} {
+                dict set values [string tolower $key] [spice_value $cell $value]
+            }
+        }
+        if {![dict exists $values w] || ![dict exists $values l]} {
+            ::soloseed::fail "extract_cell $cell: the $what line '$line' gives no w and l"
+        }
+        set size [format "w=%.6g l=%.6g" [dict get $values w] [dict get $values l]]
+        set device [list [lindex $fields 0] [lindex $fields 5] $size {*}[lrange $fields 1 4]]
+        for {set unit 0} {$unit < round([dict get $values m] * [dict get $values mult])} {incr unit} {
+            lappend transistors $device
+        }
+    }
+    return $transistors
+}
+
+proc ::soloseed::extraction::spice_value {cell text} {
+    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
+    if {![regexp -nocase {^([0-9.eE+-]+)(meg|[tgkmunpf])?$} $text -> number suffix] || ![::soloseed::is_number $number]} {
+        ::soloseed::fail "extract_cell $cell: '$text' is not a SPICE number"
+    }
+    if {$suffix eq ""} {
+        return $number
+    }
+    expr {$number * [dict get $scales [string tolower $suffix]]}
+}
+
+# partition refinement on both netlists together, so that equal kinds mean equal places in the circuit,
+# stopped at the first round whose kinds differ, so that a fault is named by its nearest difference
+proc ::soloseed::extraction::classes {ports wanted found} {
+    set sides [list $wanted $found]
+    set labels [lmap transistors $sides {initial_labels $ports $transistors}]
+    set codes {}
+    set count -1
+    while 1 {
+        set labels [lmap side $labels {encode codes $side}]
+        set kinds [lmap transistors $sides side $labels {kinds $transistors $side}]
+        set distinct [llength [lsort -unique [concat {*}[lmap side $labels {dict values $side}]]]]
+        if {[lsort [lindex $kinds 0]] ne [lsort [lindex $kinds 1]] || $distinct == $count} {
+            return $kinds
+        }
+        set count $distinct
+        set labels [lmap transistors $sides side $labels side_kinds $kinds {relabel $transistors $side $side_kinds}]
+    }
+}
+
+# ports keep their names, and every other net starts alike
+proc ::soloseed::extraction::initial_labels {ports transistors} {
+    set labels {}
+    foreach transistor $transistors {
+        foreach net [lrange $transistor 3 6] {
+            dict set labels $net [expr {$net in $ports ? "port $net" : "internal"}]
+        }
+    }
+    return $labels
+}
+
+proc ::soloseed::extraction::encode {codesName labels} {
+    upvar 1 $codesName codes
+    dict map {net label} $labels {
+        if {![dict exists $codes $label]} {
+            dict set codes $label [dict size $codes]
+        }
+        dict get $codes $label
+    }
+}
+
+# drain and source are interchangeable
+proc ::soloseed::extraction::kinds {transistors labels} {
+    lmap transistor $transistors {
+        lassign $transistor name model size drain gate source body
+        list $model $size [dict get $labels $gate] [dict get $labels $body] \
+            [lsort -integer [list [dict get $labels $drain] [dict get $labels $source]]]
+    }
+}
+
+# each net's next label is its own with the kinds of its transistors and the terminal it is on each
+proc ::soloseed::extraction::relabel {transistors labels kinds} {
+    set touches {}
+    foreach transistor $transistors kind $kinds {
+        foreach net [lrange $transistor 3 6] terminal {diffusion gate diffusion body} {
+            dict lappend touches $net [list $terminal $kind]
+        }
+    }
+    dict map {net label} $labels {
+        list $label [lsort [dict get $touches $net]]
+    }
+}
+
+# transistors whose kind the other netlist lacks, each of the other's transistors matched once
+proc ::soloseed::extraction::unmatched {transistors kinds others} {
+    set counts {}
+    foreach kind $others {
+        dict incr counts $kind
+    }
+    set left {}
+    foreach transistor $transistors kind $kinds {
+        if {[dict exists $counts $kind] && [dict get $counts $kind] > 0} {
+            dict incr counts $kind -1
+        } else {
+            lappend left $transistor
+        }
+    }
+    return $left
+}
+
+proc ::soloseed::extraction::describe {transistor} {
+    lassign $transistor name model size drain gate source body
+    return "$name ($model $size, drain $drain, gate $gate, source $source, body $body)"
 }
 
 proc ::soloseed::extraction::add {dictName key value} {

@@ -1,0 +1,64 @@
+library ("supply_case") {
+    delay_model : table_lookup;
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    capacitive_load_unit (1.0, "pf");
+    voltage_map ("KAPWR", 1.8);
+    voltage_map ("VPWR", 1.8);
+    voltage_map ("VGND", 0.0);
+    voltage_map ("VPB", 1.8);
+    voltage_map ("VNB", 0.0);
+    cell ("sky130_fd_sc_hd__lpflow_isobufsrckapwr_16") {
+        area : 38.7872;
+        is_isolation_cell : true;
+        pg_pin ("KAPWR") {
+            pg_type : backup_power;
+            voltage_name : "KAPWR";
+        }
+        pg_pin ("VPWR") {
+            pg_type : primary_power;
+            voltage_name : "VPWR";
+            related_bias_pin : "VPB";
+        }
+        pg_pin ("VGND") {
+            pg_type : primary_ground;
+            voltage_name : "VGND";
+            related_bias_pin : "VNB";
+        }
+        pg_pin ("VPB") {
+            pg_type : nwell;
+            voltage_name : "VPB";
+            physical_connection : device_layer;
+        }
+        pg_pin ("VNB") {
+            pg_type : pwell;
+            voltage_name : "VNB";
+            physical_connection : device_layer;
+        }
+        pin ("A") {
+            direction : input;
+            related_power_pin : "VPWR";
+            related_ground_pin : "VGND";
+            isolation_cell_data_pin : true;
+            capacitance : 0.0024;
+        }
+        pin ("SLEEP") {
+            direction : input;
+            related_power_pin : "KAPWR";
+            related_ground_pin : "VGND";
+            always_on : true;
+            isolation_cell_enable_pin : true;
+            capacitance : 0.0087;
+        }
+        pin ("X") {
+            direction : output;
+            function : "(A&!SLEEP)";
+            related_power_pin : "KAPWR";
+            related_ground_pin : "VGND";
+            always_on : true;
+            power_down_function : "(!KAPWR+VGND)";
+            isolation_enable_condition : "SLEEP";
+            clamp_0_function : "SLEEP";
+        }
+    }
+}
