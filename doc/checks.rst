@@ -1,7 +1,7 @@
 Project checks
 ==============
 
-The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance, leakage and energy only roughly, with the power pins summed. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. ``make check`` runs every check below on each written library after the build and before the sign-off, and a failing check fails the build. A release library is built in CI only as its fixed sample, so ``make check`` runs the checks on the sample, except ``check_power``, which runs on the extracted sample alone to keep CI within its time. ``make release`` runs them, with the latch's sweep, on the whole library before it copies the library to liberty/.
+The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance, leakage and energy only roughly, with the power pins summed. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. Every library is a release library, and CI builds each only as its fixed sample. ``make check`` runs the checks below on every sample after the build and before the sign-off, with the latch's sweep and the mismatch proofs on the tt_025C_1v80 sample, and a failing check fails the build. To keep CI within its time, ``check_power`` is left out of the samples of ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60, and ``check_ranges`` is left out of the ss_150C_1v60 sample, which holds no level shifter. ``make release`` runs every check but the mismatch proofs on each whole library, with the latch's sweep at tt_025C_1v80 and tt_025C_1v80_extracted, and signs the libraries off before it copies them to liberty/.
 
 .. list-table::
    :header-rows: 1
@@ -12,7 +12,7 @@ The sign-off re-simulates each written table at a grid point and at a point betw
      - Bound
    * - Supply data
      - flows/check_supply.tcl
-     - every supply attribute as the kit's, and every output level within 0.05 V of the rail its related pin names
+     - every supply attribute as the kit's, ``always_on`` of the cell and of each pin among them, and every output level within 0.05 V of the rail its related pin names
    * - Level-shifter input range
      - flows/check_ranges.tcl
      - both output edges between the rails within 10% of the swing at each end of the range, and the table's delays within 0.1 ps at the corner's own rail
@@ -95,6 +95,10 @@ A timed path is a chain of written cells described once, as a flat Verilog netli
      - lpflow_lsbuf_lh_hl_isowell_tap_1 from the 1.95 V input
      - none
      - 0.04 and 0.5 ns, 5 fF
+   * - isolation
+     - lpflow_inputiso0n_1 (A to X), lpflow_isobufsrckapwr_16 (A to X), lpflow_inputiso1n_1 (SLEEP_B to X), lpflow_inputiso0p_1 (A to X), lpflow_isobufsrc_4 (A to X), with two side loads on the output of lpflow_isobufsrckapwr_16
+     - two
+     - 0.04 and 0.5 ns, 5 fF
    * - iso (ss_150C_1v60 sample)
      - lpflow_inputiso1p_1, lpflow_inputiso1p_1 (A to X)
      - one
@@ -104,9 +108,9 @@ The paths of the dual-rail corner start in the 1.2 V domain of the level shifter
 
 The libraries at ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and tt_025C_1v60_hv1v95 hold level shifters alone, and no written cell has an input on their output rail, so their paths end in the ``-load`` capacitance. The shifters path at ss_100C_1v60_lv1v20 drives the second level shifter's 1.2 V input from the first one's 1.6 V output, beyond the input swing that its tables describe, and is timed there on the whole library. It is not timed at ff_n40C_1v95_lv1v20, where the same overdrive from 1.95 V puts OpenSTA 16.3% above ngspice (*Design review*, row 47). The samples of both corners hold lpflow_lsbuf_lh_isowell_4 alone and are timed on the lsbuf path.
 
-The whole ss_150C_1v60 library is timed on the paths of the extracted tt library (short, long, latch and shifters), every rail at 1.6 V. Its sample holds lpflow_inputiso1p_1 alone and is timed on the iso path.
+The short, long and latch paths are timed on the tt_025C_1v80 library and on its sample. The isolation path runs through cells that no sample holds, so it is timed on the whole library alone, which ``make release`` builds, and CI never times it. The whole tt_025C_1v80_extracted library is timed on these four paths and on the shifters path, and its sample, which holds the level shifters alone, on the shifters path. The whole ss_150C_1v60 library is timed on the paths of the extracted tt library (short, long, latch, isolation and shifters), every rail at 1.6 V. Its sample holds lpflow_inputiso1p_1 alone and is timed on the iso path.
 
-The port ``sleep`` is held low in the short, long, latch and iso paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin.
+The port ``sleep`` is held low in the short, long, latch, isolation and iso paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin. In the isolation path ``sleep_b`` is held high as well, so every gate passes its data. The third stage, lpflow_inputiso1n_1, has its data held at 0 by ``sleep`` and passes the path on its enable, so its negative-unate enable arc is timed, and the second stage, lpflow_isobufsrckapwr_16, drives the rest of the path from ``KAPWR``.
 
 OpenSTA runs ``sta/path.tcl`` on the written library and the netlist. It sets the load on the end port with ``set_load`` and the input transition with ``set_input_transition``, holds the other inputs with ``set_case_analysis``, and reports the arrival at the end port for each input edge with ``find_timing_paths``. The arcs from a held input are also disabled with ``set_disable_timing``. OpenSTA takes the worst slew at an output over all of its arcs, including the arc from a held pin, whose slew is zero and whose table is then extrapolated below its first index. In the long path this raised the slew at the output of lpflow_inputiso1p_1 from 19.08 ps to 19.36 ps, which is a property of the timer and not of the library.
 
@@ -179,7 +183,7 @@ Mapping
 Temperature flag
 ----------------
 
-``check_temperature`` reads a written library's ``default_operating_conditions`` and ``nom_temperature``. When the temperature lies below -40 C or above 125 C, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints, naming the corner, its temperature and the models' range, and a line of doc/results.rst must name the corner as extrapolated. When it lies inside, neither the comment attribute nor a comment above the library group may say extrapolated. It runs on every library built in CI and on every sample, and ``make release`` runs it on every release library. The tests take the range's ends (-40 C and 125 C, not flagged) and a value just past each (-40.01 C and 125.01 C, flagged), a flagged library that lacks its comment attribute or its header comment, results that do not list the corner, an unflagged library whose header says extrapolated, and a missing or garbled temperature.
+``check_temperature`` reads a written library's ``default_operating_conditions`` and ``nom_temperature``. When the temperature lies below -40 C or above 125 C, the library's ``comment`` attribute and one comment above its library group must each be the sentence that ``set_corner`` prints, naming the corner, its temperature and the models' range, and a line of doc/results.rst must name the corner as extrapolated. When it lies inside, neither the comment attribute nor a comment above the library group may say extrapolated. It runs on every sample in CI, and ``make release`` runs it on every whole library. The tests take the range's ends (-40 C and 125 C, not flagged) and a value just past each (-40.01 C and 125.01 C, flagged), a flagged library that lacks its comment attribute or its header comment, results that do not list the corner, an unflagged library whose header says extrapolated, and a missing or garbled temperature.
 
 Leakage and internal energy
 ---------------------------
@@ -219,7 +223,7 @@ The second simulation has decks of its own, and the longer windows take in any c
 
 Each compared figure is printed as ``soloseed: power CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D, passes`` or ``MISSES``, in library units. The OpenSTA comparison runs next, and a miss there ends the check. Every miss of the second simulation is then printed to stderr as ``soloseed: check_power misses: CELL ITEM PIN: ...``, and the check fails.
 
-The sign-off's fault ``energy_rail_swap`` (signoff/dualrail.toml) writes the energy that each level shifter draws from its input rail under its output rail and the reverse. The sign-off sums the pins and cannot see it. At tt_025C_1v80_lv1v20, where the two rails differ, ``check_power`` must print ``check_power misses: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 A-X rise_power LOWLVPWR``.
+The sign-off's fault ``energy_rail_swap`` (signoff/dualrail_sample.toml) writes the energy that each level shifter draws from its input rail under its output rail and the reverse. The sign-off sums the pins and cannot see it. On the tt_025C_1v80_lv1v20 sample, where the two rails differ, ``check_power`` must print ``check_power misses: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 A-X rise_power LOWLVPWR``.
 
 What OpenSTA counts
 ~~~~~~~~~~~~~~~~~~~
@@ -245,7 +249,7 @@ The OpenSTA comparison (``sta/power.tcl``) reads the written library alone and a
    * - Switching
      - Half of each output's load times the square of the voltage of its ``related_power_pin``, times the output's density. It is part of the total only.
 
-The library keeps its ``backup_power`` leakage groups, so OpenSTA's leakage of lpflow_clkbufkapwr_2 leaves out what the cell draws from ``KAPWR``. The check fails when a figure differs from the hand sum by more than 1% of it, when a hand sum is zero, and when an instance has no row or the report holds a row for an instance that the netlist lacks. Each miss is printed to stderr as ``soloseed: power_sta: MISS``. The tests take each figure just past and just inside 1% either way, a backup_power pin relabelled ``primary_power``, the latch's data density just below and just above half the enable's, a density near the cap, a garbled report or library, and a machine without ``sta``.
+The library keeps its ``backup_power`` leakage groups, so OpenSTA's leakage of lpflow_clkbufkapwr_2 and lpflow_isobufsrckapwr_16 leaves out what each cell draws from ``KAPWR``. The check fails when a figure differs from the hand sum by more than 1% of it, when a hand sum is zero, and when an instance has no row or the report holds a row for an instance that the netlist lacks. Each miss is printed to stderr as ``soloseed: power_sta: MISS``. The tests take each figure just past and just inside 1% either way, a backup_power pin relabelled ``primary_power``, the latch's data density just below and just above half the enable's, a density near the cap, a garbled report or library, and a machine without ``sta``.
 
 ``make release`` also reports the power of a whole design with ``flows/power_report.tcl``. After ``check_mapping`` has mapped its design with the tt_025C_1v80 library, OpenSTA reads the kit library and the written one and the mapped netlist, sets every input to the data activity above and runs ``report_power``. The report goes to ``build/release/power_report.log``. It is not judged against a bound, and the flow fails only when OpenSTA fails or its report has no Total row.
 

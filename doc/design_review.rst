@@ -16,7 +16,7 @@ The table holds the failing cases found against the plan before design work, the
      - With LOWLVPWR and VPWR swapped in a level shifter's deck, X swings only to 1.2 V. Thresholds taken from a 1.8 V corner put the 80% point at 1.44 V, both transitions fail, the cell is dropped and the fault is never seen on delay.
      - high
      - One rail map per cell and corner (``rail_map``) feeds the supply sources, the input drive levels and every threshold, so a swapped map is measured consistently.
-     - The sign-off's [[fault]] ``lvpwr_vpwr_swap`` in signoff/dualrail.toml, caught on the delay item ``delay/A-X/rise`` of lpflow_lsbuf_lh_isowell_4, whose patched library still holds the cell (*Results*). ``swap-patched`` in tests/faults.test checks the patched supplies, drive levels and thresholds, and ``rc-delay-and-transition`` in tests/sim.test a 1.2 V input into a 1.8 V output.
+     - The sign-off's [[fault]] ``lvpwr_vpwr_swap`` in signoff/dualrail_sample.toml, caught on the delay item ``delay/A-X/rise`` of lpflow_lsbuf_lh_isowell_4, whose patched library still holds the cell (*Results*). ``swap-patched`` in tests/faults.test checks the patched supplies, drive levels and thresholds, and ``rc-delay-and-transition`` in tests/sim.test a 1.2 V input into a 1.8 V output.
    * - 2
      - A build that writes its own failures to the pending list turns a crash into SIGNOFF OPEN with exit 0.
      - high
@@ -56,7 +56,7 @@ The table holds the failing cases found against the plan before design work, the
      - The seed faults rerun a reference that shares the lane template, so both sigmas collapse together and CI grows by about 36 minutes.
      - high
      - The reference has its own template (``decks/reference.sp``), runs once per build in ``flows/reference.tcl`` and keeps its samples in build/mc. The fault commands run the lanes and compare with it, and never run it again.
-     - The fault entries ``seed_after_reset`` and ``option_seed_in_lane`` in signoff/soloseed.toml, and the step times of ``make check`` in the CI log (*Results*).
+     - The fault entries ``seed_after_reset`` and ``option_seed_in_lane`` in signoff/soloseed_sample.toml, and the step times of ``make check`` in the CI log (*Results*).
    * - 10
      - A sigma-agreement figure below the smallest sigma misses a collapse 16% of the time, and seed-after-reset does not collapse sigma.
      - medium
@@ -145,7 +145,7 @@ Building the level shifters and the dual-rail corner brought the cases below.
      - A range check that only reports delays at the range ends would pass a deck with swapped rise and fall, or one that drives the data pin from the wrong rail.
      - medium
      - Where an end of the range equals the corner's own input rail, the two delays must equal the written table's first grid point within 0.1 ps, because that deck wrote them.
-     - ``table-swapped`` and ``table-limits`` in tests/ranges.test, and ``check_ranges`` at tt_025C_1v80_lv1v20 in ``make check``.
+     - ``table-swapped`` and ``table-limits`` in tests/ranges.test, and ``check_ranges`` on the tt_025C_1v80_lv1v20 sample in ``make check``.
 
 Building the isolation buffer, the latch and its constraints brought the cases below.
 
@@ -194,7 +194,7 @@ Building the mismatch run and its proofs brought the cases below.
      - A lane run that empties its cell's whole folder also deletes the reference samples that the fault commands compare with, so a fault command would find no reference and fail for that reason alone.
      - high
      - ``run_mc`` deletes only the lanes, the samples file, the run summary, the report and the reruns, and keeps ``reference.csv``.
-     - The seed faults of signoff/soloseed.toml, whose commands run the lanes again in the copy.
+     - The seed faults of signoff/soloseed_sample.toml, whose commands run the lanes again in the copy.
    * - 28
      - The delays of lpflow_lsbuf_lh_hl_isowell_tap_1 have no common sigma-agreement figure: z times 0.087 times the largest sigma (cell_rise, 8.27 ps) is 2.63 ps, above 0.84 times the smallest (cell_fall, 2.71 ps), 2.28 ps.
      - medium
@@ -204,7 +204,7 @@ Building the mismatch run and its proofs brought the cases below.
      - A fault command that runs the whole lane flow stops at the flow's POCV report when the lanes collapse, because a sigma of zero shows no sigma on the path. The collapse is then caught, but not by sigma agreement, and the fault entry's ``says`` is not printed.
      - low
      - The fault commands run ``flows/proof.tcl -D run_lanes=1``, which runs the lanes and then reproduction and sigma agreement, without the report and the sigma library. The POCV report stays in ``flows/mc.tcl``, where a zero sigma still fails it.
-     - The fault ``option_seed_in_lane`` in signoff/soloseed.toml, first seen failing in the CI run of commit 5ec1855.
+     - The fault ``option_seed_in_lane``, first seen failing in the CI run of commit 5ec1855 and now in signoff/soloseed_sample.toml.
 
 
 The plan of the next release (extraction with Magic, the kit's slow and fast corners, the dual-rail, high-to-low and hot corners, and the split into CI-built and release libraries) was read against the specification, the locked limits and the project as built. Its rows N2 to N6 are numbered 30 to 34 here. Building the extraction and the release brought rows 35 to 39.
@@ -232,12 +232,12 @@ The plan of the next release (extraction with Magic, the kit's slow and fast cor
      - A locked limits file with no cell list lets a cell that misses at one corner leave the flow and the configuration in one edit, and the sign-off passes with five cells and no pending row.
      - medium
      - Every configuration includes the locked limits file of its own name, which holds its cell list.
-     - ``signoff lock`` and the sign-off's liberty check of signoff/extracted.toml, signoff/extracted_sample.toml, signoff/hot.toml and signoff/hot_sample.toml in ``make check`` (hot.limits.toml names all six cells at ss_150C_1v60, hot_sample.limits.toml lpflow_inputiso1p_1).
+     - ``signoff lock`` and the sign-off's liberty check of signoff/extracted_sample.toml and signoff/hot_sample.toml in ``make check``, and of signoff/extracted.toml and signoff/hot.toml in ``make release`` (hot.limits.toml names the 34 cells of the family at ss_150C_1v60, hot_sample.limits.toml lpflow_inputiso1p_1).
    * - 33
      - A committed release library goes stale. A change that moves the grids passes the CI sample's sign-off, the committed library keeps the old grids and passes its own, and nothing compares the two.
      - medium
      - ``make release`` writes the sample from the same run as the whole library into liberty/sample/. CI builds the sample alone from an empty cache, and the [[rebuilt]] entry of signoff/extracted_sample.toml holds it equal to liberty/sample/.
-     - The sign-off's rebuilt check of signoff/extracted_sample.toml, signoff/dualrail_corners_sample.toml and signoff/hot_sample.toml in ``make check``.
+     - The sign-off's rebuilt check of every sample configuration (soloseed_sample, dualrail_sample, highlow_sample, extracted_sample, dualrail_corners_sample and hot_sample) in ``make check``.
    * - 34
      - Magic writes its .ext file beside the .mag, so an extraction of the kit's cell as loaded writes into the kit's own tree. On a read-only kit the run fails, and on a writable one it leaves files that a later run may read.
      - medium
@@ -284,7 +284,7 @@ The plan's rows N1 and N7 to N11, on nominal conditions and on the kit's slow an
      - tt_025C_1v60_hv1v95 reads the kit's tt_025C_1v80 header, and the writer copied nom_voltage 1.8 and nom_temperature from it. The sign-off compares nom_voltage with the corner's 1.6 V, so the library failed on every run.
      - high
      - nom_voltage, nom_temperature and the operating_conditions group are written from the corner (its VPWR and temperature). Only nom_process and the thresholds come from the header.
-     - ``writer-nominal-corner`` in tests/liberty_writer.test, whose header sits at 1.8 V and 25 C and whose corner at 1.6 V and 100 C (it fails on the writer as it was), and the sign-off's liberty check of signoff/highlow.toml in ``make check``.
+     - ``writer-nominal-corner`` in tests/liberty_writer.test, whose header sits at 1.8 V and 25 C and whose corner at 1.6 V and 100 C (it fails on the writer as it was), and the sign-off's liberty check of signoff/highlow_sample.toml in ``make check``.
    * - 41
      - The kit's ss_100C_1v60 and ff_n40C_1v95 tables were made with corner models wider than the kit's current ones, so a library at either corner misses the specification's kit median whatever its netlists (throwaway flows of commit b8a45dc gave ss plain 26.5% against 25%, ss extracted 11.0% and ff extracted 15.5% against 10%).
      - high
@@ -346,7 +346,7 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - The kit ships no table above 100 C, so the sign-off's reference check, the only comparison with the kit, has nothing to compare at ss_150C_1v60.
      - medium
      - No fix, because no kit table exists there. The sign-off still simulates every arc at a grid point and between grid points at 150 C, the project's checks run on the whole library in ``make release``, and *Results* gives every delay at the first grid point beside the extracted delay at ss_100C_1v60 from the kit-corner study and the kit's ss_100C_1v60 table.
-     - The sign-off's arcs check of signoff/hot.toml in ``make check``, and *Results* (Hot corner).
+     - The sign-off's arcs check of signoff/hot_sample.toml in ``make check`` and of signoff/hot.toml in ``make release``, and *Results* (Hot corner).
    * - 51
      - The hot sample holds lpflow_inputiso1p_1 alone and no level shifter, so ``check_ranges`` had nothing to judge in it and failed, as a check with no input must.
      - low
@@ -357,7 +357,7 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - Power pins alone leave out the n-well current, which is most of a cell's leakage. lpflow_clkbufkapwr_2 with A high draws 0.09 pA from ``KAPWR`` and 1.51 pA from ``VPB`` at gmin 1e-15, so a state written from the power pins alone sums to 0.16 pW against the 2.88 pW that every source gives, a ratio of 18 where the sign-off allows 1.35 (review of power, P1).
      - high
      - The current of an n-well pin is counted at its own voltage under the power pin whose ``related_bias_pin`` it is (``VPWR`` in every cell), for leakage and for energy, so the groups of one state sum to every source.
-     - ``lpflow-leakage-sum`` in tests/power.test (one state of each of the six cells against the total of all sources), ``stage-leakage`` and ``leakage-nwell`` (an n-well at its own voltage under its power pin), and the sign-off's leakage items in CI (*Results*, Leakage and internal energy).
+     - ``lpflow-leakage-sum`` in tests/power.test (one state of each defined cell against the total of all sources), ``stage-leakage`` and ``leakage-nwell`` (an n-well at its own voltage under its power pin), and the sign-off's leakage items in CI (*Results*, Leakage and internal energy).
    * - 53
      - A latch state taken as an operating point loses its stored value: with D and SLEEP_B at 0, ``op`` returns Q at 2 nV for a stored 1, so a held state would carry the currents of the other one (review of power, P2).
      - medium
@@ -367,7 +367,7 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - With a leakage floor of 0.5 pW, a state written under its complement or a halved current moves a power-pin value of 0.02 to 0.23 pW by less than the floor and passes, and the sign-off only sums the pins (review of power, P3).
      - medium
      - ``check_power`` holds each power pin's leakage in the state of the cell's smallest written power-pin value that needs no stored value to 10% or 0.0005 pW, against the mean current of a 100 ns transient at gmin 1e-15. The plan's floor was 0.01 pW, below the values measured at tt, but the input rail of both level shifters at ff_n40C_1v95_lv1v20 leaks 0.0021 pW, where a halved current would have passed that floor, so the floor was tightened.
-     - ``leakage-floor``, ``leakage-share`` and ``leakage-halved`` in tests/power_check.test, ``check-state-swapped`` on the stand-in cell, and ``check_power`` on every library built whole in CI, the extracted sample and every release library.
+     - ``leakage-floor``, ``leakage-share`` and ``leakage-halved`` in tests/power_check.test, ``check-state-swapped`` on the stand-in cell, and ``check_power`` on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted in CI and on every release library in ``make release``.
    * - 55
      - The power budget counted ``check_power`` once, while it runs on several libraries, and left out the rebuild of the dual-rail library in the fault's copy, so the upper total passed the 50 minutes at which samples are trimmed (review of power, P4).
      - low
@@ -377,4 +377,39 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - The sign-off sums the energy groups over the power pins, so energy written under the wrong rail of a level shifter passes it.
      - medium
      - ``check_power`` compares each power pin's energy at one grid point of every arc with a second simulation over a window twice as long (2% or 0.5 fJ).
-     - The sign-off's [[fault]] ``energy_rail_swap`` in signoff/dualrail.toml, caught by ``check_power`` at tt_025C_1v80_lv1v20, and ``check-rails-swapped`` in tests/power_check.test.
+     - The sign-off's [[fault]] ``energy_rail_swap`` in signoff/dualrail_sample.toml, caught by ``check_power`` at tt_025C_1v80_lv1v20, and ``check-rails-swapped`` in tests/power_check.test.
+   * - 57
+     - The family's budget held only at the faster of two measured paces. The same steps of ``make check`` took 2,777 s on one two-core run and 1,860 s on another, and at the slower run's rates the CI of the whole family came to 63 to 72 minutes, past the specification's 60. The sign-off of every committed whole library also grew with each cell (review of the lpflow family, F1).
+     - high
+     - Every library is a release library. CI builds, checks and signs off the fixed sample of each (the six sample configurations), and ``make release`` builds, checks and signs off the whole libraries before it copies them into liberty/, so CI's cost no longer grows with the family.
+     - The step times of ``.ci/run`` on a fresh clone pinned to two cores (*Results*, The lpflow family).
+   * - 58
+     - With SHORT high the bleeder draws 52.6 µA from ``VPWR``, so an input energy that subtracts the starting state's current over the whole window depends on the window alone (47.4 fC over 1 ns, 99.9 fC over 2 ns, against 3.3 fC of gate charge), and ``check_power``'s longer window misses by about 110% (review of the lpflow family, F2).
+     - high
+     - The leakage term takes the starting state's current up to the input's 50% crossing and the final state's after it. The issue that adds the bleeder builds it.
+     - Not built yet. The bleeder stands on ``signoff/pending`` in every configuration that lists it.
+   * - 59
+     - Magic's ext2spice wraps the eight-port ``.subckt`` line of lpflow_isobufsrckapwr_16 (``+ X`` on the next line), and the extraction reader refused continuation lines, so every flow that extracts every defined cell failed once the cell was defined (review of the lpflow family, F3).
+     - medium
+     - The reader joins each line that starts with ``+`` onto the one before it, and a ``+`` line with nothing before it fails with its line number. Joined, the cell extracts 58 devices, as its schematic has.
+     - ``hand-continued`` and ``hand-continued-first`` in tests/extraction.test, and tests/family_extraction.test, which extracts all 34 cells of the family and holds each netlist to its schematic.
+   * - 60
+     - The tt sample had no locked list. It was the flow's ``sample_cells``, and [[rebuilt]] compares two files written from that same list, so dropping a cell from it left CI green (review of the lpflow family, F4).
+     - medium
+     - Every sample has a configuration of its own, which includes the locked limits file of its name with its cell list (soloseed_sample, dualrail_sample and highlow_sample join extracted_sample, dualrail_corners_sample and hot_sample). The cells that soloseed_sample lists and the project does not build yet (lpflow_bleeder_1 and lpflow_decapkapwr_3) stand on ``signoff/pending``.
+     - ``signoff lock`` and the sign-off's liberty check of every sample configuration in ``make check``.
+   * - 61
+     - The decaps draw no current that the models resolve (lpflow_decapkapwr_3 gives +8.7e-19 A on ``KAPWR`` and lpflow_decapkapwr_12 -8.7e-19 A), so a decap would get a negative ``leakage_power`` and a factor of two would pass any floor (review of the lpflow family, F5).
+     - low
+     - A current below 1e-16 A in magnitude is written as 0, and the results state that resolution. The issue that adds the decaps builds it.
+     - Not built yet. The decaps stand on ``signoff/pending`` in every configuration that lists them.
+   * - 62
+     - The extraction reader held an extracted netlist to its schematic by its ports and its NMOS bodies alone, so a missing device, a wrong width or a device on the wrong nets passed, and the netlist was characterised as it was.
+     - medium
+     - ``extract_cell`` compares the devices. The counts must agree (a schematic's ``m`` counts as that many parallel devices), and every device must find one of the same model, width and length whose gate, body and source and drain (either way round) sit on matching nets. Ports match by name and internal nets by their place in the circuit.
+     - ``hand-device-missing``, ``hand-device-connection``, ``hand-device-size`` and ``hand-multiplier`` in tests/extraction.test, and tests/family_extraction.test on the 34 cells.
+   * - 63
+     - lpflow_isobufsrckapwr_16 holds its clamp while ``VPWR`` is off, which is what the cell is for. A clamp simulated only with every rail at its corner voltage cannot show that, and a cell whose enable acted through the ``VPWR`` stage would pass it.
+     - medium
+     - An isolation cell whose output is powered from another pin than its data pin gets a second clamp point in pass 1, with the data pin's rail at 0 V and the data still driven to both values. The output must hold its clamp value at both.
+     - ``clamp-off-rail-point``, ``clamp-off-rail-held`` and ``clamp-off-rail-lost`` in tests/sim.test (a stand-in whose enable acts through ``VPWR`` fails at that point), and the pass-1 session of lpflow_isobufsrckapwr_16 in every whole library (``make release``).

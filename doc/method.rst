@@ -50,7 +50,7 @@ Each cell has one rail map per corner. It gives the voltage of every ``pg_pin`` 
 
 A level-shifter input is therefore driven and measured at its own rail. The written ``voltage_map`` entries and the operating voltage are taken from the corner's rails and not from the map. ``check_supply`` sets rails of its own and does not read the map either.
 
-A deck whose map is wrong is still measured consistently. The sign-off's fault ``lvpwr_vpwr_swap`` swaps the ``LOWLVPWR`` and ``VPWR`` entries of the map of lpflow_lsbuf_lh_isowell_4. Its deck then puts 1.8 V on ``LOWLVPWR`` and 1.2 V on ``VPWR`` at tt_025C_1v80_lv1v20, drives A to 1.8 V and measures X on a 1.2 V swing. The cell still switches, the library is written, and the sign-off finds it wrong on delay (see *Results*).
+A deck whose map is wrong is still measured consistently. The sign-off's fault ``lvpwr_vpwr_swap`` swaps the ``LOWLVPWR`` and ``VPWR`` entries of the map of lpflow_lsbuf_lh_isowell_4. Its deck then puts 1.8 V on ``LOWLVPWR`` and 1.2 V on ``VPWR`` at tt_025C_1v80_lv1v20, drives A to 1.8 V and measures X on a 1.2 V swing. The cell still switches, the sample of the dual-rail library is written, and the sign-off (dualrail_sample) finds it wrong on delay (see *Results*).
 
 Level shifters
 --------------
@@ -64,16 +64,16 @@ At tt_025C_1v60_hv1v95 lpflow_lsbuf_lh_hl_isowell_tap_1 works from high to low. 
 Hot corner
 ----------
 
-ss_150C_1v60 holds all six cells from the extracted netlists, with the ss models at 150 C and every rail at 1.6 V. The kit ships no library above 100 C, so the corner reads the index grids and thresholds of the kit's ss_100C_1v60 library, and its nominal conditions and operating_conditions are its own (1.6 V, 150 C). ngspice evaluates the models at 150 C as at any temperature, but the kit's models are characterised from -40 to 125 C only, so ``set_corner`` flags the corner as extrapolated. The run prints the flag, ``write_liberty`` writes the same sentence above the library group and as the library's ``comment`` attribute, and ``check_temperature`` holds the library and doc/results.rst to it. Refinement, the decks and the checks are those of every other corner.
+ss_150C_1v60 holds every cell that tt_025C_1v80 holds, from the extracted netlists, with the ss models at 150 C and every rail at 1.6 V. The kit ships no library above 100 C, so the corner reads the index grids and thresholds of the kit's ss_100C_1v60 library, and its nominal conditions and operating_conditions are its own (1.6 V, 150 C). ngspice evaluates the models at 150 C as at any temperature, but the kit's models are characterised from -40 to 125 C only, so ``set_corner`` flags the corner as extrapolated. The run prints the flag, ``write_liberty`` writes the same sentence above the library group and as the library's ``comment`` attribute, and ``check_temperature`` holds the library and doc/results.rst to it. Refinement, the decks and the checks are those of every other corner.
 
 The input and output voltage ranges are declared in the cell definitions, taken from the kit's tt_025C_1v80 library (the cells' ``input_voltage_range`` and ``output_voltage_range``, 1.2 to 2.1 V for both). ``check_ranges`` simulates each level shifter with its input rail at both ends of the declared input range at every corner (*Command reference*).
 
-lpflow_lsbuf_lh_isowell_4 is simulated from the kit CDL. Its kit SPICE, which is extracted from the layout, has no path from X to ``VGND``, and in ngspice its X settles at neither rail. The test ``kit-spice-shifter-stuck`` (tests/cdl.test) runs the kit SPICE at DC with ``LOWLVPWR`` at 1.2 V and every other rail at 1.8 V, and X is at 0.43 V with A at 0 V and at 0.91 V with A at 1.2 V. The CDL netlist of the same cell gives 0 V and 1.8 V in the test beside it. The sign-off's ``schematic`` key is set for this cell in both sign-off configurations, and the netlist the sign-off converts (build/signoff/NAME/netlists) holds the same instances, nodes, models and parameters as the project's conversion. The ``m`` of a CDL device is kept as ngspice's instance multiplier for the nominal decks.
+lpflow_lsbuf_lh_isowell_4 is simulated from the kit CDL. Its kit SPICE, which is extracted from the layout, has no path from X to ``VGND``, and in ngspice its X settles at neither rail. The test ``kit-spice-shifter-stuck`` (tests/cdl.test) runs the kit SPICE at DC with ``LOWLVPWR`` at 1.2 V and every other rail at 1.8 V, and X is at 0.43 V with A at 0 V and at 0.91 V with A at 1.2 V. The CDL netlist of the same cell gives 0 V and 1.8 V in the test beside it. The sign-off's ``schematic`` key is set for this cell in every sign-off configuration that holds it, and the netlist the sign-off converts (build/signoff/NAME/netlists) holds the same instances, nodes, models and parameters as the project's conversion. The ``m`` of a CDL device is kept as ngspice's instance multiplier for the nominal decks.
 
 Netlists from layout
 --------------------
 
-The library tt_025C_1v80_extracted is characterised from netlists that the project extracts from the kit's layout with Magic. Decks, refinement, measurements and the writer are those of the schematic netlists. Only the subcircuit inlined in each deck differs. ``set_netlist_source extracted`` makes every following ``define_cell`` read the cell's schematic as its ``-netlist`` names it (kit SPICE, or kit CDL for lpflow_lsbuf_lh_isowell_4), extract the cell's layout and characterise the extracted netlist in the schematic's place.
+The library tt_025C_1v80_extracted is characterised from netlists that the project extracts from the kit's layout with Magic, and so are ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60. Decks, refinement, measurements and the writer are those of the schematic netlists. Only the subcircuit inlined in each deck differs. ``set_netlist_source extracted`` makes every following ``define_cell`` read the cell's schematic as its ``-netlist`` names it (kit SPICE, or kit CDL for lpflow_lsbuf_lh_isowell_4), extract the cell's layout and characterise the extracted netlist in the schematic's place.
 
 Magic runs in batch (``magic -dnull -noconsole``) under the kit's ``sky130A.magicrc``, once a cell, in its own run folder ``build/extracted/run/CELL``, with the script ``magic/extract.tcl``. It loads the kit's view ``libs.ref/sky130_fd_sc_hd/mag/CELL.mag``, marks the cell read-only and sets the extract path to the run folder, because Magic otherwise writes its .ext file beside the .mag in the kit's own tree. The extraction holds area and coupling capacitance and no resistance, and ``ext2spice`` writes every capacitor (``cthresh 0``) into a flat netlist.
 
@@ -91,14 +91,16 @@ The raw netlist is then brought into the schematic's form by ``extract_cell``.
      - Magic's substrate node (the ``substrate`` line of the .ext file) is renamed to the pin that the schematic gives every NMOS body, VNB in most cells and VGND in lpflow_lsbuf_lh_hl_isowell_tap_1, which has no VNB pin. Every extracted NMOS must have its body on that pin afterwards.
    * - Joined nets
      - A net drawn in more than one piece is accepted only when the cell definition joins it (``-joined``). lpflow_lsbuf_lh_isowell_4 is two rows high, and its VGND is drawn as a bottom and a top rail that the neighbouring rows join. Magic names both pieces VGND, so the netlist joins them by name. A joined net that is drawn in one piece fails.
+   * - Devices
+     - Every transistor of the schematic must have exactly one in the extraction of the same model, width and length, on nets in the same place in the circuit, and the counts must agree. A device with ``m`` or ``mult`` counts as that many devices in parallel. Ports keep their names and internal nets are matched by structure, because the schematic and the extraction need not name them alike. Both netlists are labelled together by partition refinement, in which each net's label grows by the kinds of the transistors it touches and the terminal it touches them at, with drain and source taken as one kind of terminal. The refinement stops at the first round in which the two netlists' transistor kinds differ, and the cell fails naming a schematic device that has no match and an extracted device that has none, both near the difference.
    * - Floating nets
-     - A net with no device terminal and no port carries only capacitance. ngspice finds no DC path for it, and its operating point fails with a singular matrix, so such a net is dropped with its capacitors. The only one in the six cells is a piece of n-well in lpflow_lsbuf_lh_isowell_4 (0.384 fF to the supplies and less than 0.003 fF to any signal net).
+     - A net with no device terminal and no port carries only capacitance. ngspice finds no DC path for it, and its operating point fails with a singular matrix, so such a net is dropped with its capacitors. The only one in the six cells of the specification is a piece of n-well in lpflow_lsbuf_lh_isowell_4 (0.384 fF to the supplies and less than 0.003 fF to any signal net).
    * - Capacitors
      - Capacitors between the same two nets are merged and written in the order of their net names. Magic writes them in an order that changes from run to run, and the deck text, and so the cache key, must not.
 
-Anything in the .ext file or the raw netlist that is not one of Magic's own records, a device with four nodes and a kit model, or a capacitor in femtofarads fails the cell with the file and line. The netlist goes to ``build/extracted/CELL.spice`` and a row of device count, capacitance, dropped nets, joined nets and substrate to ``build/extracted/CELL.tsv``.
+ext2spice wraps a long line into continuation lines that start with ``+`` (the ``.subckt`` line of lpflow_isobufsrckapwr_16, with its eight ports, is one), so the raw netlist's continuation lines are joined to the line before them first. Anything in the .ext file or the raw netlist that is not one of Magic's own records, a device with four nodes and a kit model, or a capacitor in femtofarads fails the cell with the file and line. The netlist goes to ``build/extracted/CELL.spice`` and a row of device count, capacitance, dropped nets, joined nets and substrate to ``build/extracted/CELL.tsv``.
 
-The library's own flow extracts every cell afresh. The project's checks on that library (``-D corner=tt_025C_1v80_extracted``) read the same files again and fail when one is missing. The sign-off simulates exactly these files (``extracted`` in signoff/extracted.toml), and it refuses a netlist that is not an extraction of the cell's schematic.
+The library's own flow extracts every cell afresh. The project's checks on that library (``-D corner=tt_025C_1v80_extracted``) read the same files again and fail when one is missing. The sign-off simulates exactly these files (the ``extracted`` key of the extracted, dualrail_corners and hot configurations and of their samples), and it refuses a netlist that is not an extraction of the cell's schematic. The test suite tests/family_extraction.test extracts every one of the kit's 34 lpflow cells and holds each netlist to its schematic device for device, so the extraction of every cell of the family is proved, whether the cell is defined yet or not.
 
 Deck
 ----
@@ -184,7 +186,7 @@ A session's log is judged by the rules below, in this order. The first rule brok
      - ``ngspice exited with CODE`` and the last line of the log that is not blank. A session ended by a signal shows ``killed`` and the signal.
    * - Every marker line parses and has a known name, a point, an edge and every field of its kind. Every field other than ``edge`` is numeric, and a value holding ``nan`` or ``inf`` is not.
      - The garbled line, the unknown name, or the point with the field that is missing or not a number.
-   * - Every expected marker is present. An arc point expects ``SOLOSEED_EDGE``, the clamp point ``SOLOSEED_CLAMP`` and an input-energy point ``SOLOSEED_INPUT``, each for edges ``a`` and ``b``, and a leakage point expects ``SOLOSEED_LEAK`` for edge ``op``.
+   * - Every expected marker is present. An arc point expects ``SOLOSEED_EDGE``, a clamp point ``SOLOSEED_CLAMP`` and an input-energy point ``SOLOSEED_INPUT``, each for edges ``a`` and ``b``, and a leakage point expects ``SOLOSEED_LEAK`` for edge ``op``.
      - The point and the edge whose marker is missing.
    * - The log holds ``SOLOSEED_END``.
      - ``the session never reached its end marker``.
@@ -196,9 +198,11 @@ A session that passes these rules is then reduced point by point with the settli
 Clamp check
 -----------
 
-An isolation cell gets one clamp point in the first pass, at the first slew and first load of the cell's first arc. It follows ``decks/clamp_point.sp`` with the same ramp and window as an arc point. The enable pin is held at ``enable_state``, every other input is held low and the data pin rises on edge ``a`` and falls on edge ``b``. The output must lie within 10% of its swing from the rail of the clamp value at the start and at the end of both edges, so the clamp value is checked for both data values. The check takes the clamp value as the output's state for the clamps ``0`` and ``1``.
+An isolation cell gets a clamp point in the first pass, at the first slew and first load of the cell's first arc. It follows ``decks/clamp_point.sp`` with the same ramp and window as an arc point. The enable pin is held at ``enable_state``, every other input is held low and the data pin rises on edge ``a`` and falls on edge ``b``. The output must lie within 10% of its swing from the rail of the clamp value at the start and at the end of both edges, so the clamp value is checked for both data values. The check takes the clamp value as the output's state for the clamps ``0`` and ``1``.
 
 The clamp of a latch follows ``decks/latch_clamp_point.sp``. Each edge starts from the operating point with the enable open and the data at the value to be stored (0 on edge ``a``, 1 on edge ``b``), closes the latch at the point's slew and then moves the data to the other value. The output must stay within 10% of its swing from the stored value when the data moves, at the window end and at its extreme in between.
+
+An isolation output whose related power pin differs from the data pin's gets a second clamp point in the first pass, at the same slew and load. In lpflow_isobufsrckapwr_16, X and SLEEP are on ``KAPWR`` and A on ``VPWR``, and the cell must hold X at 0 while ``VPWR`` is off. The block sets the source of the data pin's related power pin (``vrail_VPWR``) to 0 V with ``alter`` before the point and back to the corner voltage after it, and every other rail, ``VPB`` among them, keeps its voltage. The data input keeps its corner levels, so it still ramps on both edges, and the output must hold its clamp value for both data values within the same 10% of its swing. A failure at this point is named ``clamp with VPWR off`` in ``failures.tsv``. A latch clamp and an output on the data pin's own rail get no such point.
 
 Latch arcs
 ----------

@@ -23,12 +23,10 @@ A flow's first command names its parameters: the variables that it and the files
 
    * - Flows
      - Parameters
-   * - ``tt_025C_1v80``, ``tt_025C_1v80_extracted``
+   * - ``tt_025C_1v80``, ``tt_025C_1v80_lv1v20``, ``tt_025C_1v60_hv1v95``, ``tt_025C_1v80_extracted``
      - ``jobs``, ``sample``, ``cells``, ``library``
    * - ``ss_100C_1v60_lv1v20``, ``ff_n40C_1v95_lv1v20``, ``ss_150C_1v60``
      - ``jobs``, ``sample``, ``cells``, ``library``, ``extract``
-   * - ``tt_025C_1v80_lv1v20``, ``tt_025C_1v60_hv1v95``
-     - ``jobs``, ``cells``, ``library``
    * - ``check_capacitance``, ``check_constraints``, ``check_ranges``, ``check_paths``
      - ``jobs``, ``corner``, ``sample``, ``library``
    * - ``check_refined``
@@ -55,20 +53,71 @@ A flow's first command names its parameters: the variables that it and the files
      - ``plain``, ``extracted``
    * - ``kit_power_medians``
      - ``library``, ``kit_library``
-   * - ``check_offset``, ``check_pending``
+   * - ``check_offset``
+     - ``configurations``
+   * - ``check_pending``
      - none
 
-The check flows read ``sample`` through the corner's set-up. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 are built whole and have no sample, so ``flows/corner.tcl`` stops a check run at a corner whose set-up names no ``sample_cells`` when ``-D sample=true`` is given, rather than judge the whole library under the sample's name.
+The check flows read ``sample`` through the corner's set-up, and every corner's set-up names its sample. ``flows/corner.tcl`` stops a check run with ``-D sample=true`` at a corner whose set-up names no ``sample_cells``, rather than judge the whole library under the sample's name.
 
 The flow is sourced in the namespace ``::flow``, into which every command of the package is imported. Scripts that the flow sources, such as the cell definitions in ``cells/``, run in the same namespace and call the commands by their plain names.
 
 An error ends the run with exit code 1. An error raised by a soloseed command is printed to stderr as ``soloseed: error: MESSAGE``. Any other Tcl error, for example a mistyped command or a wrong number of arguments, is printed with its full Tcl stack. A flow that completes exits with code 0.
 
-``make lib`` runs ``flows/tt_025C_1v80_lv1v20.tcl`` and ``flows/tt_025C_1v60_hv1v95.tcl`` with ``-D jobs=$(JOBS)``, and ``JOBS`` defaults to the core count. A flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
+``make lib`` runs ``flows/CORNER.tcl`` with ``-D jobs=$(JOBS)``. ``CORNER`` is tt_025C_1v80 unless ``make lib CORNER=NAME`` names another corner, and ``JOBS`` defaults to the core count. A flow reads ``jobs`` when it is defined and otherwise asks ``nproc``.
 
-A release library has a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/tt_025C_1v80.tcl``, ``flows/tt_025C_1v80_extracted.tcl``, ``flows/ss_100C_1v60_lv1v20.tcl``, ``flows/ff_n40C_1v95_lv1v20.tcl`` or ``flows/ss_150C_1v60.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The release flows extract the cells' layouts afresh, and ``-D extract=false`` makes them read the netlists of an earlier extraction. ``make release`` runs each release flow whole, runs the project's checks on the whole library (and ``check_constraints`` at the two tt_025C_1v80 corners, which hold the latch) into ``build/release/CORNER.checks.log``, and then copies the library to ``liberty/`` and its sample to ``liberty/sample/``. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``, and ``check_mapping`` and ``flows/power_report.tcl`` on the whole tt_025C_1v80 library into ``build/release/power_report.log``.
+Every library is a release library with a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/CORNER.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The flows of the corners from extracted netlists extract the cells' layouts afresh, and ``-D extract=false`` makes those of ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60 read the netlists of an earlier extraction.
 
-A corner's set-up in ``flows/corners`` names the kit header it reads. tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 read the kit's tt_025C_1v80 header, ss_100C_1v60_lv1v20 and ss_150C_1v60 the kit's ss_100C_1v60 and ff_n40C_1v95_lv1v20 the kit's ff_n40C_1v95. The release corners from extracted netlists share ``flows/corners/release_extracted.tcl``, after their own file has set the kit header, the limits file, ``library_cells`` (empty for every cell) and ``sample_cells``. Thresholds, units and index grids come from that header, and the nominal conditions from the corner.
+``make release`` runs each flow whole in the order of the table below, runs the project's checks on the whole library (and ``check_constraints`` at tt_025C_1v80 and tt_025C_1v80_extracted) into ``build/release/CORNER.checks.log``, and copies the library to ``build/release/liberty/``. It then signs off every release configuration on those copies with ``-D folder=build/release/liberty``, runs ``flows/check_offset.tcl`` on their reports and writes the output of ``flows/kit_medians.tcl`` to ``build/release/kit_medians.tsv``. Only then does it copy each library to ``liberty/`` and its sample to ``liberty/sample/``, so a failure at any earlier step leaves both folders as they were. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``, and ``check_mapping`` and ``flows/power_report.tcl`` on the whole tt_025C_1v80 library into ``build/release/power_report.log``.
+
+A corner's set-up in ``flows/corners`` sets the kit header it reads (``kit_header``), the limits file, ``library_cells`` (empty for every defined cell) and ``sample_cells``, and then sources ``flows/corners/release.tcl``, which chooses the cells and the library file from ``sample``. The corners from extracted netlists source ``flows/corners/release_extracted.tcl`` instead, which selects the extracted netlists and defines the cells before it sources ``release.tcl``. Thresholds, units and index grids come from the kit header, and the nominal conditions from the corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 18 24 24
+
+   * - Corner
+     - Kit header
+     - Netlists
+     - Library
+     - Sample
+   * - tt_025C_1v80
+     - tt_025C_1v80
+     - kit SPICE, and kit CDL for lpflow_lsbuf_lh_isowell_4
+     - every defined cell
+     - lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_inputiso1p_1, lpflow_inputisolatch_1, lpflow_clkbufkapwr_2, lpflow_inputiso1n_1
+   * - tt_025C_1v80_lv1v20
+     - tt_025C_1v80
+     - as tt_025C_1v80
+     - lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1
+     - the whole library
+   * - tt_025C_1v60_hv1v95
+     - tt_025C_1v80
+     - as tt_025C_1v80
+     - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - the whole library
+   * - tt_025C_1v80_extracted
+     - tt_025C_1v80
+     - extracted
+     - every defined cell
+     - lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1
+   * - ss_100C_1v60_lv1v20
+     - ss_100C_1v60
+     - extracted
+     - lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1
+     - lpflow_lsbuf_lh_isowell_4
+   * - ff_n40C_1v95_lv1v20
+     - ff_n40C_1v95
+     - extracted
+     - lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1
+     - lpflow_lsbuf_lh_isowell_4
+   * - ss_150C_1v60
+     - ss_100C_1v60
+     - extracted
+     - every defined cell
+     - lpflow_inputiso1p_1
+
+The cells defined are those of ``cells/sky130_fd_sc_hd/lpflow.tcl``: the six of the specification, lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, _2, _4 and _16, and lpflow_isobufsrckapwr_16.
 
 Files written by a run
 ----------------------
@@ -181,7 +230,7 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
      - After the leakage hold of ``check_power``, where ``edge`` is ``hold``.
    * - ``SOLOSEED_CLAMP``
      - ``point``, ``edge``, ``level_start``, ``level_end``
-     - After each edge of the clamp point of an isolation cell.
+     - After each edge of each clamp point of an isolation cell.
    * - ``SOLOSEED_LEVEL``
      - ``point``, ``edge``, and one field per output named after the pin
      - After the operating point of each input vector of a ``check_supply`` deck, where ``edge`` is ``dc``, or after a vector that closes a latch has stored 0 or 1, where ``edge`` is ``store0`` or ``store1``.
@@ -503,15 +552,15 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
    * - ``-isolation``
      - dict with ``enable``, ``enable_state``, ``condition``, ``data``, ``output``, ``clamp``
      - empty
-     - The isolation data. ``enable``, ``data`` and ``output`` are pins, ``enable_state`` is 0 or 1, ``condition`` is the Liberty expression written as ``isolation_enable_condition`` and as the clamp function, and ``clamp`` is ``0``, ``1`` or ``latch``.
+     - The isolation data. ``enable``, ``data`` and ``output`` are pins, ``enable_state`` is 0 or 1, ``condition`` is the Liberty expression written as ``isolation_enable_condition`` and as the clamp function, and ``clamp`` is ``0``, ``1`` or ``latch``. Where the output's related power pin differs from the data pin's, the clamp is also checked with the data pin's rail at 0 V (*Characterisation method*, section Clamp check).
    * - ``-latch``
      - dict with ``state``, ``state_n``, ``data_in``, ``enable`` and optionally ``storage``
      - empty
      - A level-sensitive latch, open while ``enable`` is high, written as the ``latch`` group with ``data_in`` and ``enable``. The enable pin is written with ``clock : true``. An output's function names ``state`` or ``state_n``. ``storage`` is the pair of internal nodes of the subcircuit that hold the state and its complement, in that order, as the netlist names them (``{a_629_21# a_476_47#}`` for lpflow_inputisolatch_1, in the kit netlist and in the extracted one). The held leakage states are solved with a ``.nodeset`` on these nodes (*Characterisation method*, section Leakage and internal energy), and without them a held state that loses its value fails the cell.
    * - ``-always_on``
-     - boolean
+     - ``true``, ``false`` or a list of pins
      - ``false``
-     - Writes ``always_on : true`` for the cell.
+     - ``true`` writes ``always_on : true`` in the cell group, for a cell that stays on whole. A list of signal pins writes it in the group of each listed pin and not in the cell group, for a cell of which only those pins stay on while its primary power is off (``{SLEEP X}`` for lpflow_isobufsrckapwr_16, whose A is on ``VPWR``).
    * - ``-drive_kohm``
      - positive number
      - ``15``
@@ -555,6 +604,8 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - ``enable``, ``data`` or ``output`` is not a pin of the cell.
    * - ``define_cell NAME: isolation enable_state is 0 or 1``
      - ``enable_state`` is another value.
+   * - ``define_cell NAME: -always_on is true, false or a list of pins, and PIN is no pin of the cell``
+     - ``-always_on`` is no boolean and names a word that is not a signal pin of the cell.
    * - ``define_cell NAME: -drive_kohm must be a positive number``
      - ``-drive_kohm`` is not a number above 0.
    * - ``define_cell NAME: -netlist is spice, cdl or a readable SPICE file, not 'VALUE'``
@@ -677,6 +728,8 @@ Extracts one cell from the kit's layout with Magic, writes ``FOLDER/extracted/CE
      - the kit's ``libs.tech/magic/sky130A.magicrc``
      - Magic's technology set-up.
 
+Continuation lines (``+``) of the raw netlist are joined to the line before them before it is read, and each joined line keeps the number of its first line. The netlist must then hold the schematic's transistors device for device, as *Characterisation method*, section Netlists from layout, describes, or the cell fails.
+
 ``CELL.tsv`` holds one row with the columns ``cell``, ``devices``, ``wiring_ff`` (the sum of every capacitor kept, in fF), ``dropped_nets``, ``dropped_ff``, ``joined``, ``magic_substrate`` and ``body_pin``. The run folder keeps Magic's log ``magic.log``, its .ext file and the raw netlist ``raw.spice``.
 
 .. list-table::
@@ -703,6 +756,14 @@ Extracts one cell from the kit's layout with Magic, writes ``FOLDER/extracted/CE
      - An extracted NMOS body is off the substrate.
    * - ``extract_cell CELL: the extracted netlist lacks the schematic's port PORT``, ``has port PORT, which the schematic lacks``
      - The ports differ.
+   * - ``PATH:LINE: continuation 'LINE' has no line before it``
+     - The raw netlist starts with a continuation line.
+   * - ``extract_cell CELL: the schematic has N devices and the extraction M``
+     - The transistor counts differ once ``m`` and ``mult`` are expanded.
+   * - ``extract_cell CELL: schematic device DEVICE has no match in the extraction, nor extracted device DEVICE in the schematic``
+     - A transistor differs in model, width, length or the place of its nets. Each DEVICE is written as ``NAME (MODEL w=W l=L, drain D, gate G, source S, body B)``.
+   * - ``extract_cell CELL: the KIND line 'LINE' is no transistor``, ``the KIND line 'LINE' gives no w and l``, ``'TEXT' is not a SPICE number``
+     - A line of the schematic or the extraction (KIND) is not a transistor instance of six fields or more with its ``w`` and ``l``, or a ``w``, ``l``, ``m`` or ``mult`` value cannot be read.
 
 define_arc
 ----------
@@ -925,7 +986,7 @@ check_supply
 
     check_supply LIBRARY -kit_library FILE ?-jobs N? ?-build FOLDER?
 
-Checks the supply data of a written library and returns the number of its cells. Every cell of ``LIBRARY`` is compared with the same cell of the kit library. Its ``pg_pin`` names, ``pg_type``, ``voltage_name``, ``related_bias_pin`` and ``physical_connection``, and the direction and related power and ground pins of its signal pins, must agree. Each cell is then simulated at DC with every power pin on a voltage of its own, and every output must sit at the rail of the related pin that its function selects. The cells must be defined with ``define_cell`` first, because their subcircuits are simulated, and the corner must be set.
+Checks the supply data of a written library and returns the number of its cells. Every cell of ``LIBRARY`` is compared with the same cell of the kit library. Its ``pg_pin`` names, ``pg_type``, ``voltage_name``, ``related_bias_pin`` and ``physical_connection``, its ``always_on``, and the direction, the related power and ground pins and the ``always_on`` of its signal pins must agree. An absent ``always_on`` counts as false. Each cell is then simulated at DC with every power pin on a voltage of its own, and every output must sit at the rail of the related pin that its function selects. The cells must be defined with ``define_cell`` first, because their subcircuits are simulated, and the corner must be set.
 
 .. list-table::
    :header-rows: 1
@@ -964,6 +1025,8 @@ The primary and backup power pins are set, in name order, from 1.8 V downwards i
      - The written file holds no library group.
    * - ``KIT: no cell CELL``
      - The kit library has no cell of that name.
+   * - ``'VALUE' is no Liberty boolean``
+     - An ``always_on`` of the written or the kit library is neither true nor false.
 
 define_path
 -----------
@@ -1498,7 +1561,7 @@ check_offset
 
     check_offset REPORT
 
-Reads the sign-off's ``report.json`` and finds the worst offset between the sign-off's table value and its own ngspice value at grid points, as a share of the bound there. It takes no options. The items read are those of ``checks.arcs.items`` whose name ends in ``/delay/ARC/rise``, ``/delay/ARC/fall``, ``/slew/ARC/rise`` or ``/slew/ARC/fall``. The command prints the worst share with its item and the share and source given to ``set_refinement``, and returns the worst share. It needs ``read_liberty_header``, ``read_limits`` and ``set_refinement`` first and uses the ``json`` package of tcllib.
+Reads the sign-off's ``report.json`` and finds the worst offset between the sign-off's table value and its own ngspice value at grid points, as a share of the bound there. It takes no options. The items read are those of ``checks.arcs.items`` whose name ends in ``/delay/ARC/rise``, ``/delay/ARC/fall``, ``/slew/ARC/rise`` or ``/slew/ARC/fall``. The command prints the worst share with its item and the share and source given to ``set_refinement``, and returns the worst share. It needs ``read_liberty_header``, ``read_limits`` and ``set_refinement`` first and uses the ``json`` package of tcllib. ``flows/check_offset.tcl`` runs it on ``build/signoff/NAME/report.json`` for every configuration NAME of ``-D configurations``. These are by default the six sample configurations that ``make check`` signs off, and ``make release`` names the six release configurations.
 
 .. list-table::
    :header-rows: 1
@@ -1535,7 +1598,7 @@ kit_medians
 
     kit_medians FILE ?FILE ...?
 
-Reads the reference tables that the sign-off writes (``build/signoff/NAME/models/reference.CORNER.csv``) and returns one row per cell, and a last row ``all``, with the count of entries and their median error in percent for each file. The error of an entry is the difference between the project's and the kit's value over the size of the kit's value, because a few kit delays are negative at the slowest input ramps. Only ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` entries count. A cell that a file lacks shows ``0`` and ``-``. ``flows/kit_medians.tcl`` prints the table of the tt_025C_1v80 and extracted sign-off runs at the end of ``make check``. The sign-off's own median is the one that is bounded.
+Reads the reference tables that the sign-off writes (``build/signoff/NAME/models/reference.CORNER.csv``) and returns one row per cell, and a last row ``all``, with the count of entries and their median error in percent for each file. The error of an entry is the difference between the project's and the kit's value over the size of the kit's value, because a few kit delays are negative at the slowest input ramps. Only ``cell_rise``, ``cell_fall``, ``rise_transition`` and ``fall_transition`` entries count. A cell that a file lacks shows ``0`` and ``-``. ``flows/kit_medians.tcl`` prints the table for the files of ``-D plain`` and ``-D extracted``, by default those of the soloseed and extracted configurations, and ``make release`` writes it to ``build/release/kit_medians.tsv``. At the end of ``make check`` it reads those of soloseed_sample and extracted_sample. The sign-off's own median is the one that is bounded.
 
 .. list-table::
    :header-rows: 1

@@ -9,9 +9,9 @@ if {![file exists $corner_setup]} {
     error "no corner setup $corner_setup"
 }
 source $corner_setup
-# a corner built whole has no sample, so a check asked for one would judge the whole library under its name
+# a corner with no sample would have a check asked for one judge the whole library under its name
 if {[info exists sample] && $sample && ![info exists sample_cells]} {
-    error "corner $corner is built whole and has no sample"
+    error "corner $corner has no sample"
 }
 if {![info exists limits_file]} {
     set limits_file [file join $root signoff soloseed.limits.toml]

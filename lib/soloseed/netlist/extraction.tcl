@@ -129,26 +129,9 @@ proc ::soloseed::extraction::read_ext {path} {
     dict create ports $ports pieces $pieces substrate $substrate
 }
 
-# logical lines as {number text} pairs, numbered by their first physical line
+# logical lines of the ext2spice output, with its trailing $ comments dropped
 proc ::soloseed::extraction::raw_lines {path} {
-    set lines {}
-    set number 0
-    foreach line [split [::soloseed::read_text $path] \n] {
-        incr number
-        set line [string trim [regsub {\s\$.*$} $line {}]]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {[string index $line 0] eq "+"} {
-            if {![llength $lines]} {
-                ::soloseed::fail "$path:$number: continuation '$line' has no line before it"
-            }
-            lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
-            continue
-        }
-        lappend lines [list $number $line]
-    }
-    return $lines
+    ::soloseed::cdl::statements $path [regsub -all -line {\s\$.*$} [::soloseed::read_text $path] {}]
 }
 
 # the ext2spice output with continuations joined, in which anything but its own devices and capacitors fails

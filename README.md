@@ -2,15 +2,15 @@
 
 soloseed characterises the low-power (lpflow) cells of sky130_fd_sc_hd in ngspice 45 and writes Liberty that OpenSTA and Yosys read. It is a Tcl package driven by flow scripts with a command set in the style of production characterisers (set_kit, read_liberty_header, set_corner, define_cell, define_arc, run_char, write_liberty, and define_path with the project's checks). Every number in a written library comes from the project's own ngspice runs on the kit's combined sky130 model library. The kit's Liberty is read for its units, thresholds, nominal conditions and index grids only.
 
-The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. Every library also carries leakage and internal energy per power pin: a `leakage_power` group for each input state (and for the latch each stored value) and power pin, `cell_leakage_power`, and `internal_power` tables for each arc and for each input that switches while its output stays still, with the n-well's share under the power pin it biases. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V.
+The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. A cell that stays on whole (lpflow_clkbufkapwr_2) carries always_on in its cell group, and a cell of which only some pins stay on carries it in those pin groups (SLEEP and X of lpflow_isobufsrckapwr_16, whose A is on VPWR). The clamp of every isolation cell is simulated for both data values, and that of lpflow_isobufsrckapwr_16, whose output runs from KAPWR, also with VPWR at 0 V. Every library also carries leakage and internal energy per power pin: a `leakage_power` group for each input state (and for the latch each stored value) and power pin, `cell_leakage_power`, and `internal_power` tables for each arc and for each input that switches while its output stays still, with the n-well's share under the power pin it biases. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V. The release library tt_025C_1v80_lv1v20 holds both level shifters.
 
-The release library tt_025C_1v80 holds all six cells characterised from the kit's schematic netlists. The release library tt_025C_1v80_extracted holds all six cells characterised at tt_025C_1v80 from netlists that the project extracts from the kit's layout with Magic (coupling and area capacitance, no resistance). Its median error against the kit's tables is held to 10%, against 25% for the libraries from the kit's schematic netlists.
+The release library tt_025C_1v80 holds the fourteen cells of the lpflow family that cells/sky130_fd_sc_hd/lpflow.tcl defines, characterised from the kit's schematic netlists. They are the six cells of the specification and eight more isolation cells: lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, _2, _4 and _16, and lpflow_isobufsrckapwr_16. The other 20 cells of the family are not defined yet and stand on signoff/pending, one row for each configuration that lists them. The release library tt_025C_1v80_extracted holds the same cells characterised at tt_025C_1v80 from netlists that the project extracts from the kit's layout with Magic (coupling and area capacitance, no resistance), and each extracted netlist must match its schematic device for device. Its median error against the kit's tables is held to 10%, against 25% for the libraries from the kit's schematic netlists.
 
-Two more release libraries hold both level shifters at the kit's slow and fast corners with their input rail at 1.2 V, from the extracted netlists: ss_100C_1v60_lv1v20 (ss models, 100 C, every other rail 1.6 V) and ff_n40C_1v95_lv1v20 (ff models, -40 C, every other rail 1.95 V). The library tt_025C_1v60_hv1v95 holds lpflow_lsbuf_lh_hl_isowell_tap_1 working from high to low, with VPWRIN at 1.95 V and VPWR at 1.6 V. The kit's own ss_100C_1v60 and ff_n40C_1v95 libraries are not rebuilt, because their tables were made with corner models wider than the ones the kit ships now. The kit-corner study that `make release` runs records the delay ratios that show it.
+Two more release libraries hold both level shifters at the kit's slow and fast corners with their input rail at 1.2 V, from the extracted netlists: ss_100C_1v60_lv1v20 (ss models, 100 C, every other rail 1.6 V) and ff_n40C_1v95_lv1v20 (ff models, -40 C, every other rail 1.95 V). The release library tt_025C_1v60_hv1v95 holds lpflow_lsbuf_lh_hl_isowell_tap_1 working from high to low, with VPWRIN at 1.95 V and VPWR at 1.6 V. The kit's own ss_100C_1v60 and ff_n40C_1v95 libraries are not rebuilt, because their tables were made with corner models wider than the ones the kit ships now. The kit-corner study that `make release` runs records the delay ratios that show it.
 
 Nominal voltage and temperature and the operating conditions of every library are those of its corner, whichever kit header it reads its thresholds and index grids from.
 
-The release library ss_150C_1v60 holds all six cells from the extracted netlists at 150 C with ss models and every rail at 1.6 V, for sign-off past the kit's hottest library. 150 C lies outside the -40 to 125 C over which the kit's models are characterised, so every figure of that library is extrapolated: the library says so in its `comment` attribute and in a comment above its library group, the run prints the same line, and doc/results.rst lists the corner as extrapolated. The kit ships no table above 100 C, so no figure of this library is compared with a kit table.
+The release library ss_150C_1v60 holds the cells of tt_025C_1v80 from the extracted netlists at 150 C with ss models and every rail at 1.6 V, for sign-off past the kit's hottest library. 150 C lies outside the -40 to 125 C over which the kit's models are characterised, so every figure of that library is extrapolated: the library says so in its `comment` attribute and in a comment above its library group, the run prints the same line, and doc/results.rst lists the corner as extrapolated. The kit ships no table above 100 C, so no figure of this library is compared with a kit table.
 
 ## Commands
 
@@ -18,14 +18,18 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 
 | Command | What it does |
 |---|---|
-| `make lib` | builds build/lib/CORNER/soloseed_lpflow__CORNER.lib for the libraries built whole in CI, tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 |
-| `make check` | runs the tests, builds the tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 libraries and the release libraries' fixed samples from an empty cache, runs the project's own checks and the sign-off on each and on the committed release libraries, and prints the pending list |
+| `make lib` | builds the whole tt_025C_1v80 library, build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80.lib, and its sample beside it. `make lib CORNER=NAME` builds the library of any other corner in the same way |
+| `make check` | runs the tests, prints the pending list, builds the fixed sample of every release library from an empty cache, runs the project's own checks and the mismatch proofs on the samples, signs off every sample configuration and prints the kit medians of the tt_025C_1v80 and extracted samples |
 
 `make mc` builds the whole tt_025C_1v80 library, runs the mismatch lanes of every cell (100 samples each), writes their reports under build/mc and the sigma library build/lib/tt_025C_1v80/soloseed_lpflow__tt_025C_1v80_lvf.lib. `make check` runs them for lpflow_lsbuf_lh_hl_isowell_tap_1 alone on the tt_025C_1v80 sample, with a per-process reference of 200 samples, and proves the run by reproduction and sigma agreement.
 
-`make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60), runs the project's own checks on each into build/release, and commits nothing itself: it copies each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log, and OpenSTA's report_power of the mapping design with the tt_025C_1v80 library (flows/power_report.tcl) into build/release/power_report.log. CI signs off each committed release library as it is, rebuilds its sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves the sample's numbers fails until `make release` is run again.
+`make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60), runs the project's own checks on each into build/release and copies it to build/release/liberty/. It then signs off every release configuration on those copies, checks the refinement offset against their reports and writes the kit medians to build/release/kit_medians.tsv. Only when all of these pass does it copy each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It commits nothing itself. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log, and OpenSTA's report_power of the mapping design with the tt_025C_1v80 library (flows/power_report.tcl) into build/release/power_report.log. CI does not sign off the whole libraries. It rebuilds each sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves a sample's numbers fails until `make release` is run again.
 
-`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when the build fails, when one of the project's own checks fails on a written library, when the sign-off fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on the libraries built whole and on the extracted sample). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
+Of the eight isolation cells beyond the specification, only lpflow_inputiso1n_1 is in a sample. The other seven, the clamp point of lpflow_isobufsrckapwr_16 with VPWR at 0 V and the timed path through the new isolation cells are characterised, checked and signed off by `make release` alone, never in CI.
+
+The files now in liberty/ and liberty/sample/ were written by a `make release` run from before the eight isolation cells were defined and before tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 became release libraries. They hold the six cells of the specification and the earlier tt_025C_1v80 sample, and the libraries and samples of those two corners are missing, so the [[rebuilt]] items of soloseed_sample, dualrail_sample and highlow_sample cannot pass until `make release` is run again.
+
+`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when a sample's build fails, when one of the project's own checks fails on a written sample, when the sign-off of a sample fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data (always_on of the cell and of each pin among them) with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on every whole library in `make release`, and in CI on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
 
 ## Tools
 
@@ -33,13 +37,30 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 |---|---|
 | ngspice 45 | every simulation |
 | tclsh 8.6 with tcllib | the package and its tests (Debian packages tcl and tcllib) |
-| signoff | the project's sign-off. signoff/dualrail.toml and signoff/highlow.toml judge the libraries built in CI (tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95). signoff/soloseed.toml, signoff/extracted.toml, signoff/dualrail_corners.toml and signoff/hot.toml judge the committed release libraries, and soloseed.toml, signoff/extracted_sample.toml, signoff/dualrail_corners_sample.toml and signoff/hot_sample.toml hold the samples built in CI equal to liberty/sample/ |
+| signoff | the project's sign-off, with one configuration in signoff/ for each release library and one for its sample, as the table below gives |
 | Magic | extracts the kit's cell layouts (magic/extract.tcl) |
 | OpenSTA (sta) | reads the written libraries in the sign-off, and times paths, writes and reads SDF and reports power in the project's own checks |
 | Yosys | reads the written libraries in the sign-off, and maps a small design with each in the project's own checks |
 | sky130A in $PDK_ROOT | models, cell netlists, LEF and the kit's Liberty |
 
-signoff is a tool the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which holds every part of the specification not built yet and every measured miss by name.
+| Configuration | Judges | Run by |
+|---|---|---|
+| soloseed | the whole tt_025C_1v80 library | `make release` |
+| dualrail | the whole tt_025C_1v80_lv1v20 library | `make release` |
+| highlow | the whole tt_025C_1v60_hv1v95 library | `make release` |
+| extracted | the whole tt_025C_1v80_extracted library | `make release` |
+| dualrail_corners | the whole ss_100C_1v60_lv1v20 and ff_n40C_1v95_lv1v20 libraries | `make release` |
+| hot | the whole ss_150C_1v60 library | `make release` |
+| soloseed_sample | the tt_025C_1v80 sample (lpflow_lsbuf_lh_hl_isowell_tap_1, lpflow_inputiso1p_1, lpflow_inputisolatch_1, lpflow_clkbufkapwr_2, lpflow_inputiso1n_1), and the faults seed_after_reset and option_seed_in_lane | `make check` |
+| dualrail_sample | the tt_025C_1v80_lv1v20 sample (lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1), and the faults lvpwr_vpwr_swap and energy_rail_swap | `make check` |
+| highlow_sample | the tt_025C_1v60_hv1v95 sample (lpflow_lsbuf_lh_hl_isowell_tap_1) | `make check` |
+| extracted_sample | the tt_025C_1v80_extracted sample (lpflow_lsbuf_lh_isowell_4, lpflow_lsbuf_lh_hl_isowell_tap_1) | `make check` |
+| dualrail_corners_sample | the ss_100C_1v60_lv1v20 and ff_n40C_1v95_lv1v20 samples (lpflow_lsbuf_lh_isowell_4) | `make check` |
+| hot_sample | the ss_150C_1v60 sample (lpflow_inputiso1p_1) | `make check` |
+
+A release configuration reads its libraries from the folder of its `folder` entry under [vars], which is liberty/ by default, and `make release` runs it with `-D folder=build/release/liberty` on the libraries it has just built. A sample configuration reads the sample that `make check` has just built and holds it equal by [[rebuilt]] to its file in liberty/sample/. The locked limits file of soloseed_sample also lists lpflow_bleeder_1 and lpflow_decapkapwr_3, which stand on signoff/pending until they are defined.
+
+signoff is a tool the project needs. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending, which holds every part of the specification and every cell of the family not built yet, and every measured miss, by name.
 
 ## Layout
 
@@ -49,10 +70,10 @@ signoff is a tool the project needs. Its last line is its verdict, and only SIGN
 | lib/soloseed/ | the Tcl package, in folders by concern: char/ (commands, kit, corner, refinement, cells, decks, sessions, cache, measurements, grids, run_char, bisection, constraints, latch, power, flow parameters), netlist/ (kit SPICE, CDL, extraction), liberty/ (reader, writer, power writer), mismatch/ (lanes, supervisor, statistics, reproduction, agreement, per-process reference) and checks/ (supply, ranges, refined values, capacitance, paths, mapping, Verilog reader, sweep, medians, pending, offset, kit corners, temperature, power, power_sta, power medians against the kit) |
 | decks/ | SPICE deck templates |
 | cells/sky130_fd_sc_hd/ | define_cell and define_arc scripts |
-| flows/ | flow scripts for the corner and for the project's own checks, with the corner set-up in flows/corners and the timed paths in flows/paths |
+| flows/ | flow scripts for each corner and for the project's own checks, with the corner set-up in flows/corners and the timed paths in flows/paths |
 | sta/ | OpenSTA scripts and the Verilog netlists of the timed paths |
 | synth/ | the Yosys script and the glue of the mapping design |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the release libraries and of their samples, the locked limits files (among them those of tt_100C_1v80, which has no configuration yet) and the pending list |
 | tests/ | tcltest suites (tests/all.tcl), own inputs in tests/cases, the sign-off's fault patches in tests/faults |
 | magic/ | the Magic extraction script |
 | liberty/ | the release libraries (`make release`), with their samples in liberty/sample/ |
