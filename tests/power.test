@@ -101,6 +101,12 @@ proc setup_lpflow {} {
     }
 }
 
+# the six cells of the specification and the KAPWR isolation buffer, one of each arrangement of power
+# pins; the other isolation cells of the family have the pins of lpflow_inputiso1p_1
+set lpflow_cells {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8
+    sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_isobufsrckapwr_16}
+
 # one session per cell with the first state that needs no stored value, two at a time. The isolation
 # cell's session also holds its other states and its first arc point, and a second session holds that arc
 # point alone.
@@ -110,7 +116,7 @@ proc lpflow_runs {} {
     }
     set isolation sky130_fd_sc_hd__lpflow_inputiso1p_1
     set jobs {}
-    foreach cell [lsearch -all -inline -not -exact $::soloseed::cell_order $isolation] {
+    foreach cell [lsearch -all -inline -not -exact $::lpflow_cells $isolation] {
         set folder [file join $::build lpflow $cell]
         soloseed::session::prepare $folder [soloseed::deck_text $cell 1 [lrange [soloseed::power::leakage_points $cell 0] 0 0]]
         lappend jobs [list $cell $folder]
@@ -138,11 +144,11 @@ proc run_fields {id point edge expected} {
 }
 
 # every i_PIN of the marker at its rail's voltage, in W, against the reduced per-pin values in the kit's nW
-test lpflow-leakage-sum {one state's groups sum to the power of every source, in each cell} -body {
+test lpflow-leakage-sum {one state's groups sum to the power of every source, in each arrangement of power pins} -body {
     setup_lpflow
     lpflow_runs
     set found {}
-    foreach cell $::soloseed::cell_order {
+    foreach cell $::lpflow_cells {
         set id [expr {$cell eq "sky130_fd_sc_hd__lpflow_inputiso1p_1" ? "$cell with leakage" : $cell}]
         set fields [run_fields $id 0 op {{LEAK 0 op}}]
         set state [dict get [lindex [soloseed::power::leakage_points $cell 0] 0] state]
@@ -155,7 +161,7 @@ test lpflow-leakage-sum {one state's groups sum to the power of every source, in
         lappend found [list $cell [expr {abs($sum - $total) <= 1e-9 * abs($total)}] [expr {$total > 0}]]
     }
     set found
-} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_inputiso0n_1 1 1} {sky130_fd_sc_hd__lpflow_inputiso0p_1 1 1} {sky130_fd_sc_hd__lpflow_inputiso1n_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_2 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_4 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_16 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1}}
+} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1}}
 
 test lpflow-transient-after-leakage {an arc point after the leakage points gives the digits it gives alone} -body {
     setup_lpflow

@@ -19,6 +19,7 @@ proc setup_corner {rails} {
 }
 
 source [file join $root tests rc_hand.tcl]
+source [file join $cases power_standin.tcl]
 
 proc define_rc {name} {
     soloseed::define_cell $name -netlist [file join $::cases rc_stage.spice] -area 1 \
@@ -99,7 +100,7 @@ proc define_kapwr_isolation {name} {
 }
 
 test clamp-off-rail-point {an output on another rail than its data gets a second clamp point with the data's rail off} -body {
-    setup_corner {KAPWR 1.8 VPWR 1.8 VGND 0}
+    setup_standin $build {KAPWR 1.8 VPWR 1.8 VGND 0}
     define_kapwr_isolation iso_kapwr_good
     define_isolation iso_good
     set ::soloseed::build $build
@@ -112,7 +113,7 @@ test clamp-off-rail-point {an output on another rail than its data gets a second
 } -result {VPWR {} 1 1}
 
 test clamp-off-rail-held {a clamp that holds with its data's rail off passes both clamp points} -body {
-    setup_corner {KAPWR 1.8 VPWR 1.8 VGND 0}
+    setup_standin $build {KAPWR 1.8 VPWR 1.8 VGND 0}
     define_kapwr_isolation iso_kapwr_good
     soloseed::run_char -jobs 2 -build $build
     set result [soloseed::result_get test_corner iso_kapwr_good]
@@ -121,7 +122,7 @@ test clamp-off-rail-held {a clamp that holds with its data's rail off passes bot
 
 # the broken stand-in clamps through its data's rail, so it lets A through once VPWR is off
 test clamp-off-rail-lost {a clamp that needs the data's rail fails at the point with that rail off} -body {
-    setup_corner {KAPWR 1.8 VPWR 1.8 VGND 0}
+    setup_standin $build {KAPWR 1.8 VPWR 1.8 VGND 0}
     define_kapwr_isolation iso_kapwr_broken
     set code [catch {soloseed::run_char -jobs 2 -build $build} message]
     set rows [split [string trim [soloseed::read_text [file join $build char test_corner failures.tsv]]] \n]

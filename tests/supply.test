@@ -160,54 +160,47 @@ proc planted_kapwr {from to} {
     return $path
 }
 
+# the differences from the kit's cell alone, with no simulation
+proc kit_faults_of {path cell} {
+    set written [dict get [soloseed::supply::library_cells $path] $cell]
+    soloseed::supply::kit_faults $cell $written [soloseed::read_text $::kit_library] $::kit_library
+}
+
+set kapwr sky130_fd_sc_hd__lpflow_isobufsrckapwr_16
+
 test supply-kapwr-clean {the KAPWR isolation buffer with SLEEP and X always on agrees with the kit and with simulation} -body {
     setup_supply
     soloseed::check_supply [file join $cases supply_isobufsrckapwr.lib] -kit_library $kit_library -jobs 1 -build $build
 } -result 1
 
 test supply-kapwr-pin-not-always-on {SLEEP without always_on fails against the kit} -body {
-    setup_supply
-    set path [planted_kapwr {            always_on : true;
-            isolation_cell_enable_pin} {            isolation_cell_enable_pin}]
-    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
-    set message
-} -match glob -result {check_supply: 1 fault(s) in *}
+    kit_faults_of [planted_kapwr {            always_on : true;
+            isolation_cell_enable_pin} {            isolation_cell_enable_pin}] $kapwr
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrckapwr_16: pin SLEEP has always_on 'false', the kit has 'true'}}
 
 test supply-kapwr-cell-always-on {the whole cell written always_on, where the kit marks two pins, fails} -body {
-    setup_supply
-    set path [planted_kapwr {        is_isolation_cell : true;} {        is_isolation_cell : true;
-        always_on : true;}]
-    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
-    set message
-} -match glob -result {check_supply: 1 fault(s) in *}
+    kit_faults_of [planted_kapwr {        is_isolation_cell : true;} {        is_isolation_cell : true;
+        always_on : true;}] $kapwr
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrckapwr_16: always_on is true, the kit has false}}
 
 test supply-kapwr-a-on-kapwr {A related to KAPWR instead of VPWR fails against the kit} -body {
-    setup_supply
-    set path [planted_kapwr {            related_power_pin : "VPWR";
+    kit_faults_of [planted_kapwr {            related_power_pin : "VPWR";
             related_ground_pin : "VGND";
             isolation_cell_data_pin} {            related_power_pin : "KAPWR";
             related_ground_pin : "VGND";
-            isolation_cell_data_pin}]
-    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
-    set message
-} -match glob -result {check_supply: * fault(s) in *}
+            isolation_cell_data_pin}] $kapwr
+} -result {{sky130_fd_sc_hd__lpflow_isobufsrckapwr_16: pin A has related_power_pin 'KAPWR', the kit has 'VPWR'}}
 
 test supply-clkbuf-not-always-on {the always-on clock buffer written without always_on fails against the kit} -body {
-    setup_supply
-    set path [planted {        always_on : true;
-} {}]
-    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
-    set message
-} -match glob -result {check_supply: 1 fault(s) in *}
+    kit_faults_of [planted {        always_on : true;
+} {}] sky130_fd_sc_hd__lpflow_clkbufkapwr_2
+} -result {{sky130_fd_sc_hd__lpflow_clkbufkapwr_2: always_on is false, the kit has true}}
 
 test supply-always-on-garbled {an always_on that is no Liberty boolean fails} -body {
-    setup_supply
-    set path [planted_kapwr {            always_on : true;
+    kit_faults_of [planted_kapwr {            always_on : true;
             isolation_cell_enable_pin} {            always_on : maybe;
-            isolation_cell_enable_pin}]
-    catch {soloseed::check_supply $path -kit_library $kit_library -jobs 1 -build $build} message
-    set message
-} -result {'maybe' is no Liberty boolean}
+            isolation_cell_enable_pin}] $kapwr
+} -returnCodes error -result {'maybe' is no Liberty boolean}
 
 test supply-missing {a missing library fails} -body {
     setup_supply

@@ -2,6 +2,8 @@ namespace eval ::soloseed {
     variable kit {}
     variable header {}
     variable header_text {}
+    # grids and facts of kit cells by header file and cell, kept when the header is read again
+    variable kit_cells {}
 }
 
 proc ::soloseed::set_kit {name args} {
@@ -68,17 +70,23 @@ proc ::soloseed::header_get {args} {
 proc ::soloseed::kit_grids {cell} {
     variable header
     variable header_text
+    variable kit_cells
     if {[dict exists $header grids $cell]} {
         return [dict get $header grids $cell]
     }
     set path [header_get path]
-    if {$header_text eq ""} {
-        set header_text [read_text $path]
+    set key [list [file normalize $path] [file mtime $path] [file size $path] $cell]
+    if {![dict exists $kit_cells $key]} {
+        if {$header_text eq ""} {
+            set header_text [read_text $path]
+        }
+        lassign [liberty::cell_text $header_text $cell $path] cell_group line
+        set statements [liberty::parse_text $cell_group $path $line]
+        dict set kit_cells $key [dict create grids [liberty::cell_grids [lindex $statements 0] $path] \
+            facts [liberty::cell_facts [lindex $statements 0]]]
     }
-    lassign [liberty::cell_text $header_text $cell $path] cell_group line
-    set statements [liberty::parse_text $cell_group $path $line]
-    dict set header grids $cell [liberty::cell_grids [lindex $statements 0] $path]
-    dict set header cells $cell [liberty::cell_facts [lindex $statements 0]]
+    dict set header grids $cell [dict get $kit_cells $key grids]
+    dict set header cells $cell [dict get $kit_cells $key facts]
     return [dict get $header grids $cell]
 }
 
