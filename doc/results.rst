@@ -2145,3 +2145,190 @@ The release was cut on commit 8b8c420, with ``signoff/pending`` empty. ``make re
 The lock check passed in every configuration, soloseed's two seed faults were caught again (faults 2 of 2), and dualrail's lvpwr_vpwr_swap and energy_rail_swap were caught (faults 2 of 2). ``signoff/pending`` holds no row.
 
 The release before this one was cut on commit 5b3c589 with the same verdicts, on libraries without power groups.
+
+The lpflow family: isolation cells
+----------------------------------
+
+The eight isolation cells of the family beyond the specification (lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, _2, _4 and _16 and lpflow_isobufsrckapwr_16) joined the libraries at tt_025C_1v80, tt_025C_1v80_extracted and ss_150C_1v60, which now hold 14 of the family's 34 cells. The other 20 stand on ``signoff/pending``, one row for each configuration that lists them, with ``plan:tt_100C_1v80``. The libraries were first built by flows run one by one on eight cores with other runs beside them, and then written again from the cache they left by ``make release`` on commit e234b12 (``JOBS=4``, 28 min 52 s, most of it the project's checks and the kit-corner study). With the eight new cells stripped, every library holds the six cells of the previous release byte for byte, so no figure of those cells moved.
+
+Libraries
+~~~~~~~~~
+
+The kit median is the sign-off's median error of delays and transitions against the kit's tables of the same corner (``kit_median_error``), from the ``make release`` run. The slowest cell is the one whose ngspice sessions took the longest in all, and the time is the sum of every session of the library. Sessions ran one thread each, but the first builds shared the machine, so these times are longer than a build alone would take.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 14 26 20 10
+
+   * - Library
+     - Cells
+     - Netlists
+     - Kit median (worst cell)
+     - Slowest cell (s of sessions)
+     - Sessions (s)
+   * - tt_025C_1v80
+     - 14
+     - schematic
+     - 16.02% against 25% (lpflow_isobufsrc_16, 38.47%)
+     - lpflow_isobufsrc_16 (1,285)
+     - 3,830
+   * - tt_025C_1v80_extracted
+     - 14
+     - extracted
+     - 7.73% against 10% (lpflow_isobufsrc_16, 25.06%)
+     - lpflow_isobufsrc_16 (995)
+     - 3,522
+   * - ss_150C_1v60
+     - 14
+     - extracted
+     - none, the kit ships no table above 100 C
+     - lpflow_isobufsrc_16 (1,481)
+     - 4,335
+   * - tt_025C_1v80_lv1v20
+     - 2
+     - schematic
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_hl_isowell_tap_1 (62)
+     - 110
+   * - tt_025C_1v60_hv1v95
+     - 1
+     - schematic
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_hl_isowell_tap_1 (63)
+     - 63
+   * - ss_100C_1v60_lv1v20
+     - 2
+     - extracted
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_isowell_4 (97)
+     - 173
+   * - ff_n40C_1v95_lv1v20
+     - 2
+     - extracted
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_isowell_4 (91)
+     - 156
+
+The tt_025C_1v80 sessions count the four cells of a first trial run at ``-jobs 4`` (lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1 and lpflow_isobufsrckapwr_16, 618 s), whose sessions the whole build found in the cache. lpflow_isobufsrc_16 bounds every library from below, because its second pass (2,004 points at tt_025C_1v80, 2,748 at ss_150C_1v60) runs in one session, as the specification's one session a cell requires. At ss_150C_1v60 every new cell but lpflow_isobufsrckapwr_16 needed a second pass, and no arc needed a third.
+
+The per-cell medians of ``flows/kit_medians.tcl`` (build/release/kit_medians.tsv) for the new cells:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Schematic netlists (%)
+     - Extracted netlists (%)
+   * - lpflow_inputiso0n_1
+     - 13.16
+     - 4.29
+   * - lpflow_inputiso0p_1
+     - 17.42
+     - 5.28
+   * - lpflow_inputiso1n_1
+     - 15.07
+     - 12.59
+   * - lpflow_isobufsrc_1
+     - 8.28
+     - 6.93
+   * - lpflow_isobufsrc_2
+     - 4.90
+     - 2.82
+   * - lpflow_isobufsrc_4
+     - 10.77
+     - 4.97
+   * - lpflow_isobufsrc_16
+     - 38.47
+     - 25.06
+   * - lpflow_isobufsrckapwr_16
+     - 30.24
+     - 16.29
+
+The bound is on the library's median, not on a cell's, and both libraries hold it. lpflow_isobufsrc_16 is far from the kit in both, as it was in the throwaway runs before this design (38.5% and 25.1%).
+
+Sign-off
+~~~~~~~~
+
+``make release`` signed off every whole library on the files it had just built. Each said SIGNOFF OPEN, with the liberty check open on the rows of the cells that later issues add and nothing else open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 14 30
+
+   * - Configuration
+     - Liberty
+     - Logic
+     - Arcs
+     - Reference
+   * - soloseed
+     - 46 of 66
+     - 14 of 14
+     - 311 of 311
+     - 16.02%
+   * - extracted
+     - 46 of 66
+     - 14 of 14
+     - 311 of 311
+     - 7.73%
+   * - hot
+     - 46 of 66
+     - 14 of 14
+     - 315 of 315
+     - not applicable (no kit table at 150 C)
+   * - dualrail
+     - 10 of 15
+     - 2 of 2
+     - 26 of 26
+     - not applicable (input rail at 1.2 V)
+   * - highlow
+     - 7 of 9
+     - 1 of 1
+     - 13 of 13
+     - not applicable (no kit table)
+   * - dualrail_corners
+     - 20 of 30
+     - 4 of 4
+     - 52 of 52
+     - not applicable (no kit table)
+
+The lock check passed in each. The worst grid-point offset of the six reports was 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95, as measured on commit 6957e69), and among the new cells 0.0746 (lpflow_inputiso0p_1 A to X rise_transition at tt_025C_1v80), both below the 0.11 that refinement assumes.
+
+Project checks
+~~~~~~~~~~~~~~
+
+``make release`` ran every project check on every whole library (build/release/CORNER.checks.log) and each passed. On the three libraries with 14 cells, ``check_supply`` found the pg pins, related pins and ``always_on`` of the cell and of each pin equal to the kit's and each output at the rail of its written related pin, with ``KAPWR`` at 1.80 V and ``VPWR`` at 1.65 V for lpflow_isobufsrckapwr_16. ``check_capacitance`` held all 25 inputs within 5%, ``check_power`` agreed with its second simulation in 157 figures, OpenSTA's report_power agreed with the hand sums within 1% for the 14 cells, and ``check_mapping`` counted every cell. Each clamp held for both data values, and that of lpflow_isobufsrckapwr_16 also with ``VPWR`` at 0 V, in the pass-1 session of each library.
+
+The isolation path (sta/path_isolation.v) runs through lpflow_inputiso0n_1 enabled low, lpflow_isobufsrckapwr_16 driving from ``KAPWR``, the enable of lpflow_inputiso1n_1 with its data held at 0, lpflow_inputiso0p_1 and lpflow_isobufsrc_4, with side loads and receivers of the other new cells. OpenSTA against ngspice:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Library
+     - 40 ps, in rise
+     - 40 ps, in fall
+     - 500 ps, in rise
+     - 500 ps, in fall
+   * - tt_025C_1v80
+     - +0.22%
+     - +0.23%
+     - -0.09%
+     - -0.27%
+   * - tt_025C_1v80_extracted
+     - +0.27%
+     - +0.36%
+     - -0.01%
+     - -0.12%
+
+The worst path point of each library stayed on the paths of the six cells (tt_025C_1v80 -1.88%, extracted +2.04%, ss_150C_1v60 -2.09%), and ss_100C_1v60_lv1v20 gave +9.56% on its chain of both level shifters at 40 ps, as in earlier releases.
+
+Kit corners
+~~~~~~~~~~~
+
+The kit-corner study of ``make release`` now covers the 14 cells (100 points). At the first grid point the kit's ss to tt delay ratio of the eight new cells is 1.58 to 2.29 and the current models give 1.38 to 1.72 from schematic netlists and 1.44 to 1.75 from extracted ones, and the ff to tt ratio is 0.59 to 0.74 in the kit against 0.67 to 0.82 and 0.66 to 0.81. The new cells show the same shift as the six, so the reason for not rebuilding the kit's ss and ff libraries holds for the family.
+
+Two-core trial
+~~~~~~~~~~~~~~
+
+``.ci/run`` ran on commit 93eb07a in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``), with the samples of that code copied into its liberty/sample/ because ``make release`` had not yet written them, and with builds and tests of this issue on the other six cores. It passed in 47 min 15 s (``make check`` 2,835 s). Every sample configuration said SIGNOFF PASS except soloseed_sample, which said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone. The seed faults were caught by reproduction and sigma agreement, lvpwr_vpwr_swap on ``delay/A-X/rise`` of lpflow_lsbuf_lh_isowell_4 (498.2 ps in the patched table against 306.4 ps), and energy_rail_swap by ``check_power``. The unit tests took 397 s of it, and their three slowest suites were cut to a third before the measured run below.

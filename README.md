@@ -27,8 +27,6 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 
 Of the eight isolation cells beyond the specification, only lpflow_inputiso1n_1 is in a sample. The other seven, the clamp point of lpflow_isobufsrckapwr_16 with VPWR at 0 V and the timed path through the new isolation cells are characterised, checked and signed off by `make release` alone, never in CI.
 
-The files now in liberty/ and liberty/sample/ were written by a `make release` run from before the eight isolation cells were defined and before tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 became release libraries. They hold the six cells of the specification and the earlier tt_025C_1v80 sample, and the libraries and samples of those two corners are missing, so the [[rebuilt]] items of soloseed_sample, dualrail_sample and highlow_sample cannot pass until `make release` is run again.
-
 `make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when a sample's build fails, when one of the project's own checks fails on a written sample, when the sign-off of a sample fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data (always_on of the cell and of each pin among them) with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on every whole library in `make release`, and in CI on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
 
 ## Tools
