@@ -2331,4 +2331,57 @@ The kit-corner study of ``make release`` now covers the 14 cells (100 points). A
 Two-core trial
 ~~~~~~~~~~~~~~
 
-``.ci/run`` ran on commit 93eb07a in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``), with the samples of that code copied into its liberty/sample/ because ``make release`` had not yet written them, and with builds and tests of this issue on the other six cores. It passed in 47 min 15 s (``make check`` 2,835 s). Every sample configuration said SIGNOFF PASS except soloseed_sample, which said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone. The seed faults were caught by reproduction and sigma agreement, lvpwr_vpwr_swap on ``delay/A-X/rise`` of lpflow_lsbuf_lh_isowell_4 (498.2 ps in the patched table against 306.4 ps), and energy_rail_swap by ``check_power``. The unit tests took 397 s of it, and their three slowest suites were cut to a third before the measured run below.
+``.ci/run`` ran on commit 93eb07a in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``), with the samples of that code copied into its liberty/sample/ because ``make release`` had not yet written them, and with builds and tests of this issue on the other six cores. It passed in 47 min 15 s (``make check`` 2,835 s). Every sample configuration said SIGNOFF PASS except soloseed_sample, which said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone. The seed faults were caught by reproduction and sigma agreement, lvpwr_vpwr_swap on ``delay/A-X/rise`` of lpflow_lsbuf_lh_isowell_4 (498.2 ps in the patched table against 306.4 ps), and energy_rail_swap by ``check_power``. The unit tests took 397 s of it, because the supply, power and clamp tests of the new cells each loaded the kit's models again. Those tests were then made to judge the kit comparison without a simulation, to run on the stand-in kit, and to sum one cell of each arrangement of power pins, and the kit's cells are parsed once a process for their grids.
+
+Two-core run
+~~~~~~~~~~~~
+
+``.ci/run`` on commit a4abea8 ran in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2), with the other six cores idle. It passed in 38 min 3 s, of which ``make check`` took 2,282 s, so no lever of the architecture's Budgets was used. The 738 test cases passed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Step
+     - 8b8c420 (s)
+     - a4abea8 (s)
+   * - tests (a4abea8: 37 suites)
+     - 177
+     - 216
+   * - libraries built whole in CI (none since a4abea8)
+     - 63
+     - 0
+   * - release samples from an empty cache, with the extraction of the 14 cells
+     - 560
+     - 534
+   * - the project's checks on the libraries built whole, then on the samples
+     - 143 and 315
+     - 422
+   * - latch setup and hold against the sweep
+     - 48
+     - 41
+   * - mismatch lanes, report and sigma library
+     - 74
+     - 68
+   * - per-process reference, 200 samples
+     - 889
+     - 662
+   * - reproduction and sigma agreement
+     - 25
+     - 18
+   * - sign-off of the tt_025C_1v80 library (8b8c420) or sample (a4abea8), with the two seed faults
+     - 364
+     - 257
+   * - sign-off of tt_025C_1v80_lv1v20 (8b8c420) or its sample (a4abea8), with its two faults
+     - 55
+     - 46
+   * - the other sign-offs (8b8c420: seven configurations, a4abea8: four samples)
+     - 64
+     - 18
+   * - ``make check`` in all
+     - 2,777
+     - 2,282
+
+The tt_025C_1v80 sample gained lpflow_inputiso1n_1 and lost lpflow_lsbuf_lh_isowell_4, and ``check_power`` now runs on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted. Several steps that did not change ran faster than on 8b8c420 (the reference by 227 s), so this machine ran at a pace between the two runs of the architecture's Budgets. soloseed_sample said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone, and every other sample configuration said SIGNOFF PASS. The four faults were caught for their stated reasons. The worst grid-point offset of the six sample reports was 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95), below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
+
+No release is cut on this commit, because ``signoff/pending`` holds 75 rows: the 20 cells of the family that later issues add, in each configuration that lists them, and ``plan:tt_100C_1v80``.
