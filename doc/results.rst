@@ -2376,7 +2376,7 @@ Two-core run
      - 55
      - 46
    * - the other sign-offs (8b8c420: seven configurations, a4abea8: four samples)
-     - 64
+     - 63
      - 18
    * - ``make check`` in all
      - 2,777
