@@ -32,7 +32,7 @@ release: setup
 		log=build/release/$$corner.checks.log; rm -f $$log; \
 		$(STEP) $$corner $(SOLOSEED) flows/$$corner.tcl -D jobs=$(JOBS) || exit 1; \
 		$(MAKE) -s --no-print-directory checked-$$corner >> $$log 2>&1 || { cat $$log; exit 1; }; \
-		case $$corner in tt_025C_1v80|tt_025C_1v80_extracted) \
+		case $$corner in tt_025C_1v80|tt_025C_1v80_extracted|ss_150C_1v60) \
 			$(SOLOSEED) flows/check_constraints.tcl -D corner=$$corner -D jobs=$(JOBS) >> $$log 2>&1 || { cat $$log; exit 1; };; \
 		esac; \
 		cat $$log; \

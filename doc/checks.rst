@@ -1,7 +1,7 @@
 Project checks
 ==============
 
-The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance, leakage and energy only roughly, with the power pins summed. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. Every library is a release library, and CI builds each only as its fixed sample. ``make check`` runs the checks below on every sample after the build and before the sign-off, with the latch's sweep and the mismatch proofs on the tt_025C_1v80 sample, and a failing check fails the build. To keep CI within its time, ``check_power`` is left out of the samples of ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60, and ``check_ranges`` is left out of the ss_150C_1v60 sample, which holds no level shifter. ``make release`` runs every check but the mismatch proofs on each whole library, with the latch's sweep at tt_025C_1v80 and tt_025C_1v80_extracted, and signs the libraries off before it copies them to liberty/.
+The sign-off re-simulates each written table at a grid point and at a point between grid points, compares the median error with the kit's tables, and compares capacitance, leakage and energy only roughly, with the power pins summed. What a library user relies on beyond that is checked by the project itself: the supply data, whole timed paths, the SDF that OpenSTA writes from the library, synthesis with the written cells, and a second simulation of the figures that the sign-off does not re-simulate exactly. Every library is a release library, and CI builds each only as its fixed sample. ``make check`` runs the checks below on every sample after the build and before the sign-off, with the latch's sweep and the mismatch proofs on the tt_025C_1v80 sample, and a failing check fails the build. To keep CI within its time, ``check_power`` is left out of the samples of ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60, and ``check_ranges`` is left out of the ss_150C_1v60 sample, which holds no level shifter. ``make release`` runs every check but the mismatch proofs on each whole library, with the latch's sweep on the three libraries that hold the latch (tt_025C_1v80, tt_025C_1v80_extracted and ss_150C_1v60), and signs the libraries off before it copies them to liberty/.
 
 .. list-table::
    :header-rows: 1

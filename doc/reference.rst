@@ -68,7 +68,7 @@ An error ends the run with exit code 1. An error raised by a soloseed command is
 
 Every library is a release library with a fixed sample of cells, which its corner set-up names in ``sample_cells``. Its flow (``flows/CORNER.tcl``) writes the whole library and, from the same run, the sample ``..._sample.lib`` beside it. With ``-D sample=true`` it characterises and writes the sample alone, and the project's checks read the sample library. The flows of the corners from extracted netlists extract the cells' layouts afresh, and ``-D extract=false`` makes those of ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60 read the netlists of an earlier extraction.
 
-``make release`` runs each flow whole in the order of the table below, runs the project's checks on the whole library (and ``check_constraints`` at tt_025C_1v80 and tt_025C_1v80_extracted) into ``build/release/CORNER.checks.log``, and copies the library to ``build/release/liberty/``. It then signs off every release configuration on those copies with ``-D folder=build/release/liberty``, runs ``flows/check_offset.tcl`` on their reports and writes the output of ``flows/kit_medians.tcl`` to ``build/release/kit_medians.tsv``. Only then does it copy each library to ``liberty/`` and its sample to ``liberty/sample/``, so a failure at any earlier step leaves both folders as they were. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``, and ``check_mapping`` and ``flows/power_report.tcl`` on the whole tt_025C_1v80 library into ``build/release/power_report.log``.
+``make release`` runs each flow whole in the order of the table below, runs the project's checks on the whole library (and ``check_constraints`` at tt_025C_1v80, tt_025C_1v80_extracted and ss_150C_1v60, the libraries that hold the latch) into ``build/release/CORNER.checks.log``, and copies the library to ``build/release/liberty/``. It then signs off every release configuration on those copies with ``-D folder=build/release/liberty``, runs ``flows/check_offset.tcl`` on their reports and writes the output of ``flows/kit_medians.tcl`` to ``build/release/kit_medians.tsv``. Only then does it copy each library to ``liberty/`` and its sample to ``liberty/sample/``, so a failure at any earlier step leaves both folders as they were. It then runs the kit-corner study, ``flows/kit_corners.tcl``, into ``build/release/kit_corners.log``, and ``check_mapping`` and ``flows/power_report.tcl`` on the whole tt_025C_1v80 library into ``build/release/power_report.log``.
 
 A corner's set-up in ``flows/corners`` sets the kit header it reads (``kit_header``), the limits file, ``library_cells`` (empty for every defined cell) and ``sample_cells``, and then sources ``flows/corners/release.tcl``, which chooses the cells and the library file from ``sample``. The corners from extracted netlists source ``flows/corners/release_extracted.tcl`` instead, which selects the extracted netlists and defines the cells before it sources ``release.tcl``. Thresholds, units and index grids come from the kit header, and the nominal conditions from the corner.
 

@@ -2299,6 +2299,8 @@ Project checks
 
 ``make release`` ran every project check on every whole library (build/release/CORNER.checks.log) and each passed. On the three libraries with 14 cells, ``check_supply`` found the pg pins, related pins and ``always_on`` of the cell and of each pin equal to the kit's and each output at the rail of its written related pin, with ``KAPWR`` at 1.80 V and ``VPWR`` at 1.65 V for lpflow_isobufsrckapwr_16. ``check_capacitance`` held all 25 inputs within 5%, ``check_power`` agreed with its second simulation in 157 figures, OpenSTA's report_power agreed with the hand sums within 1% for the 14 cells, and ``check_mapping`` counted every cell. Each clamp held for both data values, and that of lpflow_isobufsrckapwr_16 also with ``VPWR`` at 0 V, in the pass-1 session of each library.
 
+``make release`` on commit e234b12 swept the latch's setup and hold apart from their bisection at tt_025C_1v80 and tt_025C_1v80_extracted only, although ss_150C_1v60 holds the latch too. ``flows/check_constraints.tcl`` was then run by hand on the whole ss_150C_1v60 library, and the four values agreed with the sweep within two steps of 0.517 ps (setup with D rising bisected at 35.154 ps and swept at 34.637 ps, one step apart, and the other three equal at 376.357, 11.890 and -289.505 ps). ``make release`` now runs the sweep on all three libraries that hold the latch.
+
 The isolation path (sta/path_isolation.v) runs through lpflow_inputiso0n_1 enabled low, lpflow_isobufsrckapwr_16 driving from ``KAPWR``, the enable of lpflow_inputiso1n_1 with its data held at 0, lpflow_inputiso0p_1 and lpflow_isobufsrc_4, with side loads and receivers of the other new cells. OpenSTA against ngspice:
 
 .. list-table::
