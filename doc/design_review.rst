@@ -413,3 +413,18 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - medium
      - An isolation cell whose output is powered from another pin than its data pin gets a second clamp point in pass 1, with the data pin's rail at 0 V and the data still driven to both values. The output must hold its clamp value at both.
      - ``clamp-off-rail-point``, ``clamp-off-rail-held`` and ``clamp-off-rail-lost`` in tests/sim.test (a stand-in whose enable acts through ``VPWR`` fails at that point), and the pass-1 session of lpflow_isobufsrckapwr_16 in every whole library (``make release``).
+   * - 64
+     - The written cells carried no ``cell_footprint``. OpenSTA's equivalence by function alone puts lpflow_isobufsrc_1 with lpflow_inputiso0p_1 (``sta::find_equiv_cells`` on the committed tt_025C_1v80 library of commit 6a14c76), so a resizer could swap an isolation buffer for a gate of another family.
+     - medium
+     - Every cell writes the kit's ``cell_footprint``, read from the kit header's cell group (or given by ``define_cell -footprint``), one name for each drive family, and the library says ``in_place_swap_mode : match_footprint``. A cell with neither fails the writer.
+     - ``footprint-kit``, ``footprint-given``, ``footprint-none``, ``footprint-no-kit-cell``, ``footprint-kit-lpflow``, ``footprint-written-lpflow`` and ``swap-mode`` in tests/liberty_writer.test.
+   * - 65
+     - The dual-rail and high-to-low corners named their level shifters one by one, so a level shifter added to cells/sky130_fd_sc_hd/lpflow.tcl stayed out of those libraries until each corner file was edited.
+     - low
+     - Those corners take ``level_shifter_cells {LH HL_LH}`` or ``level_shifter_cells HL_LH`` after the cells are defined. The locked cell lists still judge what each library must hold.
+     - ``shifter-cells`` and ``shifter-cells-type`` in tests/options.test, and the seven level shifters in every dual-rail library of ``make release``.
+   * - 66
+     - Magic ran each cell in ``build/extracted/run/CELL``, shared by every process. Two dual-rail flows started at once, both extracting, overwrote each other's run folder, and one failed with ``Magic ended without extracting the cell`` (seen while this issue's libraries were built).
+     - low
+     - Each process runs Magic under ``build/extracted/run/PID/CELL``. The netlist itself was already written through a temporary file and a rename.
+     - ``kit-folder-unchanged`` in tests/extraction.test and ``family-run-folders`` in tests/family_extraction.test, which find the .ext under the process's own folder.

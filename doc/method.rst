@@ -75,7 +75,7 @@ Netlists from layout
 
 The library tt_025C_1v80_extracted is characterised from netlists that the project extracts from the kit's layout with Magic, and so are ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60. Decks, refinement, measurements and the writer are those of the schematic netlists. Only the subcircuit inlined in each deck differs. ``set_netlist_source extracted`` makes every following ``define_cell`` read the cell's schematic as its ``-netlist`` names it (kit SPICE, or kit CDL for lpflow_lsbuf_lh_isowell_4), extract the cell's layout and characterise the extracted netlist in the schematic's place.
 
-Magic runs in batch (``magic -dnull -noconsole``) under the kit's ``sky130A.magicrc``, once a cell, in its own run folder ``build/extracted/run/CELL``, with the script ``magic/extract.tcl``. It loads the kit's view ``libs.ref/sky130_fd_sc_hd/mag/CELL.mag``, marks the cell read-only and sets the extract path to the run folder, because Magic otherwise writes its .ext file beside the .mag in the kit's own tree. The extraction holds area and coupling capacitance and no resistance, and ``ext2spice`` writes every capacitor (``cthresh 0``) into a flat netlist.
+Magic runs in batch (``magic -dnull -noconsole``) under the kit's ``sky130A.magicrc``, once a cell, in its own run folder ``build/extracted/run/PID/CELL`` under the id of the process, so that two flows extracting at once never share a folder, with the script ``magic/extract.tcl``. It loads the kit's view ``libs.ref/sky130_fd_sc_hd/mag/CELL.mag``, marks the cell read-only and sets the extract path to the run folder, because Magic otherwise writes its .ext file beside the .mag in the kit's own tree. The extraction holds area and coupling capacitance and no resistance, and ``ext2spice`` writes every capacitor (``cthresh 0``) into a flat netlist.
 
 The raw netlist is then brought into the schematic's form by ``extract_cell``.
 

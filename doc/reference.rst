@@ -140,8 +140,8 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - The session of a latch's held leakage states, run beside pass 1, with the same three files.
    * - ``build/extracted/CELL.spice``, ``CELL.tsv``
      - The netlist extracted from the cell's layout and its summary row (``extract_cell``).
-   * - ``build/extracted/run/CELL/``
-     - Magic's log, .ext file and raw netlist of one extraction.
+   * - ``build/extracted/run/PID/CELL/``
+     - Magic's log, .ext file and raw netlist of one extraction by the process PID.
    * - ``build/cache/KK/KEY.markers``
      - The marker lines of one complete session. KEY is the cache key and KK its first two characters.
    * - ``build/char/CORNER/summary.tsv``
@@ -569,6 +569,10 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - kit cell name
      - ``NAME``
      - The kit cell whose tables give the arcs' grids.
+   * - ``-footprint``
+     - name without quotes, backslashes or spaces
+     - the kit cell's
+     - The ``cell_footprint`` written for the cell. By default it is the ``cell_footprint`` of the kit cell in the kit header, which names the cell's drive family (``sky130_fd_sc_hd__isobufsrc`` for every drive of lpflow_isobufsrc).
    * - ``-area``
      - number
      - from the LEF
@@ -608,6 +612,8 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - ``-always_on`` is no boolean and names a word that is not a signal pin of the cell.
    * - ``define_cell NAME: -drive_kohm must be a positive number``
      - ``-drive_kohm`` is not a number above 0.
+   * - ``define_cell NAME: -footprint is a name without quotes, backslashes or spaces, not 'VALUE'``
+     - ``-footprint`` holds a character that would break its quoted string.
    * - ``define_cell NAME: -netlist is spice, cdl or a readable SPICE file, not 'VALUE'``
      - ``-netlist`` is neither ``spice``, ``cdl`` nor a readable file.
    * - ``define_cell NAME: -joined names NET, which is no port of the cell``
@@ -648,6 +654,15 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
      - The macro has no ``SIZE`` statement.
 
 The kit CDL is converted line by line. Continuation lines are joined and comment lines are dropped. Each MOSFET line ``MNAME D G S B MODEL KEY=VALUE ...`` becomes the instance ``XMNAME D G S B sky130_fd_pr__MODEL ...`` of the model subcircuit. The parameters ``w``, ``l``, ``m``, ``mult``, ``nf``, ``sa``, ``sb``, ``sd``, ``ad``, ``as``, ``pd``, ``ps``, ``nrd`` and ``nrs`` keep their values, which are in microns as the models' scale expects, and ``topography``, ``area`` and ``perim`` are dropped. A line of any other element, a MOSFET line with fewer than six fields, a parameter that is not ``KEY=VALUE``, an unknown key, a value that is not a number (other than ``topography=normal``) and a missing ``.ends`` fail with the file, the line number and the line.
+
+level_shifter_cells
+-------------------
+
+::
+
+    level_shifter_cells TYPES
+
+Returns the defined cells whose ``-level_shifter`` type is one of ``TYPES`` (``LH``, ``HL`` or ``HL_LH``), in the order of their definitions. The dual-rail corners set ``library_cells`` to ``[level_shifter_cells {LH HL_LH}]`` and the high-to-low corner to ``[level_shifter_cells HL_LH]``, after the cells are defined, so a level shifter added to ``cells/sky130_fd_sc_hd/lpflow.tcl`` joins every corner of its kind. A type outside the three fails with ``level_shifter_cells: type is LH, HL or HL_LH, not 'TYPE'``.
 
 set_netlist_source
 ------------------
@@ -718,7 +733,7 @@ Extracts one cell from the kit's layout with Magic, writes ``FOLDER/extracted/CE
    * - ``-build``
      - folder
      - ``build``
-     - The folder of ``extracted/`` and of the run folder ``extracted/run/CELL``.
+     - The folder of ``extracted/`` and of the run folder ``extracted/run/PID/CELL``, PID being the process's id.
    * - ``-mag``
      - file
      - the kit's ``mag/CELL.mag``
@@ -926,7 +941,7 @@ write_liberty
 
     write_liberty FILE ?-cells LIST? ?-name NAME? ?-comment TEXT?
 
-Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and ``nom_process`` are copied from the kit header. ``nom_temperature`` and ``nom_voltage`` are the corner's temperature and ``VPWR`` voltage, because a corner may read the header of another corner. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. Table templates are named ``del_1_ROWS_COLUMNS``, constraint templates ``vio_ROWS_COLUMNS`` (``related_pin_transition`` by ``constrained_pin_transition``) and ``constraint_ROWS`` (``related_pin_transition``). A setup and a hold are written on the latch data as ``timing`` groups with ``rise_constraint`` (data rising) and ``fall_constraint`` (data falling), and a pulse width on the enable with ``rise_constraint`` alone. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
+Writes the library of the current corner and returns the cells written. A cell with no characterisation at the corner is left out with the message ``soloseed: CELL has no characterisation at CORNER and is not written``. Units, thresholds, slew derate and ``nom_process`` are copied from the kit header. ``nom_temperature`` and ``nom_voltage`` are the corner's temperature and ``VPWR`` voltage, because a corner may read the header of another corner. The ``operating_conditions`` group is named after the corner and holds ``nom_process``, the corner temperature and the ``VPWR`` voltage, and a ``voltage_map`` is written for every rail of the corner. The library holds ``in_place_swap_mode : match_footprint``, and every cell holds its ``cell_footprint`` after its ``area``, so that a tool swaps a cell in place only for one of the same footprint, as with the kit's libraries. Table templates are named ``del_1_ROWS_COLUMNS``, constraint templates ``vio_ROWS_COLUMNS`` (``related_pin_transition`` by ``constrained_pin_transition``) and ``constraint_ROWS`` (``related_pin_transition``). A setup and a hold are written on the latch data as ``timing`` groups with ``rise_constraint`` (data rising) and ``fall_constraint`` (data falling), and a pulse width on the enable with ``rise_constraint`` alone. Each input's ``max_transition`` is the least of the largest ``index_1`` values of its arcs, and each output's ``max_capacitance`` is the least of the largest ``index_2`` values of its arcs.
 
 Every cell also holds its power groups, whose method is given in *Characterisation method*, section Leakage and internal energy. Power values are written with six significant digits, energies in ``capacitive_load_unit`` times ``voltage_unit`` squared and leakage in ``leakage_power_unit``.
 
@@ -978,6 +993,10 @@ A power table names the kit header's ``power_lut_template`` whose indices have t
      - No cell of the list has a result, for example after every cell failed.
    * - ``write_liberty: corner CORNER has no VPWR rail for its operating voltage``
      - The corner's ``-rails`` has no ``VPWR``.
+   * - ``write_liberty: cell CELL has no -footprint, and its kit cell KIT_CELL has no cell_footprint``
+     - Neither ``define_cell -footprint`` nor the kit header gives the cell a footprint. No default is written.
+   * - ``write_liberty: cell CELL has no -footprint, and its kit cell KIT_CELL cannot be read (MESSAGE)``
+     - The kit header has no such cell or cannot be read, so the footprint cannot be looked up.
 
 check_supply
 ------------

@@ -206,7 +206,7 @@ test kit-folder-unchanged {an extraction leaves the kit's layout folder as it wa
     kit_extract sky130_fd_sc_hd__lpflow_clkbufkapwr_2
     set second [soloseed::read_text [file join $build extracted sky130_fd_sc_hd__lpflow_clkbufkapwr_2.spice]]
     list [expr {[kit_folder] eq $before}] [expr {$first eq $second}] \
-        [file exists [file join $build extracted run sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_clkbufkapwr_2.ext]]
+        [file exists [file join $build extracted run [pid] sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_clkbufkapwr_2.ext]]
 } -result {1 1 1}
 
 test define-joined-unknown {define_cell refuses a joined net that is no port} -body {

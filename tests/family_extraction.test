@@ -61,7 +61,7 @@ foreach cell $cells {
 test family-run-folders {every cell ran Magic in its own folder under the build folder, and the kit's folder is unchanged} -body {
     set missing {}
     foreach cell $cells {
-        if {![file exists [file join $build extracted run $cell $cell.ext]]} {
+        if {![file exists [file join $build extracted run [pid] $cell $cell.ext]]} {
             lappend missing $cell
         }
     }

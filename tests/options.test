@@ -11,7 +11,7 @@ proc case {name} {
 }
 
 proc define_options_iso {args} {
-    soloseed::define_cell options_iso -netlist [case options_iso.spice] -area 6.25 \
+    soloseed::define_cell options_iso -netlist [case options_iso.spice] -area 6.25 -footprint options_iso \
         -pg_pins {{VPWR primary_power} {VGND primary_ground} {VPB nwell} {VNB pwell}} \
         -pins {{A input VPWR VGND} {SLEEP input VPWR VGND} {X output VPWR VGND}} \
         -functions {X "(A) | (SLEEP)"} {*}$args
@@ -193,7 +193,7 @@ test arc-rejected-unkept {a rejected arc is not kept} -setup {
 
 # rail maps and level-shifter data
 proc define_options_shifter {args} {
-    soloseed::define_cell options_iso -netlist [case options_iso.spice] -area 6.25 \
+    soloseed::define_cell options_iso -netlist [case options_iso.spice] -area 6.25 -footprint options_iso \
         -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell} {VNB pwell}} \
         -pins {{A input VPB VGND} {SLEEP input VPWR VGND} {X output VPWR VGND}} \
         -functions {X "(A) | (SLEEP)"} {*}$args
@@ -260,6 +260,30 @@ test shifter-main-rail {a main rail that is no primary_power pg_pin fails} -setu
     define_options_shifter -level_shifter [dict replace $shifter main_rail VPB]
 } -cleanup restore_cells -returnCodes error \
     -result {define_cell options_iso: main rail VPB is no primary_power pg_pin}
+
+# stand-in definitions in the order a, b, c, d: an HL_LH shifter, no shifter, an LH shifter and an HL shifter
+proc define_shifter_kinds {} {
+    set ::soloseed::cell_order {a b c d}
+    set ::soloseed::cells {}
+    foreach {cell type} {a HL_LH b {} c LH d HL} {
+        dict set ::soloseed::cells $cell level_shifter [expr {$type eq "" ? "" : [dict create type $type]}]
+    }
+}
+
+test shifter-cells {the level shifters of the given types in the order of definition, whatever the order of the types} -setup {
+    save_cells
+    define_shifter_kinds
+} -body {
+    list [soloseed::level_shifter_cells {LH HL_LH}] [soloseed::level_shifter_cells {HL_LH LH}] \
+        [soloseed::level_shifter_cells HL_LH] [soloseed::level_shifter_cells HL] [soloseed::level_shifter_cells {}]
+} -cleanup restore_cells -result {{a c} {a c} a d {}}
+
+test shifter-cells-type {a type outside LH, HL and HL_LH fails} -setup {
+    save_cells
+    define_shifter_kinds
+} -body {
+    soloseed::level_shifter_cells {LH LL}
+} -cleanup restore_cells -returnCodes error -result {level_shifter_cells: type is LH, HL or HL_LH, not 'LL'}
 
 test shifter-liberty {the writer gives the level-shifter attributes and the input rail in power_down_function} -setup {
     save_cells

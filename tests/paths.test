@@ -346,6 +346,55 @@ test define-path-options {a wrong port, a negative load, no slews or an unheld i
         [soloseed::define_path f -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0}]
 } -result {1 1 1 1 1 f}
 
+# paths listed as misses
+proc listed_rows {listed judged} {
+    set rows {}
+    foreach {path error} [list listed $listed judged $judged] {
+        lappend rows [dict create path $path slew 0.04 in_edge rise error $error]
+    }
+    return $rows
+}
+
+proc define_listed_pair {} {
+    setup_corner {VPWR 1.8 VGND 0}
+    set netlist [file join $::root sta path_short.v]
+    soloseed::define_path listed -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0} \
+        -listed_miss "a test reason"
+    soloseed::define_path judged -netlist $netlist -from in -to out -load 0.005 -slews 0.04 -case {sleep 0}
+}
+
+test listed-miss-apart {a listed path's miss is printed with its reason and is no fault, in both orders of the rows} -body {
+    define_listed_pair
+    set rows [listed_rows 0.1670 0.0200]
+    set found {}
+    foreach order [list $rows [lreverse $rows]] {
+        lassign [soloseed::paths::split_listed $order] listed judged
+        lappend found [soloseed::paths::listed_faults $listed] [soloseed::paths::miss_faults $judged]
+    }
+    set found
+} -output "soloseed: listed miss: listed: slew 0.04, input rise: OpenSTA is +16.70% off ngspice, beyond 10% (a test reason)
+soloseed: listed miss: listed: slew 0.04, input rise: OpenSTA is +16.70% off ngspice, beyond 10% (a test reason)
+" -result {{} {} {} {}}
+
+test listed-miss-judged {a miss on a path that is not listed stays a fault beside a listed one} -body {
+    define_listed_pair
+    lassign [soloseed::paths::split_listed [listed_rows 0.1670 -0.1001]] listed judged
+    list [llength [soloseed::paths::listed_faults $listed]] [soloseed::paths::miss_faults $judged]
+} -output "soloseed: listed miss: listed: slew 0.04, input rise: OpenSTA is +16.70% off ngspice, beyond 10% (a test reason)
+" -result {0 {{judged: slew 0.04, input rise: OpenSTA is -10.01% off ngspice, beyond 10%}}}
+
+test listed-miss-passes {a listed path within the bound at every point is a fault, so that its listing is removed} -body {
+    define_listed_pair
+    lassign [soloseed::paths::split_listed [listed_rows 0.0999 0.0200]] listed judged
+    soloseed::paths::listed_faults $listed
+} -result {{listed is listed as a miss but lies within 10% at every point: remove -listed_miss}}
+
+test listed-miss-no-reason {a listing without a reason fails} -body {
+    setup_corner {VPWR 1.8 VGND 0}
+    soloseed::define_path empty -netlist [file join $root sta path_short.v] -from in -to out -load 0.005 \
+        -slews 0.04 -case {sleep 0} -listed_miss " "
+} -returnCodes error -result {define_path empty: -listed_miss needs the reason the path lies outside its tables}
+
 test define-path-transparent {a latch enable is held like a case port, and neither doubled nor given a third value} -body {
     setup_corner {VPWR 1.8 VGND 0}
     set netlist [file join $root sta path_latch.v]

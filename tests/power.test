@@ -101,11 +101,13 @@ proc setup_lpflow {} {
     }
 }
 
-# the six cells of the specification and the KAPWR isolation buffer, one of each arrangement of power
-# pins; the other isolation cells of the family have the pins of lpflow_inputiso1p_1
+# the six cells of the specification, the KAPWR isolation buffer and the tap level shifter from LOWLVPWR,
+# one of each arrangement of power pins; the other isolation cells of the family have the pins of
+# lpflow_inputiso1p_1, and the other tap level shifters those of the one of their kind defined here
 set lpflow_cells {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8
     sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
-    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_isobufsrckapwr_16}
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_isobufsrckapwr_16
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1}
 
 # one session per cell with the first state that needs no stored value, two at a time. The isolation
 # cell's session also holds its other states and its first arc point, and a second session holds that arc
@@ -161,7 +163,7 @@ test lpflow-leakage-sum {one state's groups sum to the power of every source, in
         lappend found [list $cell [expr {abs($sum - $total) <= 1e-9 * abs($total)}] [expr {$total > 0}]]
     }
     set found
-} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1}}
+} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 1 1}}
 
 test lpflow-transient-after-leakage {an arc point after the leakage points gives the digits it gives alone} -body {
     setup_lpflow
@@ -225,7 +227,7 @@ test input-states {isolation cells have two states, the latch three, buffer and 
         list [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] \
             [lmap state [soloseed::power::input_states $cell] {list [dict get $state pin] [dict get $state when]}]
     }
-} -result {{inputiso1p_1 {{A SLEEP} {SLEEP A}}} {isobufsrc_8 {{A SLEEP} {SLEEP !A}}} {inputisolatch_1 {{SLEEP_B D&Q} {SLEEP_B !D&!Q} {D !SLEEP_B}}} {clkbufkapwr_2 {}} {lsbuf_lh_isowell_4 {}} {lsbuf_lh_hl_isowell_tap_1 {}} {inputiso0n_1 {{A !SLEEP_B} {SLEEP_B !A}}} {inputiso0p_1 {{A SLEEP} {SLEEP !A}}} {inputiso1n_1 {{A !SLEEP_B} {SLEEP_B A}}} {isobufsrc_1 {{A SLEEP} {SLEEP !A}}} {isobufsrc_2 {{A SLEEP} {SLEEP !A}}} {isobufsrc_4 {{A SLEEP} {SLEEP !A}}} {isobufsrc_16 {{A SLEEP} {SLEEP !A}}} {isobufsrckapwr_16 {{A SLEEP} {SLEEP !A}}}}
+} -result {{inputiso1p_1 {{A SLEEP} {SLEEP A}}} {isobufsrc_8 {{A SLEEP} {SLEEP !A}}} {inputisolatch_1 {{SLEEP_B D&Q} {SLEEP_B !D&!Q} {D !SLEEP_B}}} {clkbufkapwr_2 {}} {lsbuf_lh_isowell_4 {}} {lsbuf_lh_hl_isowell_tap_1 {}} {inputiso0n_1 {{A !SLEEP_B} {SLEEP_B !A}}} {inputiso0p_1 {{A SLEEP} {SLEEP !A}}} {inputiso1n_1 {{A !SLEEP_B} {SLEEP_B A}}} {isobufsrc_1 {{A SLEEP} {SLEEP !A}}} {isobufsrc_2 {{A SLEEP} {SLEEP !A}}} {isobufsrc_4 {{A SLEEP} {SLEEP !A}}} {isobufsrc_16 {{A SLEEP} {SLEEP !A}}} {isobufsrckapwr_16 {{A SLEEP} {SLEEP !A}}} {lsbuf_lh_isowell_tap_1 {}} {lsbuf_lh_isowell_tap_2 {}} {lsbuf_lh_isowell_tap_4 {}} {lsbuf_lh_hl_isowell_tap_2 {}} {lsbuf_lh_hl_isowell_tap_4 {}}}
 
 # marker fields
 # 6 fC from VIN, 21.6 fC from VOUT and 0.1 fC from VPB over a 1 ns window, less 1.2, 0.9 and 0.5 nA of

@@ -110,3 +110,27 @@ define_cell sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 \
     -always_on {SLEEP X} -drive_kohm 1
 define_arc sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 -from A -to X -sense positive_unate -when {SLEEP 0}
 define_arc sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 -from SLEEP -to X -sense negative_unate -when {A 1}
+
+# level shifter from LOWLVPWR up to VPWR with its well tap; it has no VNB pin, and its NMOS bodies sit on VGND
+foreach drive {1 2 4} {
+    define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_$drive \
+        -pg_pins {{LOWLVPWR primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell}} \
+        -rail_map {LOWLVPWR LOWLVPWR VPWR VPWR VGND VGND VPB VPB} \
+        -pins {{A input LOWLVPWR VGND} {X output VPWR VGND}} \
+        -functions {X "(A)"} \
+        -level_shifter {type LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
+            source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
+    define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_$drive -from A -to X -sense positive_unate
+}
+
+# the other drives of the level shifter from VPWRIN, up or down, with its well tap
+foreach drive {2 4} {
+    define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$drive \
+        -pg_pins {{VPWRIN primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell}} \
+        -rail_map {VPWRIN VPWRIN VPWR VPWR VGND VGND VPB VPB} \
+        -pins {{A input VPWRIN VGND} {X output VPWR VGND}} \
+        -functions {X "(A)"} \
+        -level_shifter {type HL_LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
+            source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
+    define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$drive -from A -to X -sense positive_unate
+}

@@ -6,6 +6,8 @@ read_liberty_header $kit_header
 set_corner ss_100C_1v60_lv1v20 -process ss -temp 100 \
     -rails {VPWR 1.6 VGND 0 VPB 1.6 VNB 0 KAPWR 1.6 LOWLVPWR 1.2 VPWRIN 1.2}
 set limits_file [file join $root signoff dualrail_corners.limits.toml]
-set library_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1}
 set sample_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4}
-source [file join $root flows corners release_extracted.tcl]
+source [file join $root flows corners extracted_cells.tcl]
+# every level shifter of the family
+set library_cells [level_shifter_cells {LH HL_LH}]
+source [file join $root flows corners release.tcl]

@@ -7,6 +7,7 @@ set_corner tt_025C_1v60_hv1v95 -process tt -temp 25 \
     -rails {VPWR 1.6 VGND 0 VPB 1.6 VNB 0 KAPWR 1.6 LOWLVPWR 1.6 VPWRIN 1.95}
 source [file join $root cells sky130_fd_sc_hd lpflow.tcl]
 set limits_file [file join $root signoff highlow.limits.toml]
-set library_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1}
+# every level shifter of the family that works from high to low
+set library_cells [level_shifter_cells HL_LH]
 set sample_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1}
 source [file join $root flows corners release.tcl]

@@ -6,3 +6,21 @@ define_path shift_lh -netlist [file join $root sta path_shift_lh.v] -from in -to
     -slews {0.04 0.5} -case {sleep 0}
 define_path shift_hl_lh -netlist [file join $root sta path_shift_hl_lh.v] -from in -to out -load 0.005 \
     -slews {0.04 0.5}
+
+# the whole library also times each tap level shifter from its own 1.2 V input rail into the 1.8 V cells
+# of the tt_025C_1v80 sample
+if {!$sample} {
+    set inputs {in1 in2 in3 in4 in5}
+    foreach input $inputs output {out1 out2 out3 out4 out5} {
+        set held [concat {*}[lmap other [lsearch -all -inline -not -exact $inputs $input] {list $other 0}]]
+        define_path shift_tap_[string index $input end] -netlist [file join $root sta path_shift_taps.v] \
+            -from $input -to $output -load 0.005 -slews {0.04 0.5} -case $held
+    }
+}
+
+# the chain of the tap level shifters drives each later one's A, whose tables hold a 1.2 V input, from the
+# 1.8 V VPWR of the one before; it lies outside what the tables describe (Design review, row 47) and misses
+if {!$sample} {
+    define_path shifters_tap -netlist [file join $root sta path_shifters_tap.v] -from in -to out -load 0.005 \
+        -slews {0.04 0.5} -listed_miss "each later stage's A swings 1.8 V where its tables hold a 1.2 V input"
+}

@@ -23,7 +23,7 @@ proc setup_standin {build rails} {
 # nominal voltage from it.
 proc define_stage {build} {
     setup_standin $build {VIN 1.2 VOUT 1.8 VGND 0 VPB 1.5 VPWR 1.8}
-    soloseed::define_cell power_stage -netlist [file join $::cases power_stage.spice] -area 1 \
+    soloseed::define_cell power_stage -netlist [file join $::cases power_stage.spice] -area 1 -footprint power_stage \
         -pg_pins {{VIN primary_power} {VOUT primary_power VOUT VPB} {VGND primary_ground} {VPB nwell}} \
         -pins {{A input VIN VGND} {X output VOUT VGND}} -functions {X A}
     soloseed::define_arc power_stage -from A -to X -sense positive_unate -index_1 {0.01 0.02} -index_2 {0.001 0.002}
@@ -40,7 +40,7 @@ proc stage_library {build} {
 
 proc define_latch {build storage} {
     setup_standin $build {VPWR 1.8 VGND 0}
-    soloseed::define_cell power_latch -netlist [file join $::cases power_latch.spice] -area 1 \
+    soloseed::define_cell power_latch -netlist [file join $::cases power_latch.spice] -area 1 -footprint power_latch \
         -pg_pins {{VPWR primary_power} {VGND primary_ground}} \
         -pins {{D input VPWR VGND} {SLEEP_B input VPWR VGND} {Q output VPWR VGND}} -functions {Q IQ} \
         -latch [concat {state IQ state_n IQ_N data_in D enable SLEEP_B} $storage]

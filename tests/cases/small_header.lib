@@ -40,4 +40,13 @@ library ("small_header") {
             }
         }
     }
+    cell ("small_buf_4") {
+        cell_footprint : "small_buf";
+        pin ("A") {
+            direction : "input";
+        }
+        pin ("X") {
+            direction : "output";
+        }
+    }
 }

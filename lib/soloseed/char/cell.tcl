@@ -10,7 +10,7 @@ proc ::soloseed::define_cell {name args} {
     variable cell_order
     set options [parse_options define_cell {
         -netlist spice -pg_pins {} -pins {} -functions {} -isolation {} -always_on false
-        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {} -latch {} -joined {}
+        -drive_kohm 15 -kit_cell {} -area {} -rail_map {} -level_shifter {} -latch {} -joined {} -footprint {}
     } $args {-pg_pins -pins}]
     set subckt [cell_netlist $name [dict get $options -netlist] [dict get $options -joined]]
     set pg_pins [cell::pg_pins $name [dict get $options -pg_pins]]
@@ -27,6 +27,7 @@ proc ::soloseed::define_cell {name args} {
 
     set always_on [cell::always_on $name $pins [dict get $options -always_on]]
     set area [cell::area $name [dict get $options -area]]
+    set footprint [cell::footprint $name [dict get $options -footprint]]
     set kit_cell [dict get $options -kit_cell]
     if {$kit_cell eq ""} {
         set kit_cell $name
@@ -41,7 +42,7 @@ proc ::soloseed::define_cell {name args} {
     dict set cells $name [dict create name $name subckt $subckt pg_pins $pg_pins pins $pins \
         functions $functions isolation $isolation level_shifter $level_shifter latch $latch rail_map $rail_map always_on [dict get $always_on cell] \
         always_on_pins [dict get $always_on pins] \
-        area $area kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {} constraints {}]
+        area $area footprint $footprint kit_cell $kit_cell drive_kohm [dict get $options -drive_kohm] arcs {} constraints {}]
     return $name
 }
 
@@ -159,6 +160,14 @@ proc ::soloseed::cell::area {name given} {
     ::soloseed::lef_area [::soloseed::kit_get lef] $name
 }
 
+# the footprint is written between quotes, so it can hold no quote, backslash or space
+proc ::soloseed::cell::footprint {name given} {
+    if {[regexp {["\\\s]} $given]} {
+        ::soloseed::fail "define_cell $name: -footprint is a name without quotes, backslashes or spaces, not '$given'"
+    }
+    return $given
+}
+
 # the schematic that -netlist names, or the netlist extracted from the cell's layout against it
 proc ::soloseed::cell_netlist {name netlist joined} {
     switch -- $netlist {
@@ -271,6 +280,24 @@ proc ::soloseed::cell_get {cell args} {
         fail "unknown cell $cell"
     }
     dict get $cells $cell {*}$args
+}
+
+# the defined level shifters of the given types, in the order of their definitions
+proc ::soloseed::level_shifter_cells {types} {
+    variable cell_order
+    foreach type $types {
+        if {$type ni {LH HL HL_LH}} {
+            fail "level_shifter_cells: type is LH, HL or HL_LH, not '$type'"
+        }
+    }
+    set found {}
+    foreach cell $cell_order {
+        set shifter [cell_get $cell level_shifter]
+        if {$shifter ne "" && [dict get $shifter type] in $types} {
+            lappend found $cell
+        }
+    }
+    return $found
 }
 
 proc ::soloseed::define_arc {cell args} {

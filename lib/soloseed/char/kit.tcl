@@ -90,6 +90,12 @@ proc ::soloseed::kit_grids {cell} {
     return [dict get $header grids $cell]
 }
 
+# the kit cell's cell_footprint, empty where it has none
+proc ::soloseed::kit_footprint {cell} {
+    kit_grids $cell
+    header_get cells $cell footprint
+}
+
 proc ::soloseed::lef_area {lef cell} {
     set text [read_text $lef]
     set start [string first "MACRO $cell\n" $text]

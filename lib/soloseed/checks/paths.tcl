@@ -12,7 +12,8 @@ namespace eval ::soloseed::paths {
 proc ::soloseed::define_path {name args} {
     variable paths::paths
     variable paths::path_order
-    set options [parse_options define_path {-netlist {} -from {} -to {} -load {} -slews {} -case {} -transparent {}} $args \
+    set options [parse_options define_path {-netlist {} -from {} -to {} -load {} -slews {} -case {} -transparent {}
+        -listed_miss {}} $args \
         {-netlist -from -to -load -slews}]
     set netlist [verilog::read_netlist [dict get $options -netlist]]
     set ports [dict get $netlist ports]
@@ -60,11 +61,15 @@ proc ::soloseed::define_path {name args} {
             fail "define_path $name: input port $port is neither -from nor held by -case or -transparent"
         }
     }
+    set listed [dict get $options -listed_miss]
+    if {"-listed_miss" in [dict keys $args] && [string trim $listed] eq ""} {
+        fail "define_path $name: -listed_miss needs the reason the path lies outside its tables"
+    }
     if {$name ni $path_order} {
         lappend path_order $name
     }
     dict set paths $name [dict create name $name netlist $netlist from $from to $to load $load \
-        slews $slews case $case transparent $transparent]
+        slews $slews case $case transparent $transparent listed_miss $listed]
     return $name
 }
 
@@ -691,6 +696,38 @@ proc ::soloseed::paths::show_rows {rows} {
     }
 }
 
+# the rows of paths listed as misses and those of the others
+proc ::soloseed::paths::split_listed {rows} {
+    set listed {}
+    set judged {}
+    foreach row $rows {
+        if {[dict get [get [dict get $row path]] listed_miss] ne ""} {
+            lappend listed $row
+        } else {
+            lappend judged $row
+        }
+    }
+    list $listed $judged
+}
+
+# a listed path is printed with its misses and its reason; one that misses nowhere is a fault, so that
+# its listing is removed
+proc ::soloseed::paths::listed_faults {rows} {
+    variable bound_pct
+    set faults {}
+    foreach name [lsort -unique [lmap row $rows {dict get $row path}]] {
+        set own [lmap row $rows {expr {[dict get $row path] eq $name ? $row : [continue]}}]
+        set lines [miss_faults $own]
+        if {[llength $lines] == 0} {
+            lappend faults "$name is listed as a miss but lies within $bound_pct% at every point: remove -listed_miss"
+        }
+        foreach line $lines {
+            puts "soloseed: listed miss: $line ([dict get [get $name] listed_miss])"
+        }
+    }
+    return $faults
+}
+
 # a fault for every point beyond the bound against ngspice
 proc ::soloseed::paths::miss_faults {rows} {
     variable bound_pct
@@ -715,7 +752,11 @@ proc ::soloseed::check_paths {library args} {
     set rows [paths::collect_rows $plans $outcomes faults]
     paths::write_rows [file join $base paths.tsv] $rows
     paths::show_rows $rows
-    lappend faults {*}[paths::miss_faults $rows]
+    lassign [paths::split_listed $rows] listed rows
+    lappend faults {*}[paths::listed_faults $listed] {*}[paths::miss_faults $rows]
+    if {[llength $rows] == 0} {
+        lappend faults "every path is listed as a miss, so none is judged"
+    }
     if {[llength $faults]} {
         foreach fault $faults {
             puts stderr "soloseed: paths: $fault"

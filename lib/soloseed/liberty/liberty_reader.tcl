@@ -415,7 +415,7 @@ proc ::soloseed::liberty::cell_facts {cell} {
     foreach pg_pin [find [dict get $cell body] group pg_pin] {
         lappend pg_pins [lindex [dict get $pg_pin args] 0]
     }
-    dict create pins $pins pg_pins $pg_pins
+    dict create pins $pins pg_pins $pg_pins footprint [attribute [dict get $cell body] cell_footprint]
 }
 
 # a written table: its index and its rows of values

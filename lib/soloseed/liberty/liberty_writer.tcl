@@ -121,9 +121,10 @@ proc ::soloseed::writer::cell_text {corner cell} {
     join $lines \n
 }
 
-# area, power intent and the latch group
+# area, footprint, power intent and the latch group
 proc ::soloseed::writer::cell_attributes {cell} {
-    set lines [list "        area : [number [::soloseed::cell_get $cell area]];"]
+    set lines [list "        area : [number [::soloseed::cell_get $cell area]];" \
+        "        cell_footprint : \"[footprint $cell]\";"]
     if {[::soloseed::cell_get $cell always_on]} {
         lappend lines "        always_on : true;"
     }
@@ -142,6 +143,25 @@ proc ::soloseed::writer::cell_attributes {cell} {
             "            data_in : \"[dict get $latch data_in]\";" "            enable : \"[dict get $latch enable]\";" "        \}"
     }
     return $lines
+}
+
+# the footprint given to define_cell, else the kit cell's. A cell with neither fails, because a made-up
+# footprint would let a placer swap it for an unrelated cell.
+proc ::soloseed::writer::footprint {cell} {
+    set footprint [::soloseed::cell_get $cell footprint]
+    if {$footprint ne ""} {
+        return $footprint
+    }
+    set kit_cell [::soloseed::cell_get $cell kit_cell]
+    try {
+        set footprint [::soloseed::kit_footprint $kit_cell]
+    } trap SOLOSEED message {
+        ::soloseed::fail "write_liberty: cell $cell has no -footprint, and its kit cell $kit_cell cannot be read ($message)"
+    }
+    if {$footprint eq ""} {
+        ::soloseed::fail "write_liberty: cell $cell has no -footprint, and its kit cell $kit_cell has no cell_footprint"
+    }
+    return $footprint
 }
 
 proc ::soloseed::writer::pg_pin_groups {cell} {
@@ -345,7 +365,7 @@ proc ::soloseed::writer::characterised_cells {cells corner} {
 proc ::soloseed::writer::library_attributes {} {
     variable unit_attributes
     variable copied_attributes
-    set lines [list "    technology (cmos);" "    delay_model : table_lookup;"]
+    set lines [list "    technology (cmos);" "    delay_model : table_lookup;" "    in_place_swap_mode : match_footprint;"]
     foreach attribute $unit_attributes {
         lappend lines "    $attribute : \"[::soloseed::header_get attributes $attribute]\";"
     }

@@ -37,7 +37,8 @@ proc ::soloseed::extracted_netlist {cell schematic joined} {
     return $subckt
 }
 
-# one Magic run per cell in a run folder of its own, then the netlist in schematic form
+# one Magic run per cell in a run folder of its own under the process's, so that two flows extracting at
+# once never share one, then the netlist in schematic form
 proc ::soloseed::extract_cell {cell args} {
     set options [parse_options extract_cell {-schematic {} -joined {} -build build -mag {} -magicrc {}} $args {-schematic}]
     set mag [dict get $options -mag]
@@ -53,7 +54,7 @@ proc ::soloseed::extract_cell {cell args} {
             fail "extract_cell $cell: no readable $what ($path)"
         }
     }
-    set folder [file normalize [file join [dict get $options -build] extracted run $cell]]
+    set folder [file normalize [file join [dict get $options -build] extracted run [pid] $cell]]
     extraction::run_magic $cell $mag $magicrc $folder
     set result [extraction::netlist $cell [file join $folder $cell.ext] [file join $folder raw.spice] \
         [dict get $options -schematic] [dict get $options -joined]]
