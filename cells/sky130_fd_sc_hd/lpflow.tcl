@@ -111,26 +111,17 @@ define_cell sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 \
 define_arc sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 -from A -to X -sense positive_unate -when {SLEEP 0}
 define_arc sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 -from SLEEP -to X -sense negative_unate -when {A 1}
 
-# level shifter from LOWLVPWR up to VPWR with its well tap; it has no VNB pin, and its NMOS bodies sit on VGND
-foreach drive {1 2 4} {
-    define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_$drive \
-        -pg_pins {{LOWLVPWR primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell}} \
-        -rail_map {LOWLVPWR LOWLVPWR VPWR VPWR VGND VGND VPB VPB} \
-        -pins {{A input LOWLVPWR VGND} {X output VPWR VGND}} \
-        -functions {X "(A)"} \
-        -level_shifter {type LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
-            source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
-    define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_$drive -from A -to X -sense positive_unate
-}
-
-# the other drives of the level shifter from VPWRIN, up or down, with its well tap
-foreach drive {2 4} {
-    define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$drive \
-        -pg_pins {{VPWRIN primary_power} {VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell}} \
-        -rail_map {VPWRIN VPWRIN VPWR VPWR VGND VGND VPB VPB} \
-        -pins {{A input VPWRIN VGND} {X output VPWR VGND}} \
-        -functions {X "(A)"} \
-        -level_shifter {type HL_LH data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1}
-            source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"}
-    define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_$drive -from A -to X -sense positive_unate
+# the tap level shifters: from LOWLVPWR up to VPWR, with no VNB pin and the NMOS bodies on VGND, and the
+# other drives of the one from VPWRIN, up or down
+foreach {family rail type drives} {lsbuf_lh_isowell_tap LOWLVPWR LH {1 2 4} lsbuf_lh_hl_isowell_tap VPWRIN HL_LH {2 4}} {
+    foreach drive $drives {
+        define_cell sky130_fd_sc_hd__lpflow_${family}_$drive \
+            -pg_pins [list [list $rail primary_power] {VPWR primary_power VPWR VPB} {VGND primary_ground} {VPB nwell}] \
+            -rail_map [list $rail $rail VPWR VPWR VGND VGND VPB VPB] \
+            -pins [list [list A input $rail VGND] {X output VPWR VGND}] \
+            -functions {X "(A)"} \
+            -level_shifter [list type $type data A input_voltage_range {1.2 2.1} output_voltage_range {1.2 2.1} \
+                source "the kit's tt_025C_1v80 library, the cell's input_voltage_range and output_voltage_range"]
+        define_arc sky130_fd_sc_hd__lpflow_${family}_$drive -from A -to X -sense positive_unate
+    }
 }
