@@ -428,3 +428,8 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - low
      - Each process runs Magic under ``build/extracted/run/PID/CELL``. The netlist itself was already written through a temporary file and a rename.
      - ``kit-folder-unchanged`` in tests/extraction.test and ``family-run-folders`` in tests/family_extraction.test, which find the .ext under the process's own folder.
+   * - 67
+     - The chain of the five tap level shifters at tt_025C_1v80_lv1v20 drives each later stage's A, whose tables hold a 1.2 V input, from the 1.8 V ``VPWR`` of the one before. OpenSTA was 16.70% late at 40 ps and 13.07% late at 500 ps on the rising input, past the specification's 10%, and within 1.35% on the falling one. The same chain at tt_025C_1v80, where every input swings on its own 1.8 V rail, lies within 1.03%, so the cells' tables are not at fault (the mechanism of row 47, four stages deep).
+     - medium
+     - No fix in the model, as in row 47. The chain stays in ``check_paths`` as a listed miss (``define_path -listed_miss``): it is simulated and printed with its reason, its misses are no fault, and a listed path that comes within the bound everywhere is a fault, so that its listing is removed. Each tap level shifter is timed at that corner from its own 1.2 V input rail into the 1.8 V cells (paths ``shift_tap_1`` to ``shift_tap_5``), and the chain is timed at tt_025C_1v80 and, from high to low, at tt_025C_1v60_hv1v95, within 10%.
+     - ``listed-miss-apart``, ``listed-miss-judged``, ``listed-miss-passes`` and ``listed-miss-no-reason`` in tests/paths.test, and ``check_paths`` on the whole libraries in ``make release`` (*Results*, The lpflow family: level shifters and footprints).

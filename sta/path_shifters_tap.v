@@ -7,8 +7,8 @@ module path_shifters_tap (in, out);
   wire n4;
   wire load_x1;
 
-  // in is in the 1.2 V domain of LOWLVPWR; each later stage is driven from the VPWR of the one before,
-  // which is above its own 1.2 V input rail
+  // in is in the domain of LOWLVPWR, and each later stage is driven from the VPWR of the one before; at
+  // tt_025C_1v80_lv1v20 that VPWR is above the 1.2 V input rail that the stage's tables hold
   sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 stage1 (.A(in), .X(n1));
   sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_2 stage2 (.A(n1), .X(n2));
   sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_2 stage3 (.A(n2), .X(n3));

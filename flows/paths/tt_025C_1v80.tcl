@@ -14,3 +14,9 @@ if {!$sample} {
     define_path isolation -netlist [file join $root sta path_isolation.v] -from in -to out -load 0.005 \
         -slews {0.04 0.5} -case {sleep 0 sleep_b 1}
 }
+
+# and the chain of the tap level shifters, whose inputs here swing on their own 1.8 V rails
+if {!$sample} {
+    define_path shifters_tap -netlist [file join $root sta path_shifters_tap.v] -from in -to out -load 0.005 \
+        -slews {0.04 0.5}
+}

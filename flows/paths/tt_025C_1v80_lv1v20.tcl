@@ -19,7 +19,8 @@ if {!$sample} {
 }
 
 # the chain of the tap level shifters drives each later one's A, whose tables hold a 1.2 V input, from the
-# 1.8 V VPWR of the one before; it lies outside what the tables describe (Design review, row 47) and misses
+# 1.8 V VPWR of the one before; it lies outside what the tables describe and misses (Design review, rows 47
+# and 67), so it stays listed as a miss
 if {!$sample} {
     define_path shifters_tap -netlist [file join $root sta path_shifters_tap.v] -from in -to out -load 0.005 \
         -slews {0.04 0.5} -listed_miss "each later stage's A swings 1.8 V where its tables hold a 1.2 V input"
