@@ -2387,3 +2387,247 @@ Two-core run
 The tt_025C_1v80 sample gained lpflow_inputiso1n_1 and lost lpflow_lsbuf_lh_isowell_4, and ``check_power`` now runs on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted. Several steps that did not change ran faster than on 8b8c420 (the reference by 227 s), so this machine ran at a pace between the two runs of the architecture's Budgets. soloseed_sample said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone, and every other sample configuration said SIGNOFF PASS. The four faults were caught for their stated reasons. The worst grid-point offset of the six sample reports was 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95), below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
 
 No release is cut on this commit, because ``signoff/pending`` holds 75 rows: the 20 cells of the family that later issues add, in each configuration that lists them, and ``plan:tt_100C_1v80``.
+
+The lpflow family: level shifters and footprints
+------------------------------------------------
+
+The five other level shifters of the family joined every library of their kind: lpflow_lsbuf_lh_isowell_tap_1, _2 and _4 (from ``LOWLVPWR``, no ``VNB`` pin) and lpflow_lsbuf_lh_hl_isowell_tap_2 and _4 (from ``VPWRIN``). tt_025C_1v80, tt_025C_1v80_extracted and ss_150C_1v60 now hold 19 of the family's 34 cells, the three dual-rail libraries the seven level shifters, and tt_025C_1v60_hv1v95 the three HL_LH ones. The other 15 cells stand on ``signoff/pending``, one row for each configuration that lists them, with ``plan:tt_100C_1v80``.
+
+The kit SPICE of each of the five was run in a throwaway ngspice deck at tt with ``VPWR`` at 1.8 V and its input rail at 1.2, 1.8 and 2.1 V, and X followed A both ways in every case (X at 4.7 nV or 1.800 V), so all five are simulated from the kit SPICE. The kit SPICE of lpflow_lsbuf_lh_isowell_tap_N and of lpflow_lsbuf_lh_hl_isowell_tap_N holds the same devices on the same nets for each drive N, apart from the name of the input rail, and so do the netlists the project extracts from their layouts. Their delays in ``check_ranges`` are therefore equal to the last digit, at every corner, and their kit medians differ only where the kit's own tables do.
+
+The build folder was empty when this work began. Every library was built from an empty cache by its own flow, the seven flows running side by side on eight cores (``-jobs`` 1 to 3 each, up to 12 sessions at once), and then written again from that cache by ``make release`` on commit daea692 (``JOBS=8``, 16 min 48 s, every characterisation session a cache hit; the kit-corner study ran its own sessions). With the new cells and the ``cell_footprint`` lines stripped, each library holds the cells of the previous release byte for byte.
+
+Libraries
+~~~~~~~~~
+
+The kit median is the sign-off's ``kit_median_error`` of delays and transitions against the kit's tables of the same corner, from the ``make release`` run. Session times are the sums of the ``ran in`` lines of each first build's log, so they include the contention of the seven builds.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 24 22 12
+
+   * - Library
+     - Cells
+     - Netlists
+     - Kit median (worst cell)
+     - Slowest cell (s of sessions)
+     - Sessions (s), of which the five new cells
+   * - tt_025C_1v80
+     - 19
+     - schematic
+     - 15.81% against 25% (lpflow_isobufsrc_16, 38.47%)
+     - lpflow_isobufsrc_16 (617)
+     - 2,021, 218
+   * - tt_025C_1v80_extracted
+     - 19
+     - extracted
+     - 7.11% against 10% (lpflow_isobufsrc_16, 25.06%)
+     - lpflow_isobufsrc_16 (601)
+     - 2,060, 225
+   * - ss_150C_1v60
+     - 19
+     - extracted
+     - none, the kit ships no table above 100 C
+     - lpflow_isobufsrc_16 (813)
+     - 2,589, 225
+   * - tt_025C_1v80_lv1v20
+     - 7
+     - schematic
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_isowell_tap_4 (58)
+     - 269, 224
+   * - tt_025C_1v60_hv1v95
+     - 3
+     - schematic
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_hl_isowell_tap_2 (45)
+     - 131, 90
+   * - ss_100C_1v60_lv1v20
+     - 7
+     - extracted
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_isowell_tap_4 (41)
+     - 255, 184
+   * - ff_n40C_1v95_lv1v20
+     - 7
+     - extracted
+     - none (``unlike_kit``)
+     - lpflow_lsbuf_lh_isowell_tap_4 (45)
+     - 261, 196
+
+Every new cell kept the kit's 7 by 7 grid and needed one refinement pass at every corner. The per-cell medians of ``flows/kit_medians.tcl`` (build/release/kit_medians.tsv) for the new cells, with lpflow_lsbuf_lh_hl_isowell_tap_1 beside them:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Schematic netlists (%)
+     - Extracted netlists (%)
+   * - lpflow_lsbuf_lh_isowell_tap_1
+     - 13.83
+     - 7.74
+   * - lpflow_lsbuf_lh_isowell_tap_2
+     - 14.85
+     - 4.03
+   * - lpflow_lsbuf_lh_isowell_tap_4
+     - 14.71
+     - 4.44
+   * - lpflow_lsbuf_lh_hl_isowell_tap_2
+     - 14.86
+     - 4.01
+   * - lpflow_lsbuf_lh_hl_isowell_tap_4
+     - 14.79
+     - 4.46
+   * - lpflow_lsbuf_lh_hl_isowell_tap_1
+     - 13.83
+     - 7.72
+
+Sign-off
+~~~~~~~~
+
+``make release`` signed off every whole library on the files it had just built. dualrail, highlow and dualrail_corners said SIGNOFF PASS, because every cell that their locked lists name is built. soloseed, extracted and hot said SIGNOFF OPEN, with the liberty check open on the 15 rows of the cells that the next issue adds and nothing else open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 14 30
+
+   * - Configuration
+     - Liberty
+     - Logic
+     - Arcs
+     - Reference
+   * - soloseed
+     - 61 of 76
+     - 19 of 19
+     - 376 of 376
+     - 15.81%
+   * - extracted
+     - 61 of 76
+     - 19 of 19
+     - 376 of 376
+     - 7.11%
+   * - hot
+     - 61 of 76
+     - 19 of 19
+     - 380 of 380
+     - not applicable (no kit table at 150 C)
+   * - dualrail
+     - 25 of 25
+     - 7 of 7
+     - 91 of 91
+     - not applicable (input rail at 1.2 V)
+   * - highlow
+     - 13 of 13
+     - 3 of 3
+     - 39 of 39
+     - not applicable (no kit table)
+   * - dualrail_corners
+     - 50 of 50
+     - 14 of 14
+     - 182 of 182
+     - not applicable (no kit table)
+
+The lock check passed in each. ``check_offset`` on the six reports gave a worst grid-point offset of 0.0886 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_4 rise_transition at ss_100C_1v60_lv1v20, 4244.92 ps in the table and 4263.81 ps in the sign-off's ngspice), below the 0.11 that refinement assumes.
+
+Project checks
+~~~~~~~~~~~~~~
+
+``make release`` ran every project check on every whole library (build/release/CORNER.checks.log) and each passed. ``check_supply`` found the pg pins, related pins and power intent of all 19 cells equal to the kit's, the tap shifters with no ``VNB`` among them. ``check_capacitance`` held the 30 inputs of each library of 19 cells and every input of the four smaller ones within 5%, and ``check_power`` agreed with its second simulation in 202 figures at each library of 19 cells, 63 at each dual-rail one and 27 at tt_025C_1v60_hv1v95. ``check_mapping`` counted every written cell in each library.
+
+``check_ranges`` switched every level shifter at both ends of its declared input range (1.2 and 2.1 V) at each of the seven corners that holds it. At the first grid point (slew 10 ps, load 0.5 fF), in ps, for lpflow_lsbuf_lh_isowell_tap_N (the lpflow_lsbuf_lh_hl_isowell_tap_N of the same drive gave the same figures):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 16 16 16 16
+
+   * - Corner
+     - N
+     - Rise at 1.2 V
+     - Fall at 1.2 V
+     - Rise at 2.1 V
+     - Fall at 2.1 V
+   * - tt_025C_1v80 and tt_025C_1v80_lv1v20
+     - 1, 2, 4
+     - 129.94, 138.97, 157.02
+     - 297.73, 321.78, 360.78
+     - 122.92, 131.72, 149.57
+     - 87.30, 111.58, 150.88
+   * - tt_025C_1v80_extracted
+     - 1, 2, 4
+     - 196.99, 199.55, 221.93
+     - 445.80, 464.76, 509.68
+     - 188.63, 191.00, 213.17
+     - 136.20, 154.98, 200.05
+   * - ss_100C_1v60_lv1v20
+     - 1, 2, 4
+     - 302.66, 306.10, 339.86
+     - 478.92, 506.84, 574.19
+     - 285.29, 288.48, 321.92
+     - 186.19, 213.56, 280.38
+   * - ff_n40C_1v95_lv1v20
+     - 1, 2, 4
+     - 144.13, 146.52, 162.63
+     - 415.11, 430.07, 464.64
+     - 140.48, 142.73, 158.71
+     - 111.69, 126.47, 161.67
+   * - ss_150C_1v60
+     - 1, 2, 4
+     - 294.71, 299.12, 333.14
+     - 410.66, 436.75, 499.49
+     - 277.20, 281.33, 314.99
+     - 179.87, 205.23, 267.36
+
+At tt_025C_1v60_hv1v95 lpflow_lsbuf_lh_hl_isowell_tap_1, _2 and _4 gave 158.35, 168.70 and 190.23 ps (rise) and 302.08, 333.35 and 385.00 ps (fall) with ``VPWRIN`` at 1.2 V, and 151.17, 161.45 and 182.88 ps and 99.53, 130.99 and 182.62 ps at 2.1 V. At the three corners whose input rail is 1.2 V, the low end agreed with the written table's first point.
+
+Footprints
+~~~~~~~~~~
+
+Every cell of the seven libraries and of their samples carries the kit's ``cell_footprint``, and each library says ``in_place_swap_mode : match_footprint`` (counted in the committed files: one footprint a cell). At tt_025C_1v80 the 19 cells carry ten names: the five isolation buffers share ``sky130_fd_sc_hd__isobufsrc``, lpflow_lsbuf_lh_isowell_4 and the three tap shifters from ``LOWLVPWR`` share ``sky130_fd_sc_hd__lsbuf_lh_isowell_tap`` as in the kit, the three from ``VPWRIN`` share ``sky130_fd_sc_hd__lsbuf_lh_hl_isowell_tap``, and every other cell has a name of its own. ``sta::find_equiv_cells`` of OpenROAD's OpenSTA on the committed tt_025C_1v80 library of commit 6a14c76, which had no footprints, put lpflow_inputiso0p_1 with the five isolation buffers, and on the kit's own library it did not. The project did not run a resizer on the written libraries: OpenROAD's ``report_equiv_cells`` stops with RSZ-0022 (no buffers found) on a library that holds no buffer, and the written libraries hold none.
+
+Timed paths
+~~~~~~~~~~~
+
+``check_paths`` in ``make release`` timed the new paths below, OpenSTA against ngspice. The chain of the tap shifters at tt_025C_1v80 was added after that run, and ``flows/check_paths.tcl -D corner=tt_025C_1v80`` was then run on the release library with commit 8daaae3, as ``make release`` now runs it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 11 11 11 11
+
+   * - Path
+     - Library
+     - 40 ps, rise
+     - 40 ps, fall
+     - 500 ps, rise
+     - 500 ps, fall
+   * - shifters_hl: lpflow_lsbuf_lh_hl_isowell_tap_1, _2 and _4 in a chain
+     - tt_025C_1v60_hv1v95
+     - -5.81%
+     - +2.05%
+     - -5.76%
+     - +1.23%
+   * - shifters_tap: lpflow_lsbuf_lh_isowell_tap_1, lpflow_lsbuf_lh_hl_isowell_tap_2, lpflow_lsbuf_lh_isowell_tap_2, lpflow_lsbuf_lh_hl_isowell_tap_4 and lpflow_lsbuf_lh_isowell_tap_4 in a chain
+     - tt_025C_1v80
+     - -0.26%
+     - +1.03%
+     - -0.57%
+     - +0.47%
+   * - shifters_tap, the same chain
+     - tt_025C_1v80_lv1v20
+     - +16.70% (listed miss)
+     - -1.35%
+     - +13.07% (listed miss)
+     - -1.16%
+   * - shift_tap_1 to shift_tap_5: each tap shifter from its own 1.2 V rail into lpflow_clkbufkapwr_2, worst of the five
+     - tt_025C_1v80_lv1v20
+     - -1.11%
+     - +0.36%
+     - -0.53%
+     - +0.22%
+
+The chain at tt_025C_1v80_lv1v20 drives each later stage's A, whose tables hold a 1.2 V input, from the 1.8 V ``VPWR`` of the stage before. It misses the specification's 10% on the rising input and stays in ``check_paths`` as a listed miss with that reason (*Design review*, row 67). The same chain with every input on its own 1.8 V rail lies within 1.03%, and each tap shifter timed from its own rail within 1.11%. The worst point of the other paths of each library did not move: tt_025C_1v80 -1.88%, extracted +2.04%, ss_150C_1v60 -2.09%, ss_100C_1v60_lv1v20 +9.56% on the chain of lpflow_lsbuf_lh_hl_isowell_tap_1 and lpflow_lsbuf_lh_isowell_4 (row 47).
+
+Kit corners
+~~~~~~~~~~~
+
+The kit-corner study of ``make release`` now covers the 19 cells. At the first grid point the kit's ss to tt delay ratio of the five new cells is 1.80 to 1.88 and the current models give 1.50 from schematic netlists (1.495 to 1.504) and 1.52 to 1.53 from extracted ones, and the ff to tt ratio is 0.65 to 0.68 in the kit against 0.75 to 0.78 and 0.74 to 0.77 (build/release/kit_corners.log). The new cells show the same shift as the others, so the reason for not rebuilding the kit's ss and ff libraries holds for them.

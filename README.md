@@ -8,13 +8,20 @@ soloseed characterises the low-power (lpflow) cells of sky130_fd_sc_hd in ngspic
 
 | Library | Corner | Cells | Netlists | Kit median (bound), run | Verdict of `signoff run` |
 |---|---|---|---|---|---|
-@LIBRARY_ROWS@
+| tt_025C_1v80 | tt models, 25 C, every rail 1.8 V | 19 | kit SPICE (kit CDL for lpflow_lsbuf_lh_isowell_4) | 15.81% (25%), `make release` on daea692 | soloseed: SIGNOFF OPEN, on the rows of the next issues' cells alone |
+| tt_025C_1v80_extracted | tt models, 25 C, every rail 1.8 V | 19 | extracted from the kit's layout with Magic | 7.11% (10%), `make release` on daea692 | extracted: SIGNOFF OPEN, on the rows of the next issues' cells alone |
+| ss_150C_1v60 | ss models, 150 C (extrapolated), every rail 1.6 V | 19 | extracted | none: the kit ships no table above 100 C | hot: SIGNOFF OPEN, on the rows of the next issues' cells alone |
+| tt_025C_1v80_lv1v20 | tt models, 25 C, LOWLVPWR and VPWRIN 1.2 V, the others 1.8 V | the 7 level shifters | kit SPICE (kit CDL for lpflow_lsbuf_lh_isowell_4) | none: no kit table has these rails | dualrail: SIGNOFF PASS |
+| tt_025C_1v60_hv1v95 | tt models, 25 C, VPWRIN 1.95 V, the others 1.6 V | the 3 HL_LH level shifters | kit SPICE | none: no kit table has these rails | highlow: SIGNOFF PASS |
+| ss_100C_1v60_lv1v20 | ss models, 100 C, LOWLVPWR and VPWRIN 1.2 V, the others 1.6 V | the 7 level shifters | extracted | none: no kit table has these rails | dualrail_corners: SIGNOFF PASS |
+| ff_n40C_1v95_lv1v20 | ff models, -40 C, LOWLVPWR and VPWRIN 1.2 V, the others 1.95 V | the 7 level shifters | extracted | none: no kit table has these rails | dualrail_corners: SIGNOFF PASS |
+| tt_100C_1v80 | tt models, 100 C, every rail 1.8 V | not built yet | | | stands on signoff/pending as plan:tt_100C_1v80 |
 
 SIGNOFF OPEN means that every item that failed stands on signoff/pending, and those rows are the cells that the next issues add. The 15 cells of the family not built yet (lpflow_clkbufkapwr_1, _4, _8 and _16, lpflow_clkinvkapwr_1, _2, _4, _8 and _16, lpflow_bleeder_1 and lpflow_decapkapwr_3, _4, _6, _8 and _12) stand there by name, one row for each configuration that lists them, and so does the tt_100C_1v80 corner.
 
 ## Adding a cell
 
-A cell is declared in cells/sky130_fd_sc_hd/lpflow.tcl with `define_cell`, which reads its ports from the kit SPICE (or with `-netlist cdl` from the kit CDL) and its area from the kit LEF, and one `define_arc` for each timing arc. The tap level shifter from LOWLVPWR is declared so:
+A cell is declared in cells/sky130_fd_sc_hd/lpflow.tcl with `define_cell`, which reads its ports from the kit SPICE (or with `-netlist cdl` from the kit CDL) and its area from the kit LEF, and one `define_arc` for each timing arc. The tap level shifter from LOWLVPWR is declared so (cells/sky130_fd_sc_hd/lpflow.tcl declares the five tap level shifters in one loop):
 
 ```tcl
 define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 \
