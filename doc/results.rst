@@ -2631,3 +2631,53 @@ Kit corners
 ~~~~~~~~~~~
 
 The kit-corner study of ``make release`` now covers the 19 cells. At the first grid point the kit's ss to tt delay ratio of the five new cells is 1.80 to 1.88 and the current models give 1.50 from schematic netlists (1.495 to 1.504) and 1.52 to 1.53 from extracted ones, and the ff to tt ratio is 0.65 to 0.68 in the kit against 0.75 to 0.78 and 0.74 to 0.77 (build/release/kit_corners.log). The new cells show the same shift as the others, so the reason for not rebuilding the kit's ss and ff libraries holds for them.
+
+Two-core run
+~~~~~~~~~~~~
+
+``.ci/run`` on commit d129f8c ran in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2), with the other six cores idle. It passed in 23 min 3 s, of which ``make check`` took 1,384 s, so no lever of the architecture's Budgets was used. The 752 test cases passed. The samples did not change in cells, so the steps compare with the run on a4abea8 in *The lpflow family: isolation cells*; the machine ran faster than then, in the steps that did not change as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Step
+     - a4abea8 (s)
+     - d129f8c (s)
+   * - tests
+     - 216
+     - 134
+   * - release samples from an empty cache, with the extraction of every defined cell
+     - 534
+     - 285
+   * - the project's checks on the samples
+     - 422
+     - 259
+   * - latch setup and hold against the sweep
+     - 41
+     - 24
+   * - mismatch lanes, report and sigma library
+     - 68
+     - 38
+   * - per-process reference, 200 samples
+     - 662
+     - 436
+   * - reproduction and sigma agreement
+     - 18
+     - 13
+   * - sign-off of the tt_025C_1v80 sample, with the two seed faults
+     - 257
+     - 156
+   * - sign-off of the tt_025C_1v80_lv1v20 sample, with its two faults
+     - 46
+     - 28
+   * - the other four sample sign-offs
+     - 18
+     - 10
+   * - ``make check`` in all
+     - 2,282
+     - 1,384
+
+soloseed_sample said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone, and every other sample configuration said SIGNOFF PASS, each [[rebuilt]] check holding the sample built in CI equal to liberty/sample/. The four faults were caught (faults 2 of 2 in soloseed_sample and in dualrail_sample). The worst grid-point offset of the six sample reports was 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95), below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
+
+No release is cut on this commit, because ``signoff/pending`` holds 48 rows: the 15 cells of the family that the next issue adds, in each configuration that lists them, the two rows of the tt sample's cells among them, and ``plan:tt_100C_1v80``.
