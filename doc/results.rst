@@ -2680,4 +2680,4 @@ Two-core run
 
 soloseed_sample said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone, and every other sample configuration said SIGNOFF PASS, each [[rebuilt]] check holding the sample built in CI equal to liberty/sample/. The four faults were caught (faults 2 of 2 in soloseed_sample and in dualrail_sample). The worst grid-point offset of the six sample reports was 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95), below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
 
-No release is cut on this commit, because ``signoff/pending`` holds 48 rows: the 15 cells of the family that the next issue adds, in each configuration that lists them, the two rows of the tt sample's cells among them, and ``plan:tt_100C_1v80``.
+No release is cut on this commit, because ``signoff/pending`` holds 48 rows: the 15 cells of the family that the next issue adds in each of the three configurations that list them (45 rows), the two of them that the tt sample lists (2 rows), and ``plan:tt_100C_1v80``.
