@@ -101,13 +101,16 @@ proc setup_lpflow {} {
     }
 }
 
-# the six cells of the specification, the KAPWR isolation buffer and the tap level shifter from LOWLVPWR,
-# one of each arrangement of power pins; the other isolation cells of the family have the pins of
-# lpflow_inputiso1p_1, and the other tap level shifters those of the one of their kind defined here
+# the six cells of the specification, the KAPWR isolation buffer, the tap level shifter from LOWLVPWR and the
+# bleeder, one of each arrangement of power pins; the other isolation cells of the family have the pins of
+# lpflow_inputiso1p_1, the clock inverters those of lpflow_clkbufkapwr_2, and the other tap level shifters
+# those of the one of their kind defined here. The decaps' currents lie below the resolution, so their
+# states are summed in a test of their own.
 set lpflow_cells {sky130_fd_sc_hd__lpflow_inputiso1p_1 sky130_fd_sc_hd__lpflow_isobufsrc_8
     sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4
     sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_isobufsrckapwr_16
-    sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1}
+    sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 sky130_fd_sc_hd__lpflow_bleeder_1 sky130_fd_sc_hd__lpflow_decapkapwr_3}
+set decap sky130_fd_sc_hd__lpflow_decapkapwr_3
 
 # one session per cell with the first state that needs no stored value, two at a time. The isolation
 # cell's session also holds its other states and its first arc point, and a second session holds that arc
@@ -150,7 +153,7 @@ test lpflow-leakage-sum {one state's groups sum to the power of every source, in
     setup_lpflow
     lpflow_runs
     set found {}
-    foreach cell $::lpflow_cells {
+    foreach cell [lsearch -all -inline -not -exact $::lpflow_cells $::decap] {
         set id [expr {$cell eq "sky130_fd_sc_hd__lpflow_inputiso1p_1" ? "$cell with leakage" : $cell}]
         set fields [run_fields $id 0 op {{LEAK 0 op}}]
         set state [dict get [lindex [soloseed::power::leakage_points $cell 0] 0] state]
@@ -163,7 +166,19 @@ test lpflow-leakage-sum {one state's groups sum to the power of every source, in
         lappend found [list $cell [expr {abs($sum - $total) <= 1e-9 * abs($total)}] [expr {$total > 0}]]
     }
     set found
-} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 1 1}}
+} -result {{sky130_fd_sc_hd__lpflow_inputiso1p_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrc_8 1 1} {sky130_fd_sc_hd__lpflow_inputisolatch_1 1 1} {sky130_fd_sc_hd__lpflow_clkbufkapwr_2 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_isobufsrckapwr_16 1 1} {sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 1 1} {sky130_fd_sc_hd__lpflow_bleeder_1 1 1}}
+
+# F5 of the family's review: the decap's only state draws currents of the order of 1e-18 A or none, which the
+# models do not resolve, so every power pin reads 0
+test lpflow-decap-resolution {the decap's sources all draw less than the resolution, and both power pins read 0} -body {
+    setup_lpflow
+    set fields [run_fields $::decap 0 op {{LEAK 0 op}}]
+    set state [dict get [lindex [soloseed::power::leakage_points $::decap 0] 0] state]
+    set below [lmap pin [dict keys [soloseed::rail_map $::decap]] {
+        expr {abs([dict get $fields i_$pin]) < $::soloseed::power::current_resolution}
+    }]
+    list [lsort -unique $below] [soloseed::power::state_when $::decap $state] [soloseed::power::reduce_leakage $::decap $state $fields]
+} -result {1 {} {KAPWR 0.0 VPWR 0.0}}
 
 test lpflow-transient-after-leakage {an arc point after the leakage points gives the digits it gives alone} -body {
     setup_lpflow
@@ -221,13 +236,13 @@ test latch-leakage-states {the latch's states are the six whens of the kit's lib
     list [llength $ours] [expr {[lsort $ours] eq [lsort $kit]}] $ours
 } -result {6 1 {!D&!SLEEP_B&!Q !D&!SLEEP_B&Q !D&SLEEP_B&!Q D&!SLEEP_B&!Q D&!SLEEP_B&Q D&SLEEP_B&Q}}
 
-test input-states {isolation cells have two states, the latch three, buffer and level shifters none, with each enable's sense} -body {
+test input-states {isolation cells have two states, the latch three, buffers, inverters, level shifters and decaps none, the bleeder one with no when, with each enable's sense} -body {
     setup_lpflow
     lmap cell $::soloseed::cell_order {
         list [string map {sky130_fd_sc_hd__lpflow_ {}} $cell] \
             [lmap state [soloseed::power::input_states $cell] {list [dict get $state pin] [dict get $state when]}]
     }
-} -result {{inputiso1p_1 {{A SLEEP} {SLEEP A}}} {isobufsrc_8 {{A SLEEP} {SLEEP !A}}} {inputisolatch_1 {{SLEEP_B D&Q} {SLEEP_B !D&!Q} {D !SLEEP_B}}} {clkbufkapwr_2 {}} {lsbuf_lh_isowell_4 {}} {lsbuf_lh_hl_isowell_tap_1 {}} {inputiso0n_1 {{A !SLEEP_B} {SLEEP_B !A}}} {inputiso0p_1 {{A SLEEP} {SLEEP !A}}} {inputiso1n_1 {{A !SLEEP_B} {SLEEP_B A}}} {isobufsrc_1 {{A SLEEP} {SLEEP !A}}} {isobufsrc_2 {{A SLEEP} {SLEEP !A}}} {isobufsrc_4 {{A SLEEP} {SLEEP !A}}} {isobufsrc_16 {{A SLEEP} {SLEEP !A}}} {isobufsrckapwr_16 {{A SLEEP} {SLEEP !A}}} {lsbuf_lh_isowell_tap_1 {}} {lsbuf_lh_isowell_tap_2 {}} {lsbuf_lh_isowell_tap_4 {}} {lsbuf_lh_hl_isowell_tap_2 {}} {lsbuf_lh_hl_isowell_tap_4 {}}}
+} -result {{inputiso1p_1 {{A SLEEP} {SLEEP A}}} {isobufsrc_8 {{A SLEEP} {SLEEP !A}}} {inputisolatch_1 {{SLEEP_B D&Q} {SLEEP_B !D&!Q} {D !SLEEP_B}}} {clkbufkapwr_2 {}} {lsbuf_lh_isowell_4 {}} {lsbuf_lh_hl_isowell_tap_1 {}} {inputiso0n_1 {{A !SLEEP_B} {SLEEP_B !A}}} {inputiso0p_1 {{A SLEEP} {SLEEP !A}}} {inputiso1n_1 {{A !SLEEP_B} {SLEEP_B A}}} {isobufsrc_1 {{A SLEEP} {SLEEP !A}}} {isobufsrc_2 {{A SLEEP} {SLEEP !A}}} {isobufsrc_4 {{A SLEEP} {SLEEP !A}}} {isobufsrc_16 {{A SLEEP} {SLEEP !A}}} {isobufsrckapwr_16 {{A SLEEP} {SLEEP !A}}} {lsbuf_lh_isowell_tap_1 {}} {lsbuf_lh_isowell_tap_2 {}} {lsbuf_lh_isowell_tap_4 {}} {lsbuf_lh_hl_isowell_tap_2 {}} {lsbuf_lh_hl_isowell_tap_4 {}} {clkbufkapwr_1 {}} {clkbufkapwr_4 {}} {clkbufkapwr_8 {}} {clkbufkapwr_16 {}} {clkinvkapwr_1 {}} {clkinvkapwr_2 {}} {clkinvkapwr_4 {}} {clkinvkapwr_8 {}} {clkinvkapwr_16 {}} {bleeder_1 {{SHORT {}}}} {decapkapwr_3 {}} {decapkapwr_4 {}} {decapkapwr_6 {}} {decapkapwr_8 {}} {decapkapwr_12 {}}}
 
 # marker fields
 # 6 fC from VIN, 21.6 fC from VOUT and 0.1 fC from VPB over a 1 ns window, less 1.2, 0.9 and 0.5 nA of
@@ -286,5 +301,98 @@ test reduce-leakage-garbled {a current that is not a number fails} -body {
     define_stage $build
     soloseed::power::reduce_leakage power_stage {inputs {A 1} held {}} [dict replace $leak_fields i_VPB nan]
 } -returnCodes error -result {state A: no current of VPB}
+
+# F5 of the family's review: a source's current below 1e-16 A in magnitude is taken as 0, one just above is
+# kept, of either sign, and the writer writes the first as 0
+test leakage-resolution {currents just below the resolution become 0, just above stay, of either sign} -body {
+    define_stage $build
+    lmap current {0.99e-16 -0.99e-16 1.01e-16 -1.01e-16} {
+        set values [soloseed::power::reduce_leakage power_stage {inputs {A 1} held {}} \
+            [dict replace $leak_fields i_VIN $current]]
+        set lines [soloseed::writer::leakage_groups [dict create leakage [list [dict create when A values $values]]]]
+        lindex [lsearch -all -inline $lines {*value : *}] 0
+    }
+} -result {{            value : 0;} {            value : 0;} {            value : -1.212e-07;} {            value : 1.212e-07;}}
+
+# F2 of the family's review: the leakage taken off an edge's charge is the starting state's up to the input's
+# 50% crossing, half the ramp into the window, and the final state's after it. Over a 1 ns window with a
+# 0.2 ns ramp that is 0.9 ns of the difference, 0.5 nW on VIN and 2 nW on VOUT, in pJ.
+set split_leakage {{when !A values {VIN 1.0 VOUT 2.0}} {when A values {VIN 1.5 VOUT 4.0}}}
+
+test split-energy {the difference of the two states' leakage comes off the window after the 50% crossing} -body {
+    define_stage $build
+    set start [soloseed::power::find_state power_stage {A 0} {}]
+    set final [soloseed::power::find_state power_stage {A 1} {}]
+    set plain [soloseed::power::edge_energy power_stage $edge_fields 2e-15 X]
+    set split [soloseed::power::split_energy power_stage $edge_fields $split_leakage $start $final 0.2e-9 2e-15 X]
+    misses [list [list VIN [dict get $split VIN] [expr {[dict get $plain VIN] - 0.5e-9 * 0.9e-9 / 1e-12}] 1e-9] \
+        [list VOUT [dict get $split VOUT] [expr {[dict get $plain VOUT] - 2e-9 * 0.9e-9 / 1e-12}] 1e-9]]
+} -result {}
+
+test split-energy-reversed {a falling input takes the difference the other way} -body {
+    define_stage $build
+    set start [soloseed::power::find_state power_stage {A 1} {}]
+    set final [soloseed::power::find_state power_stage {A 0} {}]
+    set plain [soloseed::power::edge_energy power_stage $edge_fields]
+    set split [soloseed::power::split_energy power_stage $edge_fields $split_leakage $start $final 0.2e-9]
+    misses [list [list VOUT [dict get $split VOUT] [expr {[dict get $plain VOUT] + 2e-9 * 0.9e-9 / 1e-12}] 1e-9]]
+} -result {}
+
+test split-energy-same-state {an edge that ends in its starting state's current gives the plain energy} -body {
+    define_stage $build
+    set state [soloseed::power::find_state power_stage {A 1} {}]
+    expr {[soloseed::power::split_energy power_stage $edge_fields $split_leakage $state $state 0.2e-9]
+        eq [soloseed::power::edge_energy power_stage $edge_fields]}
+} -result 1
+
+test split-energy-short-window {a window that closes before the 50% crossing fails} -body {
+    define_stage $build
+    set state [soloseed::power::find_state power_stage {A 1} {}]
+    soloseed::power::split_energy power_stage $edge_fields $split_leakage $state $state 2.1e-9
+} -returnCodes error -result {power_stage: the energy window of 1e-9 s closes before the input's 50% crossing}
+
+test split-energy-missing-state {a state without leakage fails} -body {
+    define_stage $build
+    set start [soloseed::power::find_state power_stage {A 0} {}]
+    set final [soloseed::power::find_state power_stage {A 1} {}]
+    soloseed::power::split_energy power_stage $edge_fields [lrange $split_leakage 0 0] $start $final 0.2e-9
+} -returnCodes error -result {power_stage: no leakage of state 'A', which an edge starts or ends in}
+
+test split-energy-garbled {a state's leakage that is not a number fails} -body {
+    define_stage $build
+    set start [soloseed::power::find_state power_stage {A 0} {}]
+    set final [soloseed::power::find_state power_stage {A 1} {}]
+    soloseed::power::split_energy power_stage $edge_fields {{when !A values {VIN 1.0 VOUT 2.0}} {when A values {VIN 1.5 VOUT 4x}}} \
+        $start $final 0.2e-9
+} -returnCodes error -result {power_stage: the leakage of state 'A' has no value of VOUT}
+
+# the states that each edge starts and ends in, as the decks drive them
+proc edge_whens {cell pair} {
+    lmap state $pair {soloseed::power::state_when $cell $state}
+}
+
+test edge-states-arc {edge a of an arc raises its input and edge b lowers it} -body {
+    define_stage $build
+    set arc [lindex [soloseed::cell_get power_stage arcs] 0]
+    lmap edge {a b} {edge_whens power_stage [soloseed::power::arc_edge_states power_stage $arc $edge]}
+} -result {{!A A} {A !A}}
+
+test edge-states-latch {the latch's clock edges, enable edges and closed data edges start and end where their decks do} -body {
+    define_latch $build {storage {s s_n}}
+    soloseed::define_arc power_latch -from SLEEP_B -to Q -sense non_unate -type rising_edge -index_1 {0.01 0.02} -index_2 {0.001 0.002}
+    set arc [lindex [soloseed::cell_get power_latch arcs] 0]
+    set found [lmap edge {a b} {edge_whens power_latch [soloseed::power::arc_edge_states power_latch $arc $edge]}]
+    foreach state [soloseed::power::input_states power_latch] {
+        foreach edge {a b} {
+            lappend found [edge_whens power_latch [soloseed::power::input_edge_states power_latch $state $edge]]
+        }
+    }
+    set found
+} -result {{D&!SLEEP_B&!Q D&SLEEP_B&Q} {!D&!SLEEP_B&Q !D&SLEEP_B&!Q} {D&!SLEEP_B&Q D&SLEEP_B&Q} {D&SLEEP_B&Q D&!SLEEP_B&Q} {!D&!SLEEP_B&!Q !D&SLEEP_B&!Q} {!D&SLEEP_B&!Q !D&!SLEEP_B&!Q} {!D&!SLEEP_B&!Q D&!SLEEP_B&!Q} {D&!SLEEP_B&Q !D&!SLEEP_B&Q}}
+
+test find-state-unknown {input values that are no state of the cell fail} -body {
+    define_stage $build
+    soloseed::power::find_state power_stage {A 1 B 0} {}
+} -returnCodes error -result {power_stage: no leakage state has inputs A 1 B 0 and held value ''}
 
 cleanupTests

@@ -159,6 +159,28 @@ test smallest-both-orders {the smaller value is picked whichever comes first} -b
     }
 } -result {{!A VIN} {A VIN} {A VOUT} {!A VIN}}
 
+test greatest-both-orders {with sense greatest the larger value is picked whichever comes first} -body {
+    define_stage $build
+    lmap groups [list [list [leakage_group !A VIN 1.0] [leakage_group A VIN 2.0]] \
+            [list [leakage_group !A VIN 2.0] [leakage_group A VIN 1.0]] \
+            [list [leakage_group A VOUT 1.0] [leakage_group !A VIN 2.0]] \
+            [list [leakage_group A VOUT 2.0] [leakage_group !A VIN 1.0]]] {
+        set group [soloseed::power_check::smallest_state power_stage $groups greatest]
+        list [dict get $group when] [dict get $group related_pg_pin]
+    }
+} -result {{A VIN} {!A VIN} {!A VIN} {A VOUT}}
+
+test greatest-skips-held {a state that needs a stored value is passed over, however large} -body {
+    define_latch $build {storage {s s_n}}
+    dict get [soloseed::power_check::smallest_state power_latch [list [leakage_group !D&!SLEEP_B&Q VPWR 9.0] \
+        [leakage_group D&SLEEP_B&Q VPWR 2.0] [leakage_group !D&SLEEP_B&!Q VPWR 1.0]] greatest] when
+} -result {D&SLEEP_B&Q}
+
+test leakage-list {the written groups become one entry per state with each power pin's value} -body {
+    soloseed::power_check::leakage_list [list [leakage_group !A VIN 1.0] [leakage_group !A VOUT 2.0] \
+        [leakage_group A VIN 3.0] [leakage_group A VOUT 4.0]]
+} -result {{when !A values {VIN 1.0 VOUT 2.0}} {when A values {VIN 3.0 VOUT 4.0}}}
+
 test smallest-skips-held {a state that needs a stored value is passed over, however small} -body {
     define_latch $build {storage {s s_n}}
     lmap groups [list [list [leakage_group !D&!SLEEP_B&Q VPWR 0.5] [leakage_group D&SLEEP_B&Q VPWR 2.0] [leakage_group !D&SLEEP_B&!Q VPWR 1.0]] \
@@ -187,11 +209,13 @@ test points-missing-group {a written arc without internal_power fails before any
     soloseed::power_check::cell_points power_stage [dict create leakage [list [leakage_group !A VIN 1.0]] outputs {} inputs {}]
 } -returnCodes error -result {power_stage A-X: no internal_power group}
 
-# check_power on the written stand-in
+# check_power on the written stand-in: its smallest and its largest leakage state are held
 test check-stage {the stand-in's library agrees with its second simulation in every figure} -body {
     set rows [soloseed::check_power [stage_library $build] -jobs 2 -build $build -sta false]
-    list [llength $rows] [lsort -unique [passes $rows]]
-} -match glob -result {9 1} -output *
+    list [llength $rows] [lsort -unique [passes $rows]] [lsort -unique [lmap row $rows {
+        expr {[string match leakage* [dict get $row item]] ? [dict get $row item] : [continue]}
+    }]]
+} -match glob -result {11 1 {{leakage !A} {leakage A}}} -output *
 
 proc stage_rise {path rail} {
     set cell [dict get [soloseed::liberty::read_library $path] cells power_stage]

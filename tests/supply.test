@@ -202,6 +202,60 @@ test supply-always-on-garbled {an always_on that is no Liberty boolean fails} -b
             isolation_cell_enable_pin}] $kapwr
 } -returnCodes error -result {'maybe' is no Liberty boolean}
 
+# a cell without outputs: currents in A, each power pin's as the supply's branch current, which is negative
+# while the pin feeds the cell
+proc bleeder_written {} {
+    dict create latch {} always_on false \
+        pg_pins {VPWR {pg_type primary_power} VGND {pg_type primary_ground} VPB {pg_type nwell} VNB {pg_type pwell}} \
+        pins {SHORT {direction input function {} power VPWR ground VGND always_on true}}
+}
+
+proc bleeder_found {low high} {
+    dict create {0 dc} [list fields [dict merge {i_VPB 0 i_VNB 0} $low]] {1 dc} [list fields [dict merge {i_VPB 0 i_VNB 0} $high]]
+}
+
+test currents-bleed {the current flows through VPWR and VGND while SHORT is high and stays under the floor while it is low} -body {
+    soloseed::supply::judge_currents [bleeder_written] {} {{SHORT 0} {SHORT 1}} \
+        [bleeder_found {i_VPWR -2.5e-11 i_VGND 2.5e-11} {i_VPWR -5.26e-5 i_VGND 5.26e-5}]
+} -result {}
+
+test currents-floor {a current just past the floor counts as flowing, just under it does not, on either pin and in both states} -body {
+    set written [bleeder_written]
+    list [soloseed::supply::judge_currents $written {} {{SHORT 0} {SHORT 1}} \
+            [bleeder_found {i_VPWR -0.99e-6 i_VGND 0.99e-6} {i_VPWR -1.01e-6 i_VGND 1.01e-6}]] \
+        [soloseed::supply::judge_currents $written {} {{SHORT 0} {SHORT 1}} \
+            [bleeder_found {i_VPWR -1.01e-6 i_VGND 0.5e-6} {i_VPWR -5e-5 i_VGND 0.99e-6}]]
+} -result {{} {{VPWR carries 1.01e-06 A with SHORT=0, where no input related to it is high} {VGND carries 9.9e-07 A with SHORT=1, where the current of its high inputs flows}}}
+
+test currents-wrong-sense {a current that flows into VPWR while SHORT is high is no bleed} -body {
+    soloseed::supply::judge_currents [bleeder_written] {} {{SHORT 0} {SHORT 1}} \
+        [bleeder_found {i_VPWR 0 i_VGND 0} {i_VPWR 5.26e-5 i_VGND -5.26e-5}]
+} -result {{VPWR carries -5.26e-05 A with SHORT=1, where the current of its high inputs flows} {VGND carries -5.26e-05 A with SHORT=1, where the current of its high inputs flows}}
+
+test currents-no-input {a cell with no signal pin draws nothing above the floor from any power pin} -body {
+    set written [dict create latch {} always_on false pins {} \
+        pg_pins {KAPWR {pg_type backup_power} VPWR {pg_type primary_power} VGND {pg_type primary_ground} VPB {pg_type nwell}}]
+    list [soloseed::supply::judge_currents $written {} {{}} [dict create {0 dc} {fields {i_KAPWR 8.7e-19 i_VPWR 0 i_VGND -8.7e-19 i_VPB 0}}]] \
+        [soloseed::supply::judge_currents $written {} {{}} [dict create {0 dc} {fields {i_KAPWR -2e-6 i_VPWR 0 i_VGND 2e-6 i_VPB 0}}]]
+} -result {{} {{KAPWR carries 2e-06 A with no input, where no input related to it is high} {VGND carries 2e-06 A with no input, where no input related to it is high}}}
+
+test currents-missing {a vector without a pin's current fails} -body {
+    soloseed::supply::judge_currents [bleeder_written] {} {{SHORT 0} {SHORT 1}} \
+        [bleeder_found {i_VPWR -2.5e-11} {i_VPWR -5.26e-5 i_VGND 5.26e-5}]
+} -returnCodes error -result {vector 0: no current of VGND}
+
+test currents-garbled {a current that is not a number fails} -body {
+    soloseed::supply::judge_currents [bleeder_written] {} {{SHORT 0} {SHORT 1}} \
+        [bleeder_found {i_VPWR -2.5e-11 i_VGND 2.5e-11} {i_VPWR 5.26e-5x i_VGND 5.26e-5}]
+} -returnCodes error -result {vector 1: no current of VPWR}
+
+# the kit's bleeder and decap from the whole tt library's written groups, simulated
+test supply-bleeder-decap {the kit's bleeder draws from VPWR only with SHORT high, and the decap draws nothing} -body {
+    setup_supply
+    set path [file join $cases supply_bleeder_decap.lib]
+    soloseed::check_supply $path -kit_library $kit_library -jobs 2 -build $build
+} -match glob -result 2 -output {*supply currents of sky130_fd_sc_hd__lpflow_bleeder_1 simulated with VGND 0.00 V, VNB 0.00 V, VPB 1.80 V, VPWR 1.80 V: SHORT=0: VPWR *e-1* A; SHORT=1: VPWR 5.*e-05 A*}
+
 test supply-missing {a missing library fails} -body {
     setup_supply
     catch {soloseed::check_supply [file join $build absent.lib] -kit_library $kit_library -build $build} message

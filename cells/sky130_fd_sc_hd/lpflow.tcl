@@ -125,3 +125,30 @@ foreach {family rail type drives} {lsbuf_lh_isowell_tap LOWLVPWR LH {1 2 4} lsbu
         define_arc sky130_fd_sc_hd__lpflow_${family}_$drive -from A -to X -sense positive_unate
     }
 }
+
+# the other drives of the always-on clock buffer, and the always-on clock inverters, all powered from KAPWR
+# only; the larger drives reach loads where the window follows their drive
+foreach {kind drive kohm} {clkbufkapwr 1 15 clkbufkapwr 4 4 clkbufkapwr 8 2 clkbufkapwr 16 1
+        clkinvkapwr 1 15 clkinvkapwr 2 8 clkinvkapwr 4 4 clkinvkapwr 8 2 clkinvkapwr 16 1} {
+    set output [expr {$kind eq "clkbufkapwr" ? "X" : "Y"}]
+    define_cell sky130_fd_sc_hd__lpflow_${kind}_$drive \
+        -pg_pins {{KAPWR backup_power} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+        -pins [list {A input KAPWR VGND} [list $output output KAPWR VGND]] \
+        -functions [list $output [expr {$kind eq "clkbufkapwr" ? "(A)" : "(!A)"}]] \
+        -always_on true -drive_kohm $kohm
+    define_arc sky130_fd_sc_hd__lpflow_${kind}_$drive -from A -to $output \
+        -sense [expr {$kind eq "clkbufkapwr" ? "positive_unate" : "negative_unate"}]
+}
+
+# the bleeder: five series NMOS discharge VPWR to VGND while SHORT is high, which is its function, so it has
+# no output. SHORT is driven from a domain that stays on while VPWR is switched off, as the kit marks it.
+define_cell sky130_fd_sc_hd__lpflow_bleeder_1 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{SHORT input VPWR VGND}} -always_on {SHORT}
+
+# the decaps: MOS capacitors between KAPWR and VGND, with no signal pin
+foreach drive {3 4 6 8 12} {
+    define_cell sky130_fd_sc_hd__lpflow_decapkapwr_$drive \
+        -pg_pins {{KAPWR backup_power} {VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+        -pins {}
+}

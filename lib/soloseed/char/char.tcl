@@ -48,8 +48,8 @@ proc ::soloseed::char_cells {cells} {
     }
     foreach cell $cells {
         cell_get $cell
-        if {[llength [cell_get $cell arcs]] == 0} {
-            fail "run_char: cell $cell has no arcs"
+        if {[llength [cell_get $cell arcs]] == 0 && [llength [power::outputs $cell]]} {
+            fail "run_char: cell $cell has outputs and no arcs"
         }
     }
     return $cells
@@ -121,6 +121,9 @@ proc ::soloseed::arc_plan {cell pass arc_states} {
             leakage { lappend expected [list LEAK [dict get $point id] op] }
             default {
                 set kind [dict get {arc EDGE clamp CLAMP input INPUT} [dict get $point kind]]
+                if {$kind eq "INPUT" && [llength [power::outputs $cell]] == 0} {
+                    set kind PIN
+                }
                 lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
             }
         }
@@ -336,7 +339,7 @@ proc ::soloseed::absorb_point {cell pass point found stateName} {
     switch [dict get $point kind] {
         input {
             dict set state $cell inputs [dict get $point input] [grid::key [dict get $point slew] 0] \
-                [power::reduce_input $cell $point $fields]
+                [dict create point $point edges [power::check_input $cell $point $fields]]
         }
         clamp {
             set key [expr {[dict exists $point off] ? "clamp_off" : "clamp"}]
@@ -358,7 +361,7 @@ proc ::soloseed::absorb_arc_point {cell pass point fields stateName} {
     set key [grid::key [dict get $point slew] [dict get $point load]]
     if {$pass == 1} {
         set load [expr {[dict get $point load] * [header_get units capacitance]}]
-        dict set arc_state energy $key [power::arc_energy $cell $arc $fields $load]
+        dict set arc_state energy $key [dict create edges $fields load $load slew [dict get $point slew]]
     }
     dict set arc_state simulated $key $values
     dict incr arc_state points
@@ -366,8 +369,42 @@ proc ::soloseed::absorb_arc_point {cell pass point fields stateName} {
     dict set state $cell arcs $arc_states
 }
 
+# energies need the leakage of every state, the latch's held ones included, so they are reduced here
+proc ::soloseed::cell_energies {cell cell_state} {
+    set leakage [dict get $cell_state leakage]
+    set arc_states {}
+    foreach arc [cell_get $cell arcs] arc_state [dict get $cell_state arcs] {
+        dict set arc_state energy [dict map {key raw} [dict get $arc_state energy] {
+            power::arc_energy $cell $arc [dict get $raw edges] [dict get $raw load] $leakage [dict get $raw slew]
+        }]
+        lappend arc_states $arc_state
+    }
+    dict set cell_state arcs $arc_states
+    dict set cell_state inputs [dict map {number points} [dict get $cell_state inputs] {
+        dict map {key raw} $points {
+            power::input_energy $cell [dict get $raw point] [dict get $raw edges] $leakage
+        }
+    }]
+    return $cell_state
+}
+
+# the capacitance of an input that starts no arc, from the fastest input point of its first input state
+proc ::soloseed::input_capacitance {cell cell_state pin} {
+    set number 0
+    foreach state [power::input_states $cell] {
+        if {[dict get $state pin] eq $pin && [dict exists $cell_state inputs $number]} {
+            set key [grid::key [lindex [power::input_index $cell $pin] 0] 0]
+            return [power::input_capacitance $cell $pin [dict get $cell_state inputs $number $key edges]]
+        }
+        incr number
+    }
+    fail "$cell: input $pin starts no arc and has no input point, so its capacitance is unmeasured"
+}
+
 proc ::soloseed::cell_result {cell cell_state} {
     variable table_figures
+    set raw_inputs [dict get $cell_state inputs]
+    set cell_state [cell_energies $cell $cell_state]
     set arcs {}
     set capacitance {}
     foreach arc [cell_get $cell arcs] arc_state [dict get $cell_state arcs] {
@@ -384,6 +421,13 @@ proc ::soloseed::cell_result {cell cell_state} {
         if {![dict exists $capacitance $from]} {
             set first [dict get $arc_state simulated [grid::key [lindex $index_1 0] [lindex $index_2 0]]]
             dict set capacitance $from [list [dict get $first rise_capacitance] [dict get $first fall_capacitance]]
+        }
+    }
+    # on a cell without outputs the input points measure the input's charge; elsewhere a pin that starts no
+    # arc has no capacitance written
+    dict for {pin facts} [cell_get $cell pins] {
+        if {[dict get $facts direction] eq "input" && ![dict exists $capacitance $pin] && [llength [power::outputs $cell]] == 0} {
+            dict set capacitance $pin [input_capacitance $cell [dict create inputs $raw_inputs] $pin]
         }
     }
     set constraint_tables {}

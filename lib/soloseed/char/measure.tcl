@@ -4,8 +4,9 @@ namespace eval ::soloseed {
         CLAMP {level_start level_end}
         LEAK {}
         INPUT {level_start level_end level_low level_high}
+        PIN {charge window}
         ENERGY {level_end window}
-        HOLD {level_end}
+        HOLD {}
         LEVEL {}
         PATH {delay slew level_start level_end}
         CHARGE {charge level_start level_end current_end}

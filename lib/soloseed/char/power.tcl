@@ -2,6 +2,9 @@ namespace eval ::soloseed::power {
     # the default gmin at every junction carries currents of the order of the leakage itself
     variable leakage_gmin 1e-15
     variable deck_gmin 1e-12
+    # a leakage current below this in magnitude is written as 0: the decaps give +8.7e-19 A and -8.7e-19 A
+    # (2 to the power -60), rounding noise of either sign that would make a negative leakage_power
+    variable current_resolution 1e-16
 }
 
 # the sources whose current is power: each power pin under itself, each n-well under the power pin it biases
@@ -98,14 +101,128 @@ proc ::soloseed::power::edge_energy {cell fields {load 0} {output {}}} {
     dict map {pin energy} $energies {expr {$energy / $unit}}
 }
 
-# rise and fall energy of an arc point by the output's own edge
-proc ::soloseed::power::arc_energy {cell arc edges load} {
+# rise and fall energy of an arc point at a slew by the output's own edge, with the leakage of its states
+proc ::soloseed::power::arc_energy {cell arc edges load leakage slew} {
     set rises [expr {[dict get $arc type] eq "rising_edge" ? 1 : [::soloseed::output_rises [dict get $arc sense]]}]
     set rising_edge [expr {$rises ? "a" : "b"}]
     set falling_edge [expr {$rises ? "b" : "a"}]
-    set to [dict get $arc to]
-    dict create rise [edge_energy $cell [dict get $edges $rising_edge] $load $to] \
-        fall [edge_energy $cell [dict get $edges $falling_edge]]
+    set latch [expr {[dict get $arc type] eq "rising_edge"}]
+    set energies {}
+    foreach name {rise fall} edge [list $rising_edge $falling_edge] {
+        lassign [arc_edge_states $cell $arc $edge] start final
+        set ramp [edge_ramp $cell [dict create slew $slew] $latch $edge]
+        if {$name eq "rise"} {
+            dict set energies $name [split_energy $cell [dict get $edges $edge] $leakage $start $final $ramp $load [dict get $arc to]]
+        } else {
+            dict set energies $name [split_energy $cell [dict get $edges $edge] $leakage $start $final $ramp]
+        }
+    }
+    return $energies
+}
+
+# An input edge that changes the cell's DC current (the bleeder's SHORT) would make the energy grow with the
+# window, so the leakage taken off the window's charge is the starting state's up to the input's 50% crossing,
+# half the ramp after the window opens, and the final state's after it. The transient's own starting current
+# stays the reference, and the final one is it plus the difference of the two states' leakage, so the two
+# gmin values of the leakage points and the transient cancel.
+proc ::soloseed::power::split_energy {cell fields leakage start final ramp {load 0} {output {}}} {
+    set energies [edge_energy $cell $fields $load $output]
+    set after [expr {[dict get $fields window] - $ramp / 2.0}]
+    if {$after < 0} {
+        ::soloseed::fail "$cell: the energy window of [dict get $fields window] s closes before the input's 50% crossing"
+    }
+    set before [state_values $cell $leakage $start]
+    set later [state_values $cell $leakage $final]
+    set scale [expr {[leakage_unit] * $after / [energy_unit]}]
+    dict map {pin energy} $energies {
+        expr {$energy - ([dict get $later $pin] - [dict get $before $pin]) * $scale}
+    }
+}
+
+# the full ramp of an edge: a latch's plan ramps every edge at the rising edge's ramp
+proc ::soloseed::power::edge_ramp {cell point latch edge} {
+    set direction [expr {$latch || $edge eq "a" ? "rise" : "fall"}]
+    ::soloseed::ramp_time [dict get $point slew] $direction
+}
+
+# the leakage state of the given input values and held value, as leakage_states makes it
+proc ::soloseed::power::find_state {cell inputs held} {
+    foreach state [leakage_states $cell] {
+        if {[dict get $state held] ne $held || [dict size [dict get $state inputs]] != [dict size $inputs]} {
+            continue
+        }
+        set same 1
+        dict for {pin value} $inputs {
+            if {![dict exists $state inputs $pin] || [dict get $state inputs $pin] != $value} {
+                set same 0
+            }
+        }
+        if {$same} {
+            return $state
+        }
+    }
+    ::soloseed::fail "$cell: no leakage state has inputs $inputs and held value '$held'"
+}
+
+# each power pin's leakage in a state, from a list of when and values
+proc ::soloseed::power::state_values {cell leakage state} {
+    set when [state_when $cell $state]
+    foreach item $leakage {
+        if {[dict get $item when] eq $when} {
+            set values [dict get $item values]
+            foreach pin [power_pins $cell] {
+                if {![dict exists $values $pin] || ![::soloseed::is_number [dict get $values $pin]]} {
+                    ::soloseed::fail "$cell: the leakage of state '$when' has no value of $pin"
+                }
+            }
+            return $values
+        }
+    }
+    ::soloseed::fail "$cell: no leakage of state '$when', which an edge starts or ends in"
+}
+
+# the states before and after an arc's edge; edge a raises the arc's input and edge b lowers it, and a clock
+# edge opens the latch on a stored 0 with its data at 1 in edge a and the reverse in edge b
+proc ::soloseed::power::arc_edge_states {cell arc edge} {
+    set high [expr {$edge eq "a"}]
+    set from [dict get $arc from]
+    if {[dict get $arc type] eq "rising_edge"} {
+        set latch [::soloseed::cell_get $cell latch]
+        set data [dict create [dict get $latch data_in] $high]
+        return [list [find_state $cell [dict merge $data [list $from 0]] [expr {!$high}]] \
+            [find_state $cell [dict merge $data [list $from 1]] {}]]
+    }
+    set when [dict get $arc when]
+    list [find_state $cell [dict merge $when [list $from [expr {!$high}]]] {}] \
+        [find_state $cell [dict merge $when [list $from $high]] {}]
+}
+
+# the states before and after an input point's edge, as input_edges drives them
+proc ::soloseed::power::input_edge_states {cell state edge} {
+    set high [expr {$edge eq "a"}]
+    switch [dict get $state kind] {
+        held {
+            set held [dict get $state held]
+            set pin [dict get $state pin]
+            return [list [find_state $cell [dict merge $held [list $pin [expr {!$high}]]] {}] \
+                [find_state $cell [dict merge $held [list $pin $high]] {}]]
+        }
+        enable {
+            set latch [::soloseed::cell_get $cell latch]
+            set stored [dict get $state stored]
+            set data [list [dict get $latch data_in] $stored]
+            set closed [find_state $cell [dict merge $data [list [dict get $latch enable] 0]] $stored]
+            set open [find_state $cell [dict merge $data [list [dict get $latch enable] 1]] {}]
+            return [expr {$high ? [list $closed $open] : [list $open $closed]}]
+        }
+        closed {
+            set latch [::soloseed::cell_get $cell latch]
+            set enable [list [dict get $latch enable] 0]
+            set old [expr {!$high}]
+            return [list [find_state $cell [dict merge $enable [list [dict get $latch data_in] $old]] $old] \
+                [find_state $cell [dict merge $enable [list [dict get $latch data_in] $high]] $old]]
+        }
+    }
 }
 
 # every combination of the inputs, and for a latch each value that its state can hold while it is closed
@@ -274,9 +391,10 @@ proc ::soloseed::power::nodeset_change {cell stored} {
     list "alterparam soloseed_held=$level" "alterparam soloseed_held_n=$level_n" reset
 }
 
-# each power pin's leakage in a state, the n-well's under the pin it biases; a state whose outputs
-# differ from its own values is an error
+# each power pin's leakage in a state, the n-well's under the pin it biases, with each source's current below
+# the resolution taken as 0; a state whose outputs differ from its own values is an error
 proc ::soloseed::power::reduce_leakage {cell state fields} {
+    variable current_resolution
     dict for {pin value} [expected_outputs $cell $state] {
         if {![dict exists $fields level_$pin]} {
             ::soloseed::fail "state [state_when $cell $state]: no level of $pin"
@@ -296,7 +414,11 @@ proc ::soloseed::power::reduce_leakage {cell state fields} {
             ::soloseed::fail "state [state_when $cell $state]: no current of $pin"
         }
         set owner [dict get $source owner]
-        dict set values $owner [expr {[dict get $values $owner] - [dict get $source volts] * [dict get $fields i_$pin] / $unit}]
+        set current [dict get $fields i_$pin]
+        if {abs($current) < $current_resolution} {
+            set current 0.0
+        }
+        dict set values $owner [expr {[dict get $values $owner] - [dict get $source volts] * $current / $unit}]
     }
     return $values
 }
@@ -341,7 +463,7 @@ proc ::soloseed::power::ignored {cell pin values} {
 }
 
 # the kit's input transitions of a pin, those of its first arc, or of the cell's first arc for a pin that
-# starts none
+# starts none; a cell without arcs takes the index of the pin's own energy table in the kit
 proc ::soloseed::power::input_index {cell pin} {
     set arcs [::soloseed::cell_get $cell arcs]
     foreach arc $arcs {
@@ -349,14 +471,37 @@ proc ::soloseed::power::input_index {cell pin} {
             return [dict get $arc index_1]
         }
     }
-    dict get [lindex $arcs 0] index_1
+    if {[llength $arcs]} {
+        return [dict get [lindex $arcs 0] index_1]
+    }
+    set kit_cell [::soloseed::cell_get $cell kit_cell]
+    foreach grid [::soloseed::kit_grids $kit_cell] {
+        if {[dict get $grid pin] eq $pin && [dict get $grid timing_type] eq "internal_power"
+                && [llength [dict get $grid index_1]] >= 2} {
+            return [dict get $grid index_1]
+        }
+    }
+    ::soloseed::fail "$cell: input $pin starts no arc, and kit cell $kit_cell has no energy table of $pin with two or more transitions"
+}
+
+# the outputs of a cell; the bleeder and the decaps have none
+proc ::soloseed::power::outputs {cell} {
+    dict keys [::soloseed::cell_get $cell functions]
+}
+
+# the load of the input points: the first load of the first arc, none on a cell without outputs
+proc ::soloseed::power::input_load {cell} {
+    if {[llength [outputs $cell]] == 0} {
+        return 0
+    }
+    lindex [dict get [lindex [::soloseed::cell_get $cell arcs] 0] index_2] 0
 }
 
 proc ::soloseed::power::input_points {cell first_id} {
     set points {}
     set number 0
     foreach state [input_states $cell] {
-        set load [lindex [dict get [lindex [::soloseed::cell_get $cell arcs] 0] index_2] 0]
+        set load [input_load $cell]
         foreach slew [input_index $cell [dict get $state pin]] {
             lappend points [dict create id [expr {$first_id + [llength $points]}] kind input input $number \
                 slew $slew load $load]
@@ -423,10 +568,17 @@ proc ::soloseed::power::stretch {plan start factor {until {}}} {
         tmax [expr {min([dict get $plan tmax], $stop / 100.0)}]]
 }
 
+# a cell without outputs has no load and no level to watch, and its input's charge gives the pin's capacitance
 proc ::soloseed::power::input_point_text {cell point} {
     set state [lindex [input_states $cell] [dict get $point input]]
-    set map [list @ID@ [dict get $point id] @TO@ [output_pin $cell] \
-        @LOAD@ [::soloseed::si [expr {[dict get $point load] * [::soloseed::header_get units capacitance]}]]]
+    if {[llength [outputs $cell]] == 0} {
+        set map [list @ID@ [dict get $point id] @FROM@ [dict get $state pin]]
+        set template input_point_bare
+    } else {
+        set map [list @ID@ [dict get $point id] @TO@ [output_pin $cell] \
+            @LOAD@ [::soloseed::si [expr {[dict get $point load] * [::soloseed::header_get units capacitance]}]]]
+        set template input_point
+    }
     dict for {edge facts} [input_edges $cell $state $point] {
         set upper [string toupper $edge]
         set plan [dict get $facts plan]
@@ -437,15 +589,18 @@ proc ::soloseed::power::input_point_text {cell point} {
             @TRUN_$upper@ [::soloseed::si [dict get $plan run]] @TMAX_$upper@ [::soloseed::si [dict get $plan tmax]] \
             @FROM_$upper@ $from @UNTIL_$upper@ $until @ENERGY_$upper@ $lines @ENERGY_FIELDS_$upper@ $fields
     }
-    string map $map [::soloseed::deck_template input_point]
+    string map $map [::soloseed::deck_template $template]
 }
 
-# the output must stay at its rail through both windows
-proc ::soloseed::power::reduce_input {cell point edges} {
+# the output must stay at its rail through both windows; the edges' fields are kept for their energy, which
+# needs the leakage of every state
+proc ::soloseed::power::check_input {cell point edges} {
     set state [lindex [input_states $cell] [dict get $point input]]
+    if {[llength [outputs $cell]] == 0} {
+        return $edges
+    }
     set output [output_pin $cell]
     set swing [::soloseed::pin_swing $cell $output]
-    set values {}
     foreach {edge name} {a rise b fall} {
         set fields [dict get $edges $edge]
         set value [still_value $cell $state $edge]
@@ -454,9 +609,32 @@ proc ::soloseed::power::reduce_input {cell point edges} {
                 ::soloseed::fail "input $name of [dict get $state pin] in state [dict get $state when]: output $output moves to [dict get $fields $level] V ($level)"
             }
         }
-        dict set values $name [edge_energy $cell $fields]
+    }
+    return $edges
+}
+
+# the rise and fall energy of an input point from its edges' fields and the leakage of its states
+proc ::soloseed::power::input_energy {cell point edges leakage} {
+    set state [lindex [input_states $cell] [dict get $point input]]
+    set values {}
+    foreach {edge name} {a rise b fall} {
+        lassign [input_edge_states $cell $state $edge] start final
+        dict set values $name [split_energy $cell [dict get $edges $edge] $leakage $start $final \
+            [edge_ramp $cell $point [expr {[dict get $state kind] ne "held"}] $edge]]
     }
     return $values
+}
+
+# the input pin's rise and fall capacitance from its charge on the two edges of an input point
+proc ::soloseed::power::input_capacitance {cell pin edges} {
+    lassign [::soloseed::pin_swing $cell $pin] low high
+    set unit [::soloseed::header_get units capacitance]
+    set rise [expr {-[dict get $edges a charge]}]
+    set fall [dict get $edges b charge]
+    if {$rise <= 0 || $fall <= 0} {
+        ::soloseed::fail "input $pin draws no charge on an edge (rising $rise, falling $fall)"
+    }
+    list [expr {$rise / ($high - $low) / $unit}] [expr {$fall / ($high - $low) / $unit}]
 }
 
 proc ::soloseed::power::still_value {cell state edge} {

@@ -88,8 +88,9 @@ proc ::soloseed::power_check::leakage_state {cell when} {
     ::soloseed::fail "$cell: leakage state '$when' is no state of the cell"
 }
 
-# the state of the smallest power-pin leakage among those that need no stored value
-proc ::soloseed::power_check::smallest_state {cell groups} {
+# the group of the smallest power-pin leakage among the states that need no stored value, or with sense
+# greatest, of the largest
+proc ::soloseed::power_check::smallest_state {cell groups {sense least}} {
     set best {}
     foreach group $groups {
         set state [leakage_state $cell [dict get $group when]]
@@ -99,7 +100,8 @@ proc ::soloseed::power_check::smallest_state {cell groups} {
         if {![::soloseed::is_number [dict get $group value]]} {
             ::soloseed::fail "$cell: leakage of [dict get $group related_pg_pin] in [dict get $group when] is '[dict get $group value]'"
         }
-        if {$best eq "" || [dict get $group value] < [dict get $best value]} {
+        if {$best eq "" || ($sense eq "least" && [dict get $group value] < [dict get $best value])
+                || ($sense eq "greatest" && [dict get $group value] > [dict get $best value])} {
             set best $group
         }
     }
@@ -107,6 +109,19 @@ proc ::soloseed::power_check::smallest_state {cell groups} {
         ::soloseed::fail "$cell: no written leakage state needs no stored value"
     }
     return $best
+}
+
+# the written leakage as a list of when and each power pin's value, as characterisation keeps it
+proc ::soloseed::power_check::leakage_list {groups} {
+    set values {}
+    foreach group $groups {
+        dict set values [dict get $group when] [dict get $group related_pg_pin] [dict get $group value]
+    }
+    set list {}
+    dict for {when pins} $values {
+        lappend list [dict create when $when values $pins]
+    }
+    return $list
 }
 
 # the points of one cell: an energy point and two slope points per arc, one input state, one leakage state
@@ -131,11 +146,15 @@ proc ::soloseed::power_check::cell_points {cell written} {
         set index [dict get [lindex [dict get $written inputs $key] 0] tables rise_power index_1]
         set row [expr {[llength $index] / 2}]
         lappend points [dict create id [llength $points] kind input input 0 row $row slew [lindex $index $row] \
-            load [lindex [dict get [lindex [::soloseed::cell_get $cell arcs] 0] index_2] 0]]
+            load [::soloseed::power::input_load $cell]]
     }
-    set group [smallest_state $cell [dict get $written leakage]]
-    lappend points [dict create id [llength $points] kind hold when [dict get $group when] \
-        state [leakage_state $cell [dict get $group when]]]
+    # the smallest state, and the largest, which on the bleeder is the bleed current that is its function
+    set smallest [dict get [smallest_state $cell [dict get $written leakage]] when]
+    set largest [dict get [smallest_state $cell [dict get $written leakage] greatest] when]
+    foreach when [lsort -unique [list $smallest $largest]] {
+        lappend points [dict create id [llength $points] kind hold when $when state [leakage_state $cell $when]]
+    }
+    return $points
 }
 
 # each edge of an arc point with its window stretched; a clock arc opens the latch on a stored 0, then on a 1
@@ -160,9 +179,17 @@ proc ::soloseed::power_check::arc_edges {cell arc point} {
     return $edges
 }
 
+# a cell without outputs has no load and no level to watch
 proc ::soloseed::power_check::energy_text {cell point edges} {
-    set map [list @ID@ [dict get $point id] @TO@ [::soloseed::power::output_pin $cell] \
-        @LOAD@ [::soloseed::si [expr {[dict get $point load] * [::soloseed::header_get units capacitance]}]]]
+    if {[llength [::soloseed::power::outputs $cell]] == 0} {
+        set state [lindex [::soloseed::power::input_states $cell] [dict get $point input]]
+        set map [list @ID@ [dict get $point id] @FROM@ [dict get $state pin]]
+        set template power_point_bare
+    } else {
+        set map [list @ID@ [dict get $point id] @TO@ [::soloseed::power::output_pin $cell] \
+            @LOAD@ [::soloseed::si [expr {[dict get $point load] * [::soloseed::header_get units capacitance]}]]]
+        set template power_point
+    }
     dict for {edge facts} $edges {
         set upper [string toupper $edge]
         set plan [dict get $facts plan]
@@ -170,9 +197,10 @@ proc ::soloseed::power_check::energy_text {cell point edges} {
         lassign [::soloseed::power::window_measures $cell [::soloseed::si [dict get $facts from]] $until] lines fields
         lappend map @SETUP_$upper@ [dict get $facts setup] @TSTEP_$upper@ [::soloseed::si [dict get $plan tstep]] \
             @TRUN_$upper@ [::soloseed::si [dict get $plan run]] @TMAX_$upper@ [::soloseed::si [dict get $plan tmax]] \
+            @FROM_$upper@ [::soloseed::si [dict get $facts from]] \
             @UNTIL_$upper@ $until @ENERGY_$upper@ $lines @ENERGY_FIELDS_$upper@ $fields
     }
-    string map $map [::soloseed::deck_template power_point]
+    string map $map [::soloseed::deck_template $template]
 }
 
 # the state held for the hold time at the leakage gmin; the mean current of each source is its charge over the time
@@ -189,10 +217,12 @@ proc ::soloseed::power_check::hold_text {cell point} {
         lappend charges "meas tran q_$pin integ i(vrail_$pin) from=0 to=[::soloseed::si $hold_time]"
         lappend fields "q_$pin=\$&q_$pin"
     }
+    set outputs [::soloseed::power::outputs $cell]
+    set template [expr {[llength $outputs] ? "leakage_hold" : "leakage_hold_bare"}]
     string map [list @ID@ [dict get $point id] @LEAKAGE_GMIN@ $::soloseed::power::leakage_gmin \
         @DECK_GMIN@ $::soloseed::power::deck_gmin @SETUP@ [join $lines \n] @TSTEP@ [::soloseed::si [expr {$hold_time / 1000}]] \
         @HOLD@ [::soloseed::si $hold_time] @TMAX@ [::soloseed::si [expr {$hold_time / 100}]] @CHARGES@ [join $charges \n] \
-        @TO@ [::soloseed::power::output_pin $cell] @FIELDS@ [join $fields " "]] [::soloseed::deck_template leakage_hold]
+        @TO@ [lindex $outputs 0] @FIELDS@ [join $fields " "]] [::soloseed::deck_template $template]
 }
 
 proc ::soloseed::power_check::point_text {cell point} {
@@ -218,16 +248,36 @@ proc ::soloseed::power_check::deck {cell points} {
         [::soloseed::deck_template cell]
 }
 
-proc ::soloseed::power_check::expected {points} {
+proc ::soloseed::power_check::expected {cell points} {
+    set kind [expr {[llength [::soloseed::power::outputs $cell]] ? "ENERGY" : "PIN"}]
     set expected {}
     foreach point $points {
         if {[dict get $point kind] eq "hold"} {
             lappend expected [list HOLD [dict get $point id] hold]
         } else {
-            lappend expected [list ENERGY [dict get $point id] a] [list ENERGY [dict get $point id] b]
+            lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
         }
     }
     return $expected
+}
+
+# the name of an input state in the rows, with its when unless it is the cell's only input
+proc ::soloseed::power_check::input_item {state} {
+    set item "input [dict get $state pin]"
+    expr {[dict get $state when] eq "" ? $item : "$item when [dict get $state when]"}
+}
+
+# the output of a cell that has one must stay at the state's value through the hold
+proc ::soloseed::power_check::check_held {cell point fields} {
+    foreach output [::soloseed::power::outputs $cell] {
+        if {![dict exists $fields level_end] || ![::soloseed::is_number [dict get $fields level_end]]} {
+            ::soloseed::fail "$cell: the leakage hold of [dict get $point when] has no level of $output"
+        }
+        set value [dict get [::soloseed::power::expected_outputs $cell [dict get $point state]] $output]
+        if {![::soloseed::settled [dict get $fields level_end] [::soloseed::pin_swing $cell $output] $value]} {
+            ::soloseed::fail "$cell: $output is at [dict get $fields level_end] V after holding [dict get $point when]"
+        }
+    }
 }
 
 # one row per compared figure: cell, item, pin, the figure, what it is held against, the allowed difference
@@ -319,29 +369,27 @@ proc ::soloseed::power_check::leakage_rows {cell point groups fields} {
 }
 
 # every row of one cell from its session's markers
+# the energies take the leakage of each edge's states from the written library, whose own figures the hold rows
+# compare; a wrong leakage there moves the energy by an amount that grows with the window, which is longer here
 proc ::soloseed::power_check::cell_rows {cell points written found} {
     set rows {}
     set slopes {}
+    set leakage [leakage_list [dict get $written leakage]]
     set capacitance [::soloseed::header_get units capacitance]
     foreach point $points {
         set id [dict get $point id]
         switch [dict get $point kind] {
             hold {
                 set fields [dict get $found [list $id hold] fields]
-                set output [::soloseed::power::output_pin $cell]
-                set value [dict get [::soloseed::power::expected_outputs $cell [dict get $point state]] $output]
-                if {![::soloseed::settled [dict get $fields level_end] [::soloseed::pin_swing $cell $output] $value]} {
-                    ::soloseed::fail "$cell: $output is at [dict get $fields level_end] V after holding [dict get $point when]"
-                }
+                check_held $cell $point $fields
                 lappend rows {*}[leakage_rows $cell $point [dict get $written leakage] $fields]
             }
             input {
                 set state [lindex [::soloseed::power::input_states $cell] [dict get $point input]]
-                set simulated [dict create \
-                    rise [::soloseed::power::edge_energy $cell [dict get $found [list $id a] fields]] \
-                    fall [::soloseed::power::edge_energy $cell [dict get $found [list $id b] fields]]]
+                set edges [dict create a [dict get $found [list $id a] fields] b [dict get $found [list $id b] fields]]
+                set simulated [::soloseed::power::input_energy $cell $point $edges $leakage]
                 set groups [dict get $written inputs "[dict get $state pin] [dict get $state when]"]
-                lappend rows {*}[energy_rows $cell $point $groups $simulated "input [dict get $state pin] when [dict get $state when]"]
+                lappend rows {*}[energy_rows $cell $point $groups $simulated [input_item $state]]
             }
             default {
                 set arc [lindex [::soloseed::cell_get $cell arcs] [dict get $point arc]]
@@ -349,11 +397,11 @@ proc ::soloseed::power_check::cell_rows {cell points written found} {
                 set groups [dict get $written outputs "[dict get $arc to] [dict get $arc from]"]
                 if {[dict get $point kind] eq "energy"} {
                     set load [expr {[dict get $point load] * $capacitance}]
-                    lappend rows {*}[energy_rows $cell $point $groups \
-                        [::soloseed::power::arc_energy $cell $arc $edges $load] [::soloseed::arc_name $arc]]
+                    lappend rows {*}[energy_rows $cell $point $groups [::soloseed::power::arc_energy $cell $arc $edges \
+                        $load $leakage [dict get $point slew]] [::soloseed::arc_name $arc]]
                 } else {
                     dict lappend slopes [dict get $point arc] [dict merge $point [dict create raw \
-                        [::soloseed::power::arc_energy $cell $arc $edges 0]]]
+                        [::soloseed::power::arc_energy $cell $arc $edges 0 $leakage [dict get $point slew]]]]
                 }
             }
         }
@@ -398,7 +446,7 @@ proc ::soloseed::power_check::simulated_rows {plans written outcomes} {
     set rows {}
     dict for {cell points} $plans {
         set run [dict get $outcomes $cell]
-        set expected [expected $points]
+        set expected [expected $cell $points]
         set outcome [::soloseed::session_outcome [dict get $run exit] [dict get $run log] $expected]
         if {[dict get $outcome status] ne "ok"} {
             ::soloseed::fail "check_power: $cell: the session failed at point [dict get $outcome point]: [dict get $outcome reason]"

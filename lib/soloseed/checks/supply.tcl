@@ -3,6 +3,9 @@ namespace eval ::soloseed::supply {
     variable step 0.15
     variable top 1.8
     variable tolerance 0.05
+    # a cell without outputs does its work as a current: the bleeder draws about 52.6 uA from VPWR with SHORT
+    # high at tt, its other state about 25 pA, so a supply current counts as flowing above this
+    variable flow_floor 1e-6
 }
 
 # a Liberty function as a Tcl expression over 0 and 1
@@ -265,6 +268,11 @@ proc ::soloseed::supply::block {written rails values number edge} {
     }
     lappend lines [expr {$edge eq "dc" ? "op" : "tran 10p 4n"}]
     set fields {}
+    if {[outputs $written] eq ""} {
+        foreach pin [dict keys $rails] {
+            lappend fields "i_$pin=\$&vrail_$pin#branch"
+        }
+    }
     dict for {pin facts} [dict get $written pins] {
         if {[dict get $facts direction] ne "output"} {
             continue
@@ -320,6 +328,80 @@ proc ::soloseed::supply::judge_levels {written rails vectors found} {
         incr number
     }
     return $faults
+}
+
+proc ::soloseed::supply::outputs {written} {
+    set outputs {}
+    dict for {pin facts} [dict get $written pins] {
+        if {[dict get $facts direction] eq "output"} {
+            lappend outputs $pin
+        }
+    }
+    return $outputs
+}
+
+# the power and ground pins that a cell without outputs must draw its current through in a vector: those
+# related to an input that is high, as the bleeder's SHORT switches its current from VPWR to VGND
+proc ::soloseed::supply::flowing_rails {written values} {
+    set rails {}
+    dict for {pin value} $values {
+        if {$value} {
+            lappend rails [dict get $written pins $pin power] [dict get $written pins $pin ground]
+        }
+    }
+    lsort -unique $rails
+}
+
+# each power pin's current drawn and each ground pin's current returned in every vector of a cell without
+# outputs: above the floor through the rails of its high inputs and nowhere else
+proc ::soloseed::supply::judge_currents {written rails vectors found} {
+    variable flow_floor
+    set faults {}
+    set number 0
+    foreach values $vectors {
+        set fields [dict get $found [list $number dc] fields]
+        set flowing [flowing_rails $written $values]
+        set vector [join [lmap {name value} $values {string cat $name = $value}] { }]
+        dict for {pin facts} [dict get $written pg_pins] {
+            set type [dict get $facts pg_type]
+            if {$type ni {primary_power backup_power primary_ground backup_ground}} {
+                continue
+            }
+            if {![dict exists $fields i_$pin] || ![::soloseed::is_number [dict get $fields i_$pin]]} {
+                ::soloseed::fail "vector $number: no current of $pin"
+            }
+            set current [expr {($type in {primary_power backup_power} ? -1 : 1) * [dict get $fields i_$pin]}]
+            set expected [expr {$pin in $flowing}]
+            if {$expected && $current <= $flow_floor} {
+                lappend faults [format "%s carries %.3g A with %s, where the current of its high inputs flows" \
+                    $pin $current [expr {$vector eq "" ? "no input" : $vector}]]
+            } elseif {!$expected && abs($current) > $flow_floor} {
+                lappend faults [format "%s carries %.3g A with %s, where no input related to it is high" \
+                    $pin $current [expr {$vector eq "" ? "no input" : $vector}]]
+            }
+        }
+        incr number
+    }
+    return $faults
+}
+
+# the currents of a cell without outputs as the check shows them
+proc ::soloseed::supply::shown_currents {written vectors found} {
+    set shown {}
+    set number 0
+    foreach values $vectors {
+        set fields [dict get $found [list $number dc] fields]
+        set vector [join [lmap {name value} $values {string cat $name = $value}] { }]
+        set currents {}
+        dict for {pin facts} [dict get $written pg_pins] {
+            if {[dict get $facts pg_type] in {primary_power backup_power}} {
+                lappend currents [format "%s %.3g A" $pin [expr {-[dict get $fields i_$pin]}]]
+            }
+        }
+        lappend shown "[expr {$vector eq "" ? "no input" : $vector}]: [join $currents {, }]"
+        incr number
+    }
+    join $shown "; "
 }
 
 # the markers of a supply session
@@ -387,12 +469,16 @@ proc ::soloseed::supply::judge_cell {cell written plan run} {
         return [list "$cell: the supply session failed at point [dict get $outcome point]: [dict get $outcome reason]"]
     }
     set found [::soloseed::check_markers [dict get $outcome markers] $expected]
-    set faults [lmap fault [judge_levels $written [dict get $plan rails] [dict get $plan vectors] $found] {
-        string cat "$cell: " $fault
-    }]
     set shown [lmap {pin volts} [dict get $plan rails] {format "%s %.2f V" $pin $volts}]
-    puts "soloseed: supply levels of $cell simulated with [join $shown {, }]"
-    return $faults
+    if {[outputs $written] eq ""} {
+        set judged [judge_currents $written [dict get $plan rails] [dict get $plan vectors] $found]
+        puts "soloseed: supply currents of $cell simulated with [join $shown {, }]:\
+            [shown_currents $written [dict get $plan vectors] $found]"
+    } else {
+        set judged [judge_levels $written [dict get $plan rails] [dict get $plan vectors] $found]
+        puts "soloseed: supply levels of $cell simulated with [join $shown {, }]"
+    }
+    lmap fault $judged {string cat "$cell: " $fault}
 }
 
 proc ::soloseed::check_supply {library args} {

@@ -373,15 +373,23 @@ proc ::soloseed::liberty::capacitance_scale {arguments path} {
     expr {$number * [dict get {ff 1e-15 pf 1e-12} $suffix]}
 }
 
-# grids: list of {pin related_pin timing_type table index_1 index_2}
+# grids: list of {pin related_pin timing_type table index_1 index_2}; an input's own energy tables, in an
+# internal_power group with no related_pin, come with the timing_type internal_power
 proc ::soloseed::liberty::cell_grids {cell path} {
     set grids {}
     foreach pin [find [dict get $cell body] group pin] {
         set pin_name [lindex [dict get $pin args] 0]
-        foreach timing [find [dict get $pin body] group timing] {
+        set groups [find [dict get $pin body] group timing]
+        foreach power [find [dict get $pin body] group internal_power] {
+            if {[attribute [dict get $power body] related_pin] eq ""} {
+                lappend groups $power
+            }
+        }
+        foreach timing $groups {
             set timing_body [dict get $timing body]
             set related [attribute $timing_body related_pin]
-            set timing_type [attribute $timing_body timing_type combinational]
+            set timing_type [expr {[dict get $timing name] eq "internal_power" ? "internal_power"
+                : [attribute $timing_body timing_type combinational]}]
             foreach table [dict get $timing body] {
                 if {[dict get $table kind] ne "group"} {
                     continue

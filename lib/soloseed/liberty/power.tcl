@@ -34,6 +34,11 @@ proc ::soloseed::writer::arc_when {arc} {
     join [lmap {pin value} [dict get $arc when] {expr {$value ? $pin : "!$pin"}}] &
 }
 
+# a when line, none for the one state of a cell without inputs or for an input that is the cell's only one
+proc ::soloseed::writer::when_line {indent when} {
+    expr {$when eq "" ? {} : [list "${indent}when : \"$when\";"]}
+}
+
 # the mean over the states of the power summed over the pins, and one group per state and power pin
 proc ::soloseed::writer::leakage_groups {result} {
     set states [expr {[dict exists $result leakage] ? [dict get $result leakage] : {}}]
@@ -45,7 +50,7 @@ proc ::soloseed::writer::leakage_groups {result} {
     foreach state $states {
         dict for {pin value} [dict get $state values] {
             set total [expr {$total + $value}]
-            lappend groups "        leakage_power () \{" "            when : \"[dict get $state when]\";" \
+            lappend groups "        leakage_power () \{" {*}[when_line "            " [dict get $state when]] \
                 "            related_pg_pin : \"$pin\";" "            value : [power_number $value];" "        \}"
         }
     }
@@ -86,7 +91,7 @@ proc ::soloseed::writer::input_power_groups {result pin} {
         }
         dict for {rail tables} [dict get $group tables] {
             lappend lines "            internal_power () \{" "                related_pg_pin : \"$rail\";" \
-                "                when : \"[dict get $group when]\";"
+                {*}[when_line "                " [dict get $group when]]
             foreach figure {rise_power fall_power} {
                 lappend lines [power_table "                " $figure [dict get $group index_1] {} [dict get $tables $figure]]
             }
