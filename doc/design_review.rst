@@ -386,8 +386,8 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
    * - 58
      - With SHORT high the bleeder draws 52.6 µA from ``VPWR``, so an input energy that subtracts the starting state's current over the whole window depends on the window alone (47.4 fC over 1 ns, 99.9 fC over 2 ns, against 3.3 fC of gate charge), and ``check_power``'s longer window misses by about 110% (review of the lpflow family, F2).
      - high
-     - The leakage term takes the starting state's current up to the input's 50% crossing and the final state's after it. The issue that adds the bleeder builds it.
-     - Not built yet. The bleeder stands on ``signoff/pending`` in every configuration that lists it.
+     - The leakage term takes the starting state's current up to the input's 50% crossing, half the ramp into the window, and the final state's after it. The transient's own starting current stays the reference and the final one is it plus the difference of the two states' leakage, which the session's leakage points give (the latch's held states included), so the two gmin values cancel and an edge that ends in its starting state's current is unchanged. Energies are therefore reduced once every leakage point of the cell is in. ``check_power`` takes the states' leakage from the written library, so a wrong leakage there moves its longer window's energy further than the written one.
+     - ``split-energy``, ``split-energy-reversed``, ``split-energy-same-state``, ``split-energy-short-window``, ``split-energy-missing-state``, ``split-energy-garbled``, ``edge-states-arc`` and ``edge-states-latch`` in tests/power.test; ``standin-energy`` (a B-source bleeder against its hand value), ``standin-window`` and ``kit-window`` (the kit's bleeder at W and 2W within 2%, where the unsplit energy moves by more than 50%) in tests/bleeder.test; ``check_power`` on every library that holds the bleeder.
    * - 59
      - Magic's ext2spice wraps the eight-port ``.subckt`` line of lpflow_isobufsrckapwr_16 (``+ X`` on the next line), and the extraction reader refused continuation lines, so every flow that extracts every defined cell failed once the cell was defined (review of the lpflow family, F3).
      - medium
@@ -396,13 +396,13 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
    * - 60
      - The tt sample had no locked list. It was the flow's ``sample_cells``, and [[rebuilt]] compares two files written from that same list, so dropping a cell from it left CI green (review of the lpflow family, F4).
      - medium
-     - Every sample has a configuration of its own, which includes the locked limits file of its name with its cell list (soloseed_sample, dualrail_sample and highlow_sample join extracted_sample, dualrail_corners_sample and hot_sample). The cells that soloseed_sample lists and the project does not build yet (lpflow_bleeder_1 and lpflow_decapkapwr_3) stand on ``signoff/pending``.
+     - Every sample has a configuration of its own, which includes the locked limits file of its name with its cell list (soloseed_sample, dualrail_sample and highlow_sample join extracted_sample, dualrail_corners_sample and hot_sample). lpflow_bleeder_1 and lpflow_decapkapwr_3, which soloseed_sample lists, are in the flow's ``sample_cells`` since they are built.
      - ``signoff lock`` and the sign-off's liberty check of every sample configuration in ``make check``.
    * - 61
      - The decaps draw no current that the models resolve (lpflow_decapkapwr_3 gives +8.7e-19 A on ``KAPWR`` and lpflow_decapkapwr_12 -8.7e-19 A), so a decap would get a negative ``leakage_power`` and a factor of two would pass any floor (review of the lpflow family, F5).
      - low
-     - A current below 1e-16 A in magnitude is written as 0, and the results state that resolution. The issue that adds the decaps builds it.
-     - Not built yet. The decaps stand on ``signoff/pending`` in every configuration that lists them.
+     - Each source's leakage current below 1e-16 A in magnitude is taken as 0 before the power is summed, and the results state that resolution. ``check_power``'s floor of 0.5 fW lies above the decaps' figures, so its claim to catch a halved current holds for the cells above it only.
+     - ``leakage-resolution`` (just below and just above, of either sign, through the writer) and ``lpflow-decap-resolution`` (the kit decap's simulated currents) in tests/power.test.
    * - 62
      - The extraction reader held an extracted netlist to its schematic by its ports and its NMOS bodies alone, so a missing device, a wrong width or a device on the wrong nets passed, and the netlist was characterised as it was.
      - medium

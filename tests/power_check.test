@@ -181,6 +181,14 @@ test leakage-list {the written groups become one entry per state with each power
         [leakage_group A VIN 3.0] [leakage_group A VOUT 4.0]]
 } -result {{when !A values {VIN 1.0 VOUT 2.0}} {when A values {VIN 3.0 VOUT 4.0}}}
 
+# the hold's operating point is solved to 1e-16 A, not ngspice's 1 pA, and the deck's tolerance comes back
+test hold-tolerance {the hold sets the leakage gmin with a current tolerance of 1e-16 A and restores both after it} -body {
+    define_stage $build
+    set state [soloseed::power_check::leakage_state power_stage A]
+    set lines [split [soloseed::power_check::hold_text power_stage [dict create id 0 when A state $state]] \n]
+    list [lsearch -all -inline $lines {option *}] [lsearch -all -inline $lines {tran *}]
+} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} {{tran 1e-10 1e-07 0 1e-09}}}
+
 test smallest-skips-held {a state that needs a stored value is passed over, however small} -body {
     define_latch $build {storage {s s_n}}
     lmap groups [list [list [leakage_group !D&!SLEEP_B&Q VPWR 0.5] [leakage_group D&SLEEP_B&Q VPWR 2.0] [leakage_group !D&SLEEP_B&!Q VPWR 1.0]] \

@@ -8,7 +8,9 @@ set limits_file [file join $root signoff soloseed.limits.toml]
 set library_cells {}
 
 # lpflow_isobufsrc_8 is left out of the sample because its second refinement pass alone outlasts the rest
-# of the sample on two cores
+# of the sample on two cores; the bleeder and the smallest decap carry a cell with no output and one with no
+# signal pin through CI
 set sample_cells {sky130_fd_sc_hd__lpflow_lsbuf_lh_hl_isowell_tap_1 sky130_fd_sc_hd__lpflow_inputiso1p_1
-    sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1n_1}
+    sky130_fd_sc_hd__lpflow_inputisolatch_1 sky130_fd_sc_hd__lpflow_clkbufkapwr_2 sky130_fd_sc_hd__lpflow_inputiso1n_1
+    sky130_fd_sc_hd__lpflow_bleeder_1 sky130_fd_sc_hd__lpflow_decapkapwr_3}
 source [file join $root flows corners release.tcl]

@@ -4,8 +4,15 @@ namespace eval ::soloseed::power_check {
     variable energy_floor 0.5e-15
     # leakage held for this long at the low gmin, its share and floor in watts; the floor lies below the
     # smallest power-pin value written (0.0021 pW, the input rail of both level shifters at ff_n40C_1v95_lv1v20),
-    # so a halved current fails in every state checked
+    # so a halved current fails in every state checked, on every cell but the decaps, whose currents lie below the
+    # resolution of 1e-16 A and are written as 0
     variable hold_time 100e-9
+    # the current tolerance of the hold, and the default it goes back to: at ngspice's 1 pA the operating
+    # point that starts the hold may sit anywhere within it of the true one, and the clock inverters' smallest
+    # states draw 84 fA (lpflow_clkinvkapwr_2 read +1.13e-13 A after the energy points of its session, and
+    # -8.40e-14 A at 1e-16 A, as its characterisation's operating point gives)
+    variable hold_abstol 1e-16
+    variable deck_abstol 1e-12
     variable leakage_share 0.10
     variable leakage_floor 0.5e-15
     # the output rail's raw energy between the two largest loads against (C2 - C1) V squared
@@ -219,8 +226,10 @@ proc ::soloseed::power_check::hold_text {cell point} {
     }
     set outputs [::soloseed::power::outputs $cell]
     set template [expr {[llength $outputs] ? "leakage_hold" : "leakage_hold_bare"}]
+    variable hold_abstol
+    variable deck_abstol
     string map [list @ID@ [dict get $point id] @LEAKAGE_GMIN@ $::soloseed::power::leakage_gmin \
-        @DECK_GMIN@ $::soloseed::power::deck_gmin @SETUP@ [join $lines \n] @TSTEP@ [::soloseed::si [expr {$hold_time / 1000}]] \
+        @DECK_GMIN@ $::soloseed::power::deck_gmin @LEAKAGE_ABSTOL@ $hold_abstol @DECK_ABSTOL@ $deck_abstol @SETUP@ [join $lines \n] @TSTEP@ [::soloseed::si [expr {$hold_time / 1000}]] \
         @HOLD@ [::soloseed::si $hold_time] @TMAX@ [::soloseed::si [expr {$hold_time / 100}]] @CHARGES@ [join $charges \n] \
         @TO@ [lindex $outputs 0] @FIELDS@ [join $fields " "]] [::soloseed::deck_template $template]
 }
