@@ -20,3 +20,8 @@ if {!$sample} {
     define_path shifters_tap -netlist [file join $root sta path_shifters_tap.v] -from in -to out -load 0.005 \
         -slews {0.04 0.5}
 }
+
+# and a clock tree of the KAPWR inverters and buffers, mixed drives with fanout on every branch
+if {!$sample} {
+    define_path clock -netlist [file join $root sta path_clock.v] -from in -to out -load 0.005 -slews {0.04 0.5}
+}
