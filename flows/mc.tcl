@@ -17,8 +17,15 @@ set build [file join $root build]
 
 # the nominal results again, from the cache, give the points and the library's values
 run_char -cells $mc_cells -jobs $jobs -build $build
+# the bleeder and the decaps have no timing arc, so the whole library's lanes leave them out
 if {$mc_cells eq ""} {
-    set mc_cells $::soloseed::cell_order
+    foreach cell $::soloseed::cell_order {
+        if {[llength [soloseed::cell_get $cell arcs]]} {
+            lappend mc_cells $cell
+        } else {
+            puts "soloseed: mismatch lanes leave out $cell, which has no timing arc"
+        }
+    }
 }
 run_mc -cells $mc_cells -samples $samples -jobs $jobs -first_seed $first_seed -build $build
 

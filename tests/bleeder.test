@@ -145,6 +145,12 @@ test standin-window {the split energy is the same at W and 2W, and the plain one
     set found
 } -result {1 1 1 1}
 
+test mc-no-arcs {mismatch lanes refuse a cell without a timing arc} -body {
+    bleeder_library
+    soloseed::run_char -jobs 1 -build $::build
+    soloseed::run_mc -cells power_bleeder -samples 2 -build $::build
+} -match glob -returnCodes error -result {run_mc: power_bleeder has no timing arc, so no figure of it has a sigma} -output *
+
 # the kit's bleeder at tt_025C_1v80: five series NMOS draw about 52.6 uA from VPWR with SHORT high
 proc kit_bleeder {} {
     set ::soloseed::cells {}

@@ -25,6 +25,9 @@ proc ::soloseed::mc::check_options {options} {
         if {![dict exists $::soloseed::results $corner $cell]} {
             ::soloseed::fail "run_mc: $cell has no nominal result at $corner; run_char it first"
         }
+        if {[llength [::soloseed::cell_get $cell arcs]] == 0} {
+            ::soloseed::fail "run_mc: $cell has no timing arc, so no figure of it has a sigma"
+        }
     }
 }
 
