@@ -146,12 +146,7 @@ proc ::soloseed::supply::test_rails {written} {
 }
 
 proc ::soloseed::supply::vectors {written} {
-    set inputs {}
-    dict for {pin facts} [dict get $written pins] {
-        if {[dict get $facts direction] eq "input"} {
-            lappend inputs $pin
-        }
-    }
+    set inputs [pins_of $written input]
     set count [expr {1 << [llength $inputs]}]
     set vectors {}
     for {set code 0} {$code < $count} {incr code} {
@@ -330,14 +325,19 @@ proc ::soloseed::supply::judge_levels {written rails vectors found} {
     return $faults
 }
 
-proc ::soloseed::supply::outputs {written} {
-    set outputs {}
+# the written pins of one direction
+proc ::soloseed::supply::pins_of {written direction} {
+    set found {}
     dict for {pin facts} [dict get $written pins] {
-        if {[dict get $facts direction] eq "output"} {
-            lappend outputs $pin
+        if {[dict get $facts direction] eq $direction} {
+            lappend found $pin
         }
     }
-    return $outputs
+    return $found
+}
+
+proc ::soloseed::supply::outputs {written} {
+    pins_of $written output
 }
 
 # the power and ground pins that a cell without outputs must draw its current through in a vector: those
