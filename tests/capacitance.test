@@ -32,8 +32,8 @@ proc setup_lpflow {} {
     }
 }
 
-proc planted {from to} {
-    set text [soloseed::read_text [file join $::cases capacitance_iso.lib]]
+proc planted {from to {case capacitance_iso.lib}} {
+    set text [soloseed::read_text [file join $::cases $case]]
     if {[string first $from $text] < 0} {
         error "planted: '$from' is not in the case"
     }
@@ -160,6 +160,105 @@ test marker-known {a complete SOLOSEED_CHARGE marker is read, one without curren
         [catch {soloseed::check_markers "$garbled\nSOLOSEED_END points=1" {{CHARGE 0 a}}} message] $message
 } -result {1.96207E-15 1 {point 0: marker has no current_end} 1 {point 0: charge is 'nan', not a number}}
 
+# cells without outputs
+proc setup_bleeder {} {
+    setup_lpflow
+    soloseed::define_cell power_bleeder -netlist [file join $::cases power_bleeder.spice] -area 1 \
+        -kit_cell sky130_fd_sc_hd__lpflow_bleeder_1 -pg_pins {{VPWR primary_power} {VGND primary_ground}} \
+        -pins {{SHORT input VPWR VGND}}
+}
+
+# the stand-in's SHORT as written at its 2 fF, simulated once
+proc bleeder_rows {} {
+    if {![info exists ::bleeder_rows]} {
+        setup_bleeder
+        set ::bleeder_rows [soloseed::check_capacitance [file join $::cases capacitance_bleeder.lib] -jobs 2 -build $::build]
+    }
+    return $::bleeder_rows
+}
+
+# the bleeder case with SHORT written at the simulated values divided by one plus each error
+proc bleeder_written {rise_error fall_error} {
+    set values [rows_of [bleeder_rows] SHORT]
+    set rise [expr {[dict get $values rise_capacitance] / (1 + $rise_error)}]
+    set fall [expr {[dict get $values fall_capacitance] / (1 + $fall_error)}]
+    set mean [dict get $values capacitance]
+    planted {            capacitance : 0.0020000;
+            rise_capacitance : 0.0020000;
+            fall_capacitance : 0.0020000;} [format {            capacitance : %.7f;
+            rise_capacitance : %.7f;
+            fall_capacitance : %.7f;} $mean $rise $fall] capacitance_bleeder.lib
+}
+
+# percent errors of a pin's rows, to a tenth
+proc errors_of {rows pin} {
+    lmap row $rows {
+        expr {[dict get $row pin] eq $pin ? round([dict get $row error] * 1000) / 10.0 : [continue]}
+    }
+}
+
+test bleeder-deck {the stand-in's SHORT has one point at the kit's fastest transition, with no load and no output} -body {
+    setup_bleeder
+    set library [soloseed::capacitance::read_library [file join $cases capacitance_bleeder.lib]]
+    lassign [soloseed::capacitance::cell_points power_bleeder [dict get $library cells power_bleeder] [dict get $library units]] points faults
+    set point [lindex $points 0]
+    set deck [soloseed::capacitance::deck power_bleeder $points]
+    list $faults [llength $points] [dict get $point to] [dict get $point when] [format %.4g [dict get $point slew]] \
+        [dict get $point load] [string first cload $deck] \
+        [regexp -all {alter @vdrive_SHORT\[pwl\] = \[ 0 0 5e-11 0 6\.66667e-11 1\.8 } $deck]
+} -result {{} 1 {} {} 1e-11 0 -1 1}
+
+# 2 fF in pF within 1%, which no factor of 2 in the charge or the swing can meet
+test bleeder-hand {the stand-in's SHORT simulates to its 2 fF within 1%, and the decap is accepted with nothing to judge} -body {
+    set values [rows_of [bleeder_rows] SHORT]
+    lmap figure {rise_capacitance fall_capacitance capacitance} {
+        expr {abs([dict get $values $figure] / 0.002 - 1) < 0.01}
+    }
+} -result {1 1 1} -match glob -output {*capacitance power_bleeder SHORT: rise_capacitance 2.0000 fF written,*
+soloseed: capacitance sky130_fd_sc_hd__lpflow_decapkapwr_3: no input pin, nothing to judge
+soloseed: capacitance of 1 input(s) in *capacitance_bleeder.lib agrees with simulation within 5.0%, and 1 cell(s) without an input pin have nothing to judge
+}
+
+test bleeder-inside {SHORT simulating 4.9% above its written rise and 4.9% below its written fall passes} -body {
+    set path [bleeder_written 0.049 -0.049]
+    setup_bleeder
+    errors_of [soloseed::check_capacitance $path -jobs 2 -build $build] SHORT
+} -result {4.9 -4.9 0.0} -match glob -output *
+
+test bleeder-outside {SHORT simulating 5.1% above its written rise and 5.1% below its written fall fails on both} -body {
+    set path [bleeder_written 0.051 -0.051]
+    setup_bleeder
+    list [catch {soloseed::check_capacitance $path -jobs 2 -build $build} message] $message
+} -match glob -result {1 {check_capacitance: 2 fault(s) in *planted.lib}} -output * \
+    -errorOutput "*power_bleeder: input SHORT rise_capacitance is written as * (+5.1*, bound 5%)\n*power_bleeder: input SHORT fall_capacitance is written as * (-5.1*, bound 5%)\n*"
+
+test bleeder-no-capacitance {SHORT written without capacitance fails before any simulation} -body {
+    setup_bleeder
+    set path [planted "\n            capacitance : 0.0020000;" {} capacitance_bleeder.lib]
+    list [catch {soloseed::check_capacitance $path -build $build} message] $message
+} -match glob -result {1 {check_capacitance: 1 fault(s) in *planted.lib}} \
+    -errorOutput "soloseed: capacitance: power_bleeder: input SHORT has no capacitance\n*"
+
+test decap-accepted {a library of a decap alone passes with no simulation, and says it had nothing to judge} -body {
+    setup_bleeder
+    set text [soloseed::read_text [file join $cases capacitance_bleeder.lib]]
+    set first [string first {    cell ("power_bleeder")} $text]
+    set last [string first {    cell ("sky130_fd_sc_hd__lpflow_decapkapwr_3")} $text]
+    set path [planted [string range $text $first [expr {$last - 1}]] {} capacitance_bleeder.lib]
+    soloseed::check_capacitance $path -jobs 2 -build $build
+} -result {} -match glob -output {soloseed: capacitance sky130_fd_sc_hd__lpflow_decapkapwr_3: no input pin, nothing to judge
+soloseed: capacitance of 0 input(s) in *planted.lib agrees with simulation within 5.0%, and 1 cell(s) without an input pin have nothing to judge
+}
+
+test no-arc-with-output {an input that starts no arc on a cell with an output still fails} -body {
+    setup_corner {VIN 1.2 VOUT 1.8 VGND 0}
+    soloseed::define_cell rc_stage -netlist [file join $cases rc_stage.spice] -area 1 \
+        -pg_pins {{VIN primary_power} {VOUT primary_power} {VGND primary_ground}} \
+        -pins {{A input VIN VGND} {X output VOUT VGND}} -functions {X A}
+    list [catch {soloseed::check_capacitance [file join $cases capacitance_rc.lib] -build $build} message] $message
+} -match glob -result {1 {check_capacitance: 1 fault(s) in *capacitance_rc.lib}} \
+    -errorOutput "*rc_stage: input A is the -from pin of no arc in the flow*"
+
 # judge
 proc judged {written simulated} {
     set result [soloseed::capacitance::judge $written $simulated]
@@ -213,5 +312,25 @@ test judge-worst-last {the worst error is picked when it comes last} -body {
     set worst [dict get [soloseed::capacitance::judge $written {cell {A {1.02 1.0} B {1.0 0.96}}}] worst]
     list [dict get $worst pin] [dict get $worst figure] [format %.2f [dict get $worst error]]
 } -result {B fall_capacitance -0.04}
+
+# an edge whose charge has not settled, listed with its reason
+set listed [soloseed::capacitance::listed {{cell_a A fall "a reason"}}]
+
+test listed-unsettled {a listed edge that has not settled is printed with its reason and does not fail} -body {
+    soloseed::capacitance::settled_or_listed cell_a A b 1 "still draws 1e-8 A" $listed
+} -output "soloseed: capacitance cell_a input A, fall: listed miss: still draws 1e-8 A; a reason\n"
+
+test listed-settles {a listed edge whose charge settles fails, so that its listing is removed} -body {
+    soloseed::capacitance::settled_or_listed cell_a A b 0 "still draws 1e-12 A" $listed
+} -returnCodes error -result {edge b: A is listed as unsettled, but its charge settles within the window: remove the listing}
+
+test listed-other-edge {the other edge of a listed pin still fails when it has not settled} -body {
+    soloseed::capacitance::settled_or_listed cell_a A a 1 "still draws 1e-8 A" $listed
+} -returnCodes error -result {edge a: A still draws 1e-8 A}
+
+test listed-garbled {an entry without an edge of rise or fall, or without its reason, fails} -body {
+    list [catch {soloseed::capacitance::listed {{cell_a A both "a reason"}}} one] $one \
+        [catch {soloseed::capacitance::listed {{cell_a A fall}}} two] $two
+} -result {1 {check_capacitance: a -listed_unsettled entry is {cell pin rise|fall reason}, not 'cell_a A both "a reason"'} 1 {check_capacitance: a -listed_unsettled entry is {cell pin rise|fall reason}, not 'cell_a A fall'}}
 
 cleanupTests

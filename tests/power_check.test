@@ -76,10 +76,11 @@ test energy-short-table {a table without the grid point fails} -body {
         {rise {VOUT 0.1} fall {VOUT 0.1}} A-X
 } -returnCodes error -result {internal_power of VOUT has no rise_power value at row 2, column 1}
 
-# leakage rows: charges over the 100 ns hold give VIN's power at 1.2 V, in nW, whose floor of 0.0005 pW is 5e-7 nW
+# leakage rows: charges over the hold give VIN's power at 1.2 V, in nW, whose floor of 0.0005 pW is 5e-7 nW
 proc leakage_passes {written simulated} {
     define_stage $::build
-    set fields [dict create q_VIN [expr {-$simulated * 1e-9 * 100e-9 / 1.2}] q_VOUT [expr {-2.0 * 1e-9 * 100e-9 / 1.8}] q_VPB 0.0]
+    set hold $::soloseed::power_check::hold_time
+    set fields [dict create q_VIN [expr {-$simulated * 1e-9 * $hold / 1.2}] q_VOUT [expr {-2.0 * 1e-9 * $hold / 1.8}] q_VPB 0.0]
     set groups [list [dict create when !A related_pg_pin VIN value $written] [dict create when !A related_pg_pin VOUT value 2.0]]
     passes [soloseed::power_check::leakage_rows power_stage {when !A} $groups $fields]
 }
@@ -92,7 +93,7 @@ test leakage-floor {0.0005 pW either side of 0.002 pW passes, just past it fails
     lmap written {2.49e-6 1.51e-6 2.51e-6 1.49e-6} {leakage_passes $written 2e-6}
 } -result {{1 1} {1 1} {0 1} {0 1}}
 
-# 0.002 pW lies below the smallest power-pin value written, 0.0021 pW, and 0.23 pW in the range at tt
+# 0.002 pW lies below the smallest power-pin value written above 1 fW, 0.0021 pW, and 0.23 pW in the range at tt
 test leakage-halved {a halved or doubled current fails across the measured range} -body {
     lmap simulated {2e-6 3e-5 2.3e-4} {
         list [leakage_passes [expr {$simulated / 2}] $simulated] [leakage_passes [expr {$simulated * 2}] $simulated]
@@ -101,8 +102,9 @@ test leakage-halved {a halved or doubled current fails across the measured range
 
 test leakage-nwell {VPB's charge counts at 1.5 V under VOUT} -body {
     define_stage $build
-    set fields [dict create q_VIN [expr {-1e-9 * 100e-9 / 1.2}] q_VOUT [expr {-2.0 * 1e-9 * 100e-9 / 1.8}] \
-        q_VPB [expr {-0.75 * 1e-9 * 100e-9 / 1.5}]]
+    set hold $::soloseed::power_check::hold_time
+    set fields [dict create q_VIN [expr {-1e-9 * $hold / 1.2}] q_VOUT [expr {-2.0 * 1e-9 * $hold / 1.8}] \
+        q_VPB [expr {-0.75 * 1e-9 * $hold / 1.5}]]
     set groups [list [dict create when !A related_pg_pin VIN value 1.0] [dict create when !A related_pg_pin VOUT value 2.75]]
     set rows [soloseed::power_check::leakage_rows power_stage {when !A} $groups $fields]
     list [passes $rows] [format %.6g [dict get [lindex $rows 1] simulated]]
@@ -187,7 +189,7 @@ test hold-tolerance {the hold sets the leakage gmin with a current tolerance of 
     set state [soloseed::power_check::leakage_state power_stage A]
     set lines [split [soloseed::power_check::hold_text power_stage [dict create id 0 when A state $state]] \n]
     list [lsearch -all -inline $lines {option *}] [lsearch -all -inline $lines {tran *}]
-} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} {{tran 1e-10 1e-07 0 1e-09}}}
+} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} {{tran 1e-09 1e-06 0 1e-08}}}
 
 test smallest-skips-held {a state that needs a stored value is passed over, however small} -body {
     define_latch $build {storage {s s_n}}

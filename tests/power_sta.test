@@ -8,6 +8,7 @@ set cases [file join $root tests cases]
 set build [makeDirectory power_build[pid]]
 set small [file join $cases power_small.lib]
 set shifter [file join $cases power_shifter.lib]
+set bleeder [file join $cases power_bleeder_decap.lib]
 
 proc near {a b} {
     expr {abs($a - $b) <= 1e-9 * max(abs($a), abs($b))}
@@ -75,9 +76,9 @@ test hand-no-leakage-groups {with every group on an nwell pin, cell_leakage_powe
     soloseed::power_sta::leakage shifter $facts {A {0.02 0.3}}
 } -result 0.0252
 
-test hand-unread-leakage {a leakage group without a when fails} -body {
-    hand_of [variant $shifter no_when {{when : "!A";} {}}] shifter
-} -returnCodes error -match glob -result "shifter: a leakage_power group (line *) lacks a when or a related_pg_pin"
+test hand-unread-leakage {a leakage group without a related_pg_pin fails} -body {
+    hand_of [variant $shifter no_pg_pin [list "when : \"A\";\n            related_pg_pin : \"VPWR\";" {when : "A";}]] shifter
+} -returnCodes error -match glob -result "shifter: a leakage_power group (line *) lacks a related_pg_pin"
 
 test hand-off-grid {tables that share no grid point fail} -body {
     set table {index_1 ("0.0100000, 0.1000000, 1.0000000");
@@ -86,6 +87,37 @@ test hand-off-grid {tables that share no grid point fail} -body {
     set moved [string map {"0.0100000, 0.1000000, 1.0000000" "0.0200000, 0.2000000, 2.0000000"} $table]
     hand_of [variant $shifter off_grid [list $table $moved]] shifter
 } -returnCodes error -result "shifter: the power tables of A share no slew grid point"
+
+# SHORT of the bleeder toggles 0.02 times per ns at duty 0.3, so its two states weigh 0.3 and 0.7
+test hand-bleeder {an input group without a when counts at the density alone, the leakage by state} -body {
+    set hand [hand_of $bleeder bleeder]
+    set internal [expr {0.02 * (-0.0048 + 0.0016) / 2 * 1e-3}]
+    set leakage [expr {(94.6 * 0.3 + 0.0004 * 0.7) * 1e-9}]
+    list [near [dict get $hand internal] $internal] [near [dict get $hand leakage] $leakage] \
+        [dict get $hand switching] [dict get $hand point] [dict get $hand zeros]
+} -result {1 1 0.0 {slew {SHORT 0.1} load {}} {}}
+
+test hand-no-pins {a cell without pins draws its primary_power group without a when, in place of cell_leakage_power} -body {
+    set hand [hand_of $bleeder decap]
+    list [near [dict get $hand leakage] 0.0044e-9] [dict get $hand internal] [dict get $hand point] \
+        [dict get $hand zeros] [dict get [hand_of $bleeder decap_zero] zeros]
+} -result {1 0.0 {slew {} load {}} internal {internal leakage total}}
+
+test hand-two-constants {two leakage groups without a when on one pin fail} -body {
+    hand_of [variant $bleeder two_constants {{related_pg_pin : "KAPWR";} {related_pg_pin : "VPWR";}}] decap
+} -returnCodes error -match glob -result {decap: a second leakage_power group on VPWR without a when (line *)}
+
+test hand-leakage-no-value {a leakage group without its value fails} -body {
+    hand_of [variant $bleeder no_value {{value : 94.6000000;} {}}] bleeder
+} -returnCodes error -match glob -result {*no_value.lib:*: leakage_power has value '', not a number}
+
+test hand-input-no-table {an input group without its fall_power table fails} -body {
+    set table {fall_power ("power_1_3") {
+                    index_1 ("0.0100000, 0.1000000, 1.0000000");
+                    values ("0.0009000, 0.0016000, 0.0052000");
+                }}
+    hand_of [variant $bleeder no_table [list $table {}]] bleeder
+} -returnCodes error -match glob -result {bleeder: an internal_power group (line *) has no fall_power table}
 
 # liberty expressions
 test expression-precedence {inversion, then xor, then and, then or, with a space as and} -body {
@@ -130,9 +162,17 @@ test judge-names-figure {a miss names cell, figure and both values} -body {
 } -result {{kapwr_buf: leakage power 1.53e-11 W in report_power, 1.5e-11 W by hand (+2.000%, beyond 1%)}}
 
 test judge-zero {a hand sum of zero is a miss, not a pass} -body {
-    soloseed::power_sta::judge [dict create iso_buf {internal 0.0 switching 0.0 leakage 1e-11 total 1e-11}] \
+    soloseed::power_sta::judge [dict create iso_buf {internal 0.0 switching 0.0 leakage 1e-11 total 1e-11 zeros {}}] \
         [dict create u_iso_buf {internal 0.0 switching 0.0 leakage 1e-11 total 1e-11}]
 } -result {{iso_buf: the hand sum of internal power is zero, so there is nothing to compare}}
+
+test judge-library-zero {figures the library gives as zero pass against zero alone} -body {
+    set hand {internal 0.0 switching 0.0 leakage 0.0 total 0.0 zeros {internal leakage total}}
+    lmap leakage {0.0 2e-12} {
+        soloseed::power_sta::judge [dict create decap $hand] \
+            [dict create u_decap [dict create internal 0.0 switching 0.0 leakage $leakage total $leakage]]
+    }
+} -result {{} {{decap: leakage power 2e-12 W in report_power, where the library gives none} {decap: total power 2e-12 W in report_power, where the library gives none}}}
 
 # report_power as OpenSTA 3.1 prints it
 set report_text {       Internal      Switching        Leakage          Total
@@ -180,6 +220,13 @@ test check-small {report_power of the three cells within 1% of the hand sums} -b
 test check-shifter {both primary_power pins of a level shifter} -body {
     dict keys [soloseed::power_sta::check $shifter -build $build]
 } -output {*shifter*} -match glob -result shifter
+
+test check-bleeder-decap {the bleeder and cells without pins, each an instance with no connection} -body {
+    set result [soloseed::power_sta::check $bleeder -build $build]
+    set design [soloseed::read_text [file join $build power sta power_bleeder_decap design.v]]
+    list [dict keys $result] [string match "*    decap u_decap ();*" $design] \
+        [dict get $result decap_zero reported leakage]
+} -output {*within 1% of the hand sums*} -match glob -result {{bleeder decap decap_zero} 1 0.0}
 
 test check-kapwr-primary {KAPWR relabelled primary_power counts in full on both sides} -body {
     set path [variant $small kapwr_primary {"pg_type : backup_power;" "pg_type : primary_power;"

@@ -91,7 +91,8 @@ proc ::soloseed::capacitance::read_library {path} {
     dict create units $units cells $cells
 }
 
-# one point per input of a written cell, at the first slew and load of the pin's first arc
+# one point per input of a written cell, at the first slew and load of the pin's first arc. An input of a cell
+# without outputs starts no arc and takes the fastest kit transition with no load.
 proc ::soloseed::capacitance::cell_points {cell written units} {
     if {[catch {::soloseed::cell_get $cell}]} {
         return [list {} [list "$cell: the cell is written but not defined in the flow"]]
@@ -111,6 +112,14 @@ proc ::soloseed::capacitance::cell_points {cell written units} {
             continue
         }
         set arc [first_with $arcs from $pin]
+        if {$arc eq "" && [llength [::soloseed::power::outputs $cell]] == 0} {
+            if {[catch {::soloseed::power::input_index $cell $pin} index]} {
+                lappend faults $index
+            } else {
+                lappend points [bare_point $cell $pin [lindex $index 0] $written $units [llength $points]]
+            }
+            continue
+        }
         if {$arc eq ""} {
             lappend faults "$cell: input $pin is the -from pin of no arc in the flow"
             continue
@@ -168,22 +177,40 @@ proc ::soloseed::capacitance::first_with {entries key value} {
     return {}
 }
 
-# the point of an input, its slew, load and capacitance in SI units
+# the point of an input at the slew and load of its arc's first written timing
 proc ::soloseed::capacitance::input_point {cell pin arc first written units id} {
-    variable figures
-    set values [dict create]
-    foreach figure $figures {
-        dict set values $figure [dict get $written $pin $figure]
-    }
     set when [dict get $arc when]
     if {[dict get $arc type] eq "rising_edge"} {
         # the clock arc's deck moves the latch data itself, so it is held high here, as in its edge a
         dict set when [dict get [::soloseed::cell_get $cell latch] data_in] 1
     }
-    dict create id $id pin $pin to [dict get $arc to] when $when \
-        slew [expr {[dict get $first slew] * [dict get $units time]}] \
-        load [expr {[dict get $first load] * [dict get $units capacitance]}] \
-        capacitance [expr {max([dict get $values rise_capacitance], [dict get $values fall_capacitance]) * [dict get $units capacitance]}] \
+    point $id $pin [dict get $arc to] $when [expr {[dict get $first slew] * [dict get $units time]}] \
+        [expr {[dict get $first load] * [dict get $units capacitance]}] [dict get $written $pin] [dict get $units capacitance]
+}
+
+# the point of an input on a cell without outputs, at a kit transition with no load, and the other inputs held
+# as in the pin's first input state of the characterisation
+proc ::soloseed::capacitance::bare_point {cell pin slew written units id} {
+    set when {}
+    foreach state [::soloseed::power::input_states $cell] {
+        if {[dict get $state pin] eq $pin} {
+            set when [dict get $state held]
+            break
+        }
+    }
+    point $id $pin {} $when [expr {$slew * [::soloseed::header_get units time]}] 0 [dict get $written $pin] \
+        [dict get $units capacitance]
+}
+
+# a point with its slew, load and larger written capacitance in SI units
+proc ::soloseed::capacitance::point {id pin to when slew load facts capacitance_unit} {
+    variable figures
+    set values [dict create]
+    foreach figure $figures {
+        dict set values $figure [dict get $facts $figure]
+    }
+    dict create id $id pin $pin to $to when $when slew $slew load $load \
+        capacitance [expr {max([dict get $values rise_capacitance], [dict get $values fall_capacitance]) * $capacitance_unit}] \
         written $values
 }
 
@@ -240,7 +267,8 @@ proc ::soloseed::capacitance::point_text {cell point} {
             @TMAX_$upper@ [::soloseed::si [dict get $plan tmax]] @STOP_$upper@ [::soloseed::si [dict get $plan stop]]
     }
     lappend map @RESISTANCE@ [::soloseed::si [dict get [driver $point] resistance]]
-    string map $map [::soloseed::deck_template pin_cap_point]
+    set template [expr {[dict get $point to] eq "" ? "pin_cap_point_bare" : "pin_cap_point"}]
+    string map $map [::soloseed::deck_template $template]
 }
 
 proc ::soloseed::capacitance::deck {cell points} {
@@ -267,7 +295,7 @@ proc ::soloseed::capacitance::deck {cell points} {
 }
 
 # rising and falling capacitance of a point in library units, or an error naming the edge
-proc ::soloseed::capacitance::reduce {cell point found capacitance_unit} {
+proc ::soloseed::capacitance::reduce {cell point found capacitance_unit {listed {}}} {
     variable settle_share
     set pin [dict get $point pin]
     lassign [::soloseed::pin_swing $cell $pin] low high
@@ -285,9 +313,8 @@ proc ::soloseed::capacitance::reduce {cell point found capacitance_unit} {
         set plan [edge_plan $cell $point $edge]
         set charge [dict get $fields charge]
         set left [expr {abs([dict get $fields current_end]) * ([dict get $plan stop] - [dict get $plan t1])}]
-        if {$left > $settle_share * abs($charge)} {
-            ::soloseed::fail "edge $edge: $pin still draws [dict get $fields current_end] A at the window end, against a charge of $charge C"
-        }
+        settled_or_listed $cell $pin $edge [expr {$left > $settle_share * abs($charge)}] \
+            "still draws [dict get $fields current_end] A at the window end, against a charge of $charge C" $listed
         lappend charges $charge
     }
     lassign $charges rising falling
@@ -334,39 +361,80 @@ proc ::soloseed::capacitance::judge {written simulated} {
     dict create rows $rows faults $faults worst $worst
 }
 
+# An edge whose charge has not settled fails, unless it is listed with its reason, which is printed; a listed
+# edge that settles fails too, so that its listing is removed.
+proc ::soloseed::capacitance::settled_or_listed {cell pin edge unsettled what listed} {
+    set name [dict get {a rise b fall} $edge]
+    set key [list $cell $pin $name]
+    if {$unsettled && [dict exists $listed $key]} {
+        puts "soloseed: capacitance $cell input $pin, $name: listed miss: $what; [dict get $listed $key]"
+    } elseif {$unsettled} {
+        ::soloseed::fail "edge $edge: $pin $what"
+    } elseif {[dict exists $listed $key]} {
+        ::soloseed::fail "edge $edge: $pin is listed as unsettled, but its charge settles within the window: remove the listing"
+    }
+}
+
+# -listed_unsettled holds {cell pin rise|fall reason} entries, each with a reason
+proc ::soloseed::capacitance::listed {entries} {
+    set listed {}
+    foreach entry $entries {
+        lassign $entry cell pin edge reason
+        if {[llength $entry] != 4 || $edge ni {rise fall} || [string trim $reason] eq ""} {
+            ::soloseed::fail "check_capacitance: a -listed_unsettled entry is {cell pin rise|fall reason}, not '$entry'"
+        }
+        dict set listed [list $cell $pin $edge] $reason
+    }
+    return $listed
+}
+
 proc ::soloseed::check_capacitance {library args} {
-    set options [parse_options check_capacitance {-jobs 1 -build build} $args]
+    set options [parse_options check_capacitance {-jobs 1 -build build -listed_unsettled {}} $args]
+    set listed [capacitance::listed [dict get $options -listed_unsettled]]
     set limit [dict get $options -jobs]
     if {![string is integer -strict $limit] || $limit < 1} {
         fail "check_capacitance: -jobs must be a positive integer"
     }
     set library_data [capacitance::read_library $library]
     set units [dict get $library_data units]
-    lassign [capacitance::plan_cells [dict get $library_data cells] $units] plans faults
+    lassign [capacitance::plan_cells [dict get $library_data cells] $units] plans idle faults
     capacitance::stop_on_faults $faults $library
 
     set outcomes [capacitance::run_sessions $plans [dict get $options -build] $limit]
-    lassign [capacitance::simulated_values $plans $outcomes $units] written simulated faults
+    lassign [capacitance::simulated_values $plans $outcomes $units $listed] written simulated faults
 
     set judged [capacitance::judge $written $simulated]
     capacitance::print_pins $written [dict get $judged rows] $units
+    foreach cell $idle {
+        puts "soloseed: capacitance $cell: no input pin, nothing to judge"
+    }
     lappend faults {*}[dict get $judged faults]
     capacitance::stop_on_faults $faults $library
     set count [llength [concat {*}[lmap {cell pins} $written {dict keys $pins}]]]
-    puts "soloseed: capacitance of $count input(s) in $library agrees with simulation within [expr {$capacitance::bound * 100}]%"
+    set summary "soloseed: capacitance of $count input(s) in $library agrees with simulation within [expr {$capacitance::bound * 100}]%"
+    if {[llength $idle]} {
+        append summary ", and [llength $idle] cell(s) without an input pin have nothing to judge"
+    }
+    puts $summary
     dict get $judged rows
 }
 
-# the points of every written cell, and the faults that keep any from being simulated
+# the points of every written cell, the cells without an input pin, and the faults that keep any cell from
+# being simulated
 proc ::soloseed::capacitance::plan_cells {cells units} {
     set plans {}
+    set idle {}
     set faults {}
     dict for {cell pins} $cells {
         lassign [cell_points $cell $pins $units] points cell_faults
         lappend faults {*}$cell_faults
-        dict set plans $cell $points
+        if {[llength $points]} {
+            dict set plans $cell $points
+        } elseif {[llength $cell_faults] == 0} {
+            lappend idle $cell
+        }
     }
-    list $plans $faults
+    list $plans $idle $faults
 }
 
 proc ::soloseed::capacitance::stop_on_faults {faults library} {
@@ -391,7 +459,7 @@ proc ::soloseed::capacitance::run_sessions {plans build limit} {
 }
 
 # written and simulated figures per cell and pin, and the faults of failed sessions and points
-proc ::soloseed::capacitance::simulated_values {plans outcomes units} {
+proc ::soloseed::capacitance::simulated_values {plans outcomes units {listed {}}} {
     set written {}
     set simulated {}
     set faults {}
@@ -410,7 +478,7 @@ proc ::soloseed::capacitance::simulated_values {plans outcomes units} {
         set found [::soloseed::check_markers [dict get $outcome markers] $expected]
         foreach point $points {
             set pin [dict get $point pin]
-            if {[catch {reduce $cell $point $found [dict get $units capacitance]} values]} {
+            if {[catch {reduce $cell $point $found [dict get $units capacitance] $listed} values]} {
                 lappend faults "$cell: input $pin, $values"
                 continue
             }

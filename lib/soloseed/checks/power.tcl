@@ -2,11 +2,16 @@ namespace eval ::soloseed::power_check {
     # the second simulation of energy, its share and floor in joules
     variable energy_share 0.02
     variable energy_floor 0.5e-15
-    # leakage held for this long at the low gmin, its share and floor in watts; the floor lies below the
-    # smallest power-pin value written (0.0021 pW, the input rail of both level shifters at ff_n40C_1v95_lv1v20),
-    # so a halved current fails in every state checked, on every cell but the decaps, whose currents lie below the
-    # resolution of 1e-16 A and are written as 0
-    variable hold_time 100e-9
+    # leakage held for this long at the low gmin, its share and floor in watts. The floor lies below half of
+    # every power-pin value written above 1 fW (the smallest is 0.0021 pW, the input rail of both level shifters
+    # at ff_n40C_1v95_lv1v20), so a halved current fails in every such state checked. It does not below that:
+    # the decaps' currents lie under the resolution of 1e-16 A and are written as 0, and the n-well pins of the
+    # clock inverters with A low, whose PMOS sit at their n-well's potential, read 0.17 to 0.75 fW, within
+    # a factor of 2 of that resolution.
+    # The hold lasts 1 us with steps of up to 10 ns: over 100 ns with steps of up to 1 ns the integrator
+    # carried a steady error current of its own, and the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A where its operating point
+    # gives 1.87e-16 A, against 1.85e-16 A over 1 us.
+    variable hold_time 1e-6
     # the current tolerance of the hold, and the default it goes back to: at ngspice's 1 pA the operating
     # point that starts the hold may sit anywhere within it of the true one, and the clock inverters' smallest
     # states draw 84 fA (lpflow_clkinvkapwr_2 read +1.13e-13 A after the energy points of its session, and

@@ -270,7 +270,7 @@ proc ::soloseed::power_sta::grid_demands {written cell facts} {
 
 # middle of the shared values, so that every lookup lands on a grid point
 proc ::soloseed::power_sta::grid_point {written cell facts} {
-    set point {}
+    set point {slew {} load {}}
     dict for {key indices} [grid_demands $written $cell $facts] {
         set common [lindex $indices 0]
         foreach index [lrange $indices 1 end] {
@@ -399,26 +399,22 @@ proc ::soloseed::power_sta::input_internal {written cell pin facts activity poin
 # KAPWR is relabelled primary_power, and groups on VGND or on a pin relabelled nwell are dropped).
 # The rest count per related_pg_pin, each state at the product of its pins' duties with a latch
 # output taken as independent of its data, plus cell_leakage_power times one less the duties of
-# that pin's positive states. With no group left, cell_leakage_power counts alone
+# that pin's positive states. A group without a when gives its pin that value alone, with no
+# share of cell_leakage_power, and is dropped where the pin also has states (measured: 5 nW
+# without a when beside 4 nW when A at duty 0.3, under a cell_leakage_power of 7 nW, gave 6.1 nW,
+# and 5 nW on a cell without pins gave 5 nW). With no group left, cell_leakage_power counts alone
 proc ::soloseed::power_sta::leakage {cell facts activity} {
-    set duties [duties $activity]
-    set pins {}
-    foreach group [dict get $facts leakage] {
-        set pg_pin [dict get $group related_pg_pin]
-        if {$pg_pin eq "" || [dict get $group when] eq ""} {
-            ::soloseed::fail "$cell: a leakage_power group (line [dict get $group line]) lacks a when or a related_pg_pin"
-        }
-        if {[dict exists $facts pg_pins $pg_pin] && [dict get $facts pg_pins $pg_pin pg_type] ne "primary_power"} {
-            continue
-        }
-        set duty [probability [parse_expression [dict get $group when]] $duties]
-        dict lappend pins $pg_pin [list [dict get $group value] $duty]
-    }
+    lassign [leakage_groups $cell $facts $activity] pins constants
     set cell_leakage [dict get $facts cell_leakage_power]
-    if {[dict size $pins] == 0} {
+    if {[dict size $pins] == 0 && [dict size $constants] == 0} {
         return [expr {$cell_leakage eq "" ? 0.0 : $cell_leakage}]
     }
     set total 0.0
+    dict for {pg_pin value} $constants {
+        if {![dict exists $pins $pg_pin]} {
+            set total [expr {$total + $value}]
+        }
+    }
     dict for {pg_pin states} $pins {
         set covered 0.0
         foreach state $states {
@@ -433,6 +429,56 @@ proc ::soloseed::power_sta::leakage {cell facts activity} {
         }
     }
     return $total
+}
+
+# counted groups by related_pg_pin, as value and duty of each state and the value without a when.
+# OpenSTA keeps only the last of two groups without a when on one pin, so such a cell is refused
+proc ::soloseed::power_sta::leakage_groups {cell facts activity} {
+    set duties [duties $activity]
+    set pins {}
+    set constants {}
+    foreach group [dict get $facts leakage] {
+        set pg_pin [dict get $group related_pg_pin]
+        set line [dict get $group line]
+        if {$pg_pin eq ""} {
+            ::soloseed::fail "$cell: a leakage_power group (line $line) lacks a related_pg_pin"
+        }
+        if {[dict exists $facts pg_pins $pg_pin] && [dict get $facts pg_pins $pg_pin pg_type] ne "primary_power"} {
+            continue
+        }
+        if {[dict get $group when] ne ""} {
+            set duty [probability [parse_expression [dict get $group when]] $duties]
+            dict lappend pins $pg_pin [list [dict get $group value] $duty]
+        } elseif {[dict exists $constants $pg_pin]} {
+            ::soloseed::fail "$cell: a second leakage_power group on $pg_pin without a when (line $line)"
+        } else {
+            dict set constants $pg_pin [dict get $group value]
+        }
+    }
+    list $pins $constants
+}
+
+# figures that the library itself gives as zero: no internal_power group, every leakage value
+# zero, and for the total no output either
+proc ::soloseed::power_sta::zeros {facts} {
+    set groups 0
+    set outputs 0
+    dict for {pin pin_facts} [dict get $facts pins] {
+        incr groups [llength [dict get $pin_facts internal_power]]
+        incr outputs [expr {[dict get $pin_facts direction] eq "output"}]
+    }
+    set zeros {}
+    if {$groups == 0} {
+        lappend zeros internal
+    }
+    set values [lmap group [dict get $facts leakage] {dict get $group value}]
+    if {[lsearch -not -exact -real [concat $values [dict get $facts cell_leakage_power]] 0] < 0} {
+        lappend zeros leakage
+    }
+    if {[llength $zeros] == 2 && $outputs == 0} {
+        lappend zeros total
+    }
+    return $zeros
 }
 
 # library units in J, W, V, s and F
@@ -522,7 +568,7 @@ proc ::soloseed::power_sta::hand {written cell} {
     set internal [expr {$internal * [dict get $units energy] * 1e9}]
     set leakage [expr {[leakage $cell $facts $activity] * [dict get $units leakage]}]
     set switching [switching $written $cell $facts $activity $point $units]
-    set command_point {}
+    set command_point {slew {} load {}}
     set scales [list slew [expr {[dict get $units time] / 1e-9}] load [expr {[dict get $units capacitance] / 1e-12}]]
     foreach {kind scale} $scales {
         dict for {pin value} [dict get $point $kind] {
@@ -530,7 +576,7 @@ proc ::soloseed::power_sta::hand {written cell} {
         }
     }
     dict create internal $internal switching $switching leakage $leakage \
-        total [expr {$internal + $switching + $leakage}] point $command_point activity $activity
+        total [expr {$internal + $switching + $leakage}] point $command_point activity $activity zeros [zeros $facts]
 }
 
 proc ::soloseed::power_sta::instance {cell} {
@@ -641,7 +687,12 @@ proc ::soloseed::power_sta::judge {hands rows} {
         foreach figure {internal leakage total} {
             set expected [dict get $hand $figure]
             set reported [dict get $rows $name $figure]
-            if {$expected == 0} {
+            if {$expected == 0 && $figure in [dict get $hand zeros]} {
+                if {$reported != 0} {
+                    lappend misses [format "%s: %s power %.6g W in report_power, where the library gives none" \
+                        $cell $figure $reported]
+                }
+            } elseif {$expected == 0} {
                 lappend misses "$cell: the hand sum of $figure power is zero, so there is nothing to compare"
             } elseif {abs($reported - $expected) > $bound_pct / 100.0 * abs($expected)} {
                 lappend misses [format "%s: %s power %.6g W in report_power, %.6g W by hand (%+.3f%%, beyond %s%%)" \
