@@ -12,7 +12,7 @@ The sign-off re-simulates each written table at a grid point and at a point betw
      - Bound
    * - Supply data
      - flows/check_supply.tcl
-     - every supply attribute as the kit's, ``always_on`` of the cell and of each pin among them, and every output level within 0.05 V of the rail its related pin names
+     - every supply attribute as the kit's, ``always_on`` of the cell and of each pin among them, and every output level within 0.05 V of the rail its related pin names; on a cell without outputs, more than 1 uA through the related power and ground pins of each high input and no more than 1 uA elsewhere
    * - Level-shifter input range
      - flows/check_ranges.tcl
      - both output edges between the rails within 10% of the swing at each end of the range, and the table's delays within 0.1 ps at the corner's own rail
@@ -152,7 +152,7 @@ For pin capacitance, an input whose first arc is a clock edge is simulated with 
 Pin capacitance
 ---------------
 
-``check_capacitance`` simulates every written input pin a second time, from ``decks/pin_cap.sp`` and ``decks/pin_cap_point.sp``, with one deck per cell and one point per input. The pin is driven by a source ``vdrive_PIN`` through a resistor ``rdrive_PIN`` instead of the ideal source of the characterisation, and the charge is read from the resistor's current. The source makes the same straight ramp as an arc point at the first slew of the pin's first written arc, and the arc's output carries the arc's first load. The resistor is 0.02 times the shorter of the rise and fall ramps divided by the larger written capacitance, so the driver's time constant is 2% of the ramp and the pin follows the ramp while the output switches. The other inputs sit behind 1 mΩ at the levels of their ``-when`` states. Edge ``a`` rises and edge ``b`` falls, each from its own DC operating point.
+``check_capacitance`` simulates every written input pin a second time, from ``decks/pin_cap.sp`` and ``decks/pin_cap_point.sp``, with one deck per cell and one point per input. The pin is driven by a source ``vdrive_PIN`` through a resistor ``rdrive_PIN`` instead of the ideal source of the characterisation, and the charge is read from the resistor's current. The source makes the same straight ramp as an arc point at the first slew of the pin's first written arc, and the arc's output carries the arc's first load. The resistor is 0.02 times the shorter of the rise and fall ramps divided by the larger written capacitance, so the driver's time constant is 2% of the ramp and the pin follows the ramp while the output switches. The other inputs sit behind 1 mΩ at the levels of their ``-when`` states. Edge ``a`` rises and edge ``b`` falls, each from its own DC operating point. The input of a cell without outputs (the bleeder's SHORT) starts no arc, and is driven at the first transition of the kit's energy table of the pin with no load, from ``decks/pin_cap_point_bare.sp``. A cell without inputs (a decap) has nothing to judge and is printed so. The bleeder's falling SHORT is listed as unsettled (``-listed_unsettled`` in flows/check_capacitance.tcl): its residual is printed and does not fail the check, its figures are still compared, and a listed edge that settles fails (*Design review*, row 68).
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +203,8 @@ Leakage and internal energy
      - The same edges simulated with every window twice as long from its start (``SOLOSEED_ENERGY``)
      - the larger of 2% and 0.5 fJ
    * - ``leakage_power`` of each power pin
-     - The state with the smallest written power-pin value among the states that need no stored value
-     - The mean current of every source over a 100 ns transient that holds the state at the leakage points' ``gmin``, times the source's voltage (``SOLOSEED_HOLD``)
+     - The state with the smallest written power-pin value among the states that need no stored value, and the state with the largest, where that is another (on the bleeder, SHORT high, whose bleed current is the cell's function)
+     - The mean current of every source over a 1 us transient that holds the state at the leakage points' ``gmin`` and a current tolerance of 1e-16 A, times the source's voltage (``SOLOSEED_HOLD``)
      - the larger of 10% and 0.0005 pW
    * - Raw energy of the output's power pin on the output's rising edge, as a step between two loads
      - The first input transition and the two largest loads of every arc
@@ -219,7 +219,9 @@ Leakage and internal energy
      - The sum by hand described below
      - 1%
 
-The second simulation has decks of its own, and the longer windows take in any charge that a slow tail still draws after the characterisation's window end. It reduces the charges with the characterisation's energy formula and source list, so the energy rows test the decks, the windows, the table positions and the writer. The slope rows test the formula itself. The raw step is computed without the load share and must match the hand value of the extra load charge, and the written tables, from which the load share has been taken, must hardly grow between the same loads. A load share taken twice or not at all, and a source counted under the wrong power pin, show there, while energy written under the wrong pin shows in the energy rows. The leakage state is the one with the smallest written value, because a fault that scales the leakage is hardest to tell from the floor there. A state that needs a stored value is left out, because the check's deck holds no nodeset. The hold transient starts from its operating point with every input at the state's level, the charge of each source over the whole run is divided by its length, and the output must still sit within 10% of its swing from the state's level at the end.
+The second simulation has decks of its own, and the longer windows take in any charge that a slow tail still draws after the characterisation's window end. It reduces the charges with the characterisation's energy formula and source list, so the energy rows test the decks, the windows, the table positions and the writer. The slope rows test the formula itself. The raw step is computed without the load share and must match the hand value of the extra load charge, and the written tables, from which the load share has been taken, must hardly grow between the same loads. A load share taken twice or not at all, and a source counted under the wrong power pin, show there, while energy written under the wrong pin shows in the energy rows. The leakage states are the one with the smallest written value, because a fault that scales the leakage is hardest to tell from the floor there, and the one with the largest, because a factor of two in the bleeder's bleed current would pass a check of its smallest state alone. The floor lies below half of every written value above 1 fW, so a halved current fails there; the decaps' currents, under the resolution of 1e-16 A and written as 0, and the n-well pins of the clock inverters with A low, read at 0.17 to 0.75 fW within a factor of 2 of that resolution, lie below it (*Design review*, row 70). The hold's operating point is solved to 1e-16 A, not ngspice's 1 pA, and the hold lasts 1 us with steps of up to 10 ns, because at 1 pA and over 100 ns the clock inverters' states of a few hundred fA read wrongly (row 69).
+
+The energy of an edge takes the leakage of its starting state up to the input's 50% crossing and of its final state after it, from the written library's ``leakage_power`` groups (*Characterisation method*, section Leakage and internal energy). A wrong leakage there moves the longer window's energy further than the written one, so the energy rows show it as well as the hold rows. A cell without outputs has its input points simulated from ``decks/power_point_bare.sp`` and its holds from ``decks/leakage_hold_bare.sp``, with no load and no output level. A state that needs a stored value is left out, because the check's deck holds no nodeset. The hold transient starts from its operating point with every input at the state's level, the charge of each source over the whole run is divided by its length, and the output must still sit within 10% of its swing from the state's level at the end.
 
 Each compared figure is printed as ``soloseed: power CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D, passes`` or ``MISSES``, in library units. The OpenSTA comparison runs next, and a miss there ends the check. Every miss of the second simulation is then printed to stderr as ``soloseed: check_power misses: CELL ITEM PIN: ...``, and the check fails.
 

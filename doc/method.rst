@@ -248,7 +248,7 @@ Each state is one DC operating point at a ``gmin`` of 1e-15 S, because the defau
 
 An operating point of the closed latch cannot tell which value it holds, so the four states with the enable low run in a session of their own, ``build/run/CORNER/CELL/held``. Its netlist holds ``.param soloseed_held=... soloseed_held_n=...`` and a ``.nodeset`` that starts the two storage nodes named by the ``storage`` key of ``define_cell -latch`` at the rail of the stored value and at the other rail of the output's swing. The states with a stored 1 run first. Before the first stored 0 the block sets both parameters with ``alterparam``, runs ``reset`` and sets the low ``gmin`` again, because ``reset`` restores the options of the netlist. The nodeset is kept out of the pass-1 deck, because a nodeset in the netlist moves the operating point of every transient slightly and with it the delays. The held session runs beside pass 1 under the same job limit and is cached like any session. Its failures carry ``held states`` in the pass column of ``failures.tsv``. A latch defined without ``storage`` gets no nodeset, and a held state whose output falls to the other value fails the cell.
 
-Every arc point measures, for each power source, the integral of the source's current over the edge's window (``q_PIN``) and the current at time 0 (``i_PIN``), which is that of the transient's starting operating point, and the points of pass 1 are reduced to energy. Both figures are printed with the window's length (``window``) on the point's ``SOLOSEED_EDGE`` lines. The window runs from the edge start to the window end of the arc point. On both edges of the latch's ``rising_edge`` arc it runs from the start of the opening enable edge to the window end. The energy of a power pin is the sum over its sources of the source's voltage times the charge it delivers over the window, less the current of the starting operating point times the window, which stands for the leakage over the window. The clock arc's window opens in another state than the one its transient starts from, and the difference between the leakage of the two is small against the energy of the edge.
+Every arc point measures, for each power source, the integral of the source's current over the edge's window (``q_PIN``) and the current at time 0 (``i_PIN``), which is that of the transient's starting operating point, and the points of pass 1 are reduced to energy. Both figures are printed with the window's length (``window``) on the point's ``SOLOSEED_EDGE`` lines. The window runs from the edge start to the window end of the arc point. On both edges of the latch's ``rising_edge`` arc it runs from the start of the opening enable edge to the window end. The energy of a power pin is the sum over its sources of the source's voltage times the charge it delivers over the window, less the leakage over the window. The leakage is the starting state's up to the input's 50% crossing, half the ramp into the window, and the final state's after it. The current of the transient's starting operating point stands for the starting state, and the final state's is that current plus the difference between the two states' leakage points (the latch's held states among them), so the two sessions' ``gmin`` values cancel and an edge that ends in its starting state's current gives the plain charge less the starting current. Energies are therefore reduced once every leakage point of the cell is in. Without the split, an input that switches a DC current, as the bleeder's SHORT switches 52.6 uA, gets an energy that grows with the window (*Design review*, row 58). Each edge's starting and final states are those its deck drives: an arc's input moves with the other inputs at its ``-when``, and the clock arc opens from the closed state holding the old value into the open one with the new data.
 
 On the edge where the output rises, the output's related power pin also charges the load. C times the output's swing times that pin's voltage, which is C V squared for an output that swings from rail to rail (half stored in the load, half lost in the pull-up), is subtracted from that pin's energy. The tables therefore hold the cell's internal energy only, and a timing tool adds the switching energy of the net from the load. On the edge where the output falls the supplies deliver nothing to the load. Energies are written in the header's ``capacitive_load_unit`` times its ``voltage_unit`` squared, which is pJ for the kit's libraries. ``rise_power`` takes the edge on which the output rises and ``fall_power`` the edge on which it falls, as the arc's sense orders them, and on the clock arc edge ``a`` rises. Every arc gets one pair of tables per power pin over its kit index.
 
@@ -272,6 +272,8 @@ An input whose edges leave the output still draws energy too, and it gets input-
      - The latch closes on the old value and the data moves as in the clock arc, rising on edge ``a`` with a stored 0 and falling on edge ``b`` with a stored 1. The window runs from the data edge's start through the ramp and the settling time of an arc point.
 
 The isolation cells thus get two input states each and the latch three. A buffer or level shifter has one input, on which its output always depends, and gets none. An input point is simulated at every input transition of the index of the pin's first arc (of the cell's first arc for a pin that starts none), with the first load of the cell's first arc on the output. Each edge prints ``SOLOSEED_INPUT`` with the output's level at the window's start and end, its lowest and highest level over the window, and the charge fields of an arc point. All four levels must lie within 10% of the output's swing from the level it holds, or the cell fails naming the input, the edge and the state. The energy is that of an arc edge without a load share. The input's ``rise_power`` is its rising edge and ``fall_power`` its falling edge. Input energy is measured on cells of one output only, and a cell with more outputs and an input state fails.
+
+A cell without outputs has no arc. The bleeder (lpflow_bleeder_1) gets its leakage points, one per state of SHORT, and input points for SHORT at every transition of the kit's ``internal_power`` table of that pin, from ``decks/input_point_bare.sp``, with no load and no output level to watch. Each edge prints ``SOLOSEED_PIN`` with the input source's charge, and the pin's ``rise_capacitance`` and ``fall_capacitance`` are the charges of the fastest point over the pin's swing. The input has no other input to hold, so its groups carry no ``when``. A decap has no signal pin: its one leakage point has every power pin's current and writes a group per power pin with no ``when``. Each source's current below 1e-16 A in magnitude is taken as 0 before the power is summed, because the models resolve none: the decaps give +8.7e-19 A and -8.7e-19 A, 2 to the power -60 and rounding noise of either sign, which would otherwise write a negative ``leakage_power``.
 
 The mismatch lanes and the per-process reference use the same arc templates, so their ``SOLOSEED_EDGE`` lines carry the charge fields too. The mismatch reduction ignores them.
 

@@ -222,17 +222,20 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
    * - ``SOLOSEED_INPUT``
      - ``point``, ``edge``, ``level_start``, ``level_end``, ``level_low``, ``level_high``, and the power-source fields of ``SOLOSEED_EDGE``
      - After each edge of an input-energy point. ``level_low`` and ``level_high`` are the output's lowest and highest voltage over the window.
+   * - ``SOLOSEED_PIN``
+     - ``point``, ``edge``, ``charge``, and the power-source fields of ``SOLOSEED_EDGE``
+     - After each edge of an input-energy point of a cell without outputs, in characterisation and in ``check_power``. ``charge`` is the integral of the input source's current over the window, from which characterisation takes the pin's capacitance at its fastest transition.
    * - ``SOLOSEED_ENERGY``
      - ``point``, ``edge``, ``level_end``, and the power-source fields of ``SOLOSEED_EDGE``
      - After each edge of an energy point of ``check_power``.
    * - ``SOLOSEED_HOLD``
-     - ``point``, ``edge``, ``level_end``, ``q_PIN`` for the power sources
+     - ``point``, ``edge``, ``level_end`` where the cell has an output, ``q_PIN`` for the power sources
      - After the leakage hold of ``check_power``, where ``edge`` is ``hold``.
    * - ``SOLOSEED_CLAMP``
      - ``point``, ``edge``, ``level_start``, ``level_end``
      - After each edge of each clamp point of an isolation cell.
    * - ``SOLOSEED_LEVEL``
-     - ``point``, ``edge``, and one field per output named after the pin
+     - ``point``, ``edge``, and one field per output named after the pin, or on a cell without outputs ``i_PIN`` for every ``pg_pin``
      - After the operating point of each input vector of a ``check_supply`` deck, where ``edge`` is ``dc``, or after a vector that closes a latch has stored 0 or 1, where ``edge`` is ``store0`` or ``store1``.
    * - ``SOLOSEED_PATH``
      - ``point``, ``edge``, ``delay``, ``slew``, ``level_start``, ``level_end``
@@ -528,7 +531,7 @@ Defines a cell under its kit name and returns the name. The subcircuit ``NAME`` 
    * - ``-pins``
      - list of ``{PIN DIRECTION POWER GROUND}``
      - required
-     - The signal pins. ``DIRECTION`` is ``input`` or ``output``. ``POWER`` and ``GROUND`` name the pin's related ``pg_pins``, whose rails set its drive levels and thresholds.
+     - The signal pins. ``DIRECTION`` is ``input`` or ``output``. ``POWER`` and ``GROUND`` name the pin's related ``pg_pins``, whose rails set its drive levels and thresholds. A cell with no signal pin (a decap) gives ``-pins {}``.
    * - ``-netlist``
      - ``spice``, ``cdl`` or a SPICE file
      - ``spice``
@@ -913,8 +916,14 @@ Each cell prints ``soloseed: cache hit CELL pass N (P points)`` or ``soloseed: c
      - Raised when
    * - ``run_char: N failure(s), listed in PATH``
      - A session, a point or a refinement failed. ``PATH`` is the corner's ``failures.tsv``.
-   * - ``run_char: cell CELL has no arcs``
-     - A cell to characterise has no ``define_arc``.
+   * - ``run_char: cell CELL has outputs and no arcs``
+     - A cell to characterise has an output and no ``define_arc``. A cell without outputs (the bleeder, the decaps) needs none: its leakage states are solved, and each input's energy and capacitance are simulated at the transitions of the pin's energy table in the kit (``decks/input_point_bare.sp``).
+   * - ``CELL: input PIN starts no arc, and kit cell KIT_CELL has no energy table of PIN with two or more transitions``
+     - An input of a cell without arcs has no kit table to take its transitions from.
+   * - ``CELL: no leakage of state 'WHEN', which an edge starts or ends in``
+     - An edge's energy needs the leakage of its starting and final states (the leakage term is split at the input's 50% crossing), and the session solved no such state.
+   * - ``CELL: the energy window of W s closes before the input's 50% crossing``
+     - An energy window is shorter than half the input's ramp.
    * - ``-jobs must be a positive integer``
      - ``-jobs`` is not an integer of 1 or more.
    * - ``CELL: rail VOLTAGE_NAME of pg_pin PIN is not set at corner CORNER``
@@ -1005,7 +1014,7 @@ check_supply
 
     check_supply LIBRARY -kit_library FILE ?-jobs N? ?-build FOLDER?
 
-Checks the supply data of a written library and returns the number of its cells. Every cell of ``LIBRARY`` is compared with the same cell of the kit library. Its ``pg_pin`` names, ``pg_type``, ``voltage_name``, ``related_bias_pin`` and ``physical_connection``, its ``always_on``, and the direction, the related power and ground pins and the ``always_on`` of its signal pins must agree. An absent ``always_on`` counts as false. Each cell is then simulated at DC with every power pin on a voltage of its own, and every output must sit at the rail of the related pin that its function selects. The cells must be defined with ``define_cell`` first, because their subcircuits are simulated, and the corner must be set.
+Checks the supply data of a written library and returns the number of its cells. Every cell of ``LIBRARY`` is compared with the same cell of the kit library. Its ``pg_pin`` names, ``pg_type``, ``voltage_name``, ``related_bias_pin`` and ``physical_connection``, its ``always_on``, and the direction, the related power and ground pins and the ``always_on`` of its signal pins must agree. An absent ``always_on`` counts as false. Each cell is then simulated at DC with every power pin on a voltage of its own, and every output must sit at the rail of the related pin that its function selects. A cell without outputs is judged by its currents instead: in each input vector, the related power and ground pins of its high inputs must carry more than 1 uA (the bleeder's SHORT switches about 52.6 uA from ``VPWR`` at tt) and every other power and ground pin no more than that; a cell without inputs (a decap) must draw no more than 1 uA from any pin. The currents of each vector are printed. The cells must be defined with ``define_cell`` first, because their subcircuits are simulated, and the corner must be set.
 
 .. list-table::
    :header-rows: 1
@@ -1269,9 +1278,9 @@ check_capacitance
 
 ::
 
-    check_capacitance LIBRARY ?-jobs N? ?-build FOLDER?
+    check_capacitance LIBRARY ?-jobs N? ?-build FOLDER? ?-listed_unsettled LIST?
 
-Simulates the capacitance of every input pin of a written library a second time and compares it with the written ``rise_capacitance``, ``fall_capacitance`` and ``capacitance``. Every cell of ``LIBRARY`` must be defined with ``define_cell`` and ``define_arc``, and every input of the cell must be written with all three figures. Each pin is simulated at the first ``index_1`` and ``index_2`` value of the written timing group of its first arc, with the other inputs at that arc's ``-when`` states. One line per pin is printed with the written and simulated values and their error in percent. The command returns one row per pin and figure. A fault in the library's content is reported before any simulation runs. The method is given in *Project checks*.
+Simulates the capacitance of every input pin of a written library a second time and compares it with the written ``rise_capacitance``, ``fall_capacitance`` and ``capacitance``. Every cell of ``LIBRARY`` must be defined with ``define_cell`` and ``define_arc``, and every input of the cell must be written with all three figures. Each pin is simulated at the first ``index_1`` and ``index_2`` value of the written timing group of its first arc, with the other inputs at that arc's ``-when`` states. An input of a cell without outputs is simulated at the first transition of its kit energy table with no load (``decks/pin_cap_point_bare.sp``), and a cell without inputs is printed as having nothing to judge. One line per pin is printed with the written and simulated values and their error in percent. The command returns one row per pin and figure. A fault in the library's content is reported before any simulation runs. The method is given in *Project checks*.
 
 .. list-table::
    :header-rows: 1
@@ -1289,6 +1298,10 @@ Simulates the capacitance of every input pin of a written library a second time 
      - folder
      - ``build``
      - The folder that receives ``capacitance/CORNER/CELL/`` with the ``deck.sp``, ``session.log`` and ``.spiceinit`` of each session.
+   * - ``-listed_unsettled``
+     - list of ``{CELL PIN rise|fall REASON}``
+     - empty
+     - Edges whose charge is known not to settle within the window. Such an edge prints ``soloseed: capacitance CELL input PIN, EDGE: listed miss: ...; REASON`` instead of failing, and its figures are still compared. A listed edge that settles is a fault.
 
 .. list-table::
    :header-rows: 1
@@ -1296,6 +1309,8 @@ Simulates the capacitance of every input pin of a written library a second time 
 
    * - Message
      - Raised when
+   * - ``check_capacitance: a -listed_unsettled entry is {cell pin rise|fall reason}, not 'ENTRY'``
+     - An entry of ``-listed_unsettled`` lacks its edge or its reason.
    * - ``check_capacitance: N fault(s) in LIBRARY``
      - A cell is not defined, an input is not written or lacks a figure, a timing group is missing, a session failed, the pin did not settle, or a figure is more than 5% from its simulated value. Each fault is printed to stderr as ``soloseed: capacitance: FAULT``.
    * - ``PATH:LINE: CELL pin PIN has FIGURE 'VALUE', not a positive number``
@@ -1497,6 +1512,8 @@ Runs the mismatch lanes of each cell at the current corner and returns, per cell
      - The job limit is no positive integer.
    * - ``run_mc: CELL has no nominal result at CORNER; run_char it first``
      - The cell was not characterised in this flow.
+   * - ``run_mc: CELL has no timing arc, so no figure of it has a sigma``
+     - The cell is the bleeder or a decap. ``flows/mc.tcl`` leaves such cells out of its default list and prints a line for each.
    * - ``unknown cell CELL``
      - The cell is not defined.
 

@@ -17,7 +17,7 @@ soloseed characterises the low-power (lpflow) cells of sky130_fd_sc_hd in ngspic
 | ff_n40C_1v95_lv1v20 | ff models, -40 C, LOWLVPWR and VPWRIN 1.2 V, the others 1.95 V | the 7 level shifters | extracted | none: no kit table has these rails | dualrail_corners: SIGNOFF PASS |
 | tt_100C_1v80 | tt models, 100 C, every rail 1.8 V | not built yet | | | stands on signoff/pending as plan:tt_100C_1v80 |
 
-SIGNOFF OPEN means that every item that failed stands on signoff/pending, and those rows are the cells that the next issues add. The 15 cells of the family not built yet (lpflow_clkbufkapwr_1, _4, _8 and _16, lpflow_clkinvkapwr_1, _2, _4, _8 and _16, lpflow_bleeder_1 and lpflow_decapkapwr_3, _4, _6, _8 and _12) stand there by name, one row for each configuration that lists them, and so does the tt_100C_1v80 corner.
+tt_025C_1v80, tt_025C_1v80_extracted and ss_150C_1v60 hold all 34 cells of the family. signoff/pending holds one row, plan:tt_100C_1v80, the kit corner not built yet, so no release is cut.
 
 ## Adding a cell
 
@@ -34,6 +34,14 @@ define_cell sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 \
 define_arc sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_tap_1 -from A -to X -sense positive_unate
 ```
 
+A cell without an output takes no `define_arc` and no `-functions`: the bleeder gives its one input, and a decap gives `-pins {}`. The bleeder's input energy then takes its transitions from the kit's table of that pin.
+
+```tcl
+define_cell sky130_fd_sc_hd__lpflow_bleeder_1 \
+    -pg_pins {{VPWR primary_power VPWR VPB} {VGND primary_ground VGND VNB} {VPB nwell} {VNB pwell}} \
+    -pins {{SHORT input VPWR VGND}} -always_on {SHORT}
+```
+
 Each pg_pin gives its pg_type and, where it has one, its voltage_name and the well that biases it. Each signal pin gives its direction and the power and ground pins it is related to. `-rail_map` wires each pg_pin to a rail of the corner, `-isolation`, `-level_shifter`, `-latch` and `-always_on` give the power-intent data, and `-footprint` overrides the kit's cell_footprint. An arc of an isolation cell holds its other inputs with `-when`. doc/reference.rst gives every option and message.
 
 Then:
@@ -47,7 +55,7 @@ Then:
 
 The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. A cell that stays on whole (lpflow_clkbufkapwr_2) carries always_on in its cell group, and a cell of which only some pins stay on carries it in those pin groups (SLEEP and X of lpflow_isobufsrckapwr_16, whose A is on VPWR). The clamp of every isolation cell is simulated for both data values, and that of lpflow_isobufsrckapwr_16, whose output runs from KAPWR, also with VPWR at 0 V. Every library also carries leakage and internal energy per power pin: a `leakage_power` group for each input state (and for the latch each stored value) and power pin, `cell_leakage_power`, and `internal_power` tables for each arc and for each input that switches while its output stays still, with the n-well's share under the power pin it biases. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. Every cell carries the kit's cell_footprint, one name for each drive family, and the library says `in_place_swap_mode : match_footprint`; OpenSTA's equivalence by function alone puts lpflow_isobufsrc_1 with lpflow_inputiso0p_1, so the footprint is what keeps a resizer that matches footprints within a drive family. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V. The release library tt_025C_1v80_lv1v20 holds the family's seven level shifters.
 
-The release library tt_025C_1v80 holds the 19 cells of the lpflow family that cells/sky130_fd_sc_hd/lpflow.tcl defines, characterised from the kit's schematic netlists. They are the six cells of the specification, eight more isolation cells (lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, _2, _4 and _16, and lpflow_isobufsrckapwr_16) and five more level shifters (lpflow_lsbuf_lh_isowell_tap_1, _2 and _4 from LOWLVPWR, with no VNB pin, and lpflow_lsbuf_lh_hl_isowell_tap_2 and _4 from VPWRIN). The other 15 cells of the family are not defined yet and stand on signoff/pending, one row for each configuration that lists them. The release library tt_025C_1v80_extracted holds the same cells characterised at tt_025C_1v80 from netlists that the project extracts from the kit's layout with Magic (coupling and area capacitance, no resistance), and each extracted netlist must match its schematic device for device. Its median error against the kit's tables is held to 10%, against 25% for the libraries from the kit's schematic netlists.
+The release library tt_025C_1v80 holds all 34 cells of the lpflow family, which cells/sky130_fd_sc_hd/lpflow.tcl defines, characterised from the kit's schematic netlists. They are the six cells of the specification, eight more isolation cells (lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, _2, _4 and _16, and lpflow_isobufsrckapwr_16), five more level shifters (lpflow_lsbuf_lh_isowell_tap_1, _2 and _4 from LOWLVPWR, with no VNB pin, and lpflow_lsbuf_lh_hl_isowell_tap_2 and _4 from VPWRIN), four more always-on clock buffers (lpflow_clkbufkapwr_1, _4, _8 and _16), the always-on clock inverters (lpflow_clkinvkapwr_1, _2, _4, _8 and _16, Y = !A, one negative-unate arc on KAPWR), the bleeder and the decaps. The bleeder (lpflow_bleeder_1) has one input and no output: its SHORT pin carries its capacitance, an input `internal_power` group and `always_on`, and its leakage in both states, where the state with SHORT high carries the bleed current from VPWR through its five series NMOS, which is what the cell is for. A decap (lpflow_decapkapwr_3, _4, _6, _8 and _12) has no signal pin and carries its pg pins, area, footprint and a `leakage_power` per power pin with no `when`. The models resolve no current of the decaps: each source's leakage current below 1e-16 A in magnitude is written as 0, so the decaps' leakage is written as 0. The energy of an input that changes the cell's DC current, as SHORT does, takes the starting state's leakage up to the input's 50% crossing and the final state's after it, so that it does not grow with the simulated window. The release library tt_025C_1v80_extracted holds the same cells characterised at tt_025C_1v80 from netlists that the project extracts from the kit's layout with Magic (coupling and area capacitance, no resistance), and each extracted netlist must match its schematic device for device. Its median error against the kit's tables is held to 10%, against 25% for the libraries from the kit's schematic netlists.
 
 Two more release libraries hold the seven level shifters at the kit's slow and fast corners with their input rail at 1.2 V, from the extracted netlists: ss_100C_1v60_lv1v20 (ss models, 100 C, every other rail 1.6 V) and ff_n40C_1v95_lv1v20 (ff models, -40 C, every other rail 1.95 V). The release library tt_025C_1v60_hv1v95 holds the three lpflow_lsbuf_lh_hl_isowell_tap cells working from high to low, with VPWRIN at 1.95 V and VPWR at 1.6 V. The kit's own ss_100C_1v60 and ff_n40C_1v95 libraries are not rebuilt, because their tables were made with corner models wider than the ones the kit ships now. The kit-corner study that `make release` runs records the delay ratios that show it.
 
@@ -68,7 +76,7 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 
 `make release` builds every release library whole (tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95, tt_025C_1v80_extracted, ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and ss_150C_1v60), runs the project's own checks on each into build/release and copies it to build/release/liberty/. It then signs off every release configuration on those copies, checks the refinement offset against their reports and writes the kit medians to build/release/kit_medians.tsv. Only when all of these pass does it copy each library to liberty/ and its fixed sample, written by the same run, to liberty/sample/. It commits nothing itself. It then runs the kit-corner study (flows/kit_corners.tcl) into build/release/kit_corners.log, and OpenSTA's report_power of the mapping design with the tt_025C_1v80 library (flows/power_report.tcl) into build/release/power_report.log. CI does not sign off the whole libraries. It rebuilds each sample alone from an empty cache and holds it equal to liberty/sample/, so a change that moves a sample's numbers fails until `make release` is run again.
 
-Of the 13 cells beyond the specification, only lpflow_inputiso1n_1 is in a sample. The other seven isolation cells, the five level shifters added since (lpflow_lsbuf_lh_isowell_tap_1, _2 and _4, lpflow_lsbuf_lh_hl_isowell_tap_2 and _4), the clamp point of lpflow_isobufsrckapwr_16 with VPWR at 0 V, the timed path through the new isolation cells and the chains of tap level shifters at tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 are characterised, checked and signed off by `make release` alone, never in CI.
+Of the 28 cells beyond the specification, three are in the tt_025C_1v80 sample: lpflow_inputiso1n_1, lpflow_bleeder_1 (an input with no output) and lpflow_decapkapwr_3 (no signal pin). The other seven isolation cells, the five level shifters added since (lpflow_lsbuf_lh_isowell_tap_1, _2 and _4, lpflow_lsbuf_lh_hl_isowell_tap_2 and _4), the four other clock buffers, the five clock inverters, the other four decaps, the clamp point of lpflow_isobufsrckapwr_16 with VPWR at 0 V, the timed paths through the new isolation cells and through the clock inverters and buffers, and the chains of tap level shifters at tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 are characterised, checked and signed off by `make release` alone, never in CI.
 
 `make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when a sample's build fails, when one of the project's own checks fails on a written sample, when the sign-off of a sample fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data (always_on of the cell and of each pin among them) with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on every whole library in `make release`, and in CI on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
 
