@@ -152,7 +152,7 @@ For pin capacitance, an input whose first arc is a clock edge is simulated with 
 Pin capacitance
 ---------------
 
-``check_capacitance`` simulates every written input pin a second time, from ``decks/pin_cap.sp`` and ``decks/pin_cap_point.sp``, with one deck per cell and one point per input. The pin is driven by a source ``vdrive_PIN`` through a resistor ``rdrive_PIN`` instead of the ideal source of the characterisation, and the charge is read from the resistor's current. The source makes the same straight ramp as an arc point at the first slew of the pin's first written arc, and the arc's output carries the arc's first load. The resistor is 0.02 times the shorter of the rise and fall ramps divided by the larger written capacitance, so the driver's time constant is 2% of the ramp and the pin follows the ramp while the output switches. The other inputs sit behind 1 mΩ at the levels of their ``-when`` states. Edge ``a`` rises and edge ``b`` falls, each from its own DC operating point. The input of a cell without outputs (the bleeder's SHORT) starts no arc, and is driven at the first transition of the kit's energy table of the pin with no load, from ``decks/pin_cap_point_bare.sp``. A cell without inputs (a decap) has nothing to judge and is printed so. The bleeder's falling SHORT is listed as unsettled (``-listed_unsettled`` in flows/check_capacitance.tcl): its residual is printed and does not fail the check, its figures are still compared, and a listed edge that settles fails (*Design review*, row 68).
+``check_capacitance`` simulates every written input pin a second time, from ``decks/pin_cap.sp`` and ``decks/pin_cap_point.sp``, with one deck per cell and one point per input. The pin is driven by a source ``vdrive_PIN`` through a resistor ``rdrive_PIN`` instead of the ideal source of the characterisation, and the charge is read from the resistor's current. The source makes the same straight ramp as an arc point at the first slew of the pin's first written arc, and the arc's output carries the arc's first load. The resistor is 0.02 times the shorter of the rise and fall ramps divided by the larger written capacitance, so the driver's time constant is 2% of the ramp and the pin follows the ramp while the output switches. The other inputs sit behind 1 mΩ at the levels of their ``-when`` states. Edge ``a`` rises and edge ``b`` falls, each from its own DC operating point. The input of a cell without outputs (the bleeder's SHORT) starts no arc, and is driven at the first transition of the kit's energy table of the pin with no load, from ``decks/pin_cap_point_bare.sp``. A cell without inputs (a decap) has nothing to judge and is printed so. The bleeder's falling SHORT is listed as unsettled at tt_025C_1v80 and ss_150C_1v60, where it leaves 1.36% and 1.30% of its charge to flow (``-listed_unsettled`` in flows/check_capacitance.tcl): its residual is printed and does not fail the check, its figures are still compared, and a listed edge that settles fails (*Design review*, row 68).
 
 .. list-table::
    :header-rows: 1

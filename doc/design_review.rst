@@ -434,9 +434,9 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - No fix in the model, as in row 47. The chain stays in ``check_paths`` as a listed miss (``define_path -listed_miss``): it is simulated and printed with its reason, its misses are no fault, and a listed path that comes within the bound everywhere is a fault, so that its listing is removed. Each tap level shifter is timed at that corner from its own 1.2 V input rail into the 1.8 V cells (paths ``shift_tap_1`` to ``shift_tap_5``), and the chain is timed at tt_025C_1v80 and, from high to low, at tt_025C_1v60_hv1v95, within 10%.
      - ``listed-miss-apart``, ``listed-miss-judged``, ``listed-miss-passes`` and ``listed-miss-no-reason`` in tests/paths.test, and ``check_paths`` on the whole libraries in ``make release`` (*Results*, The lpflow family: level shifters and footprints).
    * - 68
-     - When SHORT falls, the bleeder's five series NMOS couple their inner nodes down to about -0.4 V, and those recover over microseconds while SHORT goes on drawing charge. ``check_capacitance`` requires the current at the window's end, times the window, to stay under 1% of the edge's charge, and SHORT's falling edge leaves 1.36%; its fall capacitance is 1.660 fF over the window, 1.691 fF over 5 ns and about 1.78 fF over 2 us (throwaway runs of the check's deck at tt_025C_1v80). The tail falls as about 1/t, so no window passes the guard.
+     - When SHORT falls, the bleeder's five series NMOS couple their inner nodes down to about -0.4 V, and those recover over microseconds while SHORT goes on drawing charge. ``check_capacitance`` requires the current at the window's end, times the window, to stay under 1% of the edge's charge, and SHORT's falling edge leaves 1.36% at tt_025C_1v80 and 1.30% at ss_150C_1v60 (0.96% at tt_025C_1v80_extracted, whose wiring adds charge that settles); its fall capacitance is 1.660 fF over the window, 1.691 fF over 5 ns and about 1.78 fF over 2 us (throwaway runs of the check's deck at tt_025C_1v80). The tail falls as about 1/t, so no window passes the guard.
      - low
-     - No fix in the model: the written capacitance is the charge of the edge's window, which the check's own simulation of the same edge reproduces within 0.13%, and the tail is a current of microseconds, not a load on the driver's edge. The edge stays in ``check_capacitance`` as a listed miss (``-listed_unsettled`` in flows/check_capacitance.tcl, with its reason): its residual is printed, it does not fail the check, its capacitance is still compared, and a listed edge whose charge settles is a fault, so that its listing is removed.
+     - No fix in the model: the written capacitance is the charge of the edge's window, which the check's own simulation of the same edge reproduces within 0.13%, and the tail is a current of microseconds, not a load on the driver's edge. The edge stays in ``check_capacitance`` as a listed miss at the two corners where it leaves more than 1% (``-listed_unsettled`` in flows/check_capacitance.tcl, with its reason): its residual is printed, it does not fail the check, its capacitance is still compared, and a listed edge whose charge settles is a fault, so that its listing is removed.
      - ``listed-unsettled``, ``listed-settles``, ``listed-other-edge`` and ``listed-garbled`` in tests/capacitance.test, and ``check_capacitance`` on every library that holds the bleeder.
    * - 69
      - ``check_power``'s 100 ns hold read currents of a few hundred fA wrongly. Its operating point was solved to ngspice's 1 pA, so after the energy points of its session lpflow_clkinvkapwr_2 read +1.13e-13 A on ``KAPWR`` where its operating point gives -8.40e-14 A; and the integrator carried a steady current of its own at steps of up to 1 ns, so the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A where the operating point gives 1.87e-16 A. The clock inverters' smallest states failed the check at tt_025C_1v80.
