@@ -189,7 +189,7 @@ test hold-tolerance {the hold sets the leakage gmin with a current tolerance of 
     set state [soloseed::power_check::leakage_state power_stage A]
     set lines [split [soloseed::power_check::hold_text power_stage [dict create id 0 when A state $state]] \n]
     list [lsearch -all -inline $lines {option *}] [lsearch -all -inline $lines {tran *}]
-} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} {{tran 1e-09 1e-06 0 1e-08}}}
+} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} {{tran 1e-08 1e-05 0 1e-07}}}
 
 test smallest-skips-held {a state that needs a stored value is passed over, however small} -body {
     define_latch $build {storage {s s_n}}

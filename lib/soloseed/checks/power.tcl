@@ -8,10 +8,12 @@ namespace eval ::soloseed::power_check {
     # the decaps' currents lie under the resolution of 1e-16 A and are written as 0, and the n-well pins of the
     # clock inverters with A low, whose PMOS sit at their n-well's potential, read 0.17 to 0.75 fW, within
     # a factor of 2 of that resolution.
-    # The hold lasts 1 us with steps of up to 10 ns: over 100 ns with steps of up to 1 ns the integrator
-    # carried a steady error current of its own, and the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A where its operating point
-    # gives 1.87e-16 A, against 1.85e-16 A over 1 us.
-    variable hold_time 1e-6
+    # The hold lasts 10 us with steps of up to 100 ns. The integrator carries a steady error current of its
+    # own that grows as the steps shrink: the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A over 100 ns with
+    # steps of up to 1 ns where its operating point gives 1.87e-16 A, and that of the extracted
+    # lpflow_clkinvkapwr_16 with A low read +6.6e-16 A over 1 us with steps of up to 10 ns and -3.78e-15 A over
+    # 10 us, where its operating point gives -3.92e-15 A.
+    variable hold_time 10e-6
     # the current tolerance of the hold, and the default it goes back to: at ngspice's 1 pA the operating
     # point that starts the hold may sit anywhere within it of the true one, and the clock inverters' smallest
     # states draw 84 fA (lpflow_clkinvkapwr_2 read +1.13e-13 A after the energy points of its session, and
