@@ -108,7 +108,7 @@ The paths of the dual-rail corner start in the 1.2 V domain of the level shifter
 
 The libraries at ss_100C_1v60_lv1v20, ff_n40C_1v95_lv1v20 and tt_025C_1v60_hv1v95 hold level shifters alone, and no written cell has an input on their output rail, so their paths end in the ``-load`` capacitance. The shifters path at ss_100C_1v60_lv1v20 drives the second level shifter's 1.2 V input from the first one's 1.6 V output, beyond the input swing that its tables describe, and is timed there on the whole library. It is not timed at ff_n40C_1v95_lv1v20, where the same overdrive from 1.95 V puts OpenSTA 16.3% above ngspice (*Design review*, row 47). The samples of both corners hold lpflow_lsbuf_lh_isowell_4 alone and are timed on the lsbuf path.
 
-The short, long and latch paths are timed on the tt_025C_1v80 library and on its sample. The isolation path runs through cells that no sample holds, so it is timed on the whole library alone, which ``make release`` builds, and CI never times it. The whole tt_025C_1v80_extracted library is timed on these four paths and on the shifters path, and its sample, which holds the level shifters alone, on the shifters path. The whole ss_150C_1v60 library is timed on the paths of the extracted tt library (short, long, latch, isolation and shifters), every rail at 1.6 V. Its sample holds lpflow_inputiso1p_1 alone and is timed on the iso path.
+The short, long and latch paths are timed on the tt_025C_1v80 library and on its sample. The isolation path, the chain of the tap level shifters and the clock path run through cells that no sample holds, so they are timed on the whole library alone, which ``make release`` builds, and CI never times them. The clock path (``sta/path_clock.v``) is a tree of the clock buffers and inverters on ``KAPWR``: six stages of mixed drives (lpflow_clkbufkapwr_1, lpflow_clkinvkapwr_4, lpflow_clkbufkapwr_8, lpflow_clkinvkapwr_16, lpflow_clkbufkapwr_2 and lpflow_clkinvkapwr_2), each net with one to four side loads of other drives, and three receivers at the end. The whole tt_025C_1v80_extracted library is timed on these paths and on the shifters path, and its sample, which holds the level shifters alone, on the shifters path. The whole ss_150C_1v60 library is timed on the paths of the extracted tt library, every rail at 1.6 V. Its sample holds lpflow_inputiso1p_1 alone and is timed on the iso path.
 
 The port ``sleep`` is held low in the short, long, latch, isolation and iso paths. In the latch path ``sleep_b`` holds the latch open, and OpenSTA times it through the latch as ``define_path -transparent`` describes (*Command reference*). It drives SLEEP of every lpflow_inputiso1p_1 that passes A, and A of the third stage of the long path, which passes its SLEEP input, so both arcs of the cell are timed. One side load of the long path also takes an inner net on its SLEEP pin. In the isolation path ``sleep_b`` is held high as well, so every gate passes its data. The third stage, lpflow_inputiso1n_1, has its data held at 0 by ``sleep`` and passes the path on its enable, so its negative-unate enable arc is timed, and the second stage, lpflow_isobufsrckapwr_16, drives the rest of the path from ``KAPWR``.
 
@@ -188,7 +188,7 @@ Temperature flag
 Leakage and internal energy
 ---------------------------
 
-``check_power`` simulates the written leakage and energy of every cell of a library a second time, power pin by power pin, and then compares OpenSTA's ``report_power`` with a sum by hand from the written groups. Each cell has one ngspice session in ``build/power/CORNER/CELL``, built on ``decks/cell.sp`` with points from ``decks/power_point.sp`` and ``decks/leakage_hold.sp``. The cells must be defined in the flow, because their arcs, input states and leakage states are those of *Characterisation method*, section Leakage and internal energy.
+``check_power`` simulates the written leakage and energy of every cell of a library a second time, power pin by power pin, and then compares OpenSTA's ``report_power`` with a sum by hand from the written groups. Each cell has one ngspice session in ``build/power/CORNER/CELL``, built on ``decks/cell.sp`` with points from ``decks/power_point.sp`` and ``decks/leakage_state.sp``. The cells must be defined in the flow, because their arcs, input states and leakage states are those of *Characterisation method*, section Leakage and internal energy.
 
 .. list-table::
    :header-rows: 1
@@ -204,7 +204,7 @@ Leakage and internal energy
      - the larger of 2% and 0.5 fJ
    * - ``leakage_power`` of each power pin
      - The state with the smallest written power-pin value among the states that need no stored value, and the state with the largest, where that is another (on the bleeder, SHORT high, whose bleed current is the cell's function)
-     - The mean current of every source over a 1 us transient that holds the state at the leakage points' ``gmin`` and a current tolerance of 1e-16 A, times the source's voltage (``SOLOSEED_HOLD``)
+     - The current of every source at the state's operating point, solved again in the check's own deck at the leakage points' ``gmin`` and a current tolerance of 1e-16 A, times the source's voltage (``SOLOSEED_STATE``)
      - the larger of 10% and 0.0005 pW
    * - Raw energy of the output's power pin on the output's rising edge, as a step between two loads
      - The first input transition and the two largest loads of every arc
@@ -219,9 +219,9 @@ Leakage and internal energy
      - The sum by hand described below
      - 1%
 
-The second simulation has decks of its own, and the longer windows take in any charge that a slow tail still draws after the characterisation's window end. It reduces the charges with the characterisation's energy formula and source list, so the energy rows test the decks, the windows, the table positions and the writer. The slope rows test the formula itself. The raw step is computed without the load share and must match the hand value of the extra load charge, and the written tables, from which the load share has been taken, must hardly grow between the same loads. A load share taken twice or not at all, and a source counted under the wrong power pin, show there, while energy written under the wrong pin shows in the energy rows. The leakage states are the one with the smallest written value, because a fault that scales the leakage is hardest to tell from the floor there, and the one with the largest, because a factor of two in the bleeder's bleed current would pass a check of its smallest state alone. The floor lies below half of every written value above 1 fW, so a halved current fails there; the decaps' currents, under the resolution of 1e-16 A and written as 0, and the n-well pins of the clock inverters with A low, read at 0.17 to 0.75 fW within a factor of 2 of that resolution, lie below it (*Design review*, row 70). The hold's operating point is solved to 1e-16 A, not ngspice's 1 pA, and the hold lasts 1 us with steps of up to 10 ns, because at 1 pA and over 100 ns the clock inverters' states of a few hundred fA read wrongly (row 69).
+The second simulation has decks of its own, and the longer windows take in any charge that a slow tail still draws after the characterisation's window end. It reduces the charges with the characterisation's energy formula and source list, so the energy rows test the decks, the windows, the table positions and the writer. The slope rows test the formula itself. The raw step is computed without the load share and must match the hand value of the extra load charge, and the written tables, from which the load share has been taken, must hardly grow between the same loads. A load share taken twice or not at all, and a source counted under the wrong power pin, show there, while energy written under the wrong pin shows in the energy rows. The leakage states are the one with the smallest written value, because a fault that scales the leakage is hardest to tell from the floor there, and the one with the largest, because a factor of two in the bleeder's bleed current would pass a check of its smallest state alone. The floor lies below half of every written value above 1 fW, so a halved current fails there; the decaps' currents, under the resolution of 1e-16 A and written as 0, and the n-well pins of the clock inverters with A low, read at 0.17 to 0.75 fW within a factor of 2 of that resolution, lie below it (*Design review*, row 70). The state is an operating point solved to 1e-16 A, not ngspice's 1 pA. It was a 100 ns transient that held the state, and the transient's mean current strays at the fA level with its length and steps, where the operating point does not (row 69).
 
-The energy of an edge takes the leakage of its starting state up to the input's 50% crossing and of its final state after it, from the written library's ``leakage_power`` groups (*Characterisation method*, section Leakage and internal energy). A wrong leakage there moves the longer window's energy further than the written one, so the energy rows show it as well as the hold rows. A cell without outputs has its input points simulated from ``decks/power_point_bare.sp`` and its holds from ``decks/leakage_hold_bare.sp``, with no load and no output level. A state that needs a stored value is left out, because the check's deck holds no nodeset. The hold transient starts from its operating point with every input at the state's level, the charge of each source over the whole run is divided by its length, and the output must still sit within 10% of its swing from the state's level at the end.
+The energy of an edge takes the leakage of its starting state up to the input's 50% crossing and of its final state after it, from the written library's ``leakage_power`` groups (*Characterisation method*, section Leakage and internal energy). A wrong leakage there moves the longer window's energy further than the written one, so the energy rows show it as well as the hold rows. A cell without outputs has its input points simulated from ``decks/power_point_bare.sp`` with no load and no output level. A state that needs a stored value is left out, because the check's deck holds no nodeset. Every input sits at the state's level, and every output must sit within 10% of its swing from the state's level.
 
 Each compared figure is printed as ``soloseed: power CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D, passes`` or ``MISSES``, in library units. The OpenSTA comparison runs next, and a miss there ends the check. Every miss of the second simulation is then printed to stderr as ``soloseed: check_power misses: CELL ITEM PIN: ...``, and the check fails.
 

@@ -439,10 +439,10 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - No fix in the model: the written capacitance is the charge of the edge's window, which the check's own simulation of the same edge reproduces within 0.13%, and the tail is a current of microseconds, not a load on the driver's edge. The edge stays in ``check_capacitance`` as a listed miss at the two corners where it leaves more than 1% (``-listed_unsettled`` in flows/check_capacitance.tcl, with its reason): its residual is printed, it does not fail the check, its capacitance is still compared, and a listed edge whose charge settles is a fault, so that its listing is removed.
      - ``listed-unsettled``, ``listed-settles``, ``listed-other-edge`` and ``listed-garbled`` in tests/capacitance.test, and ``check_capacitance`` on every library that holds the bleeder.
    * - 69
-     - ``check_power``'s 100 ns hold read currents of a few hundred fA wrongly. Its operating point was solved to ngspice's 1 pA, so after the energy points of its session lpflow_clkinvkapwr_2 read +1.13e-13 A on ``KAPWR`` where its operating point gives -8.40e-14 A; and the integrator carried a steady current of its own at steps of up to 1 ns, so the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A where the operating point gives 1.87e-16 A. The clock inverters' smallest states failed the check at tt_025C_1v80.
+     - ``check_power``'s second simulation of leakage, the mean supply current of a transient that held the state for 100 ns, read currents of a few fA to a few hundred fA wrongly, and the clock inverters' smallest states failed the check. Its starting operating point was solved to ngspice's 1 pA, so after the energy points of its session lpflow_clkinvkapwr_2 with A low read +1.13e-13 A on ``KAPWR`` where its operating point gives -8.40e-14 A. The transient's mean then strays at the fA level with its length and steps: the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A over 100 ns where the operating point gives 1.87e-16 A, and that of lpflow_clkinvkapwr_16 at ss_150C_1v60 with A low read -5.07e-15 A over 10 us, -1.25e-15 A over 100 us and -8.6e-16 A over 1 ms, where operating points at a ``gmin`` of 1e-14, 1e-15 and 1e-16 S gave -2.85e-15, -2.77e-15 and -2.85e-15 A (throwaway runs of the check's deck).
      - medium
-     - The hold solves its operating point with a current tolerance of 1e-16 A and gives the deck's 1 pA back after it, and lasts 1 us with steps of up to 10 ns, over which the n-well read 1.85e-16 A. Neither the share nor the floor changed.
-     - ``hold-tolerance`` in tests/power_check.test, and ``check_power`` on every whole library in ``make release``.
+     - The state is solved again as an operating point in the check's own deck (``decks/leakage_state.sp``), at the leakage points' ``gmin`` and a current tolerance of 1e-16 A, and ngspice's 1 pA comes back after it; the check's own reduction turns each source's current into the power-pin values. The architecture's transient hold is left, because it cannot resolve the figures it compares at the bottom of the range. Neither the share nor the floor changed. The second simulation of leakage is thus an analysis of the same kind as the characterisation's, in another deck and reduced by other code, and it no longer tests ngspice's operating point against a transient.
+     - ``state-tolerance``, ``state-wrong-level``, ``leakage-missing-current`` and ``leakage-garbled-current`` in tests/power_check.test, ``kit-bleed`` in tests/bleeder.test, and ``check_power`` on every whole library in ``make release``.
    * - 70
      - ``check_power``'s floor of 0.5 fW was below half of every written power-pin value, so a halved current failed in every state it holds. The clock inverters' n-well pins with A low, whose PMOS sit at their n-well's potential, are written at 0.17 to 0.75 fW, within a factor of 2 of the resolution of 1e-16 A, and a halved value there passes by the floor.
      - low

@@ -228,9 +228,9 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
    * - ``SOLOSEED_ENERGY``
      - ``point``, ``edge``, ``level_end``, and the power-source fields of ``SOLOSEED_EDGE``
      - After each edge of an energy point of ``check_power``.
-   * - ``SOLOSEED_HOLD``
-     - ``point``, ``edge``, ``level_end`` where the cell has an output, ``q_PIN`` for the power sources
-     - After the leakage hold of ``check_power``, where ``edge`` is ``hold``.
+   * - ``SOLOSEED_STATE``
+     - ``point``, ``edge``, ``level_PIN`` for every output, ``i_PIN`` for the power sources
+     - After the operating point of each leakage state of ``check_power``, where ``edge`` is ``op``.
    * - ``SOLOSEED_CLAMP``
      - ``point``, ``edge``, ``level_start``, ``level_end``
      - After each edge of each clamp point of an isolation cell.
@@ -259,7 +259,7 @@ Every deck prints marker lines with ngspice's ``echo``. The lines of ``run_char`
      - ``points``, or ``vectors`` in a ``check_supply`` deck
      - Once, after the last point, with the number of points or vectors in the deck.
 
-``delay`` is the time from the input threshold crossing to the output threshold crossing. ``slew`` is the output's time between its slew thresholds, before the derate is applied. ``charge`` is the integral of the current through the input's source ``vpin_PIN``, which is negative on a rising edge. ``level_start`` and ``level_end`` are the output voltage when the input edge starts and at the end of the measurement window. A ``SOLOSEED_LEVEL`` field gives the output's DC voltage. The power sources are the cell's power pins and n-well pins. ``q_PIN`` is the integral of the current through the source ``vrail_PIN`` over the energy window (over the whole hold in ``SOLOSEED_HOLD``), ``i_PIN`` the current through it at time 0, which is that of the starting operating point (of the operating point itself in ``SOLOSEED_LEAK``), and ``window`` the window's length. ngspice gives a source's current as flowing into its positive terminal, so a source that delivers power shows a negative current.
+``delay`` is the time from the input threshold crossing to the output threshold crossing. ``slew`` is the output's time between its slew thresholds, before the derate is applied. ``charge`` is the integral of the current through the input's source ``vpin_PIN``, which is negative on a rising edge. ``level_start`` and ``level_end`` are the output voltage when the input edge starts and at the end of the measurement window. A ``SOLOSEED_LEVEL`` field gives the output's DC voltage. The power sources are the cell's power pins and n-well pins. ``q_PIN`` is the integral of the current through the source ``vrail_PIN`` over the energy window, ``i_PIN`` the current through it at time 0, which is that of the starting operating point (of the operating point itself in ``SOLOSEED_LEAK``), and ``window`` the window's length. ngspice gives a source's current as flowing into its positive terminal, so a source that delivers power shows a negative current.
 
 Errors common to every command
 ------------------------------

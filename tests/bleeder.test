@@ -187,9 +187,9 @@ test kit-window {the kit bleeder's SHORT energy at W and 2W agrees within 2% on 
     set found
 } -result {1 1 1 1}
 
-# the bleed current by a second simulation: a 100 ns hold of the state at the leakage gmin against the
-# operating point that characterisation wrote
-test kit-bleed {the state with SHORT high draws within 10% of its written power in a held transient} -body {
+# the bleed current by a second simulation: the state's operating point in check_power's own deck against the
+# one that characterisation wrote
+test kit-bleed {the state with SHORT high draws within 10% of its written power in check_power's own deck} -body {
     set cell [kit_bleeder]
     set written {}
     foreach group [dict get $cell leakage] {

@@ -76,11 +76,10 @@ test energy-short-table {a table without the grid point fails} -body {
         {rise {VOUT 0.1} fall {VOUT 0.1}} A-X
 } -returnCodes error -result {internal_power of VOUT has no rise_power value at row 2, column 1}
 
-# leakage rows: charges over the hold give VIN's power at 1.2 V, in nW, whose floor of 0.0005 pW is 5e-7 nW
+# leakage rows: the state's currents give VIN's power at 1.2 V, in nW, whose floor of 0.0005 pW is 5e-7 nW
 proc leakage_passes {written simulated} {
     define_stage $::build
-    set hold $::soloseed::power_check::hold_time
-    set fields [dict create q_VIN [expr {-$simulated * 1e-9 * $hold / 1.2}] q_VOUT [expr {-2.0 * 1e-9 * $hold / 1.8}] q_VPB 0.0]
+    set fields [dict create i_VIN [expr {-$simulated * 1e-9 / 1.2}] i_VOUT [expr {-2.0 * 1e-9 / 1.8}] i_VPB 0.0]
     set groups [list [dict create when !A related_pg_pin VIN value $written] [dict create when !A related_pg_pin VOUT value 2.0]]
     passes [soloseed::power_check::leakage_rows power_stage {when !A} $groups $fields]
 }
@@ -102,24 +101,29 @@ test leakage-halved {a halved or doubled current fails across the measured range
 
 test leakage-nwell {VPB's charge counts at 1.5 V under VOUT} -body {
     define_stage $build
-    set hold $::soloseed::power_check::hold_time
-    set fields [dict create q_VIN [expr {-1e-9 * $hold / 1.2}] q_VOUT [expr {-2.0 * 1e-9 * $hold / 1.8}] \
-        q_VPB [expr {-0.75 * 1e-9 * $hold / 1.5}]]
+    set fields [dict create i_VIN [expr {-1e-9 / 1.2}] i_VOUT [expr {-2.0 * 1e-9 / 1.8}] \
+        i_VPB [expr {-0.75 * 1e-9 / 1.5}]]
     set groups [list [dict create when !A related_pg_pin VIN value 1.0] [dict create when !A related_pg_pin VOUT value 2.75]]
     set rows [soloseed::power_check::leakage_rows power_stage {when !A} $groups $fields]
     list [passes $rows] [format %.6g [dict get [lindex $rows 1] simulated]]
 } -result {{1 1} 2.75}
 
-test leakage-missing-charge {a hold without a source's charge fails} -body {
+test leakage-missing-current {a state without a source's current fails} -body {
     define_stage $build
     soloseed::power_check::leakage_rows power_stage {when !A} \
-        {{when !A related_pg_pin VIN value 1.0} {when !A related_pg_pin VOUT value 2.0}} {q_VIN -1e-16 q_VOUT -1e-16}
-} -returnCodes error -result {power_stage: the leakage hold has no charge of VPB}
+        {{when !A related_pg_pin VIN value 1.0} {when !A related_pg_pin VOUT value 2.0}} {i_VIN -1e-9 i_VOUT -1e-9}
+} -returnCodes error -result {power_stage: the leakage state has no current of VPB}
 
-test leakage-missing-group {a power pin without a group in the held state fails} -body {
+test leakage-garbled-current {a current that is not a number fails} -body {
     define_stage $build
     soloseed::power_check::leakage_rows power_stage {when !A} \
-        {{when !A related_pg_pin VIN value 1.0} {when A related_pg_pin VOUT value 2.0}} {q_VIN -1e-16 q_VOUT -1e-16 q_VPB 0}
+        {{when !A related_pg_pin VIN value 1.0} {when !A related_pg_pin VOUT value 2.0}} {i_VIN -1e-9 i_VOUT -1e-9x i_VPB 0}
+} -returnCodes error -result {power_stage: the leakage state has no current of VOUT}
+
+test leakage-missing-group {a power pin without a group in the state fails} -body {
+    define_stage $build
+    soloseed::power_check::leakage_rows power_stage {when !A} \
+        {{when !A related_pg_pin VIN value 1.0} {when A related_pg_pin VOUT value 2.0}} {i_VIN -1e-9 i_VOUT -1e-9 i_VPB 0}
 } -returnCodes error -result {power_stage: no leakage_power of VOUT when !A}
 
 # slope rows between loads of 0.001 and 0.002 pF, a step of 0.001 pF at 1.8 V squared, 0.00324 pJ
@@ -183,13 +187,21 @@ test leakage-list {the written groups become one entry per state with each power
         [leakage_group A VIN 3.0] [leakage_group A VOUT 4.0]]
 } -result {{when !A values {VIN 1.0 VOUT 2.0}} {when A values {VIN 3.0 VOUT 4.0}}}
 
-# the hold's operating point is solved to 1e-16 A, not ngspice's 1 pA, and the deck's tolerance comes back
-test hold-tolerance {the hold sets the leakage gmin with a current tolerance of 1e-16 A and restores both after it} -body {
+# the state's operating point is solved to 1e-16 A, not ngspice's 1 pA, and the deck's tolerance comes back
+test state-tolerance {the state's operating point has the leakage gmin and a current tolerance of 1e-16 A, restored after it} -body {
     define_stage $build
     set state [soloseed::power_check::leakage_state power_stage A]
-    set lines [split [soloseed::power_check::hold_text power_stage [dict create id 0 when A state $state]] \n]
-    list [lsearch -all -inline $lines {option *}] [lsearch -all -inline $lines {tran *}]
-} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} {{tran 1e-08 1e-05 0 1e-07}}}
+    set lines [split [soloseed::power_check::state_text power_stage [dict create id 0 when A state $state]] \n]
+    list [lsearch -all -inline $lines {option *}] [lsearch -all -inline $lines {op}] [lsearch -all -inline $lines {echo SOLOSEED_STATE *}]
+} -result {{{option gmin=1e-15 abstol=1e-16} {option gmin=1e-12 abstol=1e-12}} op {{echo SOLOSEED_STATE point=0 edge=op level_X=$&v(X) i_VIN=$&vrail_VIN#branch i_VOUT=$&vrail_VOUT#branch i_VPB=$&vrail_VPB#branch}}}
+
+test state-wrong-level {an output away from the state's value fails, and a state without the output's level fails} -body {
+    define_stage $build
+    set point [dict create id 0 when A state [soloseed::power_check::leakage_state power_stage A]]
+    list [catch {soloseed::power_check::check_state power_stage $point {level_X 0.9}} one] $one \
+        [catch {soloseed::power_check::check_state power_stage $point {}} two] $two \
+        [soloseed::power_check::check_state power_stage $point {level_X 1.8}]
+} -result {1 {power_stage: X is at 0.9 V in state A} 1 {power_stage: the leakage state A has no level of X} {}}
 
 test smallest-skips-held {a state that needs a stored value is passed over, however small} -body {
     define_latch $build {storage {s s_n}}

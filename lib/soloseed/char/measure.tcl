@@ -6,7 +6,7 @@ namespace eval ::soloseed {
         INPUT {level_start level_end level_low level_high}
         PIN {charge window}
         ENERGY {level_end window}
-        HOLD {}
+        STATE {}
         LEVEL {}
         PATH {delay slew level_start level_end}
         CHARGE {charge level_start level_end current_end}

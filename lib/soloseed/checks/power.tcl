@@ -2,23 +2,20 @@ namespace eval ::soloseed::power_check {
     # the second simulation of energy, its share and floor in joules
     variable energy_share 0.02
     variable energy_floor 0.5e-15
-    # leakage held for this long at the low gmin, its share and floor in watts. The floor lies below half of
-    # every power-pin value written above 1 fW (the smallest is 0.0021 pW, the input rail of both level shifters
-    # at ff_n40C_1v95_lv1v20), so a halved current fails in every such state checked. It does not below that:
-    # the decaps' currents lie under the resolution of 1e-16 A and are written as 0, and the n-well pins of the
-    # clock inverters with A low, whose PMOS sit at their n-well's potential, read 0.17 to 0.75 fW, within
-    # a factor of 2 of that resolution.
-    # The hold lasts 10 us with steps of up to 100 ns. The integrator carries a steady error current of its
-    # own that grows as the steps shrink: the n-well of lpflow_clkinvkapwr_8 read 8.1e-16 A over 100 ns with
-    # steps of up to 1 ns where its operating point gives 1.87e-16 A, and that of the extracted
-    # lpflow_clkinvkapwr_16 with A low read +6.6e-16 A over 1 us with steps of up to 10 ns and -3.78e-15 A over
-    # 10 us, where its operating point gives -3.92e-15 A.
-    variable hold_time 10e-6
-    # the current tolerance of the hold, and the default it goes back to: at ngspice's 1 pA the operating
-    # point that starts the hold may sit anywhere within it of the true one, and the clock inverters' smallest
-    # states draw 84 fA (lpflow_clkinvkapwr_2 read +1.13e-13 A after the energy points of its session, and
-    # -8.40e-14 A at 1e-16 A, as its characterisation's operating point gives)
-    variable hold_abstol 1e-16
+    # leakage of a state solved again in this check's own deck, its share and floor in watts. The floor lies
+    # below half of every power-pin value written above 1 fW (the smallest is 0.0021 pW, the input rail of both
+    # level shifters at ff_n40C_1v95_lv1v20), so a halved current fails in every such state checked. It does not
+    # below that: the decaps' currents lie under the resolution of 1e-16 A and are written as 0, and the n-well
+    # pins of the clock inverters with A low, whose PMOS sit at their n-well's potential, read a few fW or less.
+    #
+    # The state is an operating point at the leakage gmin with a current tolerance of 1e-16 A, and ngspice's
+    # 1 pA comes back after it. A transient that held the state and took its mean supply current, as the check
+    # first did, carries a current of its own at the fA level: the n-well of lpflow_clkinvkapwr_16 at
+    # ss_150C_1v60 with A low read -5.07e-15 A over 10 us, -1.25e-15 A over 100 us and -8.6e-16 A over 1 ms,
+    # where operating points at a gmin of 1e-14, 1e-15 and 1e-16 S gave -2.85e-15, -2.77e-15 and -2.85e-15 A.
+    # At ngspice's 1 pA an operating point solved after the energy points of the session may also sit anywhere
+    # within it (lpflow_clkinvkapwr_2 with A low read +1.13e-13 A on KAPWR where -8.40e-14 A is its value).
+    variable state_abstol 1e-16
     variable deck_abstol 1e-12
     variable leakage_share 0.10
     variable leakage_floor 0.5e-15
@@ -166,7 +163,7 @@ proc ::soloseed::power_check::cell_points {cell written} {
     set smallest [dict get [smallest_state $cell [dict get $written leakage]] when]
     set largest [dict get [smallest_state $cell [dict get $written leakage] greatest] when]
     foreach when [lsort -unique [list $smallest $largest]] {
-        lappend points [dict create id [llength $points] kind hold when $when state [leakage_state $cell $when]]
+        lappend points [dict create id [llength $points] kind state when $when state [leakage_state $cell $when]]
     }
     return $points
 }
@@ -217,28 +214,22 @@ proc ::soloseed::power_check::energy_text {cell point edges} {
     string map $map [::soloseed::deck_template $template]
 }
 
-# the state held for the hold time at the leakage gmin; the mean current of each source is its charge over the time
-proc ::soloseed::power_check::hold_text {cell point} {
-    variable hold_time
+# the state's operating point at the leakage gmin, with each source's current and each output's level
+proc ::soloseed::power_check::state_text {cell point} {
+    variable state_abstol
+    variable deck_abstol
     set lines {}
-    set fields {}
     dict for {pin value} [dict get $point state inputs] {
         set level [::soloseed::si [::soloseed::held_level $cell $pin $value]]
-        lappend lines "alter @vpin_$pin\[pwl\] = \[ 0 $level [::soloseed::si [expr {$hold_time * 1.001}]] $level \]"
+        lappend lines "alter @vpin_$pin\[pwl\] = \[ 0 $level 1 $level \]"
     }
-    set charges {}
+    set fields [lmap output [::soloseed::power::outputs $cell] {string cat "level_$output=\$&v($output)"}]
     foreach pin [dict keys [::soloseed::power::sources $cell]] {
-        lappend charges "meas tran q_$pin integ i(vrail_$pin) from=0 to=[::soloseed::si $hold_time]"
-        lappend fields "q_$pin=\$&q_$pin"
+        lappend fields "i_$pin=\$&vrail_$pin#branch"
     }
-    set outputs [::soloseed::power::outputs $cell]
-    set template [expr {[llength $outputs] ? "leakage_hold" : "leakage_hold_bare"}]
-    variable hold_abstol
-    variable deck_abstol
     string map [list @ID@ [dict get $point id] @LEAKAGE_GMIN@ $::soloseed::power::leakage_gmin \
-        @DECK_GMIN@ $::soloseed::power::deck_gmin @LEAKAGE_ABSTOL@ $hold_abstol @DECK_ABSTOL@ $deck_abstol @SETUP@ [join $lines \n] @TSTEP@ [::soloseed::si [expr {$hold_time / 1000}]] \
-        @HOLD@ [::soloseed::si $hold_time] @TMAX@ [::soloseed::si [expr {$hold_time / 100}]] @CHARGES@ [join $charges \n] \
-        @TO@ [lindex $outputs 0] @FIELDS@ [join $fields " "]] [::soloseed::deck_template $template]
+        @DECK_GMIN@ $::soloseed::power::deck_gmin @LEAKAGE_ABSTOL@ $state_abstol @DECK_ABSTOL@ $deck_abstol \
+        @SETUP@ [join $lines \n] @FIELDS@ [join $fields " "]] [::soloseed::deck_template leakage_state]
 }
 
 proc ::soloseed::power_check::point_text {cell point} {
@@ -252,7 +243,7 @@ proc ::soloseed::power_check::point_text {cell point} {
             set state [lindex [::soloseed::power::input_states $cell] [dict get $point input]]
             energy_text $cell $point [::soloseed::power::input_edges $cell $state $point $window_factor]
         }
-        hold { hold_text $cell $point }
+        state { state_text $cell $point }
     }
 }
 
@@ -268,8 +259,8 @@ proc ::soloseed::power_check::expected {cell points} {
     set kind [expr {[llength [::soloseed::power::outputs $cell]] ? "ENERGY" : "PIN"}]
     set expected {}
     foreach point $points {
-        if {[dict get $point kind] eq "hold"} {
-            lappend expected [list HOLD [dict get $point id] hold]
+        if {[dict get $point kind] eq "state"} {
+            lappend expected [list STATE [dict get $point id] op]
         } else {
             lappend expected [list $kind [dict get $point id] a] [list $kind [dict get $point id] b]
         }
@@ -283,15 +274,15 @@ proc ::soloseed::power_check::input_item {state} {
     expr {[dict get $state when] eq "" ? $item : "$item when [dict get $state when]"}
 }
 
-# the output of a cell that has one must stay at the state's value through the hold
-proc ::soloseed::power_check::check_held {cell point fields} {
+# each output of the cell must sit at the state's value
+proc ::soloseed::power_check::check_state {cell point fields} {
     foreach output [::soloseed::power::outputs $cell] {
-        if {![dict exists $fields level_end] || ![::soloseed::is_number [dict get $fields level_end]]} {
-            ::soloseed::fail "$cell: the leakage hold of [dict get $point when] has no level of $output"
+        if {![dict exists $fields level_$output] || ![::soloseed::is_number [dict get $fields level_$output]]} {
+            ::soloseed::fail "$cell: the leakage state [dict get $point when] has no level of $output"
         }
         set value [dict get [::soloseed::power::expected_outputs $cell [dict get $point state]] $output]
-        if {![::soloseed::settled [dict get $fields level_end] [::soloseed::pin_swing $cell $output] $value]} {
-            ::soloseed::fail "$cell: $output is at [dict get $fields level_end] V after holding [dict get $point when]"
+        if {![::soloseed::settled [dict get $fields level_$output] [::soloseed::pin_swing $cell $output] $value]} {
+            ::soloseed::fail "$cell: $output is at [dict get $fields level_$output] V in state [dict get $point when]"
         }
     }
 }
@@ -355,17 +346,16 @@ proc ::soloseed::power_check::slope_rows {cell arc groups low high} {
 }
 
 proc ::soloseed::power_check::leakage_rows {cell point groups fields} {
-    variable hold_time
     variable leakage_share
     variable leakage_floor
     set unit [::soloseed::power::leakage_unit]
     set simulated [dict create {*}[concat {*}[lmap pin [::soloseed::power::power_pins $cell] {list $pin 0.0}]]]
     dict for {pin source} [::soloseed::power::sources $cell] {
-        if {![dict exists $fields q_$pin]} {
-            ::soloseed::fail "$cell: the leakage hold has no charge of $pin"
+        if {![dict exists $fields i_$pin] || ![::soloseed::is_number [dict get $fields i_$pin]]} {
+            ::soloseed::fail "$cell: the leakage state has no current of $pin"
         }
         set owner [dict get $source owner]
-        dict set simulated $owner [expr {[dict get $simulated $owner] - [dict get $source volts] * [dict get $fields q_$pin] / $hold_time / $unit}]
+        dict set simulated $owner [expr {[dict get $simulated $owner] - [dict get $source volts] * [dict get $fields i_$pin] / $unit}]
     }
     set rows {}
     dict for {rail value} $simulated {
@@ -385,7 +375,7 @@ proc ::soloseed::power_check::leakage_rows {cell point groups fields} {
 }
 
 # every row of one cell from its session's markers
-# the energies take the leakage of each edge's states from the written library, whose own figures the hold rows
+# the energies take the leakage of each edge's states from the written library, whose own figures the state rows
 # compare; a wrong leakage there moves the energy by an amount that grows with the window, which is longer here
 proc ::soloseed::power_check::cell_rows {cell points written found} {
     set rows {}
@@ -395,9 +385,9 @@ proc ::soloseed::power_check::cell_rows {cell points written found} {
     foreach point $points {
         set id [dict get $point id]
         switch [dict get $point kind] {
-            hold {
-                set fields [dict get $found [list $id hold] fields]
-                check_held $cell $point $fields
+            state {
+                set fields [dict get $found [list $id op] fields]
+                check_state $cell $point $fields
                 lappend rows {*}[leakage_rows $cell $point [dict get $written leakage] $fields]
             }
             input {
