@@ -2681,3 +2681,207 @@ Two-core run
 soloseed_sample said SIGNOFF OPEN on the rows of lpflow_bleeder_1 and lpflow_decapkapwr_3 alone, and every other sample configuration said SIGNOFF PASS, each [[rebuilt]] check holding the sample built in CI equal to liberty/sample/. The four faults were caught (faults 2 of 2 in soloseed_sample and in dualrail_sample). The worst grid-point offset of the six sample reports was 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95), below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
 
 No release is cut on this commit, because ``signoff/pending`` holds 48 rows: the 15 cells of the family that the next issue adds in each of the three configurations that list them (45 rows), the two of them that the tt sample lists (2 rows), and ``plan:tt_100C_1v80``.
+
+The lpflow family: clock cells, the bleeder and the decaps
+----------------------------------------------------------
+
+The last 15 cells of the family joined tt_025C_1v80, tt_025C_1v80_extracted and ss_150C_1v60, which now hold all 34: lpflow_clkbufkapwr_1, _4, _8 and _16 (as lpflow_clkbufkapwr_2), lpflow_clkinvkapwr_1, _2, _4, _8 and _16 (Y = !A, one negative-unate arc, on ``KAPWR`` and always on), the bleeder lpflow_bleeder_1 (one input, SHORT, and no output) and the decaps lpflow_decapkapwr_3, _4, _6, _8 and _12 (no signal pin). ``signoff/pending`` holds one row, ``plan:tt_100C_1v80``.
+
+The figures of this section come from ``make release`` on commit d298a5d (``JOBS=8``, 25 min, from the cache of the first builds below; liberty/ was committed from it as 6dc1056), unless a paragraph names another run. The first build of each library ran its own flow beside the others before that run, on eight cores, and its session times are the sums of its log's ``ran in`` lines.
+
+Libraries
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 30 28
+
+   * - Library
+     - Cells
+     - Netlists
+     - Kit median (worst cell)
+     - Sessions of the new cells (s), slowest cell
+   * - tt_025C_1v80
+     - 34
+     - schematic
+     - 14.71% against 25% (lpflow_isobufsrc_16, 38.47%)
+     - 569 (the nine clock cells 547), lpflow_clkinvkapwr_16 (198)
+   * - tt_025C_1v80_extracted
+     - 34
+     - extracted
+     - 6.69% against 10% (lpflow_isobufsrc_16, 25.06%)
+     - 622 (the nine clock cells 599), lpflow_clkinvkapwr_16 (243)
+   * - ss_150C_1v60
+     - 34
+     - extracted
+     - none, the kit ships no table above 100 C
+     - 878, lpflow_clkinvkapwr_16 (257)
+
+Each clock cell kept its kit grid at every corner or gained points in a second pass (lpflow_clkinvkapwr_16 ran 2,004 points at tt in pass 2), and none needed a third. The bleeder's session (9 points) and each decap's (1 point) took 3 to 4 s. The per-cell kit medians of the new cells (build/release/kit_medians.tsv), in %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Cell
+     - Schematic netlists
+     - Extracted netlists
+   * - lpflow_clkbufkapwr_1
+     - 15.09
+     - 9.61
+   * - lpflow_clkbufkapwr_4
+     - 13.64
+     - 5.48
+   * - lpflow_clkbufkapwr_8
+     - 17.19
+     - 5.16
+   * - lpflow_clkbufkapwr_16
+     - 23.59
+     - 10.48
+   * - lpflow_clkinvkapwr_1
+     - 11.12
+     - 9.29
+   * - lpflow_clkinvkapwr_2
+     - 7.69
+     - 4.33
+   * - lpflow_clkinvkapwr_4
+     - 9.40
+     - 3.40
+   * - lpflow_clkinvkapwr_8
+     - 13.88
+     - 5.25
+   * - lpflow_clkinvkapwr_16
+     - 20.34
+     - 12.63
+
+The sign-off compares no figure of the bleeder and the decaps with the kit (``not compared, for want of a shipped table``): they have no timing arc. The medians of the whole libraries moved from 15.81% and 7.11% (daea692) to 14.71% and 6.69% because the clock cells joined them. The delay, transition and constraint tables and the pin capacitances of the 19 earlier cells did not change (116 tables and figures of the tt_025C_1v80 library compared with those of the release before, all equal); their energies moved in the last digits with the split leakage term below, and none of their leakage figures changed in any library (every ``leakage_power`` value compared with the release before).
+
+The bleeder and the decaps
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure of lpflow_bleeder_1
+     - tt_025C_1v80
+     - tt_025C_1v80_extracted
+     - ss_150C_1v60
+   * - ``leakage_power`` with SHORT high, ``VPWR`` (nW)
+     - 94,627
+     - 94,627
+     - 25,926
+   * - ``leakage_power`` with SHORT low, ``VPWR`` (nW)
+     - 4.57e-5
+     - 6.37e-6
+     - 0.0589
+   * - SHORT ``capacitance`` (fF)
+     - 1.750
+     - 2.452
+     - 2.344
+
+The bleed current with SHORT high is 52.6 uA at 1.8 V, 94.6 uW, against the 101.87 uW that the kit's tt_025C_1v80 library lists for the state (its ``leakage_power`` when SHORT), 7.1% below it. The extracted netlist holds the same current, because the extraction adds capacitance and no resistance. The kit lists SHORT at 2.186 fF, 25% above the schematic figure and 11% below the extracted one.
+
+SHORT's energy on ``VPWR`` is negative on the rising edge at every transition (at tt from -0.0025 pJ at 10 ps to -0.067 pJ at 1.5 ns) and on the falling edge from 53 ps up. The leakage term takes the final state's 94.6 uW from the input's 50% crossing on, and the current of the five series NMOS is not symmetric about that crossing, so the window draws less than the split leakage. The kit's table follows another convention (positive on the rising edge), so it is not compared, as for every energy (*Leakage and internal energy*). With the split, SHORT's energy at the characterisation's window and at twice it agreed within 2% on both edges (``kit-window`` in tests/bleeder.test, run by every ``.ci/run``), where the energy without it moved by more than 50%; ``check_power`` held the same figures at its doubled window within 2% or 0.5 fJ at the three corners.
+
+Every decap's leakage is 0 on both power pins at every corner: each source's current lay below the resolution of 1e-16 A. The kit lists 3.24 pW of ``cell_leakage_power`` for lpflow_decapkapwr_3, which the models do not give.
+
+Sign-off
+~~~~~~~~
+
+``make release`` signed off every whole library on the files it had just built, and all six configurations said SIGNOFF PASS. The lock check passed in each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 16 14 30
+
+   * - Configuration
+     - Liberty
+     - Logic
+     - Arcs
+     - Reference
+   * - soloseed
+     - 100 of 100
+     - 28 of 28
+     - 493 of 493
+     - 14.71%
+   * - extracted
+     - 100 of 100
+     - 28 of 28
+     - 493 of 493
+     - 6.69%
+   * - hot
+     - 100 of 100
+     - 28 of 28
+     - 509 of 509
+     - not applicable (no kit table at 150 C)
+   * - dualrail
+     - 25 of 25
+     - 7 of 7
+     - 91 of 91
+     - not applicable (input rail at 1.2 V)
+   * - highlow
+     - 13 of 13
+     - 3 of 3
+     - 39 of 39
+     - not applicable (no kit table)
+   * - dualrail_corners
+     - 50 of 50
+     - 14 of 14
+     - 182 of 182
+     - not applicable (no kit table)
+
+The sign-off read the bleeder and the decaps and compared their pins with their netlists, and said that it simulates neither their logic (``no output, so no logic to simulate``) nor their leakage nor SHORT's capacitance (``no Liberty arc to simulate``). Those figures rest on the project's checks below. ``check_offset`` on the six reports gave a worst grid-point offset of 0.1042 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition at tt_025C_1v60_hv1v95), below the 0.11 that refinement assumes; the worst among the new cells was 0.0555 (lpflow_clkbufkapwr_16 A to X delay at tt_025C_1v80).
+
+Project checks
+~~~~~~~~~~~~~~
+
+``make release`` ran every project check on every whole library (build/release/CORNER.checks.log) and each passed.
+
+- ``check_supply`` found the pg pins, related pins and power intent of all 34 cells equal to the kit's, SHORT's ``always_on`` among them. The bleeder's currents with every test rail at 1.8 V: 52.6 uA from ``VPWR`` with SHORT high and 1.84 pA with it low at tt (1.83 pA extracted), 23.6 uA and 38.9 pA at ss_150C_1v60; no other power pin carried more than 1 uA. The decaps drew nothing above 1 uA from any pin (their ``KAPWR`` currents were 0, 8.7e-19 A or 1.7e-18 A in magnitude, and ``VPWR`` 0).
+- ``check_capacitance`` held the 40 inputs of each library of 34 cells within 5%, SHORT among them (at tt 1.8423 and 1.6583 fF written, 1.8450 and 1.6603 fF simulated, +0.15% and +0.12%), and said of each decap that it has nothing to judge. SHORT's falling edge leaves 1.36% of its charge to flow at tt_025C_1v80 and 1.30% at ss_150C_1v60, past the check's 1%, and stands there as a listed miss (*Design review*, row 68); at tt_025C_1v80_extracted it left 0.96% and passed.
+- ``check_power`` agreed with its second simulation in 323 figures at tt_025C_1v80, 317 at tt_025C_1v80_extracted and 333 at ss_150C_1v60, the bleeder's state with SHORT high among them (94,627 nW written and simulated at tt), and OpenSTA's ``report_power`` of all 34 instances lay within 1% of the hand sums. The leakage rows now solve each state as an operating point in the check's own deck (row 69).
+- ``check_mapping`` counted every written cell, the bleeder and the decaps with their areas among them.
+- ``check_refined``, ``check_ranges``, ``check_temperature`` and the latch's sweep passed as before.
+
+Clock path
+~~~~~~~~~~
+
+``check_paths`` timed the clock path (``sta/path_clock.v``) in each library that holds the clock cells, OpenSTA against ngspice, in %:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Library
+     - 40 ps, input rise
+     - 40 ps, input fall
+     - 500 ps, input rise
+     - 500 ps, input fall
+   * - tt_025C_1v80
+     - -0.28
+     - +0.27
+     - -0.55
+     - -0.04
+   * - tt_025C_1v80_extracted
+     - +0.87
+     - +0.83
+     - +0.48
+     - +0.37
+   * - ss_150C_1v60
+     - +0.42
+     - +0.24
+     - +0.02
+     - -0.22
+
+Every stage's load lies inside its kit's largest load and inside its written tables. At tt_025C_1v80 ``KAPWR`` and ``VPWR`` are both at 1.8 V in the path's deck, so the path itself cannot tell the two rails apart; ``check_supply`` does, with every power pin at a voltage of its own.
+
+Power of the mapping design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OpenSTA's ``report_power`` of the mapping design with the tt_025C_1v80 library (build/release/power_report.log) now holds the bleeder with SHORT on the glue's xor, high half of the time. Its bleed current then dominates the leakage: 39.7 uW of the design's 94.0 uW, listed under ``Clock`` because the xor also drives the clock cells' inputs.
+
+Kit corners
+~~~~~~~~~~~
+
+The kit-corner study now covers the 28 cells with arcs. At the first grid point the nine new clock cells' ss to tt delay ratio is 1.48 to 1.87 in the kit's tables against 1.29 to 1.62 from schematic netlists and 1.36 to 1.65 from extracted ones, and their ff to tt ratio is 0.66 to 0.78 against 0.70 to 0.87 and 0.69 to 0.85 (build/release/kit_corners.log). The shift has the sign it has for the other cells, so the reason for not rebuilding the kit's ss and ff libraries holds for them.

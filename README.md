@@ -4,13 +4,13 @@ soloseed characterises the low-power (lpflow) cells of sky130_fd_sc_hd in ngspic
 
 ## Libraries
 
-`make release` builds every library below whole, signs it off and copies it into liberty/. Kit medians are the median error of delays and slews against the kit's tables of the same corner, from the sign-off's reference item in that run. A corner whose rails the kit's tables do not have is compared with no kit table.
+`make release` builds every library below whole, signs it off and copies it into liberty/. The verdicts and kit medians are those of `make release` on commit d298a5d, whose libraries liberty/ holds. Kit medians are the median error of delays and slews against the kit's tables of the same corner, from the sign-off's reference item in that run. A corner whose rails the kit's tables do not have is compared with no kit table.
 
 | Library | Corner | Cells | Netlists | Kit median (bound), run | Verdict of `signoff run` |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | tt models, 25 C, every rail 1.8 V | 19 | kit SPICE (kit CDL for lpflow_lsbuf_lh_isowell_4) | 15.81% (25%), `make release` on daea692 | soloseed: SIGNOFF OPEN, on the rows of the next issues' cells alone |
-| tt_025C_1v80_extracted | tt models, 25 C, every rail 1.8 V | 19 | extracted from the kit's layout with Magic | 7.11% (10%), `make release` on daea692 | extracted: SIGNOFF OPEN, on the rows of the next issues' cells alone |
-| ss_150C_1v60 | ss models, 150 C (extrapolated), every rail 1.6 V | 19 | extracted | none: the kit ships no table above 100 C | hot: SIGNOFF OPEN, on the rows of the next issues' cells alone |
+| tt_025C_1v80 | tt models, 25 C, every rail 1.8 V | 34, the family | kit SPICE (kit CDL for lpflow_lsbuf_lh_isowell_4) | 14.71% (25%), `make release` on d298a5d | soloseed: SIGNOFF PASS |
+| tt_025C_1v80_extracted | tt models, 25 C, every rail 1.8 V | 34, the family | extracted from the kit's layout with Magic | 6.69% (10%), `make release` on d298a5d | extracted: SIGNOFF PASS |
+| ss_150C_1v60 | ss models, 150 C (extrapolated), every rail 1.6 V | 34, the family | extracted | none: the kit ships no table above 100 C | hot: SIGNOFF PASS |
 | tt_025C_1v80_lv1v20 | tt models, 25 C, LOWLVPWR and VPWRIN 1.2 V, the others 1.8 V | the 7 level shifters | kit SPICE (kit CDL for lpflow_lsbuf_lh_isowell_4) | none: no kit table has these rails | dualrail: SIGNOFF PASS |
 | tt_025C_1v60_hv1v95 | tt models, 25 C, VPWRIN 1.95 V, the others 1.6 V | the 3 HL_LH level shifters | kit SPICE | none: no kit table has these rails | highlow: SIGNOFF PASS |
 | ss_100C_1v60_lv1v20 | ss models, 100 C, LOWLVPWR and VPWRIN 1.2 V, the others 1.6 V | the 7 level shifters | extracted | none: no kit table has these rails | dualrail_corners: SIGNOFF PASS |
