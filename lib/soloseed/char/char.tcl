@@ -389,12 +389,12 @@ proc ::soloseed::cell_energies {cell cell_state} {
 }
 
 # the capacitance of an input that starts no arc, from the fastest input point of its first input state
-proc ::soloseed::input_capacitance {cell cell_state pin} {
+proc ::soloseed::input_capacitance {cell inputs pin} {
     set number 0
     foreach state [power::input_states $cell] {
-        if {[dict get $state pin] eq $pin && [dict exists $cell_state inputs $number]} {
+        if {[dict get $state pin] eq $pin && [dict exists $inputs $number]} {
             set key [grid::key [lindex [power::input_index $cell $pin] 0] 0]
-            return [power::input_capacitance $cell $pin [dict get $cell_state inputs $number $key edges]]
+            return [power::input_capacitance $cell $pin [dict get $inputs $number $key edges]]
         }
         incr number
     }
@@ -427,7 +427,7 @@ proc ::soloseed::cell_result {cell cell_state} {
     # arc has no capacitance written
     dict for {pin facts} [cell_get $cell pins] {
         if {[dict get $facts direction] eq "input" && ![dict exists $capacitance $pin] && [llength [power::outputs $cell]] == 0} {
-            dict set capacitance $pin [input_capacitance $cell [dict create inputs $raw_inputs] $pin]
+            dict set capacitance $pin [input_capacitance $cell $raw_inputs $pin]
         }
     }
     set constraint_tables {}
