@@ -2885,3 +2885,51 @@ Kit corners
 ~~~~~~~~~~~
 
 The kit-corner study now covers the 28 cells with arcs. At the first grid point the nine new clock cells' ss to tt delay ratio is 1.48 to 1.87 in the kit's tables against 1.29 to 1.62 from schematic netlists and 1.36 to 1.65 from extracted ones, and their ff to tt ratio is 0.66 to 0.78 against 0.70 to 0.87 and 0.69 to 0.85 (build/release/kit_corners.log). The shift has the sign it has for the other cells, so the reason for not rebuilding the kit's ss and ff libraries holds for them.
+
+Two-core run
+~~~~~~~~~~~~
+
+``.ci/run`` on commit 6dc1056 (the release's liberty/) ran in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2), with the other six cores mostly idle. It passed in 30 min 5 s, of which ``make check`` took 1,805 s, within the architecture's 50 minutes, so no lever of its Budgets was used. The 805 test cases passed. The tt sample gained the bleeder and lpflow_decapkapwr_3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Step
+     - d129f8c (s)
+     - 6dc1056 (s)
+   * - tests
+     - 134
+     - 199
+   * - release samples from an empty cache, with the extraction of every defined cell
+     - 285
+     - 358
+   * - the project's checks on the samples
+     - 259
+     - 346
+   * - latch setup and hold against the sweep
+     - 24
+     - 26
+   * - mismatch lanes, report and sigma library
+     - 38
+     - 43
+   * - per-process reference, 200 samples
+     - 436
+     - 561
+   * - reproduction and sigma agreement
+     - 13
+     - 18
+   * - sign-off of the tt_025C_1v80 sample, with the two seed faults
+     - 156
+     - 192
+   * - sign-off of the tt_025C_1v80_lv1v20 sample, with its two faults
+     - 28
+     - 46
+   * - the other four sample sign-offs
+     - 10
+     - 16
+   * - ``make check`` in all
+     - 1,384
+     - 1,805
+
+The steps that did not change in content (the reference, the lanes, the proofs) also took 13% to 38% longer than on d129f8c, so part of the growth is the machine's pace; the tests grew by 53 cases, and the extraction of the 15 new cells and the seven-cell tt sample add to the samples and their checks. Every sample configuration said SIGNOFF PASS, each [[rebuilt]] check holding the sample built in CI equal to liberty/sample/, and the four faults were caught (faults 2 of 2 in soloseed_sample and in dualrail_sample). The worst grid-point offset of the six sample reports was 0.1042 of the bound, below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
