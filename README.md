@@ -53,7 +53,7 @@ Then:
 
 ## What the libraries carry
 
-The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. A cell that stays on whole (lpflow_clkbufkapwr_2) carries always_on in its cell group, and a cell of which only some pins stay on carries it in those pin groups (SLEEP and X of lpflow_isobufsrckapwr_16, whose A is on VPWR). The clamp of every isolation cell is simulated for both data values, and that of lpflow_isobufsrckapwr_16, whose output runs from KAPWR, also with VPWR at 0 V. Every library also carries leakage and internal energy per power pin: a `leakage_power` group for each input state (and for the latch each stored value) and power pin, `cell_leakage_power`, and `internal_power` tables for each arc and for each input that switches while its output stays still, with the n-well's share under the power pin it biases. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. Every cell carries the kit's cell_footprint, one name for each drive family, and the library says `in_place_swap_mode : match_footprint`; OpenSTA's equivalence by function alone puts lpflow_isobufsrc_1 with lpflow_inputiso0p_1, so the footprint is what keeps a resizer that matches footprints within a drive family. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V. The release library tt_025C_1v80_lv1v20 holds the family's seven level shifters.
+The written library carries complete supply data: pg_pin groups with pg_type and voltage_name, related_power_pin and related_ground_pin on every signal pin, power_down_function on outputs, a voltage_map for every rail of the corner, and the isolation, level-shifter and always-on attributes of the cells that have them. A cell that stays on whole (lpflow_clkbufkapwr_2) carries always_on in its cell group, and a cell of which only some pins stay on carries it in those pin groups (SLEEP and X of lpflow_isobufsrckapwr_16, whose A is on VPWR). The KAPWR cells (lpflow_clkbufkapwr_*, lpflow_clkinvkapwr_* and the clamp of lpflow_isobufsrckapwr_16) work with VPWR off only while VPB stays up, because their PMOS bodies sit on VPB, and the clock cells fail with VPB at 0 V: KAPWR then feeds the n-well through the forward-biased PMOS junctions and the output stops following A. The clamp of every isolation cell is simulated for both data values, and that of lpflow_isobufsrckapwr_16, whose output runs from KAPWR, also with VPWR at 0 V. Every library also carries leakage and internal energy per power pin: a `leakage_power` group for each input state (and for the latch each stored value) and power pin, `cell_leakage_power`, and `internal_power` tables for each arc and for each input that switches while its output stays still, with the n-well's share under the power pin whose `related_bias_pin` is the well. That pin is VPWR in the KAPWR cells too, although no device of theirs is on VPWR and the well current flows from whichever supply holds VPB, so an analysis with VPWR off leaves that share out. The isolation latch gets its latch group, a clock-edge arc, and setup, hold and pulse width found by bisection. Every cell carries the kit's cell_footprint, one name for each drive family, and the library says `in_place_swap_mode : match_footprint`; OpenSTA's equivalence by function alone puts lpflow_isobufsrc_1 with lpflow_inputiso0p_1, so the footprint is what keeps a resizer that matches footprints within a drive family. The level shifters are characterised with their own input rail, both at the kit's tt_025C_1v80 corner and at the dual-rail corner tt_025C_1v80_lv1v20, where LOWLVPWR and VPWRIN are at 1.2 V and every other rail at 1.8 V. The release library tt_025C_1v80_lv1v20 holds the family's seven level shifters.
 
 The release library tt_025C_1v80 holds all 34 cells of the lpflow family, which cells/sky130_fd_sc_hd/lpflow.tcl defines, characterised from the kit's schematic netlists. They are the six cells of the specification, eight more isolation cells (lpflow_inputiso0n_1, lpflow_inputiso0p_1, lpflow_inputiso1n_1, lpflow_isobufsrc_1, _2, _4 and _16, and lpflow_isobufsrckapwr_16), five more level shifters (lpflow_lsbuf_lh_isowell_tap_1, _2 and _4 from LOWLVPWR, with no VNB pin, and lpflow_lsbuf_lh_hl_isowell_tap_2 and _4 from VPWRIN), four more always-on clock buffers (lpflow_clkbufkapwr_1, _4, _8 and _16), the always-on clock inverters (lpflow_clkinvkapwr_1, _2, _4, _8 and _16, Y = !A, one negative-unate arc on KAPWR), the bleeder and the decaps. The bleeder (lpflow_bleeder_1) has one input and no output: its SHORT pin carries its capacitance, an input `internal_power` group and `always_on`, and its leakage in both states, where the state with SHORT high carries the bleed current from VPWR through its five series NMOS, which is what the cell is for. A decap (lpflow_decapkapwr_3, _4, _6, _8 and _12) has no signal pin and carries its pg pins, area, footprint and a `leakage_power` per power pin with no `when`. The models resolve no current of the decaps: each source's leakage current below 1e-16 A in magnitude is written as 0, so the decaps' leakage is written as 0. The energy of an input that changes the cell's DC current, as SHORT does, takes the starting state's leakage up to the input's 50% crossing and the final state's after it, so that it does not grow with the simulated window. The release library tt_025C_1v80_extracted holds the same cells characterised at tt_025C_1v80 from netlists that the project extracts from the kit's layout with Magic (coupling and area capacitance, no resistance), and each extracted netlist must match its schematic device for device. Its median error against the kit's tables is held to 10%, against 25% for the libraries from the kit's schematic netlists.
 
