@@ -16,7 +16,7 @@ if {[info exists env(JOBS)]} {
 }
 
 # the slowest suites start first, longest first, then the rest by name
-set slow {capacitance.test sweep.test power.test bleeder.test sim.test kit_corners.test supply.test refined.test family_extraction.test char.test extraction.test lanes.test cdl.test paths.test session.test supervisor.test faults.test mapping.test}
+set slow {capacitance.test sweep.test power.test bleeder.test sim.test kit_corners.test supply.test refined.test family_extraction.test char.test extraction.test lanes.test cdl.test paths.test driven.test session.test supervisor.test faults.test mapping.test}
 set queue {}
 foreach name $slow {
     if {[file exists [file join $folder $name]]} {

@@ -1,7 +1,7 @@
 namespace eval ::soloseed {
     namespace export set_kit read_liberty_header set_corner define_cell define_arc level_shifter_cells \
         run_char write_liberty read_limits set_refinement check_offset check_pending check_supply kit_get \
-        define_path check_paths check_refined check_mapping check_capacitance check_ranges \
+        define_path check_paths define_driven_path check_driven_paths check_refined check_mapping check_capacitance check_ranges \
         check_constraints sweep_edge run_mc write_mc_report write_sigma_liberty run_reference \
         check_reproduction check_agreement set_netlist_source extract_cell kit_medians check_power kit_power_medians
 }

@@ -9,6 +9,7 @@ namespace eval ::soloseed {
         STATE {}
         LEVEL {}
         PATH {delay slew level_start level_end}
+        DRIVEN {driver path slew charge level_start level_end input_end}
         CHARGE {charge level_start level_end current_end}
         BISECT {value low status reference bracket_low bracket_high}
     }
