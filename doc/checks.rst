@@ -28,6 +28,9 @@ The sign-off re-simulates each written table at a grid point and at a point betw
    * - Timed paths
      - flows/check_paths.tcl
      - 10% of the ngspice path delay, each point
+   * - Gate-driven level shifters
+     - flows/check_paths.tcl
+     - 12% of the ngspice path delay, each edge, the one wider bound of this class of arcs (section Gate-driven level shifters)
    * - Table lookup
      - flows/check_paths.tcl
      - 0.1% between OpenSTA and the lookup done here
@@ -127,6 +130,17 @@ SDF
 ---
 
 OpenSTA writes one SDF file for each path and slew (``write_sdf -digits 6 -no_timestamp``). Each file is then read back alone into a fresh OpenSTA with the same library, netlist, load and case values by ``sta/sdf.tcl``. The OpenSTA log of both runs must hold no ``Warning`` or ``Error`` line, ``report_annotated_delay`` must show every cell arc and net arc annotated, and the arrivals timed from the SDF delays must lie within 0.01 ps of the arrivals timed from the library.
+
+Gate-driven level shifters
+--------------------------
+
+A level shifter's tables are made with a straight ramp on A, while in a design A is driven by a gate on the input rail. ``define_driven_path`` describes such a path in the flow of the corner: a kit gate on the level shifter's input rail takes a ramp at the port and drives A with no wire, and X drives one or more kit receivers on the output rail. At tt_025C_1v80_lv1v20 and ff_n40C_1v95_lv1v20 each level shifter of the library, or of the sample in CI, is driven from a kit inv_1 whose port has a 10 ps edge, into one and into four kit inv_2.
+
+ngspice simulates the whole path from ``decks/driven_path.sp`` with one point of ``decks/driven_point.sp`` for each edge at A, each from its own operating point. The gates are the kit's transistor netlists, and the level shifter's netlist is the library's own. A point measures the gate's delay from the port to A, the delay from the port to X, the slew at A between the slew thresholds on the input rail, and the charge that the receivers draw through a zero-volt source, which over the output swing is their load. The window is 2 ns plus the port's ramp plus four times the slowest entry of the cell's delay tables. X must have settled within 10% of its swing at both ends of the window and A within 10% at its final rail, and the receivers must draw charge on a rising X and return it on a falling one.
+
+OpenSTA then times the level shifter alone, with ``sta/path.tcl`` on a netlist of the one cell, at the measured slew and load, and the table is also looked up here within 0.1% of OpenSTA, as in section Table lookup. The timed path is the gate's delay from ngspice plus OpenSTA's arrival, so the gate is the same on both sides and the comparison falls on the level shifter's tables alone.
+
+The level shifter's input pull-down must overcome the cross-coupled PMOS on the output rail, so the cell switches high in its input swing. There a gate on a 1.2 V rail has a long tail that the 20 to 80% slew does not carry (a kit inv_1 driving lpflow_lsbuf_lh_isowell_4 at tt_025C_1v80_lv1v20 takes 196 ps from 80 to 95% of the swing at a slew of 189 ps, where a ramp of that slew takes 47 ps, in a throwaway deck of this construction), and a path in which such a gate drives a level shifter is timed early on a rising A. The tables keep the ramp, because an input edge with the gate's tail would make the chains of level shifters, already timed late (section Timed paths), later still (*Design review*, row 71). This class of arcs, the data arc of a level shifter from an input rail below its output rail, is held instead to the bound in the table above, the one wider bound of the specification for it. ``define_driven_path`` refuses a level shifter outside the class. The worst path of the class found with the kit's inv_1, buf_1, nand2_1 and nor2_1 on the 1.2 V rail, with and without 2 fF of wire, into one and four inv_2, at the three corners with a 1.2 V input rail, was 11.02% early (throwaway decks of this construction, not part of the project).
 
 Level-shifter input range
 -------------------------

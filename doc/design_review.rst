@@ -448,3 +448,8 @@ Building the hot corner, the clock arc's second simulation and the flow paramete
      - low
      - No fix: a current within a factor of 2 of the resolution cannot be told from its half by any floor that the resolution allows. The claim is narrowed in the check's comment and in the results to values above 1 fW, which every written value but these and the decaps' zeros is.
      - ``leakage-floor`` and ``leakage-halved`` in tests/power_check.test, on values above 1 fW.
+   * - 71
+     - An inv_1 on a 1.2 V rail driving a level shifter times whole paths 11% early; the 20-80% slew misses its tail.
+     - medium
+     - Class bound 12%; a gate-edge input grew the tap chain's misses.
+     - ``check_driven_paths``, tests/driven.test

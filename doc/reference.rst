@@ -176,6 +176,10 @@ The run, cache and report files are placed under the folder given to ``run_char 
      - The ngspice session of one path.
    * - ``build/paths/CORNER/paths.tsv``
      - One row per path, slew and input edge with the columns ``path``, ``slew``, ``in_edge``, ``out_edge``, ``sta``, ``lookup``, ``ngspice``, ``error_pct`` and ``ngspice_transition``, times in library units.
+   * - ``build/driven/CORNER/PATH/``
+     - The ngspice session of one ``check_driven_paths`` path (``spice/``), the one-cell netlist ``driven.v``, and the OpenSTA setup file, log and SDF file of each edge (``sta.EDGE.log``).
+   * - ``build/driven/CORNER/driven.tsv``
+     - One row per driven path and edge at A with the columns ``path``, ``edge``, ``gate``, ``slew``, ``load``, ``sta``, ``lookup``, ``timed``, ``ngspice`` and ``error_pct``, times in library units and the load in its capacitance unit.
    * - ``build/refined/CORNER/CELL/FROM-TO/``
      - The ngspice session of one ``check_refined`` arc.
    * - ``build/capacitance/CORNER/CELL/``
@@ -1173,6 +1177,91 @@ Times every defined path with OpenSTA on the written library and the libraries o
      - OpenSTA reports no path for that edge.
    * - ``slew S, input EDGE: the path end both rises and falls, and only unate paths are compared``
      - The path is not unate.
+
+define_driven_path
+------------------
+
+::
+
+    define_driven_path NAME -cell CELL -driver GATE -sense SENSE -receiver GATE -fanout N -slew S ?-netlist FILE?
+
+Declares a level shifter driven from a gate on its input rail, for ``check_driven_paths``, and returns its name. The path is the port, ``-driver`` on the rail of the level shifter's data pin, the level shifter, and ``-fanout`` copies of ``-receiver`` on the rail of its output. The gates are read from ``-netlist`` at once, and each must have the ports A, ``VPWR``, ``VPB``, ``VGND`` and ``VNB`` and one output. The slew is in the library's time unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 20 20 45
+
+   * - Option
+     - Value
+     - Default
+     - Meaning
+   * - ``-cell``
+     - defined level shifter
+     - required
+     - Its data pin must have one arc, and its rail must lie below the output's at the corner, which is the class of arcs that the check's bound covers.
+   * - ``-driver``
+     - subcircuit name
+     - required
+     - The gate at the port, whose output drives the data pin with no wire.
+   * - ``-sense``
+     - ``positive_unate`` or ``negative_unate``
+     - required
+     - The driver's sense, which sets the port's edge for each edge at the data pin.
+   * - ``-receiver``
+     - subcircuit name
+     - required
+     - The gate whose input loads the level shifter's output; its own output is left open.
+   * - ``-fanout``
+     - whole number, at least 1
+     - required
+     - The number of receivers.
+   * - ``-slew``
+     - positive number
+     - required
+     - The port's ramp, as an input transition of a characterisation point.
+   * - ``-netlist``
+     - SPICE file
+     - the kit's SPICE
+     - The file that holds both gates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``define_driven_path NAME: CELL is no level shifter``
+     - The cell has no ``-level_shifter``.
+   * - ``define_driven_path NAME: PIN of CELL swings to V V, not below its output's V V, so the path is not of the class that its bound covers``
+     - The data pin's rail is at or above the output's at this corner.
+   * - ``define_driven_path NAME: GATE has ports LIST besides A and its rails, where one output is needed``
+     - A gate has a second input or no output.
+   * - ``define_driven_path NAME: GATE has no port PORT``
+     - A gate lacks A or a rail pin.
+
+check_driven_paths
+------------------
+
+::
+
+    check_driven_paths LIBRARY ?-with LIST? ?-jobs N? ?-build FOLDER?
+
+Simulates every driven path in ngspice, times its level shifter with OpenSTA on the written library at the slew and load measured there, and returns the number of edges compared. The method and the bound are given in *Project checks*, section Gate-driven level shifters. Each edge is printed as ``soloseed: driven NAME EDGE: gate T, slew S, load C, OpenSTA T, timed T, ngspice T, error E%``, and every fault to stderr as ``soloseed: driven paths: FAULT``. ``-with``, ``-jobs`` and ``-build`` are as for ``check_paths``, and the build folder receives ``driven/CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Message
+     - Raised when
+   * - ``check_driven_paths: N fault(s)``
+     - A path is more than the class's bound off ngspice, a lookup differs from OpenSTA, or a step cannot run.
+   * - ``check_driven_paths: no driven path is defined``
+     - No ``define_driven_path`` ran before.
+   * - ``NAME, EDGE: the output is at V V at FIELD, not settled at its high rail``
+     - X has not reached its rail at an end of the window (``low rail`` likewise).
+   * - ``NAME, EDGE: the receivers' charge is Q C on a rising output``
+     - The receivers return charge on a rising X or draw it on a falling one.
 
 check_ranges
 ------------

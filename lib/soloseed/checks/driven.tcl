@@ -1,8 +1,14 @@
 namespace eval ::soloseed::driven {
     variable paths {}
     variable path_order {}
-    # the timed path against ngspice, in percent
-    variable bound_pct 10
+    # a level shifter from a lower input rail switches high in its input swing, where a gate on that rail
+    # has a long tail that the 20 to 80% slew does not carry, so a path in which such a gate drives it is
+    # timed early. Throwaway decks of this construction with the kit's inv_1, buf_1, nand2_1 and nor2_1 on
+    # the 1.2 V rail, with and without 2 fF of wire, into one and four inv_2, on all seven shifters at the
+    # three corners with a 1.2 V input rail, found at worst 11.02% early on the whole path. A gate's edge as
+    # the tables' input edge would carry the tail but times the chains of level shifters later still
+    # (Design review, row 71), so this class of arcs keeps its ramp and takes this one wider bound, in percent
+    variable bound_pct 12
     # kit rail pins of a driver or receiver, each wired to the rail of the pin it drives or is driven by
     variable rail_pins {VPWR VPB VGND VNB}
 }

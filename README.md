@@ -78,7 +78,7 @@ Both commands install what they need on a fresh Debian machine (scripts/setup) a
 
 Of the 28 cells beyond the specification, three are in the tt_025C_1v80 sample: lpflow_inputiso1n_1, lpflow_bleeder_1 (an input with no output) and lpflow_decapkapwr_3 (no signal pin). The other seven isolation cells, the five level shifters added since (lpflow_lsbuf_lh_isowell_tap_1, _2 and _4, lpflow_lsbuf_lh_hl_isowell_tap_2 and _4), the four other clock buffers, the five clock inverters, the other four decaps, the clamp point of lpflow_isobufsrckapwr_16 with VPWR at 0 V, the timed paths through the new isolation cells and through the clock inverters and buffers, and the chains of tap level shifters at tt_025C_1v80_lv1v20 and tt_025C_1v60_hv1v95 are characterised, checked and signed off by `make release` alone, never in CI.
 
-`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when a sample's build fails, when one of the project's own checks fails on a written sample, when the sign-off of a sample fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data (always_on of the cell and of each pin among them) with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on every whole library in `make release`, and in CI on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
+`make check` is the command that CI runs (.ci/run). It fails when a test fails, when a row of signoff/pending names an accuracy check, when a sample's build fails, when one of the project's own checks fails on a written sample, when the sign-off of a sample fails, and when the offset between these decks and the sign-off's exceeds the one the grid refinement assumes. The project's own checks compare the supply data (always_on of the cell and of each pin among them) with the kit and with simulation, switch each level shifter at both ends of its declared input_voltage_range, sweep the latch's setup and hold apart from their bisection, simulate written grid values (the latch's clock arc among them) and pin capacitances a second time, check the temperature flag, time chains of written cells in OpenSTA against ngspice, time each level shifter at tt_025C_1v80_lv1v20 and ff_n40C_1v95_lv1v20 driven from a kit inv_1 on its input rail, read back the SDF that OpenSTA writes, map a small design with Yosys, and simulate each power pin's leakage and energy a second time and hold OpenSTA's report_power to a sum by hand from the written groups (`check_power`, on every whole library in `make release`, and in CI on the samples of tt_025C_1v80, tt_025C_1v80_lv1v20, tt_025C_1v60_hv1v95 and tt_025C_1v80_extracted). `JOBS=N` limits the ngspice sessions that run at once (the default is the core count).
 
 ## Tools
 
