@@ -2933,3 +2933,69 @@ Two-core run
      - 1,805
 
 The steps that did not change in content (the reference, the lanes, the proofs) also took 13% to 38% longer than on d129f8c, so part of the growth is the machine's pace; the tests grew by 53 cases, and the extraction of the 15 new cells and the seven-cell tt sample add to the samples and their checks. Every sample configuration said SIGNOFF PASS, each [[rebuilt]] check holding the sample built in CI equal to liberty/sample/, and the four faults were caught (faults 2 of 2 in soloseed_sample and in dualrail_sample). The worst grid-point offset of the six sample reports was 0.1042 of the bound, below the 0.11 that refinement assumes. The samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
+
+Gate-driven level shifters
+--------------------------
+
+``check_driven_paths`` timed each level shifter of the committed tt_025C_1v80_lv1v20 and ff_n40C_1v95_lv1v20 libraries driven from a kit inv_1 on its 1.2 V input rail, from a 10 ps edge at the port with no wire, into one and into four kit inv_2 on ``VPWR``. The figures come from ``flows/check_paths.tcl -D corner=CORNER -D library=liberty/soloseed_lpflow__CORNER.lib`` on commit 6d2c1a7, the step that ``make release`` runs on each of these libraries. ``make release`` itself was not run, because no library changed. Each error is that of the whole path: the inverter's delay from ngspice plus OpenSTA's arrival through the level shifter at the slew and load measured at its pins, against ngspice of the whole path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 11 11 11 11
+
+   * - Level shifter
+     - Library
+     - rise, one inv_2
+     - rise, four
+     - fall, one
+     - fall, four
+   * - lpflow_lsbuf_lh_isowell_4
+     - tt_025C_1v80_lv1v20
+     - -10.70%
+     - -9.96%
+     - -1.38%
+     - -0.52%
+   * - lpflow_lsbuf_lh_isowell_tap_1 and lpflow_lsbuf_lh_hl_isowell_tap_1
+     - tt_025C_1v80_lv1v20
+     - -7.67%
+     - -9.02%
+     - -1.22%
+     - +0.70%
+   * - lpflow_lsbuf_lh_isowell_tap_2 and lpflow_lsbuf_lh_hl_isowell_tap_2
+     - tt_025C_1v80_lv1v20
+     - -7.87%
+     - -7.31%
+     - -1.34%
+     - -0.46%
+   * - lpflow_lsbuf_lh_isowell_tap_4 and lpflow_lsbuf_lh_hl_isowell_tap_4
+     - tt_025C_1v80_lv1v20
+     - -7.94%
+     - -7.32%
+     - -1.40%
+     - -0.63%
+   * - lpflow_lsbuf_lh_isowell_4
+     - ff_n40C_1v95_lv1v20
+     - -8.77%
+     - -8.60%
+     - -1.31%
+     - -0.87%
+   * - lpflow_lsbuf_lh_isowell_tap_1 and lpflow_lsbuf_lh_hl_isowell_tap_1
+     - ff_n40C_1v95_lv1v20
+     - -8.95%
+     - -10.99%
+     - -1.14%
+     - -0.15%
+   * - lpflow_lsbuf_lh_isowell_tap_2 and lpflow_lsbuf_lh_hl_isowell_tap_2
+     - ff_n40C_1v95_lv1v20
+     - -8.92%
+     - -9.30%
+     - -1.26%
+     - -0.70%
+   * - lpflow_lsbuf_lh_isowell_tap_4 and lpflow_lsbuf_lh_hl_isowell_tap_4
+     - ff_n40C_1v95_lv1v20
+     - -8.78%
+     - -8.60%
+     - -1.30%
+     - -0.87%
+
+The tap shifters from ``LOWLVPWR`` and from ``VPWRIN`` of one drive gave the same figures to every printed digit at both corners. Every edge lies within the 12% of its class, and the rising input misses the specification's 10% on three of the 56 edges (lpflow_lsbuf_lh_isowell_4 into one inv_2 at tt_025C_1v80_lv1v20, and both tap shifters of drive 1 into four at ff_n40C_1v95_lv1v20). The slew at A was 189 to 205 ps rising and 39 ps falling at tt_025C_1v80_lv1v20, and 280 to 281 ps rising and 35 ps falling at ff_n40C_1v95_lv1v20, and the inv_2 loads came to 4.10 fF each at tt_025C_1v80_lv1v20 and 4.19 fF at ff_n40C_1v95_lv1v20. OpenSTA and the lookup done here agreed on every edge. The other paths of both runs kept their figures: worst -1.11% at tt_025C_1v80_lv1v20, with the tap chain's listed misses at +16.70% and +13.07%, and -0.26% at ff_n40C_1v95_lv1v20.
