@@ -177,16 +177,8 @@ proc ::soloseed::driven::point_text {path written id edge} {
     set out_edge [out_edge $path $edge]
     set in_swing [dict get $path in_swing]
     set out_swing [dict get $path out_swing]
-    if {$port_edge eq "rise"} {
-        set shape [::soloseed::pwl_edge {*}$in_swing $plan]
-    } else {
-        set shape [::soloseed::pwl_edge {*}[lreverse $in_swing] $plan]
-    }
-    set lower [::soloseed::level_at $in_swing [::soloseed::threshold slew_lower_threshold_pct_$edge]]
-    set upper [::soloseed::level_at $in_swing [::soloseed::threshold slew_upper_threshold_pct_$edge]]
-    if {$edge eq "fall"} {
-        lassign [list $upper $lower] lower upper
-    }
+    set shape [::soloseed::paths::edge_shape $in_swing $port_edge $plan]
+    lassign [::soloseed::paths::slew_levels $in_swing $edge] lower upper
     set stop [dict get $plan stop]
     string map [list @ID@ $id @SHAPE@ $shape @EDGE@ $edge @OUT_EDGE@ $out_edge @PORT_EDGE@ $port_edge @T1@ [::soloseed::si [dict get $plan t1]] \
         @TSTEP@ [::soloseed::si [expr {$stop / 1000.0}]] @TRUN@ [::soloseed::si [dict get $plan run]] \

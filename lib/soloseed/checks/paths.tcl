@@ -181,6 +181,21 @@ proc ::soloseed::paths::other_edge {edge} {
     expr {$edge eq "rise" ? "fall" : "rise"}
 }
 
+# the pwl values of an edge across a swing
+proc ::soloseed::paths::edge_shape {swing edge plan} {
+    if {$edge eq "rise"} {
+        return [::soloseed::pwl_edge {*}$swing $plan]
+    }
+    ::soloseed::pwl_edge {*}[lreverse $swing] $plan
+}
+
+# the levels at which an edge's slew starts and ends
+proc ::soloseed::paths::slew_levels {swing edge} {
+    set lower [::soloseed::level_at $swing [::soloseed::threshold slew_lower_threshold_pct_$edge]]
+    set upper [::soloseed::level_at $swing [::soloseed::threshold slew_upper_threshold_pct_$edge]]
+    expr {$edge eq "fall" ? [list $upper $lower] : [list $lower $upper]}
+}
+
 # one input edge at one slew, with a window sized from the delay that OpenSTA expects
 proc ::soloseed::paths::point_text {setup point} {
     set in_edge [dict get $point in_edge]
@@ -192,16 +207,8 @@ proc ::soloseed::paths::point_text {setup point} {
     set plan [dict create t1 $t1 ramp $ramp run [expr {$stop * 1.001}]]
     set in_swing [dict get $setup in_swing]
     set out_swing [dict get $setup out_swing]
-    if {$in_edge eq "rise"} {
-        set shape [::soloseed::pwl_edge {*}$in_swing $plan]
-    } else {
-        set shape [::soloseed::pwl_edge {*}[lreverse $in_swing] $plan]
-    }
-    set lower [::soloseed::level_at $out_swing [::soloseed::threshold slew_lower_threshold_pct_$out_edge]]
-    set upper [::soloseed::level_at $out_swing [::soloseed::threshold slew_upper_threshold_pct_$out_edge]]
-    if {$out_edge eq "fall"} {
-        lassign [list $upper $lower] lower upper
-    }
+    set shape [edge_shape $in_swing $in_edge $plan]
+    lassign [slew_levels $out_swing $out_edge] lower upper
     set load [expr {[dict get $point load] * [::soloseed::header_get units capacitance]}]
     set map [list @ID@ [dict get $point id] @LOAD@ [::soloseed::si $load] @FROM_PORT@ [dict get $setup from] \
         @FROM@ [node [dict get $setup from]] @TO@ [node [dict get $setup to]] @SHAPE@ $shape \
