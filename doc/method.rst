@@ -22,7 +22,7 @@ The package lies in lib/soloseed in one folder per concern, and lib/soloseed/sol
    * - mismatch/
      - lanes.tcl, supervisor.tcl, stats.tcl (statistics and sigma tables), reproduction.tcl, agreement.tcl, reference.tcl (per-process reference), mc.tcl (run_mc and its report)
    * - checks/
-     - supply.tcl, ranges.tcl, refined.tcl, capacitance.tcl, paths.tcl (timed paths, SDF and table lookup), mapping.tcl, verilog.tcl (the Verilog reader of the paths and mapping), sweep.tcl (the latch's sweep), medians.tcl, pending.tcl, offset.tcl (the refinement offset), kit_corners.tcl (the kit-corner study), temperature.tcl (check_temperature), power.tcl (check_power), power_sta.tcl (OpenSTA's report_power against a hand sum, and the report of a mapped design), power_medians.tcl (the median of the written leakage and energy against the kit's tables)
+     - supply.tcl, ranges.tcl, refined.tcl, capacitance.tcl, paths.tcl (timed paths, SDF and table lookup), driven.tcl (level shifters driven from a gate on their input rail), mapping.tcl, verilog.tcl (the Verilog reader of the paths and mapping), sweep.tcl (the latch's sweep), medians.tcl, pending.tcl, offset.tcl (the refinement offset), kit_corners.tcl (the kit-corner study), temperature.tcl (check_temperature), power.tcl (check_power), power_sta.tcl (OpenSTA's report_power against a hand sum, and the report of a mapped design), power_medians.tcl (the median of the written leakage and energy against the kit's tables)
 
 Rail map
 --------

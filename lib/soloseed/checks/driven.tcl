@@ -82,7 +82,7 @@ proc ::soloseed::driven::kit_cell {name netlist cell} {
     if {[llength $others] != 1} {
         ::soloseed::fail "define_driven_path $name: $cell has ports [join $others {, }] besides A and its rails, where one output is needed"
     }
-    dict create name $cell text [dict get $subckt text] ports [dict get $subckt ports] output [lindex $others 0]
+    dict create name $cell text [dict get $subckt text] ports [dict get $subckt ports]
 }
 
 proc ::soloseed::driven::get {name} {

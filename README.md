@@ -116,7 +116,7 @@ signoff is a tool the project needs. Its last line is its verdict, and only SIGN
 | Path | Contents |
 |---|---|
 | bin/soloseed | runs a flow script (`bin/soloseed FLOW.tcl -D NAME=VALUE`); a name that the flow does not read is refused with the names it reads |
-| lib/soloseed/ | the Tcl package, in folders by concern: char/ (commands, kit, corner, refinement, cells, decks, sessions, cache, measurements, grids, run_char, bisection, constraints, latch, power, flow parameters), netlist/ (kit SPICE, CDL, extraction), liberty/ (reader, writer, power writer), mismatch/ (lanes, supervisor, statistics, reproduction, agreement, per-process reference) and checks/ (supply, ranges, refined values, capacitance, paths, mapping, Verilog reader, sweep, medians, pending, offset, kit corners, temperature, power, power_sta, power medians against the kit) |
+| lib/soloseed/ | the Tcl package, in folders by concern: char/ (commands, kit, corner, refinement, cells, decks, sessions, cache, measurements, grids, run_char, bisection, constraints, latch, power, flow parameters), netlist/ (kit SPICE, CDL, extraction), liberty/ (reader, writer, power writer), mismatch/ (lanes, supervisor, statistics, reproduction, agreement, per-process reference) and checks/ (supply, ranges, refined values, capacitance, paths, driven paths, mapping, Verilog reader, sweep, medians, pending, offset, kit corners, temperature, power, power_sta, power medians against the kit) |
 | decks/ | SPICE deck templates |
 | cells/sky130_fd_sc_hd/ | define_cell and define_arc scripts |
 | flows/ | flow scripts for each corner and for the project's own checks, with the corner set-up in flows/corners and the timed paths in flows/paths |
