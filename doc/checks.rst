@@ -239,7 +239,7 @@ The energy of an edge takes the leakage of its starting state up to the input's 
 
 Each compared figure is printed as ``soloseed: power CELL ITEM PIN: WRITTEN against SIMULATED, allowed difference D, passes`` or ``MISSES``, in library units. The OpenSTA comparison runs next, and a miss there ends the check. Every miss of the second simulation is then printed to stderr as ``soloseed: check_power misses: CELL ITEM PIN: ...``, and the check fails.
 
-The sign-off's fault ``energy_rail_swap`` (signoff/dualrail_sample.toml) writes the energy that each level shifter draws from its input rail under its output rail and the reverse. The sign-off sums the pins and cannot see it. On the tt_025C_1v80_lv1v20 sample, where the two rails differ, ``check_power`` must print ``check_power misses: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 A-X rise_power LOWLVPWR``.
+The sign-off's fault ``energy_rail_swap`` (signoff/dualrail_sample.toml) writes the energy that each level shifter draws from its input rail under its output rail and the reverse. The sign-off sums the pins and cannot see it. Its build, like that of ``lvpwr_vpwr_swap``, makes the tt_025C_1v80_lv1v20 sample of lpflow_lsbuf_lh_isowell_4 alone, the cell that the fault's item names. On that sample, where the two rails differ, ``check_power`` must print ``check_power misses: sky130_fd_sc_hd__lpflow_lsbuf_lh_isowell_4 A-X rise_power LOWLVPWR``.
 
 What OpenSTA counts
 ~~~~~~~~~~~~~~~~~~~

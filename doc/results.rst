@@ -337,7 +337,7 @@ Neither level shifter needed a refinement pass at either corner.
 
 ``signoff run signoff/soloseed.toml`` said SIGNOFF OPEN. Logic (4 of 4), arcs (45 of 45) and reference passed, and liberty passed 16 of 18 items, the two that failed being lpflow_isobufsrc_8 and lpflow_inputisolatch_1, which stand on ``signoff/pending`` as not built. The kit median with the four cells written was 15.7%. ``signoff run signoff/dualrail.toml`` said SIGNOFF PASS, with liberty (10 of 10), logic (2 of 2), arcs (18 of 18) and the fault. The worst grid-point offset of the dual-rail report was 0.0299 of the bound (lpflow_lsbuf_lh_hl_isowell_tap_1 rise_transition, 274.43 ps in the table and 274.84 ps in the sign-off's ngspice).
 
-The fault ``lvpwr_vpwr_swap`` was caught on the delay item named in its entry. The patched build wrote the library with both cells, and its cell_rise of lpflow_lsbuf_lh_isowell_4 at slew 282.3 ps and load 0.5 fF read 498.2 ps, where the clean library holds 306.4 ps and the sign-off's ngspice gave 306.4 ps, an increase of 191.8 ps (62.6%) against an allowed 15.3 ps.
+The fault ``lvpwr_vpwr_swap`` was caught on the delay item named in its entry. The patched library held lpflow_lsbuf_lh_isowell_4, and its cell_rise of lpflow_lsbuf_lh_isowell_4 at slew 282.3 ps and load 0.5 fF read 498.2 ps, where the clean library holds 306.4 ps and the sign-off's ngspice gave 306.4 ps, an increase of 191.8 ps (62.6%) against an allowed 15.3 ps.
 
 ``check_ranges`` gave the delays below (ps) at the first grid point (slew 10 ps, load 0.5 fF), with the input rail at each end of the declared range and every other rail at 1.8 V. The two corners differ only in the input rail, which the check sets itself, so both gave the same figures. The low end at tt_025C_1v80_lv1v20 equals the written table's first point.
 

@@ -8,7 +8,8 @@ if {!([info exists sample] && $sample)} {
     write_liberty $library -cells $cells -comment $comment
 }
 
-# a sample is written from the same run, so a build of the sample alone must give the same file
+# a sample is written from the same run, so a build of the sample alone must give the same file; a run
+# of fewer cells, as a fault build, writes the sample's cells among them
 if {[info exists sample_cells]} {
-    write_liberty $sample_library -cells $sample_cells -comment $comment
+    write_liberty $sample_library -cells [lmap cell $sample_cells {expr {$cell in $cells ? $cell : [continue]}}] -comment $comment
 }
