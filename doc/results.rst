@@ -2999,3 +2999,51 @@ Gate-driven level shifters
      - -0.87%
 
 The tap shifters from ``LOWLVPWR`` and from ``VPWRIN`` of one drive gave the same figures to every printed digit at both corners. Every edge lies within the 12% of its class, and the rising input misses the specification's 10% on three of the 56 edges (lpflow_lsbuf_lh_isowell_4 into one inv_2 at tt_025C_1v80_lv1v20, and both tap shifters of drive 1 into four at ff_n40C_1v95_lv1v20). The slew at A was 189 to 205 ps rising and 39 ps falling at tt_025C_1v80_lv1v20, and 280 to 281 ps rising and 35 ps falling at ff_n40C_1v95_lv1v20, and the inv_2 loads came to 4.10 fF each at tt_025C_1v80_lv1v20 and 4.19 fF at ff_n40C_1v95_lv1v20. OpenSTA and the lookup done here agreed on every edge. The other paths of both runs kept their figures: worst -1.11% at tt_025C_1v80_lv1v20, with the tap chain's listed misses at +16.70% and +13.07%, and -0.26% at ff_n40C_1v95_lv1v20.
+
+Two-core run
+~~~~~~~~~~~~
+
+``.ci/run`` on commit a523d7e ran in a fresh clone with ../shared beside it, an empty HOME and two cores (``taskset -c 0,1``, so ``JOBS`` was 2), with the other six cores idle. It passed, and ``make check`` took 3,158 s, past the architecture's 50 minutes. The steps whose content did not change ran 1.3 to 2.0 times as long as on 6dc1056, so most of the growth is the machine's pace. The rows of ``check_driven_paths`` took about 24 s of the tt_025C_1v80_lv1v20 sample's checks, timed alone on two cores, and the ff_n40C_1v95_lv1v20 sample has half as many. The Budgets' first lever is used: both faults of dualrail_sample build lpflow_lsbuf_lh_isowell_4 alone, the cell their items name, and that sign-off took 62 s where it took 82 s in the same run on commit a1e9ecc, before the lever. The seed faults of soloseed_sample already run the lanes of lpflow_lsbuf_lh_hl_isowell_tap_1 alone. The second lever, a shorter sample, needs a change to a locked cell list and was not taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Step
+     - 6dc1056 (s)
+     - a523d7e (s)
+   * - tests
+     - 199
+     - 449
+   * - release samples from an empty cache, with the extraction of every defined cell
+     - 358
+     - 702
+   * - the project's checks on the samples
+     - 346
+     - 659
+   * - latch setup and hold against the sweep
+     - 26
+     - 50
+   * - mismatch lanes, report and sigma library
+     - 43
+     - 82
+   * - per-process reference, 200 samples
+     - 561
+     - 803
+   * - reproduction and sigma agreement
+     - 18
+     - 23
+   * - sign-off of the tt_025C_1v80 sample, with the two seed faults
+     - 192
+     - 305
+   * - sign-off of the tt_025C_1v80_lv1v20 sample, with its two faults
+     - 46
+     - 62
+   * - the other four sample sign-offs
+     - 16
+     - 23
+   * - ``make check`` in all
+     - 1,805
+     - 3,158
+
+The 818 test cases passed, every sample configuration said SIGNOFF PASS with each [[rebuilt]] check holding its sample equal to liberty/sample/, and the four faults were caught. The driven rows of the samples were within 12% (worst -10.70% at tt_025C_1v80_lv1v20 and -8.77% at ff_n40C_1v95_lv1v20, both lpflow_lsbuf_lh_isowell_4 into one inv_2), the worst grid-point offset was 0.1042 of the bound, and the samples' kit medians were 15.13% (tt_025C_1v80) and 5.75% (extracted).
